@@ -48,7 +48,10 @@ def wire_feature(rules, layer, x0, y0, x1, y1, net):
     else:
         half = rules.m2_width // 2
         checks = (("m2", rules.m2_space),)
-    return Feature(layer, rect(x0 - half, y0 - half, x1 + half, y1 + half), net, checks)
+    # ends in either order, so a leftward or downward step is not shrunk to a sliver
+    left, right = sorted((x0, x1))
+    low, high = sorted((y0, y1))
+    return Feature(layer, (left - half, low - half, right + half, high + half), net, checks)
 
 
 def poly_contact_features(rules, gate_x, gate_length, line, x, y, net, poly_owner, cut_owner):
@@ -64,6 +67,11 @@ def poly_contact_features(rules, gate_x, gate_length, line, x, y, net, poly_owne
         shapes.append(rect(gate_x - half_gate, y, gate_x + half_gate, bottom))
     elif y - half_pad > top:
         shapes.append(rect(gate_x - half_gate, top, gate_x + half_gate, y))
+    # a line end just past the pad would leave a stub under Gat.a, so the pad reaches it
+    for end in (bottom, top):
+        if 0 < y - half_pad - end < rules.poly_width or 0 < end - y - half_pad < rules.poly_width:
+            low, high = sorted((end, y))
+            shapes.append(rect(x - half_pad, low, x + half_pad, high))
     poly_checks = (("poly", rules.poly_space), ("activ", rules.poly_space_activ))
     features = [Feature("poly", box, poly_owner, poly_checks) for box in shapes]
     return features + contact_features(rules, x, y, net, cut_owner, on_poly=True)
@@ -73,31 +81,24 @@ def diffusion_boxes(rules, row_devices, x_of, bottom_of, top_of):
     """Activ rectangles of one row: a core between the two diffusion slots of each
     device, and a column at every used slot that reaches past its contacts."""
     boxes = []
-    pitch = rules.column_pitch
     used = {}
     for slot, placed in row_devices.items():
         bottom, top = bottom_of(placed.device), top_of(placed.device)
         boxes.append(rect(x_of(slot - 1), bottom, x_of(slot + 1), top))
         for side in (slot - 1, slot + 1):
-            used.setdefault(side, []).append((slot, bottom, top))
+            used.setdefault(side, {})[slot - side] = (bottom, top)
     for slot, owners in used.items():
-        bottom = min(low for _, low, _ in owners)
-        top = max(high for _, _, high in owners)
         x = x_of(slot)
-        reach = {}
-        for side in (-1, 1):
-            neighbour = [entry for entry in owners if entry[0] == slot + side]
-            if not neighbour:
-                reach[side] = rules.diffusion_end
-                continue
-            _, low, high = neighbour[0]
-            if low <= bottom and high >= top:
-                reach[side] = rules.diffusion_end
-            else:
-                # keep Gat.d from the narrower neighbour's gate line
-                gate_edge = pitch - rules.gate_length // 2
-                reach[side] = min(rules.diffusion_end, gate_edge - rules.poly_space_activ)
-        boxes.append(rect(x - reach[-1], bottom, x + reach[1], top))
+        for side, (bottom, top) in owners.items():
+            # Where the other neighbour is narrower, the column stops at the slot
+            # centre on that side, so its gate can be contacted next to us.
+            other = owners.get(-side)
+            reach = {side: rules.diffusion_end, -side: rules.diffusion_end}
+            if other is not None and (other[0] > bottom or other[1] < top):
+                boxes.append(rect(x - rules.diffusion_end, max(bottom, other[0]),
+                                  x + rules.diffusion_end, min(top, other[1])))
+                reach[-side] = 0
+            boxes.append(rect(x - reach[-1], bottom, x + reach[1], top))
     return boxes
 
 

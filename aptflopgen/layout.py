@@ -1,6 +1,7 @@
 """A cell's layout: rails, taps, wells, implants, devices, routes, pins, labels and boundary."""
 
 import datetime
+import time
 from collections import defaultdict
 from dataclasses import dataclass, field
 
@@ -10,12 +11,14 @@ from . import devices as primitives
 from .devices import ACTIV_OWNER, Feature, poly_contact_features, contact_features, wire_feature
 from .geometry import area, centred, close_gaps, covered, merge_boxes, polygons_to_boxes, rect, to_polygon
 from .netlist import SUPPLIES
-from .place import place
-from .route import Candidate, Grid, RouteError, Router, SELF, Terminal
+from .place import PlaceError, place
+from .route import Candidate, Grid, PAD_OWNER, RouteError, Router, SELF, Terminal, candidate_conflicts
 
 POLY_GROUP = 10_000
 FIXED_TIME = datetime.datetime(2000, 1, 1)
 OFFSET_PAD_COST = 300
+PAD_ROUNDS = 8
+ROUTING_ROUNDS = 30
 
 
 @dataclass
@@ -45,6 +48,7 @@ class Frame:
         self.rules = rules
         self.pitch = rules.column_pitch
         self.origin = max(rules.margin_activ + rules.diffusion_end,
+                          rules.psd_enclose_pactiv - rules.psd_overhang_side + rules.diffusion_end,
                           rules.margin_metal1 + rules.m1_width // 2,
                           rules.margin_cont + rules.cont_size // 2)
         last = self.origin + (slots - 1) * self.pitch
@@ -132,7 +136,8 @@ def diffusion_pieces(placement, kind):
     return pieces
 
 
-def build(cell, rules, max_attempts=None):
+def build(cell, rules, pad_rounds=PAD_ROUNDS, rounds=ROUTING_ROUNDS):
+    started = time.process_time()
     check_sizes(rules, cell)
     placement = place(cell)
     frame = Frame(rules, placement.slots)
@@ -154,9 +159,10 @@ def build(cell, rules, max_attempts=None):
     # router and its fixed shapes
     grid = Grid(frame.columns, [0] + frame.rows + [height], {0: "VSS", len(frame.rows) + 1: "VDD"})
     nets = sorted(cell.nets() | set(cell.ports))
+    pins = [port for port in cell.ports if port not in SUPPLIES]
     taps = primitives.tap_shapes(rules, width)
     rails = primitives.rail_boxes(rules, width)
-    router = Router(rules, grid, nets, {}, max_attempts=max_attempts)
+    router = Router(rules, grid, nets, {}, width, pins)
     for boxes in activ.values():
         for box in boxes:
             router.add_fixed("activ", box, ACTIV_OWNER)
@@ -168,28 +174,53 @@ def build(cell, rules, max_attempts=None):
         router.add_fixed("poly", line_box(gate, frame), gate.group)
     for net, box in rails.items():
         router.add_rail(net, box)
-        router.planes["m1"].add(box, router.net_id[net], router.net_id[net])
 
     terminals = make_terminals(cell, rules, frame, placement, activ, gates, router)
+    check_split_gates(terminals, gates)
     router.terminals = terminals
     order = [net for net in SUPPLIES if net in terminals]
     order += sorted((net for net in terminals if net not in SUPPLIES),
                     key=lambda net: (-len(terminals[net]), net))
-    router.run(order)
+    router.run(order, pad_rounds, rounds)
 
-    add_contacts(router, rules, frame, terminals)
+    add_contacts(router, rules, frame)
     fill_area(router, rules)
 
     layout = CellLayout(cell, width)
     draw(layout, rules, frame, router, activ, gates, taps, rails, placement)
+    statistics = router.statistics
     layout.report = {
+        "sites": width // rules.site_width,
         "width_um": width / 1000,
         "area_um2": width * height / 1e6,
         "breaks": placement.breaks,
-        "route_attempts": router.attempts,
-        "metal2_um2": sum(polygon.area() for polygon in layout.shapes["metal2"]),
+        "pad_rounds": statistics.pad_rounds,
+        "routing_rounds": statistics.routing_rounds,
+        "searches": statistics.searches,
+        "route_cpu_s": round(time.process_time() - started, 1),
+        "landings_um": {pin: (x / 1000, y / 1000) for pin, (x, y) in sorted(router.landings.items())},
     }
+    layout.router = router
     return layout
+
+
+def check_split_gates(terminals, gates):
+    """Each split gate slot needs one pair of pads that can stand together."""
+    by_slot = defaultdict(list)
+    for net, items in terminals.items():
+        for terminal in items:
+            if terminal.slot is not None:
+                by_slot[terminal.slot].append(terminal)
+    for slot, pair in sorted(by_slot.items()):
+        if len(pair) != 2:
+            continue
+        flat, conflicts = candidate_conflicts({(0, 0): pair[0].candidates, (1, 0): pair[1].candidates})
+        count = len(pair[0].candidates)
+        legal = any(second not in conflicts[first] for first in range(count)
+                    for second in range(count, len(flat)))
+        if not legal:
+            nets = " and ".join(sorted(terminal.net for terminal in pair))
+            raise PlaceError(f"split gate at slot {slot} ({nets}) has no legal pad pair")
 
 
 def make_terminals(cell, rules, frame, placement, activ, gates, router):
@@ -234,7 +265,8 @@ def make_terminals(cell, rules, frame, placement, activ, gates, router):
                 candidates.append(Candidate(("m1", column, row), features, cost))
         if not candidates:
             raise RouteError(gate.net, f"gate at slot {gate.slot} has no room for a contact")
-        found[gate.net].append(Terminal(gate.net, f"gate at slot {gate.slot}", candidates))
+        split = gate.slot if gate.kind != "full" else None
+        found[gate.net].append(Terminal(gate.net, f"gate at slot {gate.slot}", candidates, split))
 
     # only nets that leave their diffusion need routing
     terminals = {}
@@ -244,31 +276,28 @@ def make_terminals(cell, rules, frame, placement, activ, gates, router):
     return terminals
 
 
-def add_contacts(router, rules, frame, terminals):
+def add_contacts(router, rules, frame):
     """More contacts up and down each contacted diffusion column, while they fit."""
-    for net in router.net_names:
-        state = router.state[net]
+    for (net, index), candidate in sorted(router.chosen.items(), key=lambda item: item[0]):
+        terminal = router.terminals[net][index]
+        if "diffusion" not in terminal.name:
+            continue
         net_id = router.net_id[net]
-        for terminal, candidate in list(state.chosen):
-            if "diffusion" not in terminal.name:
-                continue
-            _, column, row = candidate.node
-            by_row = {other.node[2]: other for other in terminal.candidates if other.node[1] == column}
-            placed = {row}
-            for direction in (1, -1):
-                current = row
-                while True:
-                    step = current + 2 * direction
-                    if step not in by_row:
-                        break
-                    x = frame.columns[column]
-                    y0, y1 = router.grid.ys[current], router.grid.ys[step]
-                    features = by_row[step].features + [wire_feature(rules, "m1", x, y0, x, y1, net_id)]
-                    if router.blocked(features, net_id):
-                        break
-                    router.commit(net, features)
-                    placed.add(step)
-                    current = step
+        _, column, row = candidate.node
+        by_row = {other.node[2]: other for other in terminal.candidates if other.node[1] == column}
+        for direction in (1, -1):
+            current = row
+            while True:
+                step = current + 2 * direction
+                if step not in by_row:
+                    break
+                x = frame.columns[column]
+                y0, y1 = router.grid.ys[current], router.grid.ys[step]
+                features = by_row[step].features + [wire_feature(rules, "m1", x, y0, x, y1, net_id)]
+                if router.blocked(features, net_id):
+                    break
+                router.commit(net, features)
+                current = step
 
 
 def fill_area(router, rules):
@@ -277,7 +306,7 @@ def fill_area(router, rules):
         for net in router.net_names:
             net_id = router.net_id[net]
             for _ in range(6):
-                boxes = router.planes[layer].boxes_of(net_id)
+                boxes = net_boxes(router, layer, net_id)
                 if layer == "m1" and net in SUPPLIES:
                     break
                 small = [polygon for polygon in merge_boxes(boxes) if polygon.area() * 1e6 < least]
@@ -313,6 +342,21 @@ def grow_piece(router, rules, layer, net, polygon):
     return False
 
 
+def net_boxes(router, plane, net_id):
+    return router.boxes(plane, net_id)
+
+
+def poly_shapes(router):
+    """Each gate's line with its pads, notches under Gat.b filled."""
+    groups = defaultdict(list)
+    for box, group, _ in router.planes["poly"].entries() + router.wires["poly"].entries():
+        groups[group].append(box)
+    polygons = []
+    for group in sorted(groups):
+        polygons += close_gaps(groups[group], router.rules.poly_space)
+    return merge_boxes(polygons_to_boxes(polygons))
+
+
 def draw(layout, rules, frame, router, activ, gates, taps, rails, placement):
     shapes = layout.shapes
     layers = rules.layers
@@ -327,13 +371,11 @@ def draw(layout, rules, frame, router, activ, gates, taps, rails, placement):
 
     put("activ", merge_boxes(activ["pmos"] + activ["nmos"] + taps["activ"]))
 
-    poly_boxes = [line_box(gate, frame) for gate in gates]
-    poly_boxes += [box for box, _, owner in router.planes["poly"].entries() if owner >= 0]
-    put("gatpoly", merge_boxes(poly_boxes))
+    put("gatpoly", poly_shapes(router))
 
-    cuts = list(taps["cont"]) + [box for box, _, owner in router.planes["cont"].entries() if owner >= 0]
+    cuts = list(taps["cont"]) + [box for box, _, _ in router.entries("cont")]
     put("cont", [to_polygon(box, 0, 0) for box in cuts])
-    put("via1", [to_polygon(box, 0, 0) for box, _, owner in router.planes["via1"].entries() if owner >= 0])
+    put("via1", [to_polygon(box, 0, 0) for box, _, _ in router.entries("via1")])
 
     wells = primitives.well_shapes(rules, width)
     put("nwell", [to_polygon(box, 0, 0) for box in wells["nwell"]])
@@ -342,7 +384,9 @@ def draw(layout, rules, frame, router, activ, gates, taps, rails, placement):
     for plane, layer, space in (("m1", "metal1", rules.m1_space), ("m2", "metal2", rules.m2_space)):
         for net in router.net_names:
             net_id = router.net_id[net]
-            boxes = router.planes[plane].boxes_of(net_id)
+            boxes = net_boxes(router, plane, net_id)
+            if plane == "m1" and net in rails:
+                boxes.append(rails[net])
             if not boxes:
                 continue
             polygons = close_gaps(boxes, space)
@@ -364,11 +408,9 @@ def draw(layout, rules, frame, router, activ, gates, taps, rails, placement):
             layout.labels[port] = ((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
             put("metal1_pin", [to_polygon(box, 0, 0)])
             continue
-        state = router.state[port]
-        if not state.chosen:
-            raise RouteError(port, "port has no contact")
-        node = state.chosen[0][1].node
-        layout.labels[port] = router.grid.position(node)
+        if port not in router.landings:
+            raise RouteError(port, "port has no Via1 landing")
+        layout.labels[port] = router.landings[port]
         put("metal1_pin", [to_polygon(box, 0, 0) for box in layout.metal[("metal1", port)]])
 
 

@@ -80,6 +80,12 @@ class Cell:
             if port not in self.directions:
                 raise DescriptionError(f"{self.name}: port {port} has no direction")
         nets = self.nets()
+        folded = {}
+        for name in sorted(nets | set(self.ports)):
+            other = folded.setdefault(name.lower(), name)
+            if other != name:
+                # CDL ignores case, so LVS would see one net
+                raise DescriptionError(f"{self.name}: nets {other} and {name} differ only in case")
         for port in self.ports:
             if port not in nets:
                 raise DescriptionError(f"{self.name}: port {port} reaches no device")

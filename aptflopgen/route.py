@@ -1,32 +1,43 @@
 """Channel router for the inside of a cell.
 
-Nets are routed one at a time on a grid of tracks: every diffusion and gate
-column, and rows at half the Metal1 pitch from rail to rail, so trunks can run
-over the diffusion between contact columns. Metal1 goes both ways and Metal2
-costs more, so it is taken where Metal1 is full. Each step is checked against
-what is already drawn, layer by layer; a net that finds no legal path rips up
-the nets in its way, and the whole run stops after a fixed count of attempts.
+Contacts are chosen first, in legal sets, and stay fixed while the wires are
+negotiated on a grid of tracks (PathFinder). Places that stay congested make
+both wires and contacts dearer, so a pad round that chooses the contacts again
+can move them out of the way.
 """
 
 import heapq
 import itertools
-from collections import defaultdict, deque
+import random
+from collections import defaultdict
 from dataclasses import dataclass, field
 
-from .devices import ACTIV_OWNER, Feature, STATIC, via1_features, wire_feature
-from .geometry import Plane
+import numpy as np
 
-LAYERS = ("m1", "m2")
-COST_M2 = 2.0
+from .devices import Feature, STATIC, via1_features, wire_feature
+from .geometry import Plane, centred
+
+COST_M2_VERTICAL = 2.0
+COST_M2_HORIZONTAL = 4.0
 COST_VIA = 700
-COST_BLOCKED = 20000
-HISTORY = 400
+WIRE_HISTORY = 200
+PAD_HISTORY = 400
+MOVE_COST = 600
+PRESENT_START = 0.5
+PRESENT_GROWTH = 1.4
+PAD_OWNER = 1000
+SELF = -2
+ACCESS_SWEEP = 210          # half a Metal2 track pitch of the platform (0.42 um)
 
 
 class RouteError(Exception):
     def __init__(self, net, reason):
         super().__init__(f"cannot route net {net}: {reason}")
         self.net = net
+
+
+class PadError(RouteError):
+    pass
 
 
 @dataclass
@@ -41,6 +52,8 @@ class Terminal:
     net: str
     name: str
     candidates: list
+    slot: int = None
+    landing: bool = False
 
 
 @dataclass
@@ -60,28 +73,48 @@ class NetState:
     places: list = field(default_factory=list)
     nodes: set = field(default_factory=set)
     vias: set = field(default_factory=set)
-    chosen: list = field(default_factory=list)   # (terminal, candidate)
 
 
-SELF = -2
+@dataclass
+class Statistics:
+    pad_rounds: int = 0
+    routing_rounds: int = 0
+    searches: int = 0
+    clashes: list = field(default_factory=list)     # clashing places after each pass
+    trace: list = field(default_factory=list)       # clashing places after each round
+
+
+def sweep_box(box, space):
+    return (box[0] - space, box[1] - space, box[2] + space, box[3] + space)
+
+
+def too_close(a, b, space):
+    """Corners taken square, as the spacing planes take them."""
+    return a[0] < b[2] + space and a[2] > b[0] - space and a[1] < b[3] + space and a[3] > b[1] - space
 
 
 class Router:
-    def __init__(self, rules, grid, nets, terminals, max_attempts=None):
+    def __init__(self, rules, grid, nets, terminals, width, pins=()):
         self.rules = rules
         self.grid = grid
-        self.net_names = list(nets)
+        self.width = width
+        self.net_names = sorted(nets)
         self.net_id = {name: index for index, name in enumerate(self.net_names)}
         self.terminals = terminals          # net -> [Terminal]
-        self.planes = {name: Plane(name) for name in ("m1", "m2", "via1", "cont", "poly", "activ", "rail")}
+        self.pins = sorted(pins)
+        self.pin_ids = {self.net_id[pin] for pin in self.pins}
+        self.planes = {name: Plane(name) for name in
+                       ("m1", "m2", "via1", "cont", "poly", "activ", "rail", "keep")}
+        self.wires = {name: Plane(name) for name in ("m1", "m2", "via1", "cont", "poly", "keep")}
+        self.fixed_cache = {}
         self.cut_ids = itertools.count(1_000_000)
         self.history = defaultdict(int)
         self.state = {name: NetState() for name in self.net_names}
-        self.attempts = 0
-        self.max_attempts = max_attempts if max_attempts is not None else 40 * max(1, len(self.net_names))
-        self.max_rounds = 40
-        self.present = 0.5
-        self.rounds = 0
+        self.present = PRESENT_START
+        self.chosen = {}                    # (net, terminal index) -> Candidate
+        self.landings = {}                  # pin -> (x, y)
+        self.statistics = Statistics()
+        self.pin_margin = 2 * rules.margin_metal1
 
     # fixed shapes
 
@@ -94,36 +127,137 @@ class Router:
     # legality
 
     def blocked(self, features, net_id):
-        """What lies too close: net ids, STATIC for fixed shapes, SELF for this net's own cuts or pads."""
+        """What lies too close: net ids (plus PAD_OWNER for contacts), STATIC for fixed
+        shapes, SELF for this net's own cuts or separate poly."""
+        return self.blocked_fixed(features, net_id) | self.blocked_wires(features, net_id)
+
+    def blocked_fixed(self, features, net_id):
+        found = set()
+        for feature in features:
+            if feature.plane == "m1" and net_id in self.pin_ids:
+                if feature.box[0] < self.pin_margin or feature.box[2] > self.width - self.pin_margin:
+                    found.add(STATIC)
+            group = -100 if feature.plane in ("via1", "cont") else feature.owner
+            for plane, space in feature.checks:
+                for owner in self.planes[plane].clashes(feature.box, space, group).tolist():
+                    if owner >= PAD_OWNER:
+                        # another net's contact cannot move in this pass, but a pad round can move it
+                        if owner - PAD_OWNER != net_id:
+                            found.add(owner)
+                        elif feature.plane in ("via1", "cont", "poly"):
+                            found.add(SELF)
+                    elif plane == "rail":
+                        found.add(SELF if owner == net_id else STATIC)
+                    elif owner == net_id:
+                        found.add(SELF)
+                    else:
+                        found.add(owner)
+        return found
+
+    def blocked_wires(self, features, net_id):
         found = set()
         for feature in features:
             group = -100 if feature.plane in ("via1", "cont") else feature.owner
             for plane, space in feature.checks:
-                found.update(self.planes[plane].clashes(feature.box, space, group).tolist())
-        if net_id in found:
-            found.discard(net_id)
-            found.add(SELF)
+                if plane not in self.wires:
+                    continue
+                for owner in self.wires[plane].clashes(feature.box, space, group).tolist():
+                    found.add(SELF if owner == net_id else owner)
         return found
 
-    # drawing and ripping up
+    def boxes(self, plane, net_id):
+        found = self.planes[plane].boxes_of(net_id + PAD_OWNER)
+        if plane in self.wires:
+            found += self.wires[plane].boxes_of(net_id)
+        return found
+
+    def entries(self, plane):
+        found = [entry for entry in self.planes[plane].entries() if entry[2] != STATIC]
+        if plane in self.wires:
+            found += self.wires[plane].entries()
+        return found
+
+    # contacts
+
+    def place_pads(self, chosen):
+        self.fixed_cache = {}
+        for plane in self.planes.values():
+            for net_id in range(len(self.net_names)):
+                plane.remove_owner(net_id + PAD_OWNER)
+        self.chosen = chosen
+        for (net, _), candidate in sorted(chosen.items(), key=lambda item: (item[0][0], item[0][1])):
+            self.put_pad(net, candidate.features)
+
+    def put_pad(self, net, features):
+        owner = self.net_id[net] + PAD_OWNER
+        for feature in features:
+            group = next(self.cut_ids) if feature.plane in ("via1", "cont") else feature.owner
+            self.planes[feature.plane].add(feature.box, group, owner)
+
+    def landing_pad(self, pin, candidate):
+        rules = self.rules
+        x, y = self.grid.position(candidate.node)
+        return Feature("m1", centred(x, y, rules.via1_m1_short, rules.via1_m1_long), self.net_id[pin],
+                       (("m1", rules.m1_space), ("rail", rules.m1_space_wide)))
+
+    def prepare_landings(self):
+        """Each signal pin gets a Via1 landing on the contacts of one of its terminals,
+        so that contact choice keeps other nets' contacts clear of it."""
+        for pin in self.pins:
+            net_id = self.net_id[pin]
+            best = None
+            for index, terminal in enumerate(self.terminals[pin]):
+                kept = []
+                for candidate in terminal.candidates:
+                    pad = self.landing_pad(pin, candidate)
+                    if self.blocked([pad], net_id) & {STATIC, SELF}:
+                        continue
+                    if pad.box[0] < self.rules.margin_metal1 or pad.box[2] > self.width - self.rules.margin_metal1:
+                        continue
+                    kept.append(Candidate(candidate.node, candidate.features + [pad], candidate.cost))
+                if kept and (best is None or len(kept) > len(best[1])):
+                    best = (index, kept)
+            if best is None:
+                raise RouteError(pin, "pin has no place for a Via1 landing")
+            index, kept = best
+            terminal = self.terminals[pin][index]
+            self.terminals[pin][index] = Terminal(terminal.net, terminal.name, kept, terminal.slot, True)
+
+    def reserve_pins(self):
+        """Other nets' Metal2 keeps M2.b from each landing's Metal2 pad swept half a
+        track pitch each way."""
+        rules = self.rules
+        self.landings = {}
+        for (net, index), candidate in sorted(self.chosen.items(), key=lambda item: item[0]):
+            if not self.terminals[net][index].landing:
+                continue
+            x, y = self.grid.position(candidate.node)
+            keep = centred(x, y, rules.via1_m2_short + 2 * ACCESS_SWEEP, rules.via1_m2_long)
+            self.planes["keep"].add(keep, self.net_id[net], self.net_id[net] + PAD_OWNER)
+            self.landings[net] = (x, y)
+        self.fixed_cache = {}
+
+    def places_near(self, box, space):
+        grown = sweep_box(box, space)
+        return [(column, row) for column, x in enumerate(self.grid.xs) if grown[0] <= x <= grown[2]
+                for row, y in enumerate(self.grid.ys) if grown[1] <= y <= grown[3]]
+
+    # wires
 
     def commit(self, net, features, node=None):
         net_id = self.net_id[net]
-        place = node[1:] if node is not None else None
+        place = node
         for feature in features:
             group = next(self.cut_ids) if feature.plane in ("via1", "cont") else feature.owner
-            self.planes[feature.plane].add(feature.box, group, net_id)
+            self.wires[feature.plane].add(feature.box, group, net_id)
             self.state[net].features.append(Feature(feature.plane, feature.box, group, feature.checks))
             self.state[net].places.append(place)
 
     def rip_up(self, net):
         net_id = self.net_id[net]
-        for plane in self.planes.values():
-            if plane.name != "rail":
-                plane.remove_owner(net_id)
+        for plane in self.wires.values():
+            plane.remove_owner(net_id)
         self.state[net] = NetState()
-
-    # search
 
     def moves(self, node, net):
         layer, column, row = node
@@ -140,8 +274,9 @@ class Router:
             neighbour = (layer, next_column, next_row)
             xb, yb = self.grid.position(neighbour)
             length = abs(xa - xb) + abs(ya - yb)
-            yield neighbour, ("wire", layer, min(node, neighbour), max(node, neighbour)), \
-                length * (COST_M2 if layer == "m2" else 1.0)
+            if layer == "m2":
+                length *= COST_M2_HORIZONTAL if step_column else COST_M2_VERTICAL
+            yield neighbour, ("wire", layer, min(node, neighbour), max(node, neighbour)), length
         if row not in rails:
             other = "m2" if layer == "m1" else "m1"
             yield (other, column, row), ("via", column, row), COST_VIA
@@ -151,70 +286,108 @@ class Router:
             _, layer, a, b = key
             xa, ya = self.grid.position(a)
             xb, yb = self.grid.position(b)
-            return [wire_feature(self.rules, layer, xa, ya, xb, yb, net_id)]
+            feature = wire_feature(self.rules, layer, xa, ya, xb, yb, net_id)
+            if layer == "m2":
+                feature = Feature("m2", feature.box, net_id, feature.checks + (("keep", self.rules.m2_space),))
+            return [feature]
         _, column, row = key
-        return via1_features(self.rules, self.grid.xs[column], self.grid.ys[row], net_id, 0)
+        features = via1_features(self.rules, self.grid.xs[column], self.grid.ys[row], net_id, 0)
+        return [Feature(f.plane, f.box, f.owner, f.checks + (("keep", self.rules.m2_space),))
+                if f.plane == "m2" else f for f in features]
 
-    def edge_blockers(self, key, net, net_id):
-        if key[0] == "via" and (key[1], key[2]) in self.state[net].vias:
-            return set()
-        return self.blocked(self.edge_features(key, net_id), net_id)
-
-    def estimate(self, targets):
-        points = [self.grid.position(node) for node in targets]
-        def distance(node):
-            x, y = self.grid.position(node)
-            return min(abs(x - tx) + abs(y - ty) for tx, ty in points)
-        return distance
-
-    def penalty(self, blockers):
-        return COST_BLOCKED * self.present * len(blockers)
+    def price(self, base, place, blockers):
+        """A place other nets fought over costs more every round, and sharing one now
+        costs more as the rounds of a pass go on."""
+        return (base + WIRE_HISTORY * self.history[place]) * (1 + self.present * len(blockers))
 
     def search(self, net, sources, targets):
-        """Cheapest path from any source node to a target candidate (A*). Other nets'
-        shapes may be crossed at a price that grows every round; fixed shapes and this
-        net's own cuts may not."""
+        """Cheapest path from the net's tree to a contact of a pending terminal (A*);
+        targets maps a node to its (terminal key, candidate index) pairs."""
         net_id = self.net_id[net]
+        self.statistics.searches += 1
         order = itertools.count()
-        estimate = self.estimate(targets)
+        points = sorted({self.grid.position(node) for node in targets})
+
+        def estimate(node):
+            x, y = self.grid.position(node)
+            return min(abs(x - tx) + abs(y - ty) for tx, ty in points)
+
         heap = []
         best = {}
         back = {}
-        for node, cost in sources.items():
-            best[node] = cost
-            heapq.heappush(heap, (cost + estimate(node), next(order), node))
+        for node in sorted(sources):
+            best[node] = 0
+            heapq.heappush(heap, (estimate(node), next(order), node))
         done = set()
         while heap:
-            _, _, node = heapq.heappop(heap)
+            finish, _, node = heapq.heappop(heap)
+            if node[0] == "end":
+                _, key, index, reached = node
+                return self.trace(back, reached), key, index
             if node in done:
                 continue
             done.add(node)
             cost = best[node]
-            for terminal, candidate in targets.get(node, ()):
-                blockers = self.blocked(candidate.features, net_id)
-                if blockers & {STATIC, SELF}:
-                    continue
-                finish = cost + candidate.cost + self.penalty(blockers)
-                heapq.heappush(heap, (finish, next(order), ("end", node, id(candidate))))
-                best[("end", node, id(candidate))] = finish
-                back[("end", node, id(candidate))] = (node, ("end", terminal, candidate))
-            if node[0] == "end":
-                _, terminal, candidate = back[node][1]
-                return self.trace(back, back[node][0]), terminal, candidate
-            for neighbour, key, step in self.moves(node, net):
+            for key, index in targets.get(node, ()):
+                price = self.candidate_price(net, key, index)
+                if price is not None:
+                    heapq.heappush(heap, (cost + price, next(order), ("end", key, index, node)))
+            for neighbour, edge, step in self.moves(node, net):
                 if neighbour in done:
                     continue
-                if key[0] == "via" and self.via_too_near(back, node, key):
+                if edge[0] == "via" and self.via_too_near(back, node, edge):
                     continue
-                blockers = self.edge_blockers(key, net, net_id)
+                blockers = self.edge_blockers(edge, net, net_id)
                 if blockers & {STATIC, SELF}:
                     continue
-                total = cost + step + self.penalty(blockers) + HISTORY * self.history[neighbour[1:]]
+                total = cost + self.price(step, neighbour, blockers)
                 if total < best.get(neighbour, float("inf")):
                     best[neighbour] = total
-                    back[neighbour] = (node, key)
+                    back[neighbour] = (node, edge)
                     heapq.heappush(heap, (total + estimate(neighbour), next(order), neighbour))
         return None
+
+    def candidate_price(self, net, key, index):
+        """Price of standing a contact here now, or None where it cannot stand."""
+        net_id = self.net_id[net]
+        candidate = self.terminals[net][key[1]].candidates[index]
+        cached = self.fixed_cache.get(("pad", key, index))
+        if cached is None:
+            cached = self.blocked_fixed(candidate.features, net_id)
+            self.fixed_cache[("pad", key, index)] = cached
+        if cached & {STATIC, SELF}:
+            return None
+        blockers = cached | self.blocked_wires(candidate.features, net_id)
+        if blockers & {STATIC, SELF}:
+            return None
+        previous = self.chosen.get(key)
+        moved = previous is not None and previous.node != candidate.node
+        extra = sum(self.history[("m1", column, row)] for column, row in self.pad_places(key, index))
+        return (candidate.cost + 1 + MOVE_COST * moved + PAD_HISTORY * extra) * (1 + self.present * len(blockers))
+
+    def pad_places(self, key, index):
+        found = self.fixed_cache.get(("places", key, index))
+        if found is None:
+            candidate = self.terminals[key[0]][key[1]].candidates[index]
+            found = []
+            for feature in candidate.features:
+                if feature.plane == "m1":
+                    found += self.places_near(feature.box, self.rules.m1_space)
+            self.fixed_cache[("places", key, index)] = found
+        return found
+
+    def edge_blockers(self, key, net, net_id):
+        if key[0] == "via" and (key[1], key[2]) in self.state[net].vias:
+            return set()
+        cached = self.fixed_cache.get((key, net_id))
+        if cached is None:
+            features = self.edge_features(key, net_id)
+            cached = (features, self.blocked_fixed(features, net_id))
+            self.fixed_cache[(key, net_id)] = cached
+        features, fixed = cached
+        if fixed & {STATIC, SELF}:
+            return fixed
+        return fixed | self.blocked_wires(features, net_id)
 
     def via_too_near(self, back, node, key):
         """A new via too close to the last via on the way here, which the planes cannot see yet."""
@@ -239,48 +412,56 @@ class Router:
         return path
 
     def route_net(self, net):
-        """Connect every terminal of net; False when a terminal cannot be reached at any price."""
+        """Join one contact of every terminal of net; the terminal left unreached, or None."""
         state = self.state[net]
-        net_id = self.net_id[net]
-        pending = list(self.terminals[net])
-        rail_nodes = [("m1", column, row) for row, owner in self.grid.rails.items() if owner == net
+        keys = [(net, index) for index in range(len(self.terminals.get(net, [])))]
+        keys.sort(key=lambda key: (not self.terminals[net][key[1]].landing, key))
+        rail_nodes = [("m1", column, row) for row, owner in sorted(self.grid.rails.items()) if owner == net
                       for column in range(len(self.grid.xs))]
+        pending = list(keys)
         if rail_nodes:
             state.nodes.update(rail_nodes)
         else:
-            first = pending.pop(0)
-            scored = []
-            for candidate in first.candidates:
-                blockers = self.blocked(candidate.features, net_id)
-                if not blockers & {STATIC, SELF}:
-                    scored.append((candidate.cost + self.penalty(blockers)
-                                   + HISTORY * self.history[candidate.node[1:]], id(candidate), candidate))
-            if not scored:
-                return False
-            found = min(scored)[2]
-            self.commit(net, found.features, found.node)
-            state.chosen.append((first, found))
-            state.nodes.add(found.node)
+            key = pending.pop(0)
+            options = []
+            for index, candidate in enumerate(self.terminals[net][key[1]].candidates):
+                price = self.candidate_price(net, key, index)
+                if price is not None:
+                    options.append((price, candidate.node, index))
+            if not options:
+                return key
+            self.stand(net, key, min(options)[2])
         while pending:
             targets = defaultdict(list)
-            for terminal in pending:
-                for candidate in terminal.candidates:
-                    targets[candidate.node].append((terminal, candidate))
-            start = {node: 0 for node in state.nodes}
+            for key in pending:
+                for index, candidate in enumerate(self.terminals[net][key[1]].candidates):
+                    targets[candidate.node].append((key, index))
+            sources = set(state.nodes)
             for column, row in state.vias:
-                start[("m1", column, row)] = 0
-                start[("m2", column, row)] = 0
-            result = self.search(net, start, targets)
+                sources.add(("m1", column, row))
+                sources.add(("m2", column, row))
+            result = self.search(net, sources, targets)
             if result is None:
-                return False
-            path, terminal, candidate = result
-            if not self.lay_path(net, path):
-                continue
-            self.commit(net, candidate.features, candidate.node)
-            state.chosen.append((terminal, candidate))
-            state.nodes.add(candidate.node)
-            pending.remove(terminal)
-        return True
+                return pending[0]
+            path, key, index = result
+            self.lay_path(net, path)
+            self.stand(net, key, index)
+            pending.remove(key)
+        return None
+
+    def stand(self, net, key, index):
+        """Draw the contact of a terminal, and for a pin's landing keep other Metal2 off."""
+        rules = self.rules
+        terminal = self.terminals[net][key[1]]
+        candidate = terminal.candidates[index]
+        self.commit(net, candidate.features, candidate.node)
+        self.chosen[key] = candidate
+        self.state[net].nodes.add(candidate.node)
+        if terminal.landing:
+            x, y = self.grid.position(candidate.node)
+            keep = centred(x, y, rules.via1_m2_short + 2 * ACCESS_SWEEP, rules.via1_m2_long)
+            self.commit(net, [Feature("keep", keep, self.net_id[net], ())], candidate.node)
+            self.landings[net] = (x, y)
 
     def lay_path(self, net, path):
         state = self.state[net]
@@ -290,53 +471,167 @@ class Router:
             if key[0] == "via":
                 if (key[1], key[2]) in state.vias:
                     continue
-                if SELF in self.blocked(features, net_id):
-                    # two cuts of one path too close: mark the place and search again
-                    self.history[(key[1], key[2])] += 3
-                    self.attempts += 1
-                    if self.attempts > self.max_attempts:
-                        raise RouteError(net, f"no legal routing after {self.max_attempts} attempts")
-                    return False
                 state.vias.add((key[1], key[2]))
             self.commit(net, features, node)
             state.nodes.add(previous)
             state.nodes.add(node)
-        return True
 
     def conflicts(self):
-        """Pairs of nets whose shapes lie too close, with the places where they do."""
+        """Places where wires of two nets lie too close, by net."""
         found = defaultdict(set)
         for net in self.net_names:
             net_id = self.net_id[net]
             for feature, node in zip(self.state[net].features, self.state[net].places):
-                others = self.blocked([feature], net_id) - {SELF, STATIC}
-                for other in others:
+                for other in sorted(self.blocked([feature], net_id) - {SELF, STATIC}):
                     found[net].add(node)
-                    found[self.net_names[other]].add(node)
+                    found[self.net_names[other % PAD_OWNER]].add(node)
         return found
 
-    def run(self, order, rounds=None):
-        """Negotiated routing: every net in a round, then again only those that clash."""
-        rounds = rounds or self.max_rounds
-        self.present = 0.5
-        todo = list(order)
-        for round_index in range(rounds):
-            for net in todo:
+    def route_pass(self, order, rounds):
+        """Negotiated routing of every net, every round; a terminal that finds no path
+        counts as congested at each of its contact places."""
+        self.present = PRESENT_START
+        clashing = {}
+        for _ in range(rounds):
+            self.statistics.routing_rounds += 1
+            # a fixed seed a round, so nets take turns going first and builds repeat
+            turn = list(order)
+            random.Random(self.statistics.routing_rounds).shuffle(turn)
+            shut = defaultdict(set)
+            for net in turn:
                 self.rip_up(net)
-                self.attempts += 1
-                if self.attempts > self.max_attempts:
-                    raise RouteError(net, f"no legal routing after {self.max_attempts} attempts")
-                if not self.route_net(net):
-                    raise RouteError(net, "a terminal or every path is shut in by fixed shapes")
+                missed = self.route_net(net)
+                if missed is not None:
+                    shut[net].update(candidate.node for candidate in self.terminals[net][missed[1]].candidates)
             clashing = self.conflicts()
-            self.rounds = round_index + 1
+            for net, places in shut.items():
+                clashing[net] |= places
+            self.statistics.trace.append(sum(len(places) for places in clashing.values()))
             if not clashing:
-                return self.state
-            for net, places in clashing.items():
+                return {}
+            for places in clashing.values():
                 for place in places:
                     if place is not None:
                         self.history[place] += 1
-            todo = [net for net in order if net in clashing]
-            self.present *= 1.8
-        worst = max(clashing, key=lambda net: (len(clashing[net]), net))
-        raise RouteError(worst, f"still clashes with other nets after {rounds} rounds")
+            self.present *= PRESENT_GROWTH
+        return clashing
+
+    def run(self, order, pad_rounds, rounds):
+        """Pad rounds: negotiation from a fresh start of the present cost, keeping the
+        history of every earlier round, so contacts and wires both move off the places
+        that stay congested."""
+        self.prepare_landings()
+        clashing = {}
+        for _ in range(pad_rounds):
+            self.statistics.pad_rounds += 1
+            clashing = self.route_pass(order, rounds)
+            self.statistics.clashes.append(sorted((net, sorted(places)) for net, places in clashing.items()))
+            if not clashing:
+                return
+            for places in clashing.values():
+                for place in places:
+                    if place is not None:
+                        self.history[place] += 2
+        worst = max(sorted(clashing), key=lambda net: len(clashing[net]))
+        raise RouteError(worst, f"still clashes after {pad_rounds} pad rounds of {rounds} routing rounds "
+                                f"at {sorted(clashing[worst])}")
+
+
+# Contact choice
+
+PLANE_CODES = {"m1": 0, "cont": 1, "poly": 2}
+
+
+def candidate_conflicts(terminals):
+    """For every candidate, the candidates of other terminals it cannot stand beside."""
+    flat = []
+    for key in sorted(terminals):
+        for candidate in terminals[key]:
+            flat.append((key, candidate))
+    rows = []
+    for index, (key, candidate) in enumerate(flat):
+        for feature in candidate.features:
+            if feature.plane in PLANE_CODES:
+                rows.append((index, PLANE_CODES[feature.plane], feature.owner, *feature.box))
+    table = np.array(rows, dtype=np.int64)
+    owners = {key: index for index, key in enumerate(sorted({key for key, _ in flat}))}
+    terminal_of = np.array([owners[key] for key, _ in flat], dtype=np.int64)
+    conflicts = [set() for _ in flat]
+    for index, (key, candidate) in enumerate(flat):
+        for feature in candidate.features:
+            for plane, space in feature.checks:
+                if plane not in PLANE_CODES:
+                    continue
+                box = feature.box
+                hit = ((table[:, 1] == PLANE_CODES[plane])
+                       & (table[:, 3] < box[2] + space) & (table[:, 5] > box[0] - space)
+                       & (table[:, 4] < box[3] + space) & (table[:, 6] > box[1] - space))
+                if feature.plane in ("m1", "poly"):
+                    hit &= table[:, 2] != feature.owner
+                others = table[hit, 0]
+                others = others[terminal_of[others] != terminal_of[index]]
+                for other in others.tolist():
+                    conflicts[index].add(other)
+                    conflicts[other].add(index)
+    return flat, conflicts
+
+
+def assign_pads(rules, terminals, grid, history, previous=None, limit=200_000):
+    """One contact for each terminal, no two of them too close, at the least cost;
+    depth first with the most constrained terminal next and a count limit."""
+    keyed = {}
+    for net in sorted(terminals):
+        for index, terminal in enumerate(terminals[net]):
+            keyed[(net, index)] = terminal.candidates
+    flat, conflicts = candidate_conflicts(keyed)
+    by_terminal = defaultdict(list)
+    for index, (key, _) in enumerate(flat):
+        by_terminal[key].append(index)
+    cost = []
+    for key, candidate in flat:
+        x, y = grid.position(candidate.node)
+        near = [box for feature in candidate.features if feature.plane == "m1" for box in [feature.box]]
+        places = set()
+        for box in near:
+            grown = sweep_box(box, rules.m1_space)
+            places.update((layer, column, row) for column, cx in enumerate(grid.xs) if grown[0] <= cx <= grown[2]
+                          for row, cy in enumerate(grid.ys) if grown[1] <= cy <= grown[3] for layer in ("m1", "m2"))
+        moved = previous is not None and key in previous and previous[key].node != candidate.node
+        cost.append(candidate.cost + PAD_HISTORY * sum(history[place] for place in places) + MOVE_COST * moved)
+
+    keys = sorted(by_terminal)
+    for key in keys:
+        by_terminal[key].sort(key=lambda index: (cost[index], flat[index][1].node))
+    chosen = {}
+    banned = defaultdict(int)           # candidate -> count of chosen candidates that exclude it
+    steps = 0
+
+    def options(key):
+        return [index for index in by_terminal[key] if not banned[index]]
+
+    def solve():
+        nonlocal steps
+        open_keys = [key for key in keys if key not in chosen]
+        if not open_keys:
+            return True
+        key = min(open_keys, key=lambda item: (len(options(item)), item))
+        for index in options(key):
+            steps += 1
+            if steps > limit:
+                return False
+            chosen[key] = index
+            for other in conflicts[index]:
+                banned[other] += 1
+            if all(options(item) for item in open_keys if item != key) and solve():
+                return True
+            for other in conflicts[index]:
+                banned[other] -= 1
+            del chosen[key]
+        return False
+
+    if not solve():
+        empty = [key for key in keys if not by_terminal[key]]
+        where = empty[0] if empty else min((key for key in keys), key=lambda item: (len(by_terminal[item]), item))
+        terminal = terminals[where[0]][where[1]]
+        raise PadError(where[0], f"no legal set of contacts ({terminal.name}, {steps} steps)")
+    return {key: flat[index][1] for key, index in chosen.items()}

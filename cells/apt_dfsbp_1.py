@@ -34,15 +34,18 @@ devices = [
 
     # outputs
     pmos("P13", "Q_N", "slave", "VDD", 1120), nmos("N13", "Q_N", "slave", "VSS", 740),
-    pmos("P14", "q_n", "slave", "VDD", 1120), nmos("N14", "q_n", "slave", "VSS", 740),
-    pmos("P15", "Q", "q_n", "VDD", 1120), nmos("N15", "Q", "q_n", "VSS", 740),
+    pmos("P14", "q_pre", "slave", "VDD", 1120), nmos("N14", "q_pre", "slave", "VSS", 740),
+    pmos("P15", "Q", "q_pre", "VDD", 1120), nmos("N15", "Q", "q_pre", "VSS", 740),
 ]
 
+# Every column is a full gate (one poly line and one contact for its PMOS and
+# NMOS), which costs seven diffusion breaks against three for split gates but
+# leaves the router far fewer contacts to place. The spare slots give the
+# master-to-slave crossing room.
+spare = (None, None)
 columns = [
-    ("P5", "N5"), ("P4", "N4"), ("P3", "N3"), ("P2", "N2"), ("P0", "N0"),
-    ("P1", "N1"), ("P7", "N7"), ("P6", "N6"),
-    ("P8", "N8"), ("P10", "N10"), ("P12", "N11"), ("P11", "N12"),
-    ("P9", "N9"), ("P13", "N13"),
+    ("P0", "N0"), ("P1", "N1"), ("P2", "N2"), ("P3", "N4"), ("P4", "N3"), ("P5", "N5"), ("P6", "N6"), ("P7", "N7"),
+    spare, ("P8", "N10"), ("P11", "N8"), ("P12", "N11"), spare, ("P10", "N12"), ("P9", "N9"), ("P13", "N13"),
     ("P14", "N14"), ("P15", "N15"),
 ]
 

@@ -1,0 +1,115 @@
+"""Cell layouts, CDL and LEF with their build report."""
+
+import importlib.util
+import json
+import sys
+from pathlib import Path
+
+from . import layout, lef, netlist, rules as rule_table
+from .lef import LefError
+from .netlist import DescriptionError
+from .route import RouteError
+from .rules import RuleError
+
+FAILURES = (RuleError, DescriptionError, RouteError, LefError, OSError)
+SHOWN = {"width_um", "area_um2", "metal2_um2"}
+
+
+def describe(root, name):
+    path = root / "cells" / f"{name}.py"
+    if not path.is_file():
+        raise DescriptionError(f"no description {path.relative_to(root)}")
+    spec = importlib.util.spec_from_file_location(f"cells.{name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    cell = getattr(module, "cell", None)
+    if not isinstance(cell, netlist.Cell) or cell.name != name:
+        raise DescriptionError(f"{path.relative_to(root)} defines no cell named {name}")
+    return cell
+
+
+def build_cell(root, cell, rules):
+    name = cell.name
+    gds_path = root / "build" / "gds" / f"{name}.gds"
+    lef_copy = root / "build" / "lef" / f"{name}.lef"
+    report_path = root / "build" / "report" / f"{name}.json"
+
+    # a failed build leaves no stale built views
+    for path in (gds_path, lef_copy, report_path):
+        path.unlink(missing_ok=True)
+        path.parent.mkdir(parents=True, exist_ok=True)
+    for folder in ("cdl", "lef"):
+        (root / folder).mkdir(exist_ok=True)
+
+    (root / "cdl" / f"{name}.cdl").write_text(netlist.cdl(cell))
+
+    drawn_layout = layout.build(cell, rules)
+    layout.write_gds(drawn_layout, rules, gds_path)
+
+    # the abstract comes from the GDS as written, never from the router
+    drawn = lef.read_cell(gds_path, cell, rules)
+    text = lef.lef_text(drawn, cell, rules)
+    (root / "lef" / f"{name}.lef").write_text(text)
+    lef_copy.write_text(text)
+
+    horizontal, vertical = lef.metal2_split(drawn)
+    clear, total = lef.clear_tracks(drawn, rules)
+    access = lef.access(drawn, cell, rules)
+    measured = {
+        "width_sites": drawn_layout.width // rules.site_width,
+        "metal2_horizontal_um2": horizontal / 1e6,
+        "metal2_vertical_um2": vertical / 1e6,
+        "clear_tracks": clear,
+        "tracks": total,
+        "access": {pin: {"span_um": found.span / 1000, "from_um": found.interval[0] / 1000,
+                         "to_um": found.interval[1] / 1000}
+                   for pin, found in sorted(access.items())},
+    }
+    report = drawn_layout.report | measured
+    report_path.write_text(json.dumps(report, indent=1, sort_keys=True) + "\n")
+    return drawn_layout.report, measured
+
+
+def table(name, layout_report, measured):
+    rows = [
+        ("width", f"{measured['width_sites']} sites"),
+        ("area", f"{layout_report['area_um2']:.2f} um2"),
+        ("Metal2", f"{measured['metal2_horizontal_um2']:.2f} um2 horizontal, "
+                   f"{measured['metal2_vertical_um2']:.2f} um2 vertical"),
+        ("clear tracks", f"{measured['clear_tracks']} of {measured['tracks']}"),
+    ]
+    for pin, span in measured["access"].items():
+        rows.append((f"{pin} access", f"{span['span_um']:.3f} um ({span['from_um']:.3f} to {span['to_um']:.3f})"))
+
+    # router figures
+    rows += [(key, str(value)) for key, value in sorted(layout_report.items()) if key not in SHOWN]
+
+    size = max(len(key) for key, _ in rows)
+    return "\n".join([name] + [f"  {key:<{size}}  {value}" for key, value in rows])
+
+
+def main(names):
+    root = Path.cwd()
+    if not (root / "cells").is_dir():
+        print("aptflopgen: run the build from the project's root, which holds cells/", file=sys.stderr)
+        return 1
+    names = names or sorted(path.stem for path in (root / "cells").glob("*.py"))
+    failed = []
+    try:
+        rules = rule_table.load()
+    except RuleError as error:
+        print(f"aptflopgen: {error}", file=sys.stderr)
+        return 1
+    for name in names:
+        try:
+            cell = describe(root, name)
+            figures = build_cell(root, cell, rules)
+        except FAILURES as error:
+            message = str(error)
+            print(f"aptflopgen: {message if message.startswith(name) else f'{name}: {message}'}", file=sys.stderr)
+            failed.append(name)
+            continue
+        print(table(name, *figures))
+    if failed:
+        print(f"aptflopgen: {len(failed)} of {len(names)} cells failed: {' '.join(failed)}", file=sys.stderr)
+    return 1 if failed else 0

@@ -1,0 +1,57 @@
+# aptflopgen
+
+aptflopgen generates the flip-flops that the IHP SG13G2 standard-cell library (sg13g2_stdcell) does not have. Each cell is described once in cells/ as a transistor netlist with a column order, and the generator draws its layout with gdstk and writes its CDL schematic and LEF abstract from that description. The cells sit in the kit's rows beside the kit's own cells, so every geometric value is taken from the kit's rule table and row template.
+
+## Set-up
+
+The project needs these tools on the machine:
+
+| Tool | Used for |
+|---|---|
+| signoff | sign-off of every cell, the one judge of the library |
+| IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2 | rules, layer map, site, the kit's cell layouts and device models |
+| KLayout | the kit's DRC deck, run by signoff |
+| Magic and netgen | extraction and LVS, run by signoff |
+| ngspice | characterisation and the model checks of signoff |
+| OpenROAD-flow-scripts in $FLOW_HOME | placing and routing the test blocks |
+
+PDK_ROOT and FLOW_HOME must be set. The Python package needs Python 3.11 or newer and installs into a virtual environment in the repository:
+
+```
+python3 -m venv .venv
+.venv/bin/pip install -e '.[test]'
+```
+
+Every Python package that the project uses (gdstk, numpy and pytest) is served by the package index.
+
+## Building and sign-off
+
+`make` builds every cell and then runs `signoff run signoff/central.toml`, which takes a few minutes. `make test` runs the unit tests. `make cells` builds the cells alone, and `make clean` removes build/. The Makefile uses .venv when it exists.
+
+The build (`python -m aptflopgen build [CELL ...]`) writes these files for each cell and prints its width in sites, area, Metal2 split, clear Metal2 tracks, pin access spans and router figures:
+
+| File | Committed |
+|---|---|
+| cdl/CELL.cdl | yes, generated |
+| lef/CELL.lef | yes, generated |
+| build/gds/CELL.gds | no |
+| build/lef/CELL.lef | no, a copy for signoff's rebuilt check |
+| build/report/CELL.json | no |
+
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which also lists each cell, bench and planted fault of the first release that is not built yet. signoff reads only the rows under central there, and the rows under release belong to the project, so they are removed by hand when their item lands.
+
+CI runs `.ci/run`. It installs the package, builds the cells, runs signoff on signoff/central.toml and fails on SIGNOFF FAIL or SIGNOFF ERROR, prints signoff/pending and runs the unit tests.
+
+## Cells
+
+The first release contains the cells below.
+
+| Cell | Function | Status |
+|---|---|---|
+| apt_dfsbp_1 | D flop with asynchronous set (active low), Q and Q_N | described |
+| apt_edfrbp_1 | D flop with data enable and asynchronous reset | planned |
+| apt_srdfrtp_1 | balloon retention flop with reset | planned |
+| apt_srdfrtp_hv_1 | balloon retention flop with an sg13_hv balloon latch | planned |
+| apt_dfsbp_2, apt_edfrbp_2, apt_srdfrtp_2 | drive-2 versions of the drive-1 cells | planned |
+| apt_sdfbp_1 | scan flop without reset | planned |
+| apt_mrdfrtp_1 | master-side retention flop | planned |
