@@ -90,14 +90,15 @@ def diffusion_boxes(rules, row_devices, x_of, bottom_of, top_of):
     for slot, owners in used.items():
         x = x_of(slot)
         for side, (bottom, top) in owners.items():
-            # Where the other neighbour is narrower, the column stops at the slot
-            # centre on that side, so its gate can be contacted next to us.
+            # Where the other neighbour is narrower, the column stops just past
+            # Act.c on that side, so its gate can be contacted next to us.
             other = owners.get(-side)
             reach = {side: rules.diffusion_end, -side: rules.diffusion_end}
             if other is not None and (other[0] > bottom or other[1] < top):
                 boxes.append(rect(x - rules.diffusion_end, max(bottom, other[0]),
                                   x + rules.diffusion_end, min(top, other[1])))
-                reach[-side] = 0
+                past = rules.activ_past_gate - (rules.column_pitch - rules.gate_length // 2)
+                reach[-side] = min(rules.diffusion_end, max(0, past))
             boxes.append(rect(x - reach[-1], bottom, x + reach[1], top))
     return boxes
 

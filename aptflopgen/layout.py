@@ -312,17 +312,33 @@ def fill_area(router, rules):
                 small = [polygon for polygon in merge_boxes(boxes) if polygon.area() * 1e6 < least]
                 if not small:
                     break
-                grown = False
                 for polygon in small:
-                    grown |= grow_piece(router, rules, layer, net, polygon)
-                if not grown:
-                    raise RouteError(net, f"a {layer} piece is under the least area and cannot grow")
+                    if not grow_piece(router, rules, layer, net, polygon, least):
+                        (x0, y0), _ = polygon.bounding_box()
+                        raise RouteError(net, f"a {layer} piece at ({x0:.3f}, {y0:.3f}) is under the least "
+                                              "area and cannot grow")
+            else:
+                raise RouteError(net, f"{layer} pieces still under the least area after six growth steps")
 
 
-def grow_piece(router, rules, layer, net, polygon):
+def grow_piece(router, rules, layer, net, polygon, least):
+    """First stretch the piece's box just enough on one side, then try a track step."""
     net_id = router.net_id[net]
     (x0, y0), (x1, y1) = polygon.bounding_box()
     box = rect(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000))
+    short = least - round(polygon.area() * 1e6)
+    checks = ((layer, rules.m1_space if layer == "m1" else rules.m2_space),)
+    if layer == "m1":
+        checks += (("rail", rules.m1_space_wide),)
+    for side in range(4):
+        length = box[3] - box[1] if side < 2 else box[2] - box[0]
+        step = rules.snap_up(-(-short // length))
+        grown = [(box[0] - step, box[1], box[0], box[3]), (box[2], box[1], box[2] + step, box[3]),
+                 (box[0], box[1] - step, box[2], box[1]), (box[0], box[3], box[2], box[3] + step)][side]
+        feature = Feature(layer, grown, net_id, checks)
+        if not router.blocked([feature], net_id) - {SELF}:
+            router.commit(net, [feature])
+            return True
     grid = router.grid
     nodes = [(column, row) for column, x in enumerate(grid.xs) for row, y in enumerate(grid.ys)
              if box[0] <= x <= box[2] and box[1] <= y <= box[3] and row not in grid.rails]

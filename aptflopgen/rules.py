@@ -41,6 +41,7 @@ DRC_ENTRIES = {
     "activ_width": ("Act_a", False),
     "activ_space": ("Act_b", False),
     "activ_area": ("Act_d", True),
+    "activ_past_gate": ("Act_c", False),
     "gate_length": ("Gat_a", False),
     "poly_width": ("Gat_a", False),
     "poly_space": ("Gat_b", False),

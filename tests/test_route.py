@@ -1,0 +1,85 @@
+import hashlib
+import os
+import subprocess
+import sys
+
+import pytest
+
+from aptflopgen import layout
+from aptflopgen.devices import Feature, STATIC, contact_features
+from aptflopgen.place import PlaceError
+from aptflopgen.route import Candidate, Grid, RouteError, Router, Terminal
+
+from conftest import ROOT, load
+
+CASES = ROOT / "tests/cases"
+
+
+def test_split_gate_without_pad_pair_names_slot(kit_rules):
+    cell = load(CASES / "split_no_pair.py")
+    with pytest.raises(PlaceError, match=r"split gate at slot \d+ \(B and C\)"):
+        layout.build(cell, kit_rules, pad_rounds=1, rounds=1)
+
+
+def walled_router(kit_rules, wall):
+    """Two contacts of net a, with a wall of fixed Metal1 across the cell between them
+    when wall is true, and a gap in the wall otherwise."""
+    pitch = kit_rules.column_pitch
+    xs = [300 + column * pitch for column in range(9)]
+    ys = [0] + [530 + row * kit_rules.track_pitch for row in range(17)] + [kit_rules.row_height]
+    grid = Grid(xs, ys, {0: "VSS", len(ys) - 1: "VDD"})
+    router = Router(kit_rules, grid, ["a", "b", "VDD", "VSS"], {}, xs[-1] + 300)
+    terminals = {"a": []}
+    for column in (1, 7):
+        x, y = xs[column], ys[9]
+        features = [feature for feature in contact_features(kit_rules, x, y, router.net_id["a"], 0)
+                    if feature.plane == "m1"]
+        terminals["a"].append(Terminal("a", f"contact at column {column}", [Candidate(("m1", column, 9), features)]))
+    router.terminals = terminals
+    top = ys[-2] if wall else ys[-4]
+    router.add_fixed("m1", (xs[4] - 80, ys[1] - 80, xs[4] + 80, top + 80), STATIC)
+    router.add_fixed("m2", (xs[4] - 100, ys[1] - 100, xs[4] + 100, top + 100), STATIC)
+    return router
+
+
+def test_unroutable_net_is_named(kit_rules):
+    router = walled_router(kit_rules, wall=True)
+    with pytest.raises(RouteError, match="cannot route net a"):
+        router.run(["a"], pad_rounds=2, rounds=2)
+
+
+def test_net_through_gap_routes(kit_rules):
+    router = walled_router(kit_rules, wall=False)
+    router.run(["a"], pad_rounds=2, rounds=2)
+    assert router.statistics.routing_rounds == 1
+
+
+@pytest.mark.parametrize("name", ["latch_master", "latch_slave"])
+def test_latch_alone_routes(kit_rules, name):
+    cell = load(CASES / f"{name}.py")
+    drawn = layout.build(cell, kit_rules)
+    assert drawn.report["sites"] * kit_rules.site_width == drawn.width
+
+
+SCRIPT = """
+import sys
+from aptflopgen import layout, rules
+sys.path.insert(0, "tests")
+from conftest import load
+r = rules.load()
+layout.write_gds(layout.build(load("cells/apt_dfsbp_1.py"), r), r, sys.argv[1])
+"""
+
+
+def test_builds_in_two_processes_are_equal(tmp_path):
+    runs = []
+    for seed in ("1", "2"):
+        path = tmp_path / f"build_{seed}.gds"
+        environment = dict(os.environ, PYTHONHASHSEED=seed)
+        runs.append((path, subprocess.Popen([sys.executable, "-c", SCRIPT, str(path)], cwd=ROOT,
+                                            env=environment)))
+    digests = []
+    for path, process in runs:
+        assert process.wait() == 0
+        digests.append(hashlib.sha256(path.read_bytes()).hexdigest())
+    assert digests[0] == digests[1]
