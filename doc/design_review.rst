@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan of the first release was read three times before design work, and
+once more after its changes. Each finding is kept here with the case that
+fails, its severity, what we changed and what covers it now. Rows whose part
+is not built yet stay open and have a row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Characterisation at about 1,000 transients a cell and corner takes CI past 60 minutes on 2 cores.
+     - high
+     - Several trials in each transient, a budget per cell and corner, constraints resolved to 10 %.
+     - Open: the characterisation benchmark on 2 cores (``release:characterisation_budget``).
+   * - 2
+     - An sg13_hv PMOS needs 0.62 um of NWell enclosure, so the hv balloon island does not fit the row.
+     - high
+     - DigiBnd over the hv cell, with the relaxed NW.c1 and NW.d1 in the rule table, proven first in DRC and LVS.
+     - Open: apt_srdfrtp_hv_1 is not drawn (``release:apt_srdfrtp_hv_1``).
+   * - 3
+     - The block's routers skip supply nets, so VDDR routed as a signal stays open at every retention cell.
+     - high
+     - VDDR built by the PDN step as Metal3 stripes with Via2 onto the cells' Metal2 strips.
+     - Open: the central block (``release:central_block``).
+   * - 4
+     - Two retention cells across a shared VSS rail put islands of different nets 0.78 um apart.
+     - high
+     - The VDDR pin is a full-width Metal2 strip on the VSS edge, so abutted islands join by drawing.
+     - Open: signoff abutment on the retention cells (``release:apt_srdfrtp_1``).
+   * - 5
+     - A master-side flop with its internal clock forced high in sleep passes the held node onto slave drains in the unpowered well.
+     - high
+     - The slave input gate is driven by CLK, not RETAIN.
+     - Open: the retention-leakage bench of apt_mrdfrtp_1.
+   * - 6
+     - Entering retention with CLK low gives the master a rising edge, so a counter advances once a sleep.
+     - high
+     - RETAIN rises and falls with CLK high, stated in the mode table and the block sequence.
+     - Open: the apt_mrdfrtp_1 sequence bench.
+   * - 7
+     - With reset on the slave only, Q returns to 1 after reset while Verilog and Liberty keep 0.
+     - high
+     - The master is reset through an always-on NOR of RESET_B and RETAIN.
+     - Open: signoff logic on apt_mrdfrtp_1.
+   * - 8
+     - A leakage bench with every input at 0 V takes the master-side flop out of retention and measures one state twice.
+     - medium
+     - Controls at their retention levels, each value stored through the real sequence, the held value checked at the end, 125 C run too.
+     - Open: the retention-leakage bench (``release:retention_leakage_bench``).
+   * - 9
+     - Save and restore within 250 ps at every corner are out of reach with devices that fit the island.
+     - high
+     - Binding rows of 1 ns (lv) and 5 ns (hv) with 20 fF on Q, stretch rows below them.
+     - Open: the save and restore benches.
+   * - 10
+     - apt_srdfrtp_1 cannot be drawn in 74.8 um2 with an island and two NW.b1 clearances.
+     - medium
+     - Area goal derived from the rule table, 84 um2 today.
+     - Open: signoff lvs area figure of apt_srdfrtp_1.
+   * - 11
+     - One Metal1 channel between the diffusions cannot carry the master-to-slave crossing.
+     - medium
+     - Metal1 over the diffusion and Metal2 inside every flop, with the blockage reported.
+     - The router and its tests; apt_dfsbp_1 drc and lvs in ``signoff/central.toml``; the build report's Metal2 split.
+   * - 12
+     - A kit buffer on RETAIN runs from the switched VDD, drops in sleep and clears apt_mrdfrtp_1 while the port never moved.
+     - high
+     - No buffers on SAVE, RESTORE and RETAIN, the nets don't-touch, and a script on the routed netlist that fails on any other terminal.
+     - Open: ``release:retention_port_check``, with a case whose netlist has a buffer on RETAIN.
+   * - 13
+     - A continuous VDDR Metal3 stripe over a VSS rail either shorts it to VSS at a strap crossing or drops the VSS stack, and LVS still passes through the substrate taps.
+     - high
+     - VDDR stripes broken at every strap column and fed by straps of their own, retention cells kept out of strap columns.
+     - Open: ``release:vddr_grid_trial``, requiring a VSS stack at every strap crossing.
+   * - 14
+     - apt_mrdfrtp_1 is cleared on wake when RESET_B is still low as RETAIN falls.
+     - medium
+     - RESET_B high before RETAIN falls and through RESTORE, in the mode table, the mixed sequence, the datasheet and the bench.
+     - Open: ``release:mrdfrtp_reset_order``, with a case releasing RESET_B late that must lose the state.
+   * - 15
+     - An island 0.9 um from a side edge is 0.9 um from a kit neighbour's VDD well, against 1.8 um of NW.b1.
+     - high
+     - Each island keeps NW.b1 plus the largest kit side overhang (2.1 um today, ``island_side_clearance`` in the rule table) from both edges.
+     - Open: ``release:island_abutment_trial``.
+   * - 16
+     - 150 transients a cell and corner is short, and slow-slew transients cost about four times the fast ones.
+     - high
+     - Budget in CPU seconds, transients fitted to their slews, searches seeded from neighbours, both data edges in one transient.
+     - Open: ``release:characterisation_budget``.
+   * - 17
+     - Antenna repair hangs a diode to the switched VDD on RETAIN, which clamps it in sleep.
+     - medium
+     - Antenna repair kept off the retention controls, and the netlist script fails on any extra terminal.
+     - Open: ``release:retention_port_check``, with a case that has a diode on RETAIN.
+   * - 18
+     - signoff's default neighbours overhang by 0.24 um, so an island placed for them fails beside sg13g2_o21ai_1 only in a block.
+     - medium
+     - The ``abuts`` list names the kit cells with the largest side overhang; a rule-table test that it is 0.30 um.
+     - Open: the ``abuts`` list and its rule-table test come with the next rule-table work.
+   * - 19
+     - A two-row trial block cannot hold the platform's straps and proves another grid than the full block uses.
+     - medium
+     - The trial uses the full core with retention cells across an interior VSS rail and beside both strap columns.
+     - Open: ``release:vddr_grid_trial``.
+   * - 20
+     - apt_edfrbp_1 and apt_dfsbp_1 need 140 to 240 CPU s a corner, mostly in slow-clock constraint searches.
+     - medium
+     - Fewer trial cycles for slow-clock searches, and the library sum projected from measured per-transient costs.
+     - Open: ``release:characterisation_budget``.
+   * - 21
+     - A flop clean in DRC and LVS is shut in a block: other Metal2 over CLK, a pin's own Metal2 written as OBS, and a Via1 pad near the edge against a decap.
+     - high
+     - A reserved Via1 landing on each signal pin with other Metal2 kept off its slide of half a track each way, pin Metal2 in the PIN, pin Metal1 0.18 um from the edges.
+     - The build's access report (``aptflopgen.lef.access``) and its tests; the routed block stays open (``central:routed``).
+   * - 22
+     - The internal net q_n and the port Q_N are one net in CDL, so LVS fails on device counts.
+     - medium
+     - The description check rejects names that differ only in case; the net is now q_pre.
+     - ``tests/test_netlist.py``; apt_dfsbp_1 lvs in ``signoff/central.toml``.
