@@ -9,10 +9,10 @@ import gdstk
 
 from . import devices as primitives
 from .devices import ACTIV_OWNER, Feature, poly_contact_features, contact_features, wire_feature
-from .geometry import area, centred, close_gaps, covered, merge_boxes, polygons_to_boxes, rect, to_polygon
+from .geometry import close_gaps, covered, merge_boxes, polygons_to_boxes, rect, to_polygon
 from .netlist import SUPPLIES
 from .place import PlaceError, place
-from .route import Candidate, Grid, PAD_OWNER, RouteError, Router, SELF, Terminal, candidate_conflicts
+from .route import Candidate, Grid, RouteError, Router, SELF, Terminal, candidate_conflicts
 
 POLY_GROUP = 10_000
 FIXED_TIME = datetime.datetime(2000, 1, 1)

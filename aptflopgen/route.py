@@ -1,9 +1,9 @@
 """Channel router for the inside of a cell.
 
-Contacts are chosen first, in legal sets, and stay fixed while the wires are
-negotiated on a grid of tracks (PathFinder). Places that stay congested make
-both wires and contacts dearer, so a pad round that chooses the contacts again
-can move them out of the way.
+Each net is joined by A* on a grid of tracks, and each of its terminals takes
+one of its legal contacts on the way, so contacts move with the wires. Nets
+negotiate for space as in PathFinder: sharing costs more every round, and the
+places that stay congested keep a history that every later round pays.
 """
 
 import heapq
@@ -25,7 +25,6 @@ PAD_HISTORY = 400
 MOVE_COST = 600
 PRESENT_START = 0.5
 PRESENT_GROWTH = 1.4
-PAD_OWNER = 1000
 SELF = -2
 ACCESS_SWEEP = 210          # half a Metal2 track pitch of the platform (0.42 um)
 
@@ -34,10 +33,6 @@ class RouteError(Exception):
     def __init__(self, net, reason):
         super().__init__(f"cannot route net {net}: {reason}")
         self.net = net
-
-
-class PadError(RouteError):
-    pass
 
 
 @dataclass
@@ -127,8 +122,8 @@ class Router:
     # legality
 
     def blocked(self, features, net_id):
-        """What lies too close: net ids (plus PAD_OWNER for contacts), STATIC for fixed
-        shapes, SELF for this net's own cuts or separate poly."""
+        """What lies too close: net ids, STATIC for fixed shapes, SELF for this net's
+        own cuts or separate poly."""
         return self.blocked_fixed(features, net_id) | self.blocked_wires(features, net_id)
 
     def blocked_fixed(self, features, net_id):
@@ -140,13 +135,7 @@ class Router:
             group = -100 if feature.plane in ("via1", "cont") else feature.owner
             for plane, space in feature.checks:
                 for owner in self.planes[plane].clashes(feature.box, space, group).tolist():
-                    if owner >= PAD_OWNER:
-                        # another net's contact cannot move in this pass, but a pad round can move it
-                        if owner - PAD_OWNER != net_id:
-                            found.add(owner)
-                        elif feature.plane in ("via1", "cont", "poly"):
-                            found.add(SELF)
-                    elif plane == "rail":
+                    if plane == "rail":
                         found.add(SELF if owner == net_id else STATIC)
                     elif owner == net_id:
                         found.add(SELF)
@@ -166,10 +155,7 @@ class Router:
         return found
 
     def boxes(self, plane, net_id):
-        found = self.planes[plane].boxes_of(net_id + PAD_OWNER)
-        if plane in self.wires:
-            found += self.wires[plane].boxes_of(net_id)
-        return found
+        return self.wires[plane].boxes_of(net_id) if plane in self.wires else []
 
     def entries(self, plane):
         found = [entry for entry in self.planes[plane].entries() if entry[2] != STATIC]
@@ -178,21 +164,6 @@ class Router:
         return found
 
     # contacts
-
-    def place_pads(self, chosen):
-        self.fixed_cache = {}
-        for plane in self.planes.values():
-            for net_id in range(len(self.net_names)):
-                plane.remove_owner(net_id + PAD_OWNER)
-        self.chosen = chosen
-        for (net, _), candidate in sorted(chosen.items(), key=lambda item: (item[0][0], item[0][1])):
-            self.put_pad(net, candidate.features)
-
-    def put_pad(self, net, features):
-        owner = self.net_id[net] + PAD_OWNER
-        for feature in features:
-            group = next(self.cut_ids) if feature.plane in ("via1", "cont") else feature.owner
-            self.planes[feature.plane].add(feature.box, group, owner)
 
     def landing_pad(self, pin, candidate):
         rules = self.rules
@@ -222,20 +193,6 @@ class Router:
             index, kept = best
             terminal = self.terminals[pin][index]
             self.terminals[pin][index] = Terminal(terminal.net, terminal.name, kept, terminal.slot, True)
-
-    def reserve_pins(self):
-        """Other nets' Metal2 keeps M2.b from each landing's Metal2 pad swept half a
-        track pitch each way."""
-        rules = self.rules
-        self.landings = {}
-        for (net, index), candidate in sorted(self.chosen.items(), key=lambda item: item[0]):
-            if not self.terminals[net][index].landing:
-                continue
-            x, y = self.grid.position(candidate.node)
-            keep = centred(x, y, rules.via1_m2_short + 2 * ACCESS_SWEEP, rules.via1_m2_long)
-            self.planes["keep"].add(keep, self.net_id[net], self.net_id[net] + PAD_OWNER)
-            self.landings[net] = (x, y)
-        self.fixed_cache = {}
 
     def places_near(self, box, space):
         grown = sweep_box(box, space)
@@ -484,7 +441,7 @@ class Router:
             for feature, node in zip(self.state[net].features, self.state[net].places):
                 for other in sorted(self.blocked([feature], net_id) - {SELF, STATIC}):
                     found[net].add(node)
-                    found[self.net_names[other % PAD_OWNER]].add(node)
+                    found[self.net_names[other]].add(node)
         return found
 
     def route_pass(self, order, rounds):
@@ -574,64 +531,3 @@ def candidate_conflicts(terminals):
                     conflicts[index].add(other)
                     conflicts[other].add(index)
     return flat, conflicts
-
-
-def assign_pads(rules, terminals, grid, history, previous=None, limit=200_000):
-    """One contact for each terminal, no two of them too close, at the least cost;
-    depth first with the most constrained terminal next and a count limit."""
-    keyed = {}
-    for net in sorted(terminals):
-        for index, terminal in enumerate(terminals[net]):
-            keyed[(net, index)] = terminal.candidates
-    flat, conflicts = candidate_conflicts(keyed)
-    by_terminal = defaultdict(list)
-    for index, (key, _) in enumerate(flat):
-        by_terminal[key].append(index)
-    cost = []
-    for key, candidate in flat:
-        x, y = grid.position(candidate.node)
-        near = [box for feature in candidate.features if feature.plane == "m1" for box in [feature.box]]
-        places = set()
-        for box in near:
-            grown = sweep_box(box, rules.m1_space)
-            places.update((layer, column, row) for column, cx in enumerate(grid.xs) if grown[0] <= cx <= grown[2]
-                          for row, cy in enumerate(grid.ys) if grown[1] <= cy <= grown[3] for layer in ("m1", "m2"))
-        moved = previous is not None and key in previous and previous[key].node != candidate.node
-        cost.append(candidate.cost + PAD_HISTORY * sum(history[place] for place in places) + MOVE_COST * moved)
-
-    keys = sorted(by_terminal)
-    for key in keys:
-        by_terminal[key].sort(key=lambda index: (cost[index], flat[index][1].node))
-    chosen = {}
-    banned = defaultdict(int)           # candidate -> count of chosen candidates that exclude it
-    steps = 0
-
-    def options(key):
-        return [index for index in by_terminal[key] if not banned[index]]
-
-    def solve():
-        nonlocal steps
-        open_keys = [key for key in keys if key not in chosen]
-        if not open_keys:
-            return True
-        key = min(open_keys, key=lambda item: (len(options(item)), item))
-        for index in options(key):
-            steps += 1
-            if steps > limit:
-                return False
-            chosen[key] = index
-            for other in conflicts[index]:
-                banned[other] += 1
-            if all(options(item) for item in open_keys if item != key) and solve():
-                return True
-            for other in conflicts[index]:
-                banned[other] -= 1
-            del chosen[key]
-        return False
-
-    if not solve():
-        empty = [key for key in keys if not by_terminal[key]]
-        where = empty[0] if empty else min((key for key in keys), key=lambda item: (len(by_terminal[item]), item))
-        terminal = terminals[where[0]][where[1]]
-        raise PadError(where[0], f"no legal set of contacts ({terminal.name}, {steps} steps)")
-    return {key: flat[index][1] for key, index in chosen.items()}

@@ -6,7 +6,7 @@ import sys
 import pytest
 
 from aptflopgen import layout
-from aptflopgen.devices import Feature, STATIC, contact_features
+from aptflopgen.devices import STATIC, contact_features
 from aptflopgen.place import PlaceError
 from aptflopgen.route import Candidate, Grid, RouteError, Router, Terminal
 

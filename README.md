@@ -40,7 +40,7 @@ The build (`python -m aptflopgen build [CELL ...]`) writes these files for each 
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which also lists each cell, bench and planted fault of the first release that is not built yet. signoff reads only the rows under central there, and the rows under release belong to the project, so they are removed by hand when their item lands.
 
-CI runs `.ci/run`. It installs the package, builds the cells, runs signoff on signoff/central.toml and fails on SIGNOFF FAIL or SIGNOFF ERROR, prints signoff/pending and runs the unit tests.
+CI runs `.ci/run`. It installs the package, builds the cells, fails when the committed CDL or LEF differs from the one just built, runs signoff on signoff/central.toml and fails on SIGNOFF FAIL or SIGNOFF ERROR, prints signoff/pending and runs the unit tests.
 
 ## Cells
 
@@ -48,10 +48,12 @@ The first release contains the cells below.
 
 | Cell | Function | Status |
 |---|---|---|
-| apt_dfsbp_1 | D flop with asynchronous set (active low), Q and Q_N | described |
+| apt_dfsbp_1 | D flop with asynchronous set (active low), Q and Q_N | drawn, no Liberty or Verilog yet |
 | apt_edfrbp_1 | D flop with data enable and asynchronous reset | planned |
 | apt_srdfrtp_1 | balloon retention flop with reset | planned |
 | apt_srdfrtp_hv_1 | balloon retention flop with an sg13_hv balloon latch | planned |
 | apt_dfsbp_2, apt_edfrbp_2, apt_srdfrtp_2 | drive-2 versions of the drive-1 cells | planned |
 | apt_sdfbp_1 | scan flop without reset | planned |
 | apt_mrdfrtp_1 | master-side retention flop | planned |
+
+apt_dfsbp_1 is 28 sites wide (13.44 um, 50.80 um2, against 52.62 um2 for sg13g2_dfrbp_1). In `make cells` its router closed in 87 routing rounds (3 pad rounds) and about 90 s of one core, and left 0 of the 32 vertical Metal2 tracks over the cell clear (7.70 um2 of horizontal and 2.57 um2 of vertical Metal2). `signoff run signoff/central.toml` passes its drc, lvs, abutment, lef, original, pex and rebuilt checks.
