@@ -176,7 +176,7 @@ def build(cell, rules, pad_rounds=PAD_ROUNDS, rounds=ROUTING_ROUNDS):
         router.add_rail(net, box)
 
     terminals = make_terminals(cell, rules, frame, placement, activ, gates, router)
-    check_split_gates(terminals, gates)
+    check_split_gates(terminals)
     router.terminals = terminals
     order = [net for net in SUPPLIES if net in terminals]
     order += sorted((net for net in terminals if net not in SUPPLIES),
@@ -200,11 +200,10 @@ def build(cell, rules, pad_rounds=PAD_ROUNDS, rounds=ROUTING_ROUNDS):
         "route_cpu_s": round(time.process_time() - started, 1),
         "landings_um": {pin: (x / 1000, y / 1000) for pin, (x, y) in sorted(router.landings.items())},
     }
-    layout.router = router
     return layout
 
 
-def check_split_gates(terminals, gates):
+def check_split_gates(terminals):
     """Each split gate slot needs one pair of pads that can stand together."""
     by_slot = defaultdict(list)
     for net, items in terminals.items():
@@ -306,7 +305,7 @@ def fill_area(router, rules):
         for net in router.net_names:
             net_id = router.net_id[net]
             for _ in range(6):
-                boxes = net_boxes(router, layer, net_id)
+                boxes = router.boxes(layer, net_id)
                 if layer == "m1" and net in SUPPLIES:
                     break
                 small = [polygon for polygon in merge_boxes(boxes) if polygon.area() * 1e6 < least]
@@ -358,10 +357,6 @@ def grow_piece(router, rules, layer, net, polygon, least):
     return False
 
 
-def net_boxes(router, plane, net_id):
-    return router.boxes(plane, net_id)
-
-
 def poly_shapes(router):
     """Each gate's line with its pads, notches under Gat.b filled."""
     groups = defaultdict(list)
@@ -400,7 +395,7 @@ def draw(layout, rules, frame, router, activ, gates, taps, rails, placement):
     for plane, layer, space in (("m1", "metal1", rules.m1_space), ("m2", "metal2", rules.m2_space)):
         for net in router.net_names:
             net_id = router.net_id[net]
-            boxes = net_boxes(router, plane, net_id)
+            boxes = router.boxes(plane, net_id)
             if plane == "m1" and net in rails:
                 boxes.append(rails[net])
             if not boxes:

@@ -181,9 +181,8 @@ class Router:
                 kept = []
                 for candidate in terminal.candidates:
                     pad = self.landing_pad(pin, candidate)
+                    # blocked() also keeps a pin's Metal1 twice margin_metal1 from the side edges
                     if self.blocked([pad], net_id) & {STATIC, SELF}:
-                        continue
-                    if pad.box[0] < self.rules.margin_metal1 or pad.box[2] > self.width - self.rules.margin_metal1:
                         continue
                     kept.append(Candidate(candidate.node, candidate.features + [pad], candidate.cost))
                 if kept and (best is None or len(kept) > len(best[1])):
