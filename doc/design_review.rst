@@ -104,7 +104,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - signoff's default neighbours overhang by 0.24 um, so an island placed for them fails beside sg13g2_o21ai_1 only in a block.
      - medium
      - The ``abuts`` list names the kit cells with the largest side overhang; a rule-table test that it is 0.30 um.
-     - Open: the ``abuts`` list and its rule-table test come with the next rule-table work.
+     - Open: ``release:abuts_list``.
    * - 19
      - A two-row trial block cannot hold the platform's straps and proves another grid than the full block uses.
      - medium
