@@ -4,6 +4,8 @@ Each net is joined by A* on a grid of tracks, and each of its terminals takes
 one of its legal contacts on the way, so contacts move with the wires. Nets
 negotiate for space as in PathFinder: sharing costs more every round, and the
 places that stay congested keep a history that every later round pays.
+Only metal is negotiated: a contact whose cut or poly comes too near another
+net's cut or poly never stands.
 """
 
 import heapq
@@ -153,6 +155,20 @@ class Router:
                 for owner in self.wires[plane].clashes(feature.box, space, group).tolist():
                     found.add(SELF if owner == net_id else owner)
         return found
+
+    def cut_or_poly_clash(self, features, net_id):
+        """Whether a contact cut or poly shape lies too near another net's cut or poly."""
+        for feature in features:
+            if feature.plane not in ("poly", "cont"):
+                continue
+            group = -100 if feature.plane == "cont" else feature.owner
+            for plane, space in feature.checks:
+                if plane not in ("poly", "cont"):
+                    continue
+                owners = self.wires[plane].clashes(feature.box, space, group).tolist()
+                if any(owner != net_id for owner in owners):
+                    return True
+        return False
 
     def boxes(self, plane, net_id):
         return self.wires[plane].boxes_of(net_id) if plane in self.wires else []
@@ -315,6 +331,8 @@ class Router:
             return None
         blockers = cached | self.blocked_wires(candidate.features, net_id)
         if blockers & {STATIC, SELF}:
+            return None
+        if self.cut_or_poly_clash(candidate.features, net_id):
             return None
         previous = self.chosen.get(key)
         moved = previous is not None and previous.node != candidate.node

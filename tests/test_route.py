@@ -6,7 +6,7 @@ import sys
 import pytest
 
 from aptflopgen import layout
-from aptflopgen.devices import STATIC, contact_features
+from aptflopgen.devices import STATIC, contact_features, poly_contact_features
 from aptflopgen.place import PlaceError
 from aptflopgen.route import Candidate, Grid, RouteError, Router, Terminal
 
@@ -83,3 +83,21 @@ def test_builds_in_two_processes_are_equal(tmp_path):
         assert process.wait() == 0
         digests.append(hashlib.sha256(path.read_bytes()).hexdigest())
     assert digests[0] == digests[1]
+
+
+def test_poly_pad_beside_other_net_is_hard(kit_rules):
+    """Another net's gate pad one nanometre nearer than Gat.b clashes in poly and never
+    stands; at Gat.b it is clear."""
+    pitch = kit_rules.column_pitch
+    xs = [300 + column * pitch for column in range(9)]
+    ys = [0] + [530 + row * kit_rules.track_pitch for row in range(17)] + [kit_rules.row_height]
+    router = Router(kit_rules, Grid(xs, ys, {0: "VSS", len(ys) - 1: "VDD"}), ["a", "b", "VDD", "VSS"], {},
+                    xs[-1] + 300)
+    line = (ys[3], ys[12])
+    router.commit("a", poly_contact_features(kit_rules, xs[2], 130, line, xs[2], ys[8], router.net_id["a"], 7, 0))
+    for gap, hard in ((kit_rules.poly_space, False), (kit_rules.poly_space - 1, True)):
+        x = xs[2] + kit_rules.poly_pad + gap
+        features = poly_contact_features(kit_rules, x, 130, line, x, ys[8], router.net_id["b"], 8, 0)
+        router.terminals = {"b": [Terminal("b", "gate", [Candidate(("m1", 4, 8), features)])]}
+        assert router.cut_or_poly_clash(features, router.net_id["b"]) is hard
+        assert (router.candidate_price("b", ("b", 0), 0) is None) is hard
