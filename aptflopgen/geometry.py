@@ -1,7 +1,9 @@
 """Rectangles in integer nanometres, the spacing planes of the router, and polygon helpers."""
 
-import numpy as np
+from collections import defaultdict
+
 import gdstk
+import numpy as np
 
 FREE = -1
 
@@ -25,48 +27,62 @@ def to_polygon(box, layer, datatype):
 
 class Plane:
     """Rectangles of one layer for spacing queries. Shapes of one group may touch;
-    the owner is the net that drew a shape, or STATIC."""
+    the owner is the net that drew a shape, or STATIC. Shapes are filed in square
+    bins so that a query reads only the shapes near it; they keep the order they
+    were added in."""
 
-    def __init__(self, name, capacity=1024):
+    BIN = 640
+
+    def __init__(self, name):
         self.name = name
-        self.boxes = np.zeros((capacity, 4), dtype=np.int64)
-        self.groups = np.zeros(capacity, dtype=np.int64)
-        self.owners = np.zeros(capacity, dtype=np.int64)
-        self.count = 0
+        self.shapes = []            # (box, group, owner), None once removed
+        self.bins = defaultdict(list)
+        self.by_owner = defaultdict(list)
+        self.removed = 0
 
     def add(self, box, group, owner):
-        if self.count == len(self.owners):
-            self.boxes = np.concatenate([self.boxes, np.zeros_like(self.boxes)])
-            self.groups = np.concatenate([self.groups, np.zeros_like(self.groups)])
-            self.owners = np.concatenate([self.owners, np.zeros_like(self.owners)])
-        self.boxes[self.count] = box
-        self.groups[self.count] = group
-        self.owners[self.count] = owner
-        self.count += 1
+        index = len(self.shapes)
+        self.shapes.append((tuple(box), group, owner))
+        self.by_owner[owner].append(index)
+        size = self.BIN
+        for column in range(box[0] // size, box[2] // size + 1):
+            for row in range(box[1] // size, box[3] // size + 1):
+                self.bins[column, row].append(index)
 
     def remove_owner(self, owner):
-        live = self.owners[:self.count] != owner
-        kept = int(live.sum())
-        self.boxes[:kept] = self.boxes[:self.count][live]
-        self.groups[:kept] = self.groups[:self.count][live]
-        self.owners[:kept] = self.owners[:self.count][live]
-        self.count = kept
+        for index in self.by_owner.pop(owner, ()):
+            self.shapes[index] = None
+            self.removed += 1
+        if self.removed > len(self.shapes) // 2:
+            kept = [shape for shape in self.shapes if shape is not None]
+            self.shapes, self.bins, self.by_owner, self.removed = [], defaultdict(list), defaultdict(list), 0
+            for box, group, shape_owner in kept:
+                self.add(box, group, shape_owner)
 
     def clashes(self, box, space, group):
-        """Owners of shapes of other groups closer than space to box, corners taken square."""
-        boxes = self.boxes[:self.count]
-        hit = ((boxes[:, 0] < box[2] + space) & (boxes[:, 2] > box[0] - space)
-               & (boxes[:, 1] < box[3] + space) & (boxes[:, 3] > box[1] - space)
-               & (self.groups[:self.count] != group))
-        return self.owners[:self.count][hit]
+        """Owners of shapes of other groups closer than space to box, corners taken square;
+        an owner may come more than once."""
+        x0, y0, x1, y1 = box[0] - space, box[1] - space, box[2] + space, box[3] + space
+        size = self.BIN
+        found = []
+        shapes = self.shapes
+        bins = self.bins
+        for column in range(x0 // size, x1 // size + 1):
+            for row in range(y0 // size, y1 // size + 1):
+                for index in bins.get((column, row), ()):
+                    shape = shapes[index]
+                    if shape is None:
+                        continue
+                    (a0, b0, a1, b1), other_group, owner = shape
+                    if a0 < x1 and a1 > x0 and b0 < y1 and b1 > y0 and other_group != group:
+                        found.append(owner)
+        return found
 
     def boxes_of(self, owner):
-        boxes = self.boxes[:self.count][self.owners[:self.count] == owner]
-        return [tuple(int(value) for value in row) for row in boxes]
+        return [self.shapes[index][0] for index in self.by_owner.get(owner, ())]
 
     def entries(self):
-        return [(tuple(int(value) for value in self.boxes[index]), int(self.groups[index]), int(self.owners[index]))
-                for index in range(self.count)]
+        return [shape for shape in self.shapes if shape is not None]
 
 
 def polygons_to_boxes(polygons):

@@ -104,6 +104,7 @@ class Router:
                        ("m1", "m2", "via1", "cont", "poly", "activ", "rail", "keep")}
         self.wires = {name: Plane(name) for name in ("m1", "m2", "via1", "cont", "poly", "keep")}
         self.fixed_cache = {}
+        self.move_cache = {}
         self.cut_ids = itertools.count(1_000_000)
         self.history = defaultdict(int)
         self.state = {name: NetState() for name in self.net_names}
@@ -136,7 +137,7 @@ class Router:
                     found.add(STATIC)
             group = -100 if feature.plane in ("via1", "cont") else feature.owner
             for plane, space in feature.checks:
-                for owner in self.planes[plane].clashes(feature.box, space, group).tolist():
+                for owner in self.planes[plane].clashes(feature.box, space, group):
                     if plane == "rail":
                         found.add(SELF if owner == net_id else STATIC)
                     elif owner == net_id:
@@ -152,7 +153,7 @@ class Router:
             for plane, space in feature.checks:
                 if plane not in self.wires:
                     continue
-                for owner in self.wires[plane].clashes(feature.box, space, group).tolist():
+                for owner in self.wires[plane].clashes(feature.box, space, group):
                     found.add(SELF if owner == net_id else owner)
         return found
 
@@ -165,7 +166,7 @@ class Router:
             for plane, space in feature.checks:
                 if plane not in ("poly", "cont"):
                     continue
-                owners = self.wires[plane].clashes(feature.box, space, group).tolist()
+                owners = self.wires[plane].clashes(feature.box, space, group)
                 if any(owner != net_id for owner in owners):
                     return True
         return False
@@ -232,6 +233,14 @@ class Router:
         self.state[net] = NetState()
 
     def moves(self, node, net):
+        """Steps from node as (neighbour, edge key, base cost), the same every round."""
+        found = self.move_cache.get((node, net))
+        if found is None:
+            found = list(self.steps(node, net))
+            self.move_cache[node, net] = found
+        return found
+
+    def steps(self, node, net):
         layer, column, row = node
         rails = self.grid.rails
         xa, ya = self.grid.position(node)
@@ -280,9 +289,15 @@ class Router:
         order = itertools.count()
         points = sorted({self.grid.position(node) for node in targets})
 
+        near = {}
+
         def estimate(node):
-            x, y = self.grid.position(node)
-            return min(abs(x - tx) + abs(y - ty) for tx, ty in points)
+            place = node[1:]
+            found = near.get(place)
+            if found is None:
+                x, y = self.grid.position(node)
+                found = near[place] = min(abs(x - tx) + abs(y - ty) for tx, ty in points)
+            return found
 
         heap = []
         best = {}
