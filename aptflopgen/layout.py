@@ -136,7 +136,7 @@ def diffusion_pieces(placement, kind):
     return pieces
 
 
-def build(cell, rules, pad_rounds=PAD_ROUNDS, rounds=ROUTING_ROUNDS):
+def build(cell, rules, pad_rounds=PAD_ROUNDS, rounds=ROUTING_ROUNDS, seed=0):
     started = time.process_time()
     check_sizes(rules, cell)
     placement = place(cell)
@@ -181,7 +181,7 @@ def build(cell, rules, pad_rounds=PAD_ROUNDS, rounds=ROUTING_ROUNDS):
     order = [net for net in SUPPLIES if net in terminals]
     order += sorted((net for net in terminals if net not in SUPPLIES),
                     key=lambda net: (-len(terminals[net]), net))
-    router.run(order, pad_rounds, rounds)
+    router.run(order, pad_rounds, rounds, seed)
 
     add_contacts(router, rules, frame)
     fill_area(router, rules)

@@ -476,16 +476,17 @@ class Router:
                     found[self.net_names[other]].add(node)
         return found
 
-    def route_pass(self, order, rounds):
+    def route_pass(self, order, rounds, seed=0):
         """Negotiated routing of every net, every round; a terminal that finds no path
         counts as congested at each of its contact places."""
         self.present = PRESENT_START
         clashing = {}
         for _ in range(rounds):
             self.statistics.routing_rounds += 1
-            # a fixed seed a round, so nets take turns going first and builds repeat
+            # a fixed seed a round, so nets take turns going first and builds repeat;
+            # seed picks another series of turns (a build has at most a few hundred rounds)
             turn = list(order)
-            random.Random(self.statistics.routing_rounds).shuffle(turn)
+            random.Random(1000 * seed + self.statistics.routing_rounds).shuffle(turn)
             shut = defaultdict(set)
             for net in turn:
                 self.rip_up(net)
@@ -505,7 +506,7 @@ class Router:
             self.present *= PRESENT_GROWTH
         return clashing
 
-    def run(self, order, pad_rounds, rounds):
+    def run(self, order, pad_rounds, rounds, seed=0):
         """Pad rounds: negotiation from a fresh start of the present cost, keeping the
         history of every earlier round, so contacts and wires both move off the places
         that stay congested."""
@@ -513,7 +514,7 @@ class Router:
         clashing = {}
         for _ in range(pad_rounds):
             self.statistics.pad_rounds += 1
-            clashing = self.route_pass(order, rounds)
+            clashing = self.route_pass(order, rounds, seed)
             self.statistics.clashes.append(sorted((net, sorted(places)) for net, places in clashing.items()))
             if not clashing:
                 return

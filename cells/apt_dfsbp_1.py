@@ -40,12 +40,15 @@ devices = [
 
 # Every column is a full gate (one poly line and one contact for its PMOS and
 # NMOS), which costs seven diffusion breaks against three for split gates but
-# leaves the router far fewer contacts to place. The spare slots give the
+# leaves the router far fewer contacts to place. The spare slot at the left
+# edge gives the CLK pin's Via1 landing and the two clock nets room there: with
+# it placed after P12 instead, the router closed for one of six seeds of its net
+# order, and with it here for eight of eight. The spare before P8 gives the
 # master-to-slave crossing room.
 spare = (None, None)
 columns = [
-    ("P0", "N0"), ("P1", "N1"), ("P2", "N2"), ("P3", "N4"), ("P4", "N3"), ("P5", "N5"), ("P6", "N6"), ("P7", "N7"),
-    spare, ("P8", "N10"), ("P11", "N8"), ("P12", "N11"), spare, ("P10", "N12"), ("P9", "N9"), ("P13", "N13"),
+    spare, ("P0", "N0"), ("P1", "N1"), ("P2", "N2"), ("P3", "N4"), ("P4", "N3"), ("P5", "N5"), ("P6", "N6"), ("P7", "N7"),
+    spare, ("P8", "N10"), ("P11", "N8"), ("P12", "N11"), ("P10", "N12"), ("P9", "N9"), ("P13", "N13"),
     ("P14", "N14"), ("P15", "N15"),
 ]
 

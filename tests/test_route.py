@@ -61,6 +61,14 @@ def test_latch_alone_routes(kit_rules, name):
     assert drawn.report["sites"] * kit_rules.site_width == drawn.width
 
 
+def test_flop_closes_with_another_series_of_turns(kit_rules):
+    """The net order of each round comes from a seed; the flop must not depend on the
+    one series the build uses."""
+    cell = load(ROOT / "cells/apt_dfsbp_1.py")
+    drawn = layout.build(cell, kit_rules, seed=4)
+    assert drawn.report["sites"] == 28
+
+
 SCRIPT = """
 import sys
 from aptflopgen import layout, rules

@@ -56,4 +56,4 @@ The first release contains the cells below.
 | apt_sdfbp_1 | scan flop without reset | planned |
 | apt_mrdfrtp_1 | master-side retention flop | planned |
 
-apt_dfsbp_1 is 28 sites wide (13.44 um, 50.80 um2, against 52.62 um2 for sg13g2_dfrbp_1). In `make cells` its router closed in 87 routing rounds (3 pad rounds) and about 90 s of one core, and left 0 of the 32 vertical Metal2 tracks over the cell clear (7.70 um2 of horizontal and 2.57 um2 of vertical Metal2). `signoff run signoff/central.toml` passes its drc, lvs, abutment, lef, original, pex and rebuilt checks.
+apt_dfsbp_1 is 28 sites wide (13.44 um, 50.80 um2, against 52.62 um2 for sg13g2_dfrbp_1). In `make cells` its router closed in 15 routing rounds (1 pad round) and about 11 s of one core, and left 1 of the 32 vertical Metal2 tracks over the cell clear (5.22 um2 of horizontal and 4.31 um2 of vertical Metal2). Routed again with each of the seeds 0 to 7 of the net order (the series of turns the nets take, `layout.build(cell, rules, seed=N)`) and with four other cost settings (history weight 200 and 800, present cost growth 1.25 and 1.6, edited into a copy of aptflopgen/route.py), it closed every time, in 9 to 61 s of one core; with its left spare slot placed after P12 instead, it closed for one seed of six. tests/test_route.py routes it with seed 4. `signoff run signoff/central.toml` passes its drc, lvs, abutment, lef, original, pex and rebuilt checks.
