@@ -17,6 +17,13 @@ class Feature:
     checks: tuple  # (plane, space) pairs
 
 
+def metal_checks(rules, layer):
+    """The spacings a Metal1 or Metal2 shape keeps from other nets."""
+    if layer == "m1":
+        return (("m1", rules.m1_space), ("rail", rules.m1_space_wide))
+    return (("m2", rules.m2_space),)
+
+
 def contact_features(rules, x, y, net, cut_owner, on_poly=False):
     cut = centred(x, y, rules.cont_size, rules.cont_size)
     pad = centred(x, y, rules.cont_size + 2 * rules.m1_enclose_cont, rules.m1_pad_long)
@@ -26,7 +33,7 @@ def contact_features(rules, x, y, net, cut_owner, on_poly=False):
         cut_checks = (("cont", rules.cont_space), ("poly", rules.cont_space_poly))
     return [
         Feature("cont", cut, cut_owner, cut_checks),
-        Feature("m1", pad, net, (("m1", rules.m1_space), ("rail", rules.m1_space_wide))),
+        Feature("m1", pad, net, metal_checks(rules, "m1")),
     ]
 
 
@@ -36,22 +43,17 @@ def via1_features(rules, x, y, net, cut_owner):
     upper = centred(x, y, rules.via1_m2_short, rules.via1_m2_long)
     return [
         Feature("via1", cut, cut_owner, (("via1", rules.via1_space),)),
-        Feature("m1", lower, net, (("m1", rules.m1_space), ("rail", rules.m1_space_wide))),
-        Feature("m2", upper, net, (("m2", rules.m2_space),)),
+        Feature("m1", lower, net, metal_checks(rules, "m1")),
+        Feature("m2", upper, net, metal_checks(rules, "m2")),
     ]
 
 
 def wire_feature(rules, layer, x0, y0, x1, y1, net):
-    if layer == "m1":
-        half = rules.m1_width // 2
-        checks = (("m1", rules.m1_space), ("rail", rules.m1_space_wide))
-    else:
-        half = rules.m2_width // 2
-        checks = (("m2", rules.m2_space),)
+    half = (rules.m1_width if layer == "m1" else rules.m2_width) // 2
     # ends in either order, so a leftward or downward step is not shrunk to a sliver
     left, right = sorted((x0, x1))
     low, high = sorted((y0, y1))
-    return Feature(layer, (left - half, low - half, right + half, high + half), net, checks)
+    return Feature(layer, (left - half, low - half, right + half, high + half), net, metal_checks(rules, layer))
 
 
 def poly_contact_features(rules, gate_x, gate_length, line, x, y, net, poly_owner, cut_owner):

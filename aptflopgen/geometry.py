@@ -20,6 +20,11 @@ def area(box):
     return (box[2] - box[0]) * (box[3] - box[1])
 
 
+def too_close(a, b, space):
+    """Closer than space, corners taken square, as the spacing planes take them."""
+    return a[0] < b[2] + space and a[2] > b[0] - space and a[1] < b[3] + space and a[3] > b[1] - space
+
+
 def to_polygon(box, layer, datatype):
     x0, y0, x1, y1 = box
     return gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=layer, datatype=datatype)

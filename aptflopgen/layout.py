@@ -8,11 +8,11 @@ from dataclasses import dataclass, field
 import gdstk
 
 from . import devices as primitives
-from .devices import ACTIV_OWNER, Feature, poly_contact_features, contact_features, wire_feature
+from .devices import ACTIV_OWNER, Feature, contact_features, metal_checks, poly_contact_features, wire_feature
 from .geometry import close_gaps, covered, merge_boxes, polygons_to_boxes, rect, to_polygon
 from .netlist import SUPPLIES
 from .place import PlaceError, place
-from .route import Candidate, Grid, RouteError, Router, SELF, Terminal, candidate_conflicts
+from .route import Candidate, Grid, RouteError, Router, SELF, Terminal, can_stand_together
 
 POLY_GROUP = 10_000
 FIXED_TIME = datetime.datetime(2000, 1, 1)
@@ -213,11 +213,8 @@ def check_split_gates(terminals):
     for slot, pair in sorted(by_slot.items()):
         if len(pair) != 2:
             continue
-        flat, conflicts = candidate_conflicts({(0, 0): pair[0].candidates, (1, 0): pair[1].candidates})
-        count = len(pair[0].candidates)
-        legal = any(second not in conflicts[first] for first in range(count)
-                    for second in range(count, len(flat)))
-        if not legal:
+        if not any(can_stand_together(first, second)
+                   for first in pair[0].candidates for second in pair[1].candidates):
             nets = " and ".join(sorted(terminal.net for terminal in pair))
             raise PlaceError(f"split gate at slot {slot} ({nets}) has no legal pad pair")
 
@@ -326,9 +323,7 @@ def grow_piece(router, rules, layer, net, polygon, least):
     (x0, y0), (x1, y1) = polygon.bounding_box()
     box = rect(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000))
     short = least - round(polygon.area() * 1e6)
-    checks = ((layer, rules.m1_space if layer == "m1" else rules.m2_space),)
-    if layer == "m1":
-        checks += (("rail", rules.m1_space_wide),)
+    checks = metal_checks(rules, layer)
     for side in range(4):
         length = box[3] - box[1] if side < 2 else box[2] - box[0]
         step = rules.snap_up(-(-short // length))
@@ -403,8 +398,7 @@ def draw(layout, rules, frame, router, activ, gates, taps, rails, placement):
             polygons = close_gaps(boxes, space)
             filled = polygons_to_boxes(polygons)
             for box in filled:
-                feature = Feature(plane, box, net_id, ((plane, space),) + ((("rail", rules.m1_space_wide),)
-                                                                          if plane == "m1" else ()))
+                feature = Feature(plane, box, net_id, metal_checks(rules, plane))
                 if router.blocked([feature], net_id) - {SELF}:
                     raise RouteError(net, f"closing a gap on {layer} comes too near another net at {box}")
             layout.metal[(layer, net)] = filled

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from .geometry import area, covered, polygons_to_boxes
+from .geometry import area, covered, polygons_to_boxes, too_close
 from .netlist import SUPPLIES
 
 # Vertical Metal2 tracks of the platform (make_tracks.tcl, Metal2 x pitch and offset)
@@ -465,11 +465,6 @@ def landing_columns(drawn, port, rules):
     return join([run for _, legal, _ in landing_rows(drawn, port, rules) for run in legal], rules.grid)
 
 
-def too_near(box, other, space):
-    return (box[0] < other[2] + space and other[0] < box[2] + space
-            and box[1] < other[3] + space and other[1] < box[3] + space)
-
-
 def landing_legal(drawn, port, rules, x, y):
     """One landing by the rule itself, shape by shape."""
     half_cut = rules.via1_size // 2
@@ -488,14 +483,14 @@ def landing_legal(drawn, port, rules, x, y):
         for name, shapes in others:
             for box in shapes.metal1:
                 wide = name in SUPPLIES and min(box[2] - box[0], box[3] - box[1]) > rules.m1_wide_width
-                if too_near(pad, box, rules.m1_space_wide if wide else rules.m1_space):
+                if too_close(pad, box, rules.m1_space_wide if wide else rules.m1_space):
                     return False
         return True
 
     def metal2_clear(pad):
-        return not any(too_near(pad, box, rules.m2_space) for _, shapes in others for box in shapes.metal2)
+        return not any(too_close(pad, box, rules.m2_space) for _, shapes in others for box in shapes.metal2)
 
-    if any(too_near(cut, box, rules.via1_space) for _, shapes in others for box in shapes.via1):
+    if any(too_close(cut, box, rules.via1_space) for _, shapes in others for box in shapes.via1):
         return False
     return (any(metal1_clear(pad) for pad in pads(rules.via1_m1_long, rules.via1_m1_short))
             and any(metal2_clear(pad) for pad in pads(rules.via1_m2_long, rules.via1_m2_short)))
@@ -509,7 +504,7 @@ def slide_run(drawn, port, rules, x, y):
 
     def clear(centre):
         pad = (centre - half_width, y - half_height, centre + half_width, y + half_height)
-        return 0 <= centre <= drawn.width and not any(too_near(pad, box, rules.m2_space) for box in others)
+        return 0 <= centre <= drawn.width and not any(too_close(pad, box, rules.m2_space) for box in others)
 
     if not clear(x):
         return None

@@ -14,10 +14,8 @@ import random
 from collections import defaultdict
 from dataclasses import dataclass, field
 
-import numpy as np
-
-from .devices import Feature, STATIC, via1_features, wire_feature
-from .geometry import Plane, centred
+from .devices import Feature, STATIC, metal_checks, via1_features, wire_feature
+from .geometry import Plane, centred, too_close
 
 COST_M2_VERTICAL = 2.0
 COST_M2_HORIZONTAL = 4.0
@@ -83,11 +81,6 @@ class Statistics:
 
 def sweep_box(box, space):
     return (box[0] - space, box[1] - space, box[2] + space, box[3] + space)
-
-
-def too_close(a, b, space):
-    """Corners taken square, as the spacing planes take them."""
-    return a[0] < b[2] + space and a[2] > b[0] - space and a[1] < b[3] + space and a[3] > b[1] - space
 
 
 class Router:
@@ -186,7 +179,7 @@ class Router:
         rules = self.rules
         x, y = self.grid.position(candidate.node)
         return Feature("m1", centred(x, y, rules.via1_m1_short, rules.via1_m1_long), self.net_id[pin],
-                       (("m1", rules.m1_space), ("rail", rules.m1_space_wide)))
+                       metal_checks(rules, "m1"))
 
     def prepare_landings(self):
         """Each signal pin gets a Via1 landing on the contacts of one of its terminals,
@@ -476,6 +469,13 @@ class Router:
                     found[self.net_names[other]].add(node)
         return found
 
+    def congest(self, clashing, weight):
+        """Every later round pays more for the places that clashed."""
+        for places in clashing.values():
+            for place in places:
+                if place is not None:
+                    self.history[place] += weight
+
     def route_pass(self, order, rounds, seed=0):
         """Negotiated routing of every net, every round; a terminal that finds no path
         counts as congested at each of its contact places."""
@@ -499,10 +499,7 @@ class Router:
             self.statistics.trace.append(sum(len(places) for places in clashing.values()))
             if not clashing:
                 return {}
-            for places in clashing.values():
-                for place in places:
-                    if place is not None:
-                        self.history[place] += 1
+            self.congest(clashing, 1)
             self.present *= PRESENT_GROWTH
         return clashing
 
@@ -518,49 +515,30 @@ class Router:
             self.statistics.clashes.append(sorted((net, sorted(places)) for net, places in clashing.items()))
             if not clashing:
                 return
-            for places in clashing.values():
-                for place in places:
-                    if place is not None:
-                        self.history[place] += 2
+            self.congest(clashing, 2)
         worst = max(sorted(clashing), key=lambda net: len(clashing[net]))
         raise RouteError(worst, f"still clashes after {pad_rounds} pad rounds of {rounds} routing rounds "
                                 f"at {sorted(clashing[worst])}")
 
 
-# Contact choice
+# Split gates
 
-PLANE_CODES = {"m1": 0, "cont": 1, "poly": 2}
+PAD_PLANES = ("m1", "cont", "poly")
 
 
-def candidate_conflicts(terminals):
-    """For every candidate, the candidates of other terminals it cannot stand beside."""
-    flat = []
-    for key in sorted(terminals):
-        for candidate in terminals[key]:
-            flat.append((key, candidate))
-    rows = []
-    for index, (key, candidate) in enumerate(flat):
-        for feature in candidate.features:
-            if feature.plane in PLANE_CODES:
-                rows.append((index, PLANE_CODES[feature.plane], feature.owner, *feature.box))
-    table = np.array(rows, dtype=np.int64)
-    owners = {key: index for index, key in enumerate(sorted({key for key, _ in flat}))}
-    terminal_of = np.array([owners[key] for key, _ in flat], dtype=np.int64)
-    conflicts = [set() for _ in flat]
-    for index, (key, candidate) in enumerate(flat):
-        for feature in candidate.features:
+def can_stand_together(first, second):
+    """Whether two contacts of different terminals keep every Metal1, cut and poly
+    spacing from each other; shapes of one owner may touch."""
+    for a, b in ((first, second), (second, first)):
+        for feature in a.features:
             for plane, space in feature.checks:
-                if plane not in PLANE_CODES:
+                if plane not in PAD_PLANES:
                     continue
-                box = feature.box
-                hit = ((table[:, 1] == PLANE_CODES[plane])
-                       & (table[:, 3] < box[2] + space) & (table[:, 5] > box[0] - space)
-                       & (table[:, 4] < box[3] + space) & (table[:, 6] > box[1] - space))
-                if feature.plane in ("m1", "poly"):
-                    hit &= table[:, 2] != feature.owner
-                others = table[hit, 0]
-                others = others[terminal_of[others] != terminal_of[index]]
-                for other in others.tolist():
-                    conflicts[index].add(other)
-                    conflicts[other].add(index)
-    return flat, conflicts
+                for other in b.features:
+                    if other.plane != plane:
+                        continue
+                    if feature.plane in ("m1", "poly") and other.owner == feature.owner:
+                        continue
+                    if too_close(feature.box, other.box, space):
+                        return False
+    return True

@@ -21,6 +21,12 @@ def test_split_gate_without_pad_pair_names_slot(kit_rules):
         layout.build(cell, kit_rules, pad_rounds=1, rounds=1)
 
 
+def test_split_gate_with_pad_pair_routes(kit_rules):
+    cell = load(CASES / "split_with_pair.py")
+    drawn = layout.build(cell, kit_rules)
+    assert drawn.report["sites"] == 5
+
+
 def walled_router(kit_rules, wall):
     """Two contacts of net a, with a wall of fixed Metal1 across the cell between them
     when wall is true, and a gap in the wall otherwise."""
