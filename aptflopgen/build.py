@@ -8,10 +8,11 @@ from pathlib import Path
 from . import layout, lef, netlist, rules as rule_table
 from .lef import LefError
 from .netlist import DescriptionError
+from .place import PlaceError
 from .route import RouteError
 from .rules import RuleError
 
-FAILURES = (RuleError, DescriptionError, RouteError, LefError, OSError)
+FAILURES = (RuleError, DescriptionError, PlaceError, RouteError, LefError, OSError)
 SHOWN = {"width_um", "area_um2", "metal2_um2"}
 
 
@@ -31,17 +32,20 @@ def describe(root, name):
 def build_cell(root, cell, rules):
     name = cell.name
     gds_path = root / "build" / "gds" / f"{name}.gds"
+    cdl_copy = root / "build" / "cdl" / f"{name}.cdl"
     lef_copy = root / "build" / "lef" / f"{name}.lef"
     report_path = root / "build" / "report" / f"{name}.json"
 
     # a failed build leaves no stale built views
-    for path in (gds_path, lef_copy, report_path):
+    for path in (gds_path, cdl_copy, lef_copy, report_path):
         path.unlink(missing_ok=True)
         path.parent.mkdir(parents=True, exist_ok=True)
     for folder in ("cdl", "lef"):
         (root / folder).mkdir(exist_ok=True)
 
-    (root / "cdl" / f"{name}.cdl").write_text(netlist.cdl(cell))
+    schematic = netlist.cdl(cell)
+    (root / "cdl" / f"{name}.cdl").write_text(schematic)
+    cdl_copy.write_text(schematic)
 
     drawn_layout = layout.build(cell, rules)
     layout.write_gds(drawn_layout, rules, gds_path)
@@ -57,6 +61,7 @@ def build_cell(root, cell, rules):
     access = lef.access(drawn, cell, rules)
     measured = {
         "width_sites": drawn_layout.width // rules.site_width,
+        "metal2_um2": (horizontal + vertical) / 1e6,
         "metal2_horizontal_um2": horizontal / 1e6,
         "metal2_vertical_um2": vertical / 1e6,
         "clear_tracks": clear,
@@ -74,8 +79,8 @@ def table(name, layout_report, measured):
     rows = [
         ("width", f"{measured['width_sites']} sites"),
         ("area", f"{layout_report['area_um2']:.2f} um2"),
-        ("Metal2", f"{measured['metal2_horizontal_um2']:.2f} um2 horizontal, "
-                   f"{measured['metal2_vertical_um2']:.2f} um2 vertical"),
+        ("Metal2", f"{measured['metal2_um2']:.2f} um2, {measured['metal2_horizontal_um2']:.2f} horizontal and "
+                   f"{measured['metal2_vertical_um2']:.2f} vertical"),
         ("clear tracks", f"{measured['clear_tracks']} of {measured['tracks']}"),
     ]
     for pin, span in measured["access"].items():

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from .geometry import centred, rect
+from .geometry import centred, covered, rect
 
 STATIC = -1
 ACTIV_OWNER = -5
@@ -35,6 +35,12 @@ def contact_features(rules, x, y, net, cut_owner, on_poly=False):
         Feature("cont", cut, cut_owner, cut_checks),
         Feature("m1", pad, net, metal_checks(rules, "m1")),
     ]
+
+
+def contact_in_diffusion(rules, x, y, diffusion):
+    """True when the diffusion boxes enclose a contact at (x, y) by Cnt.c."""
+    reach = rules.diffusion_end
+    return covered(rect(x - reach, y - reach, x + reach, y + reach), diffusion)
 
 
 def via1_features(rules, x, y, net, cut_owner):

@@ -9,7 +9,7 @@ import gdstk
 
 from . import devices as primitives
 from .devices import ACTIV_OWNER, Feature, contact_features, metal_checks, poly_contact_features, wire_feature
-from .geometry import close_gaps, covered, merge_boxes, polygons_to_boxes, rect, to_polygon
+from .geometry import close_gaps, merge_boxes, polygons_to_boxes, rect, to_polygon
 from .netlist import SUPPLIES
 from .place import PlaceError, place
 from .route import Candidate, Grid, RouteError, Router, SELF, Terminal, can_stand_together
@@ -232,8 +232,7 @@ def make_terminals(cell, rules, frame, placement, activ, gates, router):
                 x = frame.x(slot)
                 column = slot
                 for row, y in enumerate(frame.rows, start=1):
-                    reach = rules.diffusion_end
-                    if not covered(rect(x - reach, y - reach, x + reach, y + reach), activ[kind]):
+                    if not primitives.contact_in_diffusion(rules, x, y, activ[kind]):
                         continue
                     features = contact_features(rules, x, y, router.net_id[net], 0)
                     if router.blocked(features, router.net_id[net]) & {primitives.STATIC}:

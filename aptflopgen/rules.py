@@ -196,8 +196,20 @@ def most_common(counter, what):
     return value, count, sum(counter.values())
 
 
+def widest_wells(overhangs):
+    """Largest NWell overhang of each side edge and the cells that reach it, from (cell, left, right)."""
+    widest = {}
+    for side, index in (("left", 1), ("right", 2)):
+        values = [(entry[index], entry[0]) for entry in overhangs]
+        if not values:
+            raise RuleError("no kit cell NWell to measure the side overhang on")
+        value = max(found for found, _ in values)
+        widest[side] = (value, tuple(sorted({name for found, name in values if found == value})))
+    return widest
+
+
 def measure_template(gds_path, layers, site_height):
-    """Row template values taken from the kit's cell layouts."""
+    """Row template values and the widest side wells, taken from the kit's cell layouts."""
     try:
         library = gdstk.read_gds(str(gds_path))
     except Exception as error:
@@ -209,6 +221,7 @@ def measure_template(gds_path, layers, site_height):
 
     counters = collections.defaultdict(collections.Counter)
     lowest_nwell = None
+    side_overhangs = []
     margins = {}
     for cell in library.cells:
         by_layer = collections.defaultdict(list)
@@ -223,6 +236,7 @@ def measure_template(gds_path, layers, site_height):
         for polygon in by_layer.get(layers["nwell"], []):
             x0, y0, x1, y1 = nm_box(polygon)
             counters["nwell_overhang"][(left - x0, x1 - right, y1 - top)] += 1
+            side_overhangs.append((cell.name, left - x0, x1 - right))
             side = [to_nm(y) for x, y in polygon.points if to_nm(x) == x0]
             counters["nwell_side_bottom"][min(side)] += 1
             if lowest_nwell is None or y0 < lowest_nwell[0]:
@@ -286,9 +300,14 @@ def measure_template(gds_path, layers, site_height):
     put("rail_top", "rail", 1, "Metal1 rail upper edge about its cell edge")
     put("tap_cont_offset", "tap_cont", 0, "tap contact offset in its site")
     put("tap_cont_bottom", "tap_cont", 1, "tap contact lower edge")
-    worst = max(max(left, right) for left, right, _ in counters["nwell_overhang"])
+    widest = widest_wells(side_overhangs)
+    for side, (value, names) in widest.items():
+        template[f"nwell_overhang_{side}_worst"] = Entry(
+            value, f"{Path(gds_path).name}: largest NWell overhang of the {side} edge ({', '.join(names)})")
+    worst = max(value for value, _ in widest.values())
+    names = sorted({name for value, side_names in widest.values() if value == worst for name in side_names})
     template["nwell_overhang_side_worst"] = Entry(
-        worst, f"{Path(gds_path).name}: largest NWell overhang of a side edge of any kit cell")
+        worst, f"{Path(gds_path).name}: largest NWell overhang of a side edge of any kit cell ({', '.join(names)})")
     for layer in ("activ", "gatpoly", "cont", "metal1"):
         if layer not in margins:
             raise RuleError(f"no kit cell in {gds_path} shows {layer} inside the row")
@@ -299,7 +318,7 @@ def measure_template(gds_path, layers, site_height):
     template["kit_margin_metal2"] = Entry(margin, f"{Path(gds_path).name}: least distance of metal2 from a side edge ({name})")
     template["nwell_lowest"] = Entry(
         lowest_nwell[0], f"{Path(gds_path).name}: lowest NWell edge of any kit cell ({lowest_nwell[1]})")
-    return template
+    return template, widest
 
 
 class Rules:
@@ -321,7 +340,8 @@ class Rules:
         lef_name = Path(cell_lef).name
         self.entries["site_width"] = Entry(width, f"{lef_name} SITE CoreSite SIZE")
         self.entries["row_height"] = Entry(height, f"{lef_name} SITE CoreSite SIZE")
-        self.entries.update(measure_template(cell_gds, self.layers, height))
+        template, self.widest_wells = measure_template(cell_gds, self.layers, height)
+        self.entries.update(template)
         self.derive()
 
     def __getattr__(self, name):

@@ -89,7 +89,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - An island 0.9 um from a side edge is 0.9 um from a kit neighbour's VDD well, against 1.8 um of NW.b1.
      - high
      - Each island keeps NW.b1 plus the largest kit side overhang (2.1 um today, ``island_side_clearance`` in the rule table) from both edges.
-     - Open: ``release:island_abutment_trial``.
+     - ``tests/test_rules.py`` (the clearance is NW.b1 plus 0.30 um); open for the trial beside kit cells (``release:island_abutment_trial``).
    * - 16
      - 150 transients a cell and corner is short, and slow-slew transients cost about four times the fast ones.
      - high
@@ -104,7 +104,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - signoff's default neighbours overhang by 0.24 um, so an island placed for them fails beside sg13g2_o21ai_1 only in a block.
      - medium
      - The ``abuts`` list names the kit cells with the largest side overhang; a rule-table test that it is 0.30 um.
-     - Open: ``release:abuts_list``.
+     - ``library.abuts`` in ``signoff/central.toml`` (sg13g2_slgcp_1 on the left, sg13g2_dlhq_1 and sg13g2_slgcp_1 on the right, as the rule table measures them) and signoff abutment on apt_dfsbp_1; ``tests/test_rules.py`` checks the 0.30 um and that the list holds those cells.
    * - 19
      - A two-row trial block cannot hold the platform's straps and proves another grid than the full block uses.
      - medium
@@ -119,7 +119,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - A flop clean in DRC and LVS is shut in a block: other Metal2 over CLK, a pin's own Metal2 written as OBS, and a Via1 pad near the edge against a decap.
      - high
      - A reserved Via1 landing on each signal pin with other Metal2 kept off its slide of half a track each way, pin Metal2 in the PIN, pin Metal1 0.18 um from the edges.
-     - The build's access report (``aptflopgen.lef.access``) and its tests; the routed block stays open (``central:routed``).
+     - The build's access report (``aptflopgen.lef.access``) and its tests; signoff abutment beside sg13g2_fill_1, sg13g2_fill_2, sg13g2_decap_4 and sg13g2_decap_8 (``library.abuts``); the routed block stays open (``central:routed``).
    * - 22
      - The internal net q_n and the port Q_N are one net in CDL, so LVS fails on device counts.
      - medium

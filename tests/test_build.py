@@ -1,0 +1,47 @@
+import json
+
+import gdstk
+import pytest
+
+from aptflopgen import build
+
+from conftest import ROOT, load
+
+
+@pytest.fixture(scope="module")
+def latch_built(tmp_path_factory, kit_rules):
+    root = tmp_path_factory.mktemp("root")
+    cell = load(ROOT / "tests/cases/latch_master.py")
+    build.build_cell(root, cell, kit_rules)
+    return root, cell.name
+
+
+def test_built_copies_equal_committed_views(latch_built):
+    root, name = latch_built
+    for folder, suffix in (("cdl", "cdl"), ("lef", "lef")):
+        assert (root / "build" / folder / f"{name}.{suffix}").read_text() == (root / folder / f"{name}.{suffix}").read_text()
+
+
+def test_metal2_area_equals_the_gds(latch_built, kit_rules):
+    root, name = latch_built
+    report = json.loads((root / "build/report" / f"{name}.json").read_text())
+    library = gdstk.read_gds(str(root / "build/gds" / f"{name}.gds"))
+    layer, datatype = kit_rules.layers["metal2"]
+    shapes = [polygon for polygon in library.top_level()[0].polygons
+              if (polygon.layer, polygon.datatype) == (layer, datatype)]
+    drawn = sum(polygon.area() for polygon in gdstk.boolean(shapes, [], "or"))
+    assert drawn > 0
+    assert report["metal2_um2"] == pytest.approx(drawn, abs=1e-6)
+    assert report["metal2_um2"] == pytest.approx(report["metal2_horizontal_um2"] + report["metal2_vertical_um2"])
+
+
+def test_failed_build_leaves_no_built_copies(tmp_path, kit_rules):
+    cell = load(ROOT / "tests/cases/split_no_pair.py")
+    for folder, suffix in (("cdl", "cdl"), ("lef", "lef"), ("gds", "gds")):
+        stale = tmp_path / "build" / folder / f"{cell.name}.{suffix}"
+        stale.parent.mkdir(parents=True)
+        stale.write_text("stale")
+    with pytest.raises(build.FAILURES):
+        build.build_cell(tmp_path, cell, kit_rules)
+    assert not [path for folder in ("lef", "gds") for path in (tmp_path / "build" / folder).iterdir()]
+    assert "stale" not in (tmp_path / "build/cdl" / f"{cell.name}.cdl").read_text()

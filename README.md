@@ -28,17 +28,20 @@ Every Python package that the project uses (gdstk, numpy and pytest) is served b
 
 `make` builds every cell and then runs `signoff run signoff/central.toml`, which takes a few minutes. `make test` runs the unit tests. `make cells` builds the cells alone, and `make clean` removes build/. The Makefile uses .venv when it exists.
 
-The build (`python -m aptflopgen build [CELL ...]`) writes these files for each cell and prints its width in sites, area, Metal2 split, clear Metal2 tracks, pin access spans and router figures:
+The build (`python -m aptflopgen build [CELL ...]`) writes these files for each cell and prints its width in sites, area, Metal2 area (horizontal and vertical apart), clear Metal2 tracks, pin access spans and router figures:
 
 | File | Committed |
 |---|---|
 | cdl/CELL.cdl | yes, generated |
 | lef/CELL.lef | yes, generated |
 | build/gds/CELL.gds | no |
+| build/cdl/CELL.cdl | no, a copy for signoff's rebuilt check |
 | build/lef/CELL.lef | no, a copy for signoff's rebuilt check |
 | build/report/CELL.json | no |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which also lists each cell, bench and planted fault of the first release that is not built yet. signoff reads only the rows under central there, and the rows under release belong to the project, so they are removed by hand when their item lands.
+
+signoff's abutment check lays each cell beside the kit cells that `library.abuts` in signoff/central.toml names: signoff's three default neighbours (sg13g2_nand2_1, sg13g2_dfrbpq_1, sg13g2_fill_1), the kit cells whose NWell reaches furthest past a side edge as the rule table measures them (0.30 um, sg13g2_slgcp_1 on the left, sg13g2_dlhq_1 and sg13g2_slgcp_1 on the right), and the fillers and decaps that a block places after routing (sg13g2_fill_2, sg13g2_decap_4, sg13g2_decap_8). tests/test_rules.py fails when the widest cells of the kit are missing from the list.
 
 CI runs `.ci/run`. It installs the package, builds the cells, fails when the committed CDL or LEF differs from the one just built, runs signoff on signoff/central.toml and fails on SIGNOFF FAIL or SIGNOFF ERROR, prints signoff/pending and runs the unit tests.
 
@@ -56,4 +59,4 @@ The first release contains the cells below.
 | apt_sdfbp_1 | scan flop without reset | planned |
 | apt_mrdfrtp_1 | master-side retention flop | planned |
 
-apt_dfsbp_1 is 28 sites wide (13.44 um, 50.80 um2, against 52.62 um2 for sg13g2_dfrbp_1). In `make cells` its router closed in 15 routing rounds (1 pad round) and about 11 s of one core, and left 1 of the 32 vertical Metal2 tracks over the cell clear (5.22 um2 of horizontal and 4.31 um2 of vertical Metal2). Routed again with each of the seeds 0 to 7 of the net order (the series of turns the nets take, `layout.build(cell, rules, seed=N)`) and with four other cost settings (history weight 200 and 800, present cost growth 1.25 and 1.6, edited into a copy of aptflopgen/route.py), it closed every time, in 9 to 61 s of one core; with its left spare slot placed after P12 instead, it closed for one seed of six. tests/test_route.py routes it with seed 4. `signoff run signoff/central.toml` passes its drc, lvs, abutment, lef, original, pex and rebuilt checks.
+apt_dfsbp_1 is 28 sites wide (13.44 um, 50.80 um2, against 52.62 um2 for sg13g2_dfrbp_1). In `make cells` its router closed in 15 routing rounds (1 pad round) and about 11 s of one core, and left 1 of the 32 vertical Metal2 tracks over the cell clear (9.53 um2 of Metal2, 5.22 um2 horizontal and 4.31 um2 vertical). Routed again with each of the seeds 0 to 7 of the net order (the series of turns the nets take, `layout.build(cell, rules, seed=N)`) and with four other cost settings (history weight 200 and 800, present cost growth 1.25 and 1.6, edited into a copy of aptflopgen/route.py), it closed every time, in 9 to 61 s of one core; with its left spare slot placed after P12 instead, it closed for one seed of six. tests/test_route.py routes it with seed 4. `signoff run signoff/central.toml` passes its drc, lvs, abutment (35 junctions beside itself and the eight kit cells of the list), lef, original, pex and rebuilt (CDL and LEF) checks.
