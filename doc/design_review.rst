@@ -19,7 +19,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - Characterisation at about 1,000 transients a cell and corner takes CI past 60 minutes on 2 cores.
      - high
      - Several trials in each transient, a budget per cell and corner, constraints resolved to 10 %.
-     - Open: the characterisation benchmark on 2 cores (``release:characterisation_budget``).
+     - Open: the characterisation benchmark on 2 cores (``release:characterisation_budget``). Its unit is measured: eight clock cycles of the extracted apt_dfsbp_1 take 0.74 to 0.75 CPU s at the fastest index slew and 3.36 to 3.90 s at the slowest (``python -m aptflopgen cycles``, one thread, README section Simulation cost).
    * - 2
      - An sg13_hv PMOS needs 0.62 um of NWell enclosure, so the hv balloon island does not fit the row.
      - high
@@ -94,7 +94,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - 150 transients a cell and corner is short, and slow-slew transients cost about four times the fast ones.
      - high
      - Budget in CPU seconds, transients fitted to their slews, searches seeded from neighbours, both data edges in one transient.
-     - Open: ``release:characterisation_budget``.
+     - Open: ``release:characterisation_budget``. The slow eight-cycle transient of apt_dfsbp_1 costs 4.5 to 5.3 times the fast one (3.36 to 3.90 against 0.74 to 0.75 CPU s, ``python -m aptflopgen cycles``).
    * - 17
      - Antenna repair hangs a diode to the switched VDD on RETAIN, which clamps it in sleep.
      - medium
@@ -114,7 +114,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - apt_edfrbp_1 and apt_dfsbp_1 need 140 to 240 CPU s a corner, mostly in slow-clock constraint searches.
      - medium
      - Fewer trial cycles for slow-clock searches, and the library sum projected from measured per-transient costs.
-     - Open: ``release:characterisation_budget``.
+     - Open: ``release:characterisation_budget``. The per-transient costs of apt_dfsbp_1 at both ends of the slew index are measured (row 1); the projection waits for the characteriser.
    * - 21
      - A flop clean in DRC and LVS is shut in a block: other Metal2 over CLK, a pin's own Metal2 written as OBS, and a Via1 pad near the edge against a decap.
      - high

@@ -45,6 +45,17 @@ signoff's abutment check lays each cell beside the kit cells that `library.abuts
 
 CI runs `.ci/run`. It installs the package, builds the cells, fails when the committed CDL or LEF differs from the one just built, runs signoff on signoff/central.toml and fails on SIGNOFF FAIL or SIGNOFF ERROR, prints signoff/pending and runs the unit tests.
 
+## Simulation cost
+
+`python -m aptflopgen cycles CELL --slew NS` simulates eight clock cycles of a cell's extracted netlist (build/extracted/CELL.spice, which `signoff extract signoff/central.toml CELL` writes) at tt with one ngspice thread in its own folder under build/cycles. It fails unless Q and Q_N take the value of D at each of the eight rising edges, and prints the CPU seconds of the ngspice process. These are the transients that the characterisation budget of aptflopgen architecture, section Characterisation, is counted in. For apt_dfsbp_1, each run on one core (`taskset -c N`):
+
+| CLK slew, 20 to 80 % | Transient | Step | CPU seconds |
+|---|---|---|---|
+| 0.0186 ns | 15.93 ns | 10 ps | 0.74 to 0.75 in 4 runs |
+| 2.5074 ns | 99.93 ns | 10 ps | 3.36 to 3.90 in 4 runs |
+
+The architecture's figures for the kit's sg13g2_dfrbp_1 are 0.9 s and 4.0 s. The whole characterisation of a cell has not been run yet, so the budget of 150 CPU s a cell and corner is still open in signoff/pending.
+
 ## Cells
 
 The first release contains the cells below.
