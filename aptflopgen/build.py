@@ -32,29 +32,24 @@ def describe(root, name):
 def build_cell(root, cell, rules):
     name = cell.name
     gds_path = root / "build" / "gds" / f"{name}.gds"
-    cdl_copy = root / "build" / "cdl" / f"{name}.cdl"
-    lef_copy = root / "build" / "lef" / f"{name}.lef"
+    cdl_path = root / "build" / "cdl" / f"{name}.cdl"
+    lef_path = root / "build" / "lef" / f"{name}.lef"
     report_path = root / "build" / "report" / f"{name}.json"
 
-    # a failed build leaves no stale built views
-    for path in (gds_path, cdl_copy, lef_copy, report_path):
+    # a failed build leaves no stale built views; the committed ones are
+    # left alone for signoff's rebuilt check to compare
+    for path in (gds_path, cdl_path, lef_path, report_path):
         path.unlink(missing_ok=True)
         path.parent.mkdir(parents=True, exist_ok=True)
-    for folder in ("cdl", "lef"):
-        (root / folder).mkdir(exist_ok=True)
 
-    schematic = netlist.cdl(cell)
-    (root / "cdl" / f"{name}.cdl").write_text(schematic)
-    cdl_copy.write_text(schematic)
+    cdl_path.write_text(netlist.cdl(cell))
 
     drawn_layout = layout.build(cell, rules)
     layout.write_gds(drawn_layout, rules, gds_path)
 
     # the abstract comes from the GDS as written, never from the router
     drawn = lef.read_cell(gds_path, cell, rules)
-    text = lef.lef_text(drawn, cell, rules)
-    (root / "lef" / f"{name}.lef").write_text(text)
-    lef_copy.write_text(text)
+    lef_path.write_text(lef.lef_text(drawn, cell, rules))
 
     horizontal, vertical = lef.metal2_split(drawn)
     clear, total = lef.clear_tracks(drawn, rules)

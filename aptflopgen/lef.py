@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from .geometry import area, covered, polygons_to_boxes, too_close
+from .geometry import area, polygons_to_boxes
 from .netlist import SUPPLIES
 
 # Vertical Metal2 tracks of the platform (make_tracks.tcl, Metal2 x pitch and offset)
@@ -463,57 +463,6 @@ def landing_rows(drawn, port, rules):
 def landing_columns(drawn, port, rules):
     """Every grid x with a legal Via1 landing on the pin at some y."""
     return join([run for _, legal, _ in landing_rows(drawn, port, rules) for run in legal], rules.grid)
-
-
-def landing_legal(drawn, port, rules, x, y):
-    """One landing by the rule itself, shape by shape."""
-    half_cut = rules.via1_size // 2
-    cut = (x - half_cut, y - half_cut, x + half_cut, y + half_cut)
-    if x % rules.grid or y % rules.grid or not covered(cut, drawn.nets[port].metal1):
-        return False
-    others = [(name, shapes) for name, shapes in drawn.nets.items() if name != port] + [("", drawn.internal)]
-
-    def pads(long, short):
-        return [(x - long // 2, y - short // 2, x + long // 2, y + short // 2),
-                (x - short // 2, y - long // 2, x + short // 2, y + long // 2)]
-
-    def metal1_clear(pad):
-        if pad[0] < rules.margin_metal1 or pad[2] > drawn.width - rules.margin_metal1:
-            return False
-        for name, shapes in others:
-            for box in shapes.metal1:
-                wide = name in SUPPLIES and min(box[2] - box[0], box[3] - box[1]) > rules.m1_wide_width
-                if too_close(pad, box, rules.m1_space_wide if wide else rules.m1_space):
-                    return False
-        return True
-
-    def metal2_clear(pad):
-        return not any(too_close(pad, box, rules.m2_space) for _, shapes in others for box in shapes.metal2)
-
-    if any(too_close(cut, box, rules.via1_space) for _, shapes in others for box in shapes.via1):
-        return False
-    return (any(metal1_clear(pad) for pad in pads(rules.via1_m1_long, rules.via1_m1_short))
-            and any(metal2_clear(pad) for pad in pads(rules.via1_m2_long, rules.via1_m2_short)))
-
-
-def slide_run(drawn, port, rules, x, y):
-    """Metal2 slide from one landing by stepping the grid, or None when the pad there is blocked."""
-    half_width, half_height = rules.via1_m2_short // 2, rules.via1_m2_long // 2
-    others = [box for name, shapes in drawn.nets.items() if name != port for box in shapes.metal2]
-    others += drawn.internal.metal2
-
-    def clear(centre):
-        pad = (centre - half_width, y - half_height, centre + half_width, y + half_height)
-        return 0 <= centre <= drawn.width and not any(too_close(pad, box, rules.m2_space) for box in others)
-
-    if not clear(x):
-        return None
-    low = high = x
-    while clear(low - rules.grid):
-        low -= rules.grid
-    while clear(high + rules.grid):
-        high += rules.grid
-    return low, high
 
 
 def pin_access(drawn, port, rules):

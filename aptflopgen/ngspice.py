@@ -7,7 +7,9 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
+from . import rules
+
+SPICEINIT = "libs.tech/ngspice/.spiceinit"
 ERROR = re.compile(r"^\s*error\b|\bfailed\b|\bfatal\b", re.IGNORECASE)
 
 
@@ -22,17 +24,12 @@ class Run:
     log: Path
 
 
-def kit_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set, so the kit's ngspice models cannot be found")
-    return Path(root) / KIT
-
-
-def spiceinit(kit):
-    source = kit / "libs.tech" / "ngspice" / ".spiceinit"
-    if not source.is_file():
-        raise SimulationError(f"the kit has no ngspice set-up at {source}")
+def spiceinit():
+    try:
+        source = rules.kit_file(SPICEINIT)
+    except rules.RuleError as error:
+        raise SimulationError(f"no ngspice set-up of the kit: {error}") from error
+    kit = source.parents[2]
 
     # The kit's lines name the kit as $PDK_ROOT/$PDK, and PDK in the
     # environment may name another kit, so the paths are written out.
@@ -98,7 +95,7 @@ def run(deck, program="ngspice"):
         raise SimulationError(f"{program} is not on the PATH")
 
     folder = deck.parent
-    init = spiceinit(kit_path())
+    init = spiceinit()
     text = deck.read_text()
     search = [folder] + source_path(init)
     for name in included(text):
@@ -115,12 +112,12 @@ def run(deck, program="ngspice"):
         process = subprocess.Popen([executable, "-b", deck.name], cwd=folder, env=environment,
                                    stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
+    code = os.waitstatus_to_exitcode(status)
     cpu_seconds = usage.ru_utime + usage.ru_stime
 
     output = log.read_text(errors="replace")
-    if process.returncode != 0:
+    if code != 0:
         reported = [line.strip() for line in output.splitlines() if ERROR.search(line)]
         detail = reported[0] if reported else f"see {log}"
-        raise SimulationError(f"ngspice exited with {process.returncode} on {deck.name}: {detail}")
+        raise SimulationError(f"ngspice exited with {code} on {deck.name}: {detail}")
     return Run(measures(output, declared(text)), cpu_seconds, log)

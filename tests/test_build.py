@@ -12,14 +12,18 @@ from conftest import ROOT, load
 def latch_built(tmp_path_factory, kit_rules):
     root = tmp_path_factory.mktemp("root")
     cell = load(ROOT / "tests/cases/latch_master.py")
+    for folder in ("cdl", "lef"):
+        (root / folder).mkdir()
+        (root / folder / f"{cell.name}.{folder}").write_text("committed")
     build.build_cell(root, cell, kit_rules)
     return root, cell.name
 
 
-def test_built_copies_equal_committed_views(latch_built):
+def test_committed_views_are_left_alone(latch_built):
     root, name = latch_built
-    for folder, suffix in (("cdl", "cdl"), ("lef", "lef")):
-        assert (root / "build" / folder / f"{name}.{suffix}").read_text() == (root / folder / f"{name}.{suffix}").read_text()
+    for folder in ("cdl", "lef"):
+        assert (root / folder / f"{name}.{folder}").read_text() == "committed"
+        assert (root / "build" / folder / f"{name}.{folder}").read_text().startswith(("*", "#"))
 
 
 def test_metal2_area_equals_the_gds(latch_built, kit_rules):

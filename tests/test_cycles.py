@@ -188,7 +188,7 @@ def test_missing_ngspice_fails(tmp_path):
 
 def test_kit_paths_written_out(monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
-    text = ngspice.spiceinit(ngspice.kit_path())
+    text = ngspice.spiceinit()
     assert "nokit" not in text and "$PDK" not in text
     assert f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi" in text
 
@@ -196,7 +196,7 @@ def test_kit_paths_written_out(monkeypatch):
 def test_no_kit_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(SimulationError, match="PDK_ROOT"):
-        ngspice.kit_path()
+        ngspice.spiceinit()
 
 
 # bench on ngspice

@@ -5,11 +5,11 @@ import gdstk
 import pytest
 
 from aptflopgen import lef, rules as rule_table
+from aptflopgen.geometry import covered, too_close
+from aptflopgen.netlist import SUPPLIES
 from aptflopgen.lef import DrawnCell, LefError, Shapes
 from cases import lef_cells
 
-KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
-KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 KIT_FLOP = types.SimpleNamespace(
     name="sg13g2_dfrbp_1",
     ports=["CLK", "D", "Q", "Q_N", "RESET_B", "VDD", "VSS"],
@@ -123,13 +123,13 @@ def test_clear_tracks_needs_width(rules):
 
 @pytest.fixture(scope="module")
 def kit_flop(rules):
-    gds = rule_table.kit_file(KIT_GDS)
+    gds = rule_table.kit_file(rule_table.CELL_GDS)
     return lef.read_cell(gds, KIT_FLOP, rules)
 
 
 @pytest.fixture(scope="module")
 def kit_lef():
-    text = rule_table.kit_file(KIT_LEF).read_text()
+    text = rule_table.kit_file(rule_table.CELL_LEF).read_text()
     match = re.search(r"^MACRO sg13g2_dfrbp_1\n(.*?)^END sg13g2_dfrbp_1", text, re.S | re.M)
     assert match, "kit LEF has no MACRO sg13g2_dfrbp_1"
     return sections(match.group(1))
@@ -225,9 +225,9 @@ def test_side_margin(tmp_path, rules):
     columns = lef.landing_columns(drawn, "B", rules)
     # a 210 nm wide pad centred at 195 sits 90 nm from the edge, at 190 only 85 nm
     assert columns == [(195, width - 195)]
-    assert lef.landing_legal(drawn, "B", rules, 195, 1850)
-    assert not lef.landing_legal(drawn, "B", rules, 190, 1850)
-    assert not lef.landing_legal(drawn, "B", rules, width - 190, 1850)
+    assert landing_legal(drawn, "B", rules, 195, 1850)
+    assert not landing_legal(drawn, "B", rules, 190, 1850)
+    assert not landing_legal(drawn, "B", rules, width - 190, 1850)
 
 
 def test_rail_and_stub_space(tmp_path, rules):
@@ -235,12 +235,12 @@ def test_rail_and_stub_space(tmp_path, rules):
     drawn, _ = read_bar(tmp_path, rules, [(1000, 440, 1920, 1000)], extra_metal1=[stub])
 
     # the wide rail asks 220 nm of the 210 nm tall pad
-    assert lef.landing_legal(drawn, "B", rules, 1400, 545)
-    assert not lef.landing_legal(drawn, "B", rules, 1400, 540)
+    assert landing_legal(drawn, "B", rules, 1400, 545)
+    assert not landing_legal(drawn, "B", rules, 1400, 540)
 
     # the 260 nm stub is not wide, so 180 nm will do for the 210 nm wide pad
-    assert lef.landing_legal(drawn, "B", rules, 1815, 700)
-    assert not lef.landing_legal(drawn, "B", rules, 1820, 700)
+    assert landing_legal(drawn, "B", rules, 1815, 700)
+    assert not landing_legal(drawn, "B", rules, 1820, 700)
     assert lef.landing_columns(drawn, "B", rules)[-1][1] == 1815
 
 
@@ -250,8 +250,8 @@ def test_row_between_two_limits(tmp_path, rules, inner_top, expected):
     # 180 nm over the unlabelled Metal1, so that row is the only one left.
     drawn, _ = read_bar(tmp_path, rules, [(1000, 3130, 1920, 3330)], inner=[(1000, 2700, 1920, inner_top)])
     assert lef.landing_columns(drawn, "B", rules) == expected
-    assert lef.landing_legal(drawn, "B", rules, 1500, 3235) == bool(expected)
-    assert not lef.landing_legal(drawn, "B", rules, 1500, 3230)
+    assert landing_legal(drawn, "B", rules, 1500, 3235) == bool(expected)
+    assert not landing_legal(drawn, "B", rules, 1500, 3230)
 
 
 @pytest.mark.parametrize("pin, blocker, expected", [
@@ -285,6 +285,57 @@ def test_longest_run():
     assert lef.longest_run([], 5) is None
 
 
+def landing_legal(drawn, port, rules, x, y):
+    """One landing by the rule itself, shape by shape."""
+    half_cut = rules.via1_size // 2
+    cut = (x - half_cut, y - half_cut, x + half_cut, y + half_cut)
+    if x % rules.grid or y % rules.grid or not covered(cut, drawn.nets[port].metal1):
+        return False
+    others = [(name, shapes) for name, shapes in drawn.nets.items() if name != port] + [("", drawn.internal)]
+
+    def pads(long, short):
+        return [(x - long // 2, y - short // 2, x + long // 2, y + short // 2),
+                (x - short // 2, y - long // 2, x + short // 2, y + long // 2)]
+
+    def metal1_clear(pad):
+        if pad[0] < rules.margin_metal1 or pad[2] > drawn.width - rules.margin_metal1:
+            return False
+        for name, shapes in others:
+            for box in shapes.metal1:
+                wide = name in SUPPLIES and min(box[2] - box[0], box[3] - box[1]) > rules.m1_wide_width
+                if too_close(pad, box, rules.m1_space_wide if wide else rules.m1_space):
+                    return False
+        return True
+
+    def metal2_clear(pad):
+        return not any(too_close(pad, box, rules.m2_space) for _, shapes in others for box in shapes.metal2)
+
+    if any(too_close(cut, box, rules.via1_space) for _, shapes in others for box in shapes.via1):
+        return False
+    return (any(metal1_clear(pad) for pad in pads(rules.via1_m1_long, rules.via1_m1_short))
+            and any(metal2_clear(pad) for pad in pads(rules.via1_m2_long, rules.via1_m2_short)))
+
+
+def slide_run(drawn, port, rules, x, y):
+    """Metal2 slide from one landing by stepping the grid, or None when the pad there is blocked."""
+    half_width, half_height = rules.via1_m2_short // 2, rules.via1_m2_long // 2
+    others = [box for name, shapes in drawn.nets.items() if name != port for box in shapes.metal2]
+    others += drawn.internal.metal2
+
+    def clear(centre):
+        pad = (centre - half_width, y - half_height, centre + half_width, y + half_height)
+        return 0 <= centre <= drawn.width and not any(too_close(pad, box, rules.m2_space) for box in others)
+
+    if not clear(x):
+        return None
+    low = high = x
+    while clear(low - rules.grid):
+        low -= rules.grid
+    while clear(high + rules.grid):
+        high += rules.grid
+    return low, high
+
+
 def reference_access(drawn, port, rules):
     """Legal landing columns, the greatest slide and every run of that length, point by point."""
     own = drawn.nets[port].metal1
@@ -292,12 +343,12 @@ def reference_access(drawn, port, rules):
     for y in range(min(box[1] for box in own), max(box[3] for box in own) + 1, 5):
         reached = []
         for x in range(min(box[0] for box in own), max(box[2] for box in own) + 1, 5):
-            if not lef.landing_legal(drawn, port, rules, x, y):
+            if not landing_legal(drawn, port, rules, x, y):
                 continue
             columns.add(x)
             if any(low <= x <= high for low, high in reached):
                 continue
-            run = lef.slide_run(drawn, port, rules, x, y)
+            run = slide_run(drawn, port, rules, x, y)
             if run:
                 reached.append(run)
                 runs.setdefault(run[1] - run[0], set()).add(run)

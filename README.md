@@ -26,24 +26,24 @@ Every Python package that the project uses (gdstk, numpy and pytest) is served b
 
 ## Building and sign-off
 
-`make` builds every cell and then runs `signoff run signoff/central.toml`, which takes a few minutes. `make test` runs the unit tests. `make cells` builds the cells alone, and `make clean` removes build/. The Makefile uses .venv when it exists.
+`make` builds every cell and then runs `signoff run signoff/central.toml`, which takes a few minutes. `make test` runs the unit tests. `make cells` builds the cells alone, `make views` builds them and copies their CDL and LEF over the committed ones in cdl/ and lef/, and `make clean` removes build/. The Makefile uses .venv when it exists.
 
 The build (`python -m aptflopgen build [CELL ...]`) writes these files for each cell and prints its width in sites, area, Metal2 area (horizontal and vertical apart), clear Metal2 tracks, pin access spans and router figures:
 
 | File | Committed |
 |---|---|
-| cdl/CELL.cdl | yes, generated |
-| lef/CELL.lef | yes, generated |
 | build/gds/CELL.gds | no |
-| build/cdl/CELL.cdl | no, a copy for signoff's rebuilt check |
-| build/lef/CELL.lef | no, a copy for signoff's rebuilt check |
+| build/cdl/CELL.cdl | as cdl/CELL.cdl, generated, copied by `make views` |
+| build/lef/CELL.lef | as lef/CELL.lef, generated, copied by `make views` |
 | build/report/CELL.json | no |
+
+The build never writes cdl/ or lef/, so signoff judges the committed views (lvs reads cdl/, lef reads lef/) and its rebuilt check fails when either differs from the one just built.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which also lists each cell, bench and planted fault of the first release that is not built yet. signoff reads only the rows under central there, and the rows under release belong to the project, so they are removed by hand when their item lands.
 
 signoff's abutment check lays each cell beside the kit cells that `library.abuts` in signoff/central.toml names: signoff's three default neighbours (sg13g2_nand2_1, sg13g2_dfrbpq_1, sg13g2_fill_1), the kit cells whose NWell reaches furthest past a side edge as the rule table measures them (0.30 um, sg13g2_slgcp_1 on the left, sg13g2_dlhq_1 and sg13g2_slgcp_1 on the right), and the fillers and decaps that a block places after routing (sg13g2_fill_2, sg13g2_decap_4, sg13g2_decap_8). tests/test_rules.py fails when the widest cells of the kit are missing from the list.
 
-CI runs `.ci/run`. It installs the package, builds the cells, fails when the committed CDL or LEF differs from the one just built, runs signoff on signoff/central.toml and fails on SIGNOFF FAIL or SIGNOFF ERROR, prints signoff/pending and runs the unit tests.
+CI runs `.ci/run`. It installs the package, builds the cells, runs signoff on signoff/central.toml and fails on SIGNOFF FAIL or SIGNOFF ERROR (a committed CDL or LEF that differs from the one just built fails signoff's rebuilt check), prints signoff/pending and runs the unit tests.
 
 ## Simulation cost
 
