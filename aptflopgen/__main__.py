@@ -1,12 +1,13 @@
 import sys
 
-from . import build, cycles
+from . import build, characterize, cycles
 
-USAGE = "usage: python -m aptflopgen build [CELL ...]\n       python -m aptflopgen cycles CELL --slew NS"
+USAGE = """usage: python -m aptflopgen build [CELL ...]
+       python -m aptflopgen cycles CELL --slew NS
+       python -m aptflopgen characterize CELL ... --corner tt|ss [--lib FILE]"""
 
-if len(sys.argv) >= 2 and sys.argv[1] == "cycles":
-    sys.exit(cycles.main(sys.argv[2:]))
-if len(sys.argv) < 2 or sys.argv[1] != "build":
+commands = {"build": build.main, "cycles": cycles.main, "characterize": characterize.main}
+if len(sys.argv) < 2 or sys.argv[1] not in commands:
     print(USAGE, file=sys.stderr)
     sys.exit(2)
-sys.exit(build.main(sys.argv[2:]))
+sys.exit(commands[sys.argv[1]](sys.argv[2:]))

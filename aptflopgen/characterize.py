@@ -1,0 +1,1006 @@
+"""Characterisation of an extracted flop with ngspice: tables, constraints, capacitance, leakage and energy."""
+
+import json
+import os
+import re
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import ngspice, waves
+from .ngspice import SimulationError
+from .waves import Stimulus, WaveError, ramp
+
+# The kit's Liberty index values, with one more load halfway along the first step, where a
+# light output's slew bends too much for interpolation within 5 %.
+SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS = (0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+CONSTRAINT_SLEWS = (0.0186, 1.263, 2.5074)
+
+QUICK = 0.05
+GAP = 0.3
+PUSH_OUT = 0.10
+SETTLED = 0.05
+GLITCH = 0.10
+
+# searches
+FIRST_TRIALS = 8
+TRIALS = 4
+ROUNDS = 8
+RESOLUTION = 0.004
+RELATIVE = 0.1
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+class SearchError(CharacterisationError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    models: str
+    vdd: float
+    temp: float
+    # settling after an edge, against tt
+    slowness: float
+
+
+CORNERS = {
+    "tt": Corner("tt", "tt", "mos_tt", 1.20, 25, 1.0),
+    "ss": Corner("ss", "ss", "mos_ss", 1.08, 125, 1.7),
+}
+
+
+@dataclass(frozen=True)
+class Flop:
+    """A rising-edge flop: its pins, and the active-low pin that forces Q to 0 (clear) or 1 (preset)."""
+
+    clock: str = "CLK"
+    data: str = "D"
+    q: str = "Q"
+    q_n: str = "Q_N"
+    force: str = None
+    forced: int = 0
+
+    @property
+    def inputs(self):
+        return [self.clock, self.data] + ([self.force] if self.force else [])
+
+    @property
+    def outputs(self):
+        return [self.q] + ([self.q_n] if self.q_n else [])
+
+
+FLOPS = {
+    "sg13g2_dfrbp_1": Flop(force="RESET_B", forced=0),
+    "apt_dfsbp_1": Flop(force="SET_B", forced=1),
+}
+
+
+def settle(corner, load):
+    """Time for an output to reach its rail after the input edge ends, in ns."""
+    return corner.slowness * (0.6 + 13.0 * load)
+
+
+# Episodes: a stimulus timeline with the events to measure
+
+@dataclass
+class Event:
+    name: str
+    pin: str
+    middle: float
+    rising_input: bool
+    outputs: dict
+    end: float
+
+
+@dataclass
+class Timeline:
+    flop: Flop
+    corner: Corner
+    load: float
+    stimulus: Stimulus = None
+    now: float = 0.2
+    events: list = field(default_factory=list)
+    expected: list = field(default_factory=list)
+
+    def __post_init__(self):
+        if self.stimulus is None:
+            start = {pin: 0 for pin in self.flop.inputs}
+            if self.flop.force:
+                start[self.flop.force] = 0
+            self.stimulus = Stimulus(self.corner.vdd, start)
+            self.q = self.flop.forced if self.flop.force else None
+        self.wait = settle(self.corner, self.load)
+
+    def level(self, pin):
+        return self.stimulus.level(pin, float("inf"))
+
+    def move(self, pin, level, slew=QUICK, switches=False):
+        """An edge at the cursor, then the cursor past its settling time."""
+        if self.level(pin) == level:
+            return None
+        middle = self.now + ramp(slew) / 2
+        end = self.stimulus.edge(pin, level, middle, slew)
+        self.now = end + (self.wait if switches else GAP)
+        return middle
+
+    def clock_in(self, value):
+        """Q takes value by a quick clock cycle with D long set up."""
+        flop = self.flop
+        self.move(flop.clock, 0)
+        self.move(flop.data, value)
+        self.move(flop.clock, 1, switches=True)
+        self.q = value
+
+    def mark(self, name, pin, middle, slew, outputs):
+        end = middle + ramp(slew) / 2 + self.wait
+        self.events.append(Event(name, pin, middle, self.level(pin) == 1, outputs, end))
+        self.now = max(self.now, end)
+
+    def expect(self, time, levels):
+        self.expected.append((time, levels))
+
+    def output_levels(self, q):
+        levels = {self.flop.q: q}
+        if self.flop.q_n:
+            levels[self.flop.q_n] = 1 - q
+        return levels
+
+
+# Delay transients
+
+FORCE_STATES = ("force_clock1_data0", "force_clock1_data1", "force_clock0_data0", "force_clock0_data1")
+
+
+def delay_timeline(flop, corner, slew, load, states=None):
+    """Both clocked edges of Q, then the forcing edge in each state of CLK and D asked for."""
+    line = Timeline(flop, corner, load)
+    clock, data, force, forced = flop.clock, flop.data, flop.force, flop.forced
+    first = 1 - forced if force else 1
+
+    line.move(data, first)
+    if force:
+        line.move(force, 1)
+    if not force:
+        line.clock_in(1 - first)
+        line.move(clock, 0)
+        line.move(data, first)
+
+    for value in (first, 1 - first):
+        line.move(clock, 0)
+        line.move(data, value)
+        middle = line.move(clock, 1, slew, switches=True)
+        line.mark(f"clock{value}", clock, middle, slew, line.output_levels(value))
+        line.expect(line.now, line.output_levels(value))
+        line.q = value
+
+    if force:
+        for clock_level in (1, 0):
+            for data_level in (1 - forced, forced):
+                if states is not None and f"force_clock{clock_level}_data{data_level}" not in states:
+                    continue
+                line.clock_in(1 - forced)
+                if clock_level == 0:
+                    line.move(clock, 0)
+                line.move(data, data_level)
+                line.expect(line.now, line.output_levels(1 - forced))
+                middle = line.move(force, 0, slew, switches=True)
+                line.mark(f"force_clock{clock_level}_data{data_level}", force, middle, slew, line.output_levels(forced))
+                line.expect(line.now, line.output_levels(forced))
+                line.move(force, 1)
+                line.q = forced
+    return line
+
+
+def edge_figures(found, event, pin, level, vdd):
+    """(delay, slew) of an output's edge after an input event, in ns."""
+    rising = level == 1
+    begin = event.middle - 1.0
+    middle = found.crossing(pin, 0.5, rising, begin, event.end, vdd)
+    if middle is None:
+        raise CharacterisationError(f"{pin} never crosses half the swing after {event.name}")
+    low = found.crossing(pin, waves.SLEW_LOW if rising else waves.SLEW_HIGH, rising, begin, event.end, vdd)
+    high = found.crossing(pin, waves.SLEW_HIGH if rising else waves.SLEW_LOW, rising, begin, event.end, vdd)
+    if low is None or high is None:
+        raise CharacterisationError(f"{pin} does not reach its slew thresholds after {event.name}")
+    return middle - event.middle, high - low
+
+
+def check_levels(found, line, vdd, name):
+    for time, levels in line.expected:
+        for pin, level in levels.items():
+            volts = found.value(pin, min(time, found.time[-1]))
+            if abs(volts - level * vdd) > SETTLED * vdd:
+                raise CharacterisationError(f"{name}: {pin} at {volts:.3f} V at {time:.3f} ns, expected {level}")
+
+
+def supply_energy(found, corner, begin, end):
+    """Energy in pJ that VDD delivers over [begin, end]."""
+    return corner.vdd * found.charge("vvdd", begin, end)
+
+
+@dataclass
+class Job:
+    cell: str
+    netlist: Path
+    ports: list
+    corner: Corner
+    folder: Path
+    flop: Flop
+    program: str = "ngspice"
+    lock: threading.Lock = field(default_factory=threading.Lock)
+    counts: dict = field(default_factory=dict)
+    seconds: dict = field(default_factory=dict)
+
+    def transient(self, kind, name, line, loads, extra=0.5, coarse=False, inner=()):
+        length = line.now + extra
+        step, options = waves.COARSE if coarse else waves.FINE
+        text, columns = waves.deck(f"{self.cell} {kind} {name} at {self.corner.name}", self.corner, self.netlist,
+                                   self.cell, self.ports, line.stimulus, loads, length, step, options, inner)
+        found, seconds = waves.simulate(self.folder / kind / name, text, columns, self.program)
+        with self.lock:
+            self.counts[kind] = self.counts.get(kind, 0) + 1
+            self.seconds[kind] = self.seconds.get(kind, 0.0) + seconds
+        if found.time[-1] < length * 0.999:
+            raise SimulationError(f"{kind} {name} stopped at {found.time[-1]:.3f} ns of {length:.3f} ns")
+        return found
+
+
+def loads_of(flop, load):
+    return {pin: load for pin in flop.outputs}
+
+
+def delay_point(job, slew_at, load_at, states=None):
+    corner, flop = job.corner, job.flop
+    slew, load = SLEWS[slew_at], LOADS[load_at]
+    line = delay_timeline(flop, corner, slew, load, states)
+    found = job.transient("delay", f"s{slew_at}l{load_at}", line, loads_of(flop, load))
+    check_levels(found, line, corner.vdd, f"delay point {slew} ns {load} pF")
+
+    figures = {}
+    for event in line.events:
+        entry = {}
+        for pin, level in event.outputs.items():
+            entry[pin] = edge_figures(found, event, pin, level, corner.vdd)
+        begin = event.middle - ramp(slew) / 2 - 0.05
+        energy = supply_energy(found, corner, begin, event.end)
+        # the load's own CV2 on the output that rises
+        energy -= sum(load * corner.vdd ** 2 for level in event.outputs.values() if level == 1)
+        entry["energy"] = energy
+        figures[event.name] = entry
+    return figures
+
+
+def slowest(states, pin):
+    """The state whose delay on pin is the greatest."""
+    if not states:
+        raise CharacterisationError("no state to choose from")
+    return max(states, key=lambda name: states[name][pin][0])
+
+
+# Constraint and pulse width trials
+
+@dataclass(frozen=True)
+class Trial:
+    kind: str
+    edge: int
+    offset: float
+
+
+def trial_episode(line, trial, slews, reference=False):
+    """One episode on the timeline; returns the event whose output must move or stand."""
+    flop, kind, edge, offset = line.flop, trial.kind, trial.edge, trial.offset
+    clock, data, force, forced = flop.clock, flop.data, flop.force, flop.forced
+    slew_pin, slew_clock = slews
+    wait = line.wait
+
+    if kind in ("setup", "hold"):
+        new = edge if kind == "setup" else 1 - edge
+        old = 1 - new
+        line.clock_in(old)
+        line.move(clock, 0)
+        if kind == "setup":
+            line.move(data, old)
+            lead = max(offset + ramp(slew_pin) / 2, ramp(slew_clock) / 2) + GAP
+            clock_middle = line.now + lead
+            line.stimulus.edge(data, new, clock_middle - offset, slew_pin)
+        else:
+            line.move(data, new)
+            lead = max(ramp(slew_clock) / 2, -offset + ramp(slew_pin) / 2) + GAP
+            clock_middle = line.now + lead
+            line.stimulus.edge(data, old, clock_middle + offset, slew_pin)
+        line.stimulus.edge(clock, 1, clock_middle, slew_clock)
+        end = max(clock_middle + ramp(slew_clock) / 2, clock_middle + offset * (kind == "hold") + ramp(slew_pin) / 2)
+        line.now = end + 2 * wait
+        line.q = new
+        return Event(f"{kind}{edge}@{offset:.4f}", clock, clock_middle, True, line.output_levels(new), line.now)
+
+    if kind in ("recovery", "removal"):
+        line.clock_in(1 - forced)
+        line.move(clock, 0)
+        line.move(data, 1 - forced)
+        line.move(force, 0, switches=True)
+        line.q = forced
+        released = 1 - forced if kind == "recovery" else forced
+        if kind == "recovery":
+            lead = max(offset + ramp(slew_pin) / 2, ramp(slew_clock) / 2) + GAP
+            clock_middle = line.now + lead
+            line.stimulus.edge(force, 1, clock_middle - offset, slew_pin)
+        else:
+            lead = max(ramp(slew_clock) / 2, -offset + ramp(slew_pin) / 2) + GAP
+            clock_middle = line.now + lead
+            line.stimulus.edge(force, 1, clock_middle + offset, slew_pin)
+        line.stimulus.edge(clock, 1, clock_middle, slew_clock)
+        end = max(clock_middle + ramp(slew_clock) / 2, clock_middle + abs(offset) + ramp(slew_pin) / 2)
+        line.now = end + 2 * wait
+        line.q = released
+        return Event(f"{kind}@{offset:.4f}", clock, clock_middle, True, line.output_levels(released), line.now)
+
+    if kind.startswith("pulse_clock"):
+        # edge 1: a high pulse that must clock D in; edge 0: a low pulse before the rising edge
+        value = int(kind[-1])
+        line.clock_in(1 - value)
+        if edge == 1:
+            line.move(clock, 0)
+            line.move(data, value)
+            start = line.now + ramp(slew_pin) / 2
+            line.stimulus.edge(clock, 1, start, slew_pin)
+            line.stimulus.edge(clock, 0, start + offset, slew_pin)
+            measured = start
+        else:
+            line.move(data, value)
+            start = line.now + ramp(slew_pin) / 2
+            line.stimulus.edge(clock, 0, start, slew_pin)
+            line.stimulus.edge(clock, 1, start + offset, slew_pin)
+            measured = start + offset
+        line.now = start + offset + ramp(slew_pin) / 2 + 2 * wait
+        line.q = value
+        return Event(f"{kind}/{edge}@{offset:.4f}", clock, measured, True, line.output_levels(value), line.now)
+
+    if kind == "pulse_force":
+        line.clock_in(1 - forced)
+        line.move(clock, 0)
+        line.move(data, 1 - forced)
+        start = line.now + ramp(slew_pin) / 2
+        line.stimulus.edge(force, 0, start, slew_pin)
+        line.stimulus.edge(force, 1, start + offset, slew_pin)
+        line.now = start + offset + ramp(slew_pin) / 2 + 2 * wait
+        line.q = forced
+        return Event(f"pulse_force@{offset:.4f}", force, start, False, line.output_levels(forced), line.now)
+
+    raise CharacterisationError(f"no trial of kind {kind}")
+
+
+def judge(found, event, vdd, reference=None):
+    """(whether the episode ends right, the delay of its switching output or None, the largest excursion)."""
+    pin = next(iter(event.outputs))
+    level = event.outputs[pin]
+    volts = found.value(pin, event.end - 0.01)
+    ends_right = abs(volts - level * vdd) <= SETTLED * vdd
+    begin = event.middle - 0.5
+    low, high = found.span(pin, begin, event.end)
+    excursion = (high / vdd) if level == 0 else (1 - low / vdd)
+    middle = found.crossing(pin, 0.5, level == 1, begin, event.end, vdd)
+    delay = None if middle is None else middle - event.middle
+    return ends_right, delay, excursion
+
+
+@dataclass
+class Search:
+    kind: str
+    edge: int
+    standing: bool
+    low: float
+    high: float
+    least: float = None
+    passing: float = None
+    failing: float = None
+    reference: float = None
+    result: float = None
+    seeded: bool = True
+
+    def offsets(self):
+        if self.passing is not None and self.failing is not None:
+            offsets = np.linspace(self.failing, self.passing, TRIALS + 2)[1:-1]
+        else:
+            offsets = np.linspace(self.low, self.high, TRIALS if self.seeded else FIRST_TRIALS)
+        if self.least is not None:
+            offsets = np.maximum(offsets, self.least)
+        return sorted(set(float(offset) for offset in offsets))
+
+    def resolved(self):
+        if self.passing is None or self.failing is None:
+            return False
+        return self.passing - self.failing <= max(RESOLUTION, RELATIVE * abs(self.passing))
+
+    def update(self, offsets, verdicts):
+        passing, failing = least_passing(offsets, verdicts)
+        if passing is not None:
+            self.passing = passing if self.passing is None else min(self.passing, passing)
+        if failing is not None:
+            self.failing = failing if self.failing is None else max(self.failing, failing)
+        if passing is None:
+            self.failing = max(offsets) if self.failing is None else max(self.failing, max(offsets))
+        if self.passing is not None and self.failing is not None and self.failing >= self.passing:
+            raise SearchError(f"{self.kind} of edge {self.edge} fails at {self.failing:.4f} ns above a pass at {self.passing:.4f} ns")
+        width = self.high - self.low
+        if self.passing is None:
+            self.low, self.high = self.high, self.high + 2 * width
+        elif self.failing is None:
+            if self.least is not None and self.passing <= self.least:
+                self.failing = self.least - RESOLUTION
+            self.low, self.high = self.low - 2 * width, self.low
+        if self.resolved():
+            self.result = self.passing
+
+
+def passes(search, outcome):
+    ends_right, delay, excursion = outcome
+    if not ends_right:
+        return False
+    if search.standing:
+        return excursion < GLITCH
+    return delay is not None and delay <= (1 + PUSH_OUT) * search.reference
+
+
+def least_passing(offsets, verdicts):
+    """The least offset from which every greater one passes, and the greatest failing one below it."""
+    if len(offsets) != len(verdicts) or not offsets:
+        raise SearchError("a round needs one verdict for each offset")
+    passing = failing = None
+    for offset, verdict in sorted(zip(offsets, verdicts), reverse=True):
+        if not verdict:
+            failing = offset
+            break
+        passing = offset
+    return passing, failing
+
+
+def constraint_search(job, kinds, slews, seed, span, name, least=None, seeded=True):
+    """The least passing offset of each (kind, edge) in kinds, all trials of a round in one transient."""
+    corner, flop = job.corner, job.flop
+    light = LOADS[0]
+    searches = [Search(kind, edge, kind == "removal", seed - span, seed + span, least, seeded=seeded) for kind, edge in kinds]
+
+    for round_number in range(1, ROUNDS + 1):
+        live = [search for search in searches if search.result is None]
+        if not live:
+            break
+        line = Timeline(flop, corner, light)
+        line.move(flop.data, 1 - flop.forced if flop.force else 1)
+        if flop.force:
+            line.move(flop.force, 1)
+        plan = []
+        for search in live:
+            offsets = search.offsets()
+            if round_number == 1:
+                far = max(offsets) + 2.0 + ramp(max(slews))
+                plan.append((search, far, trial_episode(line, Trial(search.kind, search.edge, far), slews)))
+            for offset in offsets:
+                plan.append((search, offset, trial_episode(line, Trial(search.kind, search.edge, offset), slews)))
+        found = job.transient("constraint", f"{name}-r{round_number}", line, loads_of(flop, light), coarse=True)
+
+        for search in live:
+            trials = [(offset, judge(found, event, corner.vdd)) for owner, offset, event in plan if owner is search]
+            if round_number == 1:
+                (far, far_outcome), trials = trials[0], trials[1:]
+                if not far_outcome[0] or (not search.standing and far_outcome[1] is None):
+                    raise SearchError(f"{name}: {search.kind} of edge {search.edge} never stores, even {far:.3f} ns away")
+                if search.standing and far_outcome[2] >= GLITCH:
+                    raise SearchError(f"{name}: {search.kind} of edge {search.edge} moves the output even {far:.3f} ns away")
+                search.reference = far_outcome[1]
+            search.update([offset for offset, _ in trials], [passes(search, outcome) for _, outcome in trials])
+
+    unresolved = [f"{search.kind} edge {search.edge}" for search in searches if search.result is None]
+    if unresolved:
+        raise SearchError(f"{name}: no boundary within {ROUNDS} transients for {', '.join(unresolved)}")
+    return {(search.kind, search.edge): search.result for search in searches}
+
+
+# Tables of constraints and pulse widths
+
+def predicted(table, row, column):
+    """A seed for a table entry from the entries already found next to it."""
+    known = lambda i, j: 0 <= i and 0 <= j and (i, j) in table
+    if known(row - 1, column) and known(row, column - 1) and known(row - 1, column - 1):
+        return table[row - 1, column] + table[row, column - 1] - table[row - 1, column - 1]
+    if known(row - 1, column) and known(row - 2, column):
+        return 2 * table[row - 1, column] - table[row - 2, column]
+    if known(row, column - 1) and known(row, column - 2):
+        return 2 * table[row, column - 1] - table[row, column - 2]
+    for i, j in ((row - 1, column), (row, column - 1), (row - 1, column - 1)):
+        if known(i, j):
+            return table[i, j]
+    return None
+
+
+def seed_span(slews, neighbour_slews):
+    moved = max(abs(ramp(a) - ramp(b)) for a, b in zip(slews, neighbour_slews))
+    return 0.04 + 0.1 * moved
+
+
+def constraint_groups(flop):
+    groups = {
+        "setup": (("setup", 1), ("setup", 0)),
+        "hold": (("hold", 1), ("hold", 0)),
+    }
+    if flop.force:
+        groups["recovery"] = (("recovery", 1), ("removal", 1))
+    return groups
+
+
+def constraint_point(job, group, kinds, tables, row, column):
+    slews = (CONSTRAINT_SLEWS[row], CONSTRAINT_SLEWS[column])
+    seeds = [predicted(tables[key], row, column) for key in kinds]
+    if any(seed is None for seed in seeds):
+        return constraint_search(job, kinds, slews, 0.1, 0.5, f"{group}-d{row}c{column}", seeded=False)
+    neighbour = (CONSTRAINT_SLEWS[max(row - 1, 0)], CONSTRAINT_SLEWS[max(column - 1, 0)])
+    low, high = min(seeds), max(seeds)
+    seed, span = (low + high) / 2, (high - low) / 2 + seed_span(slews, neighbour)
+    return constraint_search(job, kinds, slews, seed, span, f"{group}-d{row}c{column}")
+
+
+def pulse_point(job, kinds, widths, at):
+    slew = CONSTRAINT_SLEWS[at]
+    least = ramp(slew) + 0.005
+    seeds = [widths[key].get(at - 1) for key in kinds]
+    if at == 0 or any(seed is None for seed in seeds):
+        return constraint_search(job, kinds, (slew, slew), least + 0.4, 0.4, f"{kinds[0][0]}-s{at}", least=least, seeded=False)
+    else:
+        low, high = min(seeds), max(seeds)
+        seed, span = (low + high) / 2, (high - low) / 2 + seed_span((slew,), (CONSTRAINT_SLEWS[at - 1],))
+    name = f"{kinds[0][0]}-s{at}"
+    return constraint_search(job, kinds, (slew, slew), seed, span, name, least=least)
+
+
+def pulse_groups(flop):
+    groups = {"clock": tuple((f"pulse_clock_{value}", edge) for edge in (1, 0) for value in (1, 0))}
+    if flop.force:
+        groups["force"] = (("pulse_force", 0),)
+    return groups
+
+
+# Quiet edges: pin capacitance and the energy of inputs that switch no output
+
+def quiet_timeline(flop, corner):
+    line = Timeline(flop, corner, LOADS[0])
+    clock, data, force, forced = flop.clock, flop.data, flop.force, flop.forced
+    marks = []
+
+    def quiet(pin, level):
+        middle = line.move(pin, level)
+        marks.append((pin, level, middle))
+
+    value = forced if force else 0
+    line.move(data, value)
+    if force:
+        line.move(force, 1)
+    else:
+        line.clock_in(value)
+        line.move(clock, 0)
+    quiet(clock, 1)
+    quiet(clock, 0)
+    quiet(data, 1 - value)
+    quiet(data, value)
+    quiet(clock, 1)
+    quiet(data, 1 - value)
+    quiet(data, value)
+    quiet(clock, 0)
+    if force:
+        # Q already holds the forced level
+        quiet(force, 0)
+        quiet(force, 1)
+        line.move(clock, 1)
+        quiet(force, 0)
+        quiet(force, 1)
+    line.now += GAP
+    return line, marks
+
+
+def quiet_figures(job):
+    corner, flop = job.corner, job.flop
+    line, marks = quiet_timeline(flop, corner)
+    found = job.transient("quiet", "edges", line, loads_of(flop, LOADS[0]))
+    for pin in flop.outputs:
+        low, high = found.span(pin, 0.1, found.time[-1])
+        if min(high - low, abs(low - 0), abs(high - corner.vdd)) > SETTLED * corner.vdd and high - low > SETTLED * corner.vdd:
+            raise CharacterisationError(f"{pin} moved during the quiet edges")
+
+    charges, energies = {}, {}
+    for pin, level, middle in marks:
+        begin, end = middle - ramp(QUICK) / 2 - 0.02, middle + ramp(QUICK) / 2 + GAP - 0.02
+        charges.setdefault((pin, level), []).append(abs(found.charge(f"v{pin.lower()}", begin, end)) / corner.vdd)
+        energies.setdefault((pin, level), []).append(supply_energy(found, corner, begin, end))
+    return charges, energies
+
+
+# Leakage in every state
+
+def leakage_states(flop):
+    states = []
+    clock, data = flop.clock, flop.data
+    if flop.force:
+        for clock_level in (0, 1):
+            for data_level in (0, 1):
+                states.append({clock: clock_level, data: data_level, flop.force: 0, "q": flop.forced})
+    for clock_level in (0, 1):
+        for data_level in (0, 1):
+            for q in (0, 1):
+                state = {clock: clock_level, data: data_level, "q": q}
+                if flop.force:
+                    state[flop.force] = 1
+                states.append(state)
+    return states
+
+
+def leakage_timeline(flop, corner, states, hold=2.0):
+    line = Timeline(flop, corner, LOADS[0])
+    moments = []
+    for state in states:
+        force = flop.force
+        if force and state[force] == 0:
+            line.move(force, 0, switches=True)
+            line.move(flop.clock, state[flop.clock])
+            line.move(flop.data, state[flop.data])
+        else:
+            if force:
+                line.move(force, 1)
+            line.clock_in(state["q"])
+            if state[flop.clock] == 0:
+                line.move(flop.clock, 0)
+            line.move(flop.data, state[flop.data])
+        line.now += hold
+        moments.append(line.now)
+        line.expect(line.now, line.output_levels(state["q"]))
+    return line, moments
+
+
+def leakage_deck(job, states, starts):
+    """Every state as its own copy of the cell at its DC operating point, each copy held near its state."""
+    corner, flop = job.corner, job.flop
+    lines = [
+        f"* {job.cell} leakage states at {corner.name}",
+        f".lib cornerMOSlv.lib {corner.models}",
+        f".include {Path(job.netlist).resolve()}",
+        f".temp {corner.temp:g}",
+        ".option klu gmin=1e-15 abstol=1e-15",
+        "",
+    ]
+    prints = []
+    for at, (state, start) in enumerate(zip(states, starts)):
+        nodes, terms = [], []
+        for pin in job.ports:
+            node = f"{pin.lower()}_{at}"
+            nodes.append(node)
+            if pin == "VDD":
+                lines.append(f"V{node} {node} 0 {corner.vdd:g}")
+                terms.append(f"{corner.vdd:g}*i(v{node})")
+            elif pin == "VSS":
+                lines.append(f"V{node} {node} 0 0")
+            elif pin in flop.inputs:
+                lines.append(f"V{node} {node} 0 {state[pin] * corner.vdd:g}")
+                if state[pin]:
+                    terms.append(f"{corner.vdd:g}*i(v{node})")
+            else:
+                lines.append(f"C{node} {node} 0 {LOADS[0]:g}p")
+        lines.append(f"X{at} {' '.join(nodes)} {job.cell}")
+        lines.append(".nodeset " + " ".join(f"v(x{at}.{net})={volts:.6g}" for net, volts in start.items()))
+        prints += [f"let leak{at} = -({' + '.join(terms)})", f"print leak{at}", f"print v({flop.q.lower()}_{at})"]
+    lines += ["", ".control", "op", *prints, "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def when(flop, state):
+    words = []
+    for pin in flop.inputs:
+        words.append(("" if state[pin] else "!") + pin)
+    words.append(("" if state["q"] else "!") + flop.q)
+    if flop.q_n:
+        words.append(("!" if state["q"] else "") + flop.q_n)
+    return "&".join(words)
+
+
+def leakage_figures(job):
+    corner, flop = job.corner, job.flop
+    states = leakage_states(flop)
+    line, moments = leakage_timeline(flop, corner, states)
+    inner = waves.inner_nodes(job.netlist, job.cell, job.ports)
+    found = job.transient("leakage", "states", line, loads_of(flop, LOADS[0]), coarse=True, inner=inner)
+    check_levels(found, line, corner.vdd, "leakage")
+    starts = [{net: found.value(f"x1.{net}", moment) for net in inner} for moment in moments]
+
+    folder = job.folder / "leakage" / "op"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "op.spice"
+    deck.write_text(leakage_deck(job, states, starts))
+    run = ngspice.run(deck, job.program)
+    with job.lock:
+        job.counts["leakage"] = job.counts.get("leakage", 0) + 1
+        job.seconds["leakage"] = job.seconds.get("leakage", 0.0) + run.cpu_seconds
+    names = [f"leak{at}" for at in range(len(states))] + [f"v({flop.q.lower()}_{at})" for at in range(len(states))]
+    values = ngspice.measures(run.log.read_text(), names)
+
+    figures = []
+    for at, state in enumerate(states):
+        q = values[f"v({flop.q.lower()}_{at})"]
+        if abs(q - state["q"] * corner.vdd) > SETTLED * corner.vdd:
+            raise CharacterisationError(f"the operating point loses state {when(flop, state)} (Q at {q:.3f} V)")
+        watts = values[f"leak{at}"]
+        if watts <= 0:
+            raise CharacterisationError(f"state {when(flop, state)} draws {watts:.3g} W")
+        figures.append({"when": when(flop, state), "value": watts * 1e12})
+    return figures
+
+
+# The whole cell
+
+def table(values, rows, columns):
+    return [[values[row, column] for column in range(columns)] for row in range(rows)]
+
+
+def characterise(job, workers):
+    corner, flop = job.corner, job.flop
+    pool = ThreadPoolExecutor(max_workers=workers)
+    try:
+        return assemble(job, pool)
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
+def assemble(job, pool):
+    corner, flop = job.corner, job.flop
+    rows, columns = len(SLEWS), len(LOADS)
+    corners = [(0, 0), (0, columns - 1), (rows - 1, 0), (rows - 1, columns - 1)]
+    states = FORCE_STATES
+
+    # first wave: the delay corners in every force state, the first constraint and pulse points
+    delays = {point: pool.submit(delay_point, job, *point) for point in corners}
+    quiet = pool.submit(quiet_figures, job)
+    leakage = pool.submit(leakage_figures, job)
+    groups = constraint_groups(flop)
+    tables = {key: {} for kinds in groups.values() for key in kinds}
+    pulses = pulse_groups(flop)
+    widths = {key: {} for kinds in pulses.values() for key in kinds}
+
+    def constraint_wave(diagonal):
+        futures = {}
+        for group, kinds in groups.items():
+            for row in range(len(CONSTRAINT_SLEWS)):
+                column = diagonal - row
+                if 0 <= column < len(CONSTRAINT_SLEWS):
+                    futures[group, row, column] = pool.submit(constraint_point, job, group, kinds, tables, row, column)
+        return futures
+
+    def collect(futures):
+        for (group, row, column), future in futures.items():
+            for key, value in future.result().items():
+                tables[key][row, column] = value
+
+    pulse_futures = {(group, 0): pool.submit(pulse_point, job, kinds, widths, 0) for group, kinds in pulses.items()}
+    wave = constraint_wave(0)
+    corner_figures = {point: future.result() for point, future in delays.items()}
+
+    # the force state that is slowest at any corner of the grid
+    chosen = None
+    if flop.force:
+        slowest_states = {slowest({name: figures[name] for name in states}, pin)
+                          for figures in corner_figures.values() for pin in flop.outputs}
+        chosen = tuple(name for name in states if name in slowest_states)
+    for point in np.ndindex(rows, columns):
+        if point not in delays:
+            delays[point] = pool.submit(delay_point, job, *point, chosen)
+
+    for diagonal in range(1, 2 * len(CONSTRAINT_SLEWS) - 1):
+        collect(wave)
+        for (group, at), future in list(pulse_futures.items()):
+            for key, value in future.result().items():
+                widths[key][at] = value
+        pulse_futures = {(group, diagonal): pool.submit(pulse_point, job, kinds, widths, diagonal)
+                         for group, kinds in pulses.items() if diagonal < len(CONSTRAINT_SLEWS)}
+        wave = constraint_wave(diagonal)
+    collect(wave)
+    for (group, at), future in pulse_futures.items():
+        for key, value in future.result().items():
+            widths[key][at] = value
+
+    figures = {point: future.result() for point, future in delays.items()}
+    charges, energies = quiet.result()
+    return result(job, figures, chosen, tables, widths, charges, energies, leakage.result())
+
+
+def area(cell):
+    """Cell area in um2 from its LEF, ours or the kit's."""
+    from . import rules
+
+    own = Path("lef") / f"{cell}.lef"
+    text = own.read_text() if own.is_file() else rules.kit_file(rules.CELL_LEF).read_text()
+    match = re.search(rf"^MACRO {re.escape(cell)}\b.*?^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.MULTILINE | re.DOTALL)
+    if match is None:
+        raise CharacterisationError(f"no LEF SIZE of {cell}")
+    return round(float(match.group(1)) * float(match.group(2)), 6)
+
+
+def mean(values):
+    if not values:
+        raise CharacterisationError("no value to average")
+    return float(sum(values) / len(values))
+
+
+def result(job, figures, chosen, tables, widths, charges, energies, leakage):
+    corner, flop = job.corner, job.flop
+    rows, columns, count = len(SLEWS), len(LOADS), len(CONSTRAINT_SLEWS)
+    grid = list(np.ndindex(rows, columns))
+    share = len(flop.outputs)
+
+    def delay_table(event, pin, part):
+        values = {point: figures[point][event][pin][part] for point in grid}
+        return table(values, rows, columns)
+
+    def energy_table(events):
+        values = {point: mean([figures[point][event]["energy"] for event in events if event in figures[point]]) / share
+                  for point in grid}
+        return table(values, rows, columns)
+
+    def force_table(pin, part):
+        values = {}
+        for point in grid:
+            states = {name: figures[point][name] for name in FORCE_STATES if name in figures[point]}
+            values[point] = states[slowest(states, pin)][pin][part]
+        return table(values, rows, columns)
+
+    delays, power = [], []
+    q, q_n, clock, force = flop.q, flop.q_n, flop.clock, flop.force
+    rising = {q: "clock1", q_n: "clock0"}
+    falling = {q: "clock0", q_n: "clock1"}
+    for pin in flop.outputs:
+        delays.append({"pin": pin, "related": clock, "timing_type": "rising_edge", "timing_sense": "non_unate",
+                       "cell_rise": delay_table(rising[pin], pin, 0), "rise_transition": delay_table(rising[pin], pin, 1),
+                       "cell_fall": delay_table(falling[pin], pin, 0), "fall_transition": delay_table(falling[pin], pin, 1)})
+        power.append({"pin": pin, "related": clock, "rise_power": energy_table([rising[pin]]),
+                      "fall_power": energy_table([falling[pin]])})
+    if force:
+        for pin in flop.outputs:
+            level = flop.forced if pin == q else 1 - flop.forced
+            edge = "rise" if level else "fall"
+            kind = ("preset" if level else "clear")
+            sense = "positive_unate" if level == 0 else "negative_unate"
+            delays.append({"pin": pin, "related": force, "timing_type": kind, "timing_sense": sense,
+                           f"cell_{edge}": force_table(pin, 0), f"{edge}_transition": force_table(pin, 1)})
+            power.append({"pin": pin, "related": force, f"{edge}_power": energy_table(FORCE_STATES)})
+
+    constraints = [
+        {"pin": flop.data, "related": clock, "timing_type": "setup_rising",
+         "rise_constraint": table(tables["setup", 1], count, count), "fall_constraint": table(tables["setup", 0], count, count)},
+        {"pin": flop.data, "related": clock, "timing_type": "hold_rising",
+         "rise_constraint": table(tables["hold", 1], count, count), "fall_constraint": table(tables["hold", 0], count, count)},
+    ]
+    def wider(edge):
+        """The wider pulse of the two levels stored."""
+        return [max(widths["pulse_clock_1", edge][at], widths["pulse_clock_0", edge][at]) for at in range(count)]
+
+    pulse_widths = [{"pin": clock, "rise_constraint": wider(1), "fall_constraint": wider(0)}]
+    if force:
+        # active low, so released by a rising edge
+        release = "rise"
+        constraints += [
+            {"pin": force, "related": clock, "timing_type": "recovery_rising",
+             f"{release}_constraint": table(tables["recovery", 1], count, count)},
+            {"pin": force, "related": clock, "timing_type": "removal_rising",
+             f"{release}_constraint": table(tables["removal", 1], count, count)},
+        ]
+        pulse_widths.append({"pin": force, "fall_constraint": [widths["pulse_force", 0][at] for at in range(count)]})
+
+    pins = {}
+    for pin in job.ports:
+        if pin in flop.inputs:
+            rise, fall = mean(charges[pin, 1]), mean(charges[pin, 0])
+            pins[pin] = {"direction": "input", "capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall}
+            if pin == clock:
+                pins[pin]["clock"] = True
+            power.append({"pin": pin, "rise_power": mean(energies[pin, 1]), "fall_power": mean(energies[pin, 0])})
+        elif pin in flop.outputs:
+            pins[pin] = {"direction": "output", "function": "IQ" if pin == q else "IQN",
+                         "max_capacitance": LOADS[-1], "min_capacitance": LOADS[0]}
+
+    ff = {"state": "IQ", "state_n": "IQN", "clocked_on": clock, "next_state": flop.data,
+          "clear": f"!{force}" if force and flop.forced == 0 else None,
+          "preset": f"!{force}" if force and flop.forced == 1 else None}
+    return {
+        "cell": job.cell,
+        "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+        "area": area(job.cell),
+        "index": {"slew": list(SLEWS), "load": list(LOADS), "constraint": list(CONSTRAINT_SLEWS)},
+        "ff": ff,
+        "pins": pins,
+        "leakage": leakage,
+        "cell_leakage": mean([entry["value"] for entry in leakage]),
+        "delays": delays,
+        "constraints": constraints,
+        "pulse_widths": pulse_widths,
+        "power": power,
+        "force_states": list(chosen) if chosen else None,
+    }
+
+
+def workers():
+    return len(os.sched_getaffinity(0))
+
+
+def ports(netlist, cell):
+    if not Path(netlist).is_file():
+        raise CharacterisationError(f"netlist {netlist} is missing")
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise CharacterisationError(f"netlist {netlist} has no subcircuit {cell}")
+
+
+def run_cell(cell, corner, netlist, folder, width, program="ngspice"):
+    if cell not in FLOPS:
+        raise CharacterisationError(f"no description of {cell} for the characteriser")
+    job = Job(cell, Path(netlist), ports(netlist, cell), CORNERS[corner], Path(folder), FLOPS[cell], program)
+    found = characterise(job, width)
+    return job, found
+
+
+def summary(job, seconds):
+    lines = [f"{job.cell} at {job.corner.name}: {sum(job.counts.values())} transients, "
+             f"{sum(job.seconds.values()):.1f} CPU s, {seconds:.1f} s wall"]
+    for kind in sorted(job.counts):
+        lines.append(f"  {kind:<10} {job.counts[kind]:>4} transients  {job.seconds[kind]:7.1f} CPU s")
+    return "\n".join(lines)
+
+
+def main(arguments):
+    import argparse
+    import sys
+    import time
+
+    from . import liberty
+
+    parser = argparse.ArgumentParser(prog="python -m aptflopgen characterize")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--corner", choices=sorted(CORNERS), required=True)
+    parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
+    parser.add_argument("--out", type=Path, default=Path("build/characterize"))
+    parser.add_argument("--lib", type=Path, help="Liberty file to write")
+    parser.add_argument("--library", help="library name (default: the file's stem)")
+    parser.add_argument("--jobs", type=int, default=workers())
+    options = parser.parse_args(arguments)
+
+    results = []
+    for cell in options.cells:
+        started = time.monotonic()
+        try:
+            job, found = run_cell(cell, options.corner, options.extracted / f"{cell}.spice",
+                                  options.out / options.corner / cell, options.jobs)
+        except (CharacterisationError, SimulationError, WaveError, OSError) as error:
+            print(f"aptflopgen: {cell} at {options.corner}: {error}", file=sys.stderr)
+            return 1
+        print(summary(job, time.monotonic() - started))
+        path = options.out / options.corner / f"{cell}.json"
+        path.write_text(json.dumps(found, indent=1) + "\n")
+        results.append(found)
+
+    if options.lib:
+        name = options.library or options.lib.stem
+        try:
+            text = liberty.library(results, name, CORNERS[options.corner])
+        except liberty.LibertyError as error:
+            print(f"aptflopgen: {error}", file=sys.stderr)
+            return 1
+        options.lib.parent.mkdir(parents=True, exist_ok=True)
+        options.lib.write_text(text)
+        print(f"wrote {options.lib}")
+    return 0
