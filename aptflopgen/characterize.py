@@ -3,6 +3,7 @@
 import json
 import os
 import re
+import shutil
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -27,11 +28,12 @@ SETTLED = 0.05
 GLITCH = 0.10
 
 # searches
-FIRST_TRIALS = 8
-TRIALS = 4
+FIRST_TRIALS = 6
+TRIALS = 2
 ROUNDS = 8
 RESOLUTION = 0.004
 RELATIVE = 0.1
+EDGE_SHARE = 0.01
 
 
 class CharacterisationError(Exception):
@@ -240,32 +242,37 @@ class Job:
     lock: threading.Lock = field(default_factory=threading.Lock)
     counts: dict = field(default_factory=dict)
     seconds: dict = field(default_factory=dict)
+    sessions: dict = field(default_factory=dict)
 
-    def transient(self, kind, name, line, loads, extra=0.5, coarse=False, inner=()):
-        length = line.now + extra
-        step, options = waves.COARSE if coarse else waves.FINE
+    def transients(self, kind, name, runs, extra=0.5, coarse=False, inner=(), accuracy=None):
+        """Waves of each (timeline, loads) in one ngspice session."""
+        step, options = accuracy or (waves.COARSE if coarse else waves.FINE)
+        lengths = [line.now + extra for line, _ in runs]
+        steps = [step if accuracy or coarse else step + waves.FINE_STEP_PER_PF * max(loads.values(), default=0)
+                 for _, loads in runs]
         text, columns = waves.deck(f"{self.cell} {kind} {name} at {self.corner.name}", self.corner, self.netlist,
-                                   self.cell, self.ports, line.stimulus, loads, length, step, options, inner)
-        found, seconds = waves.simulate(self.folder / kind / name, text, columns, self.program)
+                                   self.cell, self.ports, [(line.stimulus, loads, length, step) for (line, loads), length, step
+                                                           in zip(runs, lengths, steps)], options, inner)
+        found, seconds = waves.simulate(self.folder / kind / name, text, columns, self.program, len(runs))
         with self.lock:
-            self.counts[kind] = self.counts.get(kind, 0) + 1
+            self.counts[kind] = self.counts.get(kind, 0) + len(runs)
             self.seconds[kind] = self.seconds.get(kind, 0.0) + seconds
-        if found.time[-1] < length * 0.999:
-            raise SimulationError(f"{kind} {name} stopped at {found.time[-1]:.3f} ns of {length:.3f} ns")
+            self.sessions[kind] = self.sessions.get(kind, 0) + 1
+        for waves_of_run, length in zip(found, lengths):
+            if waves_of_run.time[-1] < length * 0.999:
+                raise SimulationError(f"{kind} {name} stopped at {waves_of_run.time[-1]:.3f} ns of {length:.3f} ns")
         return found
+
+    def transient(self, kind, name, line, loads, extra=0.5, coarse=False, inner=(), accuracy=None):
+        return self.transients(kind, name, [(line, loads)], extra, coarse, inner, accuracy)[0]
 
 
 def loads_of(flop, load):
     return {pin: load for pin in flop.outputs}
 
 
-def delay_point(job, slew_at, load_at, states=None):
-    corner, flop = job.corner, job.flop
-    slew, load = SLEWS[slew_at], LOADS[load_at]
-    line = delay_timeline(flop, corner, slew, load, states)
-    found = job.transient("delay", f"s{slew_at}l{load_at}", line, loads_of(flop, load))
+def delay_figures(found, line, corner, slew, load):
     check_levels(found, line, corner.vdd, f"delay point {slew} ns {load} pF")
-
     figures = {}
     for event in line.events:
         entry = {}
@@ -278,6 +285,21 @@ def delay_point(job, slew_at, load_at, states=None):
         entry["energy"] = energy
         figures[event.name] = entry
     return figures
+
+
+def delay_points(job, slew_at, loads_at, states=None, accuracy=None):
+    """{load index: figures} at one slew, every load in one ngspice session."""
+    corner, flop = job.corner, job.flop
+    slew = SLEWS[slew_at]
+    lines = [delay_timeline(flop, corner, slew, LOADS[at], states) for at in loads_at]
+    runs = [(line, loads_of(flop, LOADS[at])) for line, at in zip(lines, loads_at)]
+    name = f"s{slew_at}l" + "-".join(str(at) for at in loads_at)
+    found = job.transients("delay", name, runs, accuracy=accuracy)
+    return {at: delay_figures(each, line, corner, slew, LOADS[at]) for at, line, each in zip(loads_at, lines, found)}
+
+
+def delay_point(job, slew_at, load_at, states=None, accuracy=None):
+    return delay_points(job, slew_at, [load_at], states, accuracy)[load_at]
 
 
 def slowest(states, pin):
@@ -319,7 +341,8 @@ def trial_episode(line, trial, slews, reference=False):
             clock_middle = line.now + lead
             line.stimulus.edge(data, old, clock_middle + offset, slew_pin)
         line.stimulus.edge(clock, 1, clock_middle, slew_clock)
-        end = max(clock_middle + ramp(slew_clock) / 2, clock_middle + offset * (kind == "hold") + ramp(slew_pin) / 2)
+        data_middle = clock_middle + offset if kind == "hold" else clock_middle - offset
+        end = max(clock_middle + ramp(slew_clock) / 2, data_middle + ramp(slew_pin) / 2)
         line.now = end + 2 * wait
         line.q = new
         return Event(f"{kind}{edge}@{offset:.4f}", clock, clock_middle, True, line.output_levels(new), line.now)
@@ -407,6 +430,7 @@ class Search:
     reference: float = None
     result: float = None
     seeded: bool = True
+    floor: float = RESOLUTION
 
     def offsets(self):
         if self.passing is not None and self.failing is not None:
@@ -420,7 +444,7 @@ class Search:
     def resolved(self):
         if self.passing is None or self.failing is None:
             return False
-        return self.passing - self.failing <= max(RESOLUTION, RELATIVE * abs(self.passing))
+        return self.passing - self.failing <= max(self.floor, RELATIVE * abs(self.passing))
 
     def update(self, offsets, verdicts):
         passing, failing = least_passing(offsets, verdicts)
@@ -465,11 +489,17 @@ def least_passing(offsets, verdicts):
     return passing, failing
 
 
-def constraint_search(job, kinds, slews, seed, span, name, least=None, seeded=True):
-    """The least passing offset of each (kind, edge) in kinds, all trials of a round in one transient."""
+def constraint_search(job, ranges, slews, name, least=None, seeded=True):
+    """The least passing offset of each (kind, edge), all trials of a round in one transient.
+
+    ranges maps each (kind, edge) to the (centre, half width) of its first round.
+    """
     corner, flop = job.corner, job.flop
     light = LOADS[0]
-    searches = [Search(kind, edge, kind == "removal", seed - span, seed + span, least, seeded=seeded) for kind, edge in kinds]
+    # slow edges leave the boundary less sharp, so they are resolved more coarsely
+    floor = max(RESOLUTION, EDGE_SHARE * ramp(max(slews)))
+    searches = [Search(kind, edge, kind == "removal", centre - span, centre + span, least, seeded=seeded, floor=floor)
+                for (kind, edge), (centre, span) in ranges.items()]
 
     for round_number in range(1, ROUNDS + 1):
         live = [search for search in searches if search.result is None]
@@ -538,28 +568,27 @@ def constraint_groups(flop):
     return groups
 
 
-def constraint_point(job, group, kinds, tables, row, column):
+def constraint_point(job, kinds, tables, row, column):
+    """Every constraint at one point of the table, all in the same transients."""
     slews = (CONSTRAINT_SLEWS[row], CONSTRAINT_SLEWS[column])
-    seeds = [predicted(tables[key], row, column) for key in kinds]
-    if any(seed is None for seed in seeds):
-        return constraint_search(job, kinds, slews, 0.1, 0.5, f"{group}-d{row}c{column}", seeded=False)
+    name = f"d{row}c{column}"
+    seeds = {key: predicted(tables[key], row, column) for key in kinds}
+    if any(seed is None for seed in seeds.values()):
+        return constraint_search(job, {key: (0.1, 0.5) for key in kinds}, slews, name, seeded=False)
     neighbour = (CONSTRAINT_SLEWS[max(row - 1, 0)], CONSTRAINT_SLEWS[max(column - 1, 0)])
-    low, high = min(seeds), max(seeds)
-    seed, span = (low + high) / 2, (high - low) / 2 + seed_span(slews, neighbour)
-    return constraint_search(job, kinds, slews, seed, span, f"{group}-d{row}c{column}")
+    span = seed_span(slews, neighbour)
+    return constraint_search(job, {key: (seed, span) for key, seed in seeds.items()}, slews, name)
 
 
 def pulse_point(job, kinds, widths, at):
     slew = CONSTRAINT_SLEWS[at]
     least = ramp(slew) + 0.005
-    seeds = [widths[key].get(at - 1) for key in kinds]
-    if at == 0 or any(seed is None for seed in seeds):
-        return constraint_search(job, kinds, (slew, slew), least + 0.4, 0.4, f"{kinds[0][0]}-s{at}", least=least, seeded=False)
-    else:
-        low, high = min(seeds), max(seeds)
-        seed, span = (low + high) / 2, (high - low) / 2 + seed_span((slew,), (CONSTRAINT_SLEWS[at - 1],))
     name = f"{kinds[0][0]}-s{at}"
-    return constraint_search(job, kinds, (slew, slew), seed, span, name, least=least)
+    seeds = {key: widths[key].get(at - 1) for key in kinds}
+    if any(seed is None for seed in seeds.values()):
+        return constraint_search(job, {key: (least + 0.4, 0.4) for key in kinds}, (slew, slew), name, least=least, seeded=False)
+    span = seed_span((slew,), (CONSTRAINT_SLEWS[at - 1],))
+    return constraint_search(job, {key: (seed, span) for key, seed in seeds.items()}, (slew, slew), name, least=least)
 
 
 def pulse_groups(flop):
@@ -723,8 +752,9 @@ def leakage_figures(job):
     deck = folder / "op.spice"
     deck.write_text(leakage_deck(job, states, starts))
     run = ngspice.run(deck, job.program)
+    # an operating point, so a run but no transient
     with job.lock:
-        job.counts["leakage"] = job.counts.get("leakage", 0) + 1
+        job.sessions["leakage"] = job.sessions.get("leakage", 0) + 1
         job.seconds["leakage"] = job.seconds.get("leakage", 0.0) + run.cpu_seconds
     names = [f"leak{at}" for at in range(len(states))] + [f"v({flop.q.lower()}_{at})" for at in range(len(states))]
     values = ngspice.measures(run.log.read_text(), names)
@@ -763,56 +793,60 @@ def assemble(job, pool):
     states = FORCE_STATES
 
     # first wave: the delay corners in every force state, the first constraint and pulse points
-    delays = {point: pool.submit(delay_point, job, *point) for point in corners}
+    ends = (0, columns - 1)
+    first = {slew_at: pool.submit(delay_points, job, slew_at, ends) for slew_at in (0, rows - 1)}
     quiet = pool.submit(quiet_figures, job)
     leakage = pool.submit(leakage_figures, job)
-    groups = constraint_groups(flop)
-    tables = {key: {} for kinds in groups.values() for key in kinds}
+    kinds = [key for group in constraint_groups(flop).values() for key in group]
+    tables = {key: {} for key in kinds}
     pulses = pulse_groups(flop)
-    widths = {key: {} for kinds in pulses.values() for key in kinds}
+    widths = {key: {} for group in pulses.values() for key in group}
 
     def constraint_wave(diagonal):
         futures = {}
-        for group, kinds in groups.items():
-            for row in range(len(CONSTRAINT_SLEWS)):
-                column = diagonal - row
-                if 0 <= column < len(CONSTRAINT_SLEWS):
-                    futures[group, row, column] = pool.submit(constraint_point, job, group, kinds, tables, row, column)
+        for row in range(len(CONSTRAINT_SLEWS)):
+            column = diagonal - row
+            if 0 <= column < len(CONSTRAINT_SLEWS):
+                futures[row, column] = pool.submit(constraint_point, job, kinds, tables, row, column)
         return futures
 
     def collect(futures):
-        for (group, row, column), future in futures.items():
+        for (row, column), future in futures.items():
             for key, value in future.result().items():
                 tables[key][row, column] = value
 
-    pulse_futures = {(group, 0): pool.submit(pulse_point, job, kinds, widths, 0) for group, kinds in pulses.items()}
+    pulse_futures = {(group, 0): pool.submit(pulse_point, job, group_kinds, widths, 0) for group, group_kinds in pulses.items()}
     wave = constraint_wave(0)
-    corner_figures = {point: future.result() for point, future in delays.items()}
+    corner_figures = {(slew_at, load_at): figures for slew_at, future in first.items()
+                      for load_at, figures in future.result().items()}
 
-    # the force state that is slowest at any corner of the grid
+    # the force states that are slowest at any corner of the grid
     chosen = None
     if flop.force:
         slowest_states = {slowest({name: figures[name] for name in states}, pin)
                           for figures in corner_figures.values() for pin in flop.outputs}
         chosen = tuple(name for name in states if name in slowest_states)
-    for point in np.ndindex(rows, columns):
-        if point not in delays:
-            delays[point] = pool.submit(delay_point, job, *point, chosen)
+    delays = {}
+    for slew_at in range(rows):
+        rest = [load_at for load_at in range(columns) if (slew_at, load_at) not in corner_figures]
+        delays[slew_at] = pool.submit(delay_points, job, slew_at, rest, chosen)
 
     for diagonal in range(1, 2 * len(CONSTRAINT_SLEWS) - 1):
         collect(wave)
         for (group, at), future in list(pulse_futures.items()):
             for key, value in future.result().items():
                 widths[key][at] = value
-        pulse_futures = {(group, diagonal): pool.submit(pulse_point, job, kinds, widths, diagonal)
-                         for group, kinds in pulses.items() if diagonal < len(CONSTRAINT_SLEWS)}
+        pulse_futures = {(group, diagonal): pool.submit(pulse_point, job, group_kinds, widths, diagonal)
+                         for group, group_kinds in pulses.items() if diagonal < len(CONSTRAINT_SLEWS)}
         wave = constraint_wave(diagonal)
     collect(wave)
     for (group, at), future in pulse_futures.items():
         for key, value in future.result().items():
             widths[key][at] = value
 
-    figures = {point: future.result() for point, future in delays.items()}
+    figures = dict(corner_figures)
+    for slew_at, future in delays.items():
+        figures.update({(slew_at, load_at): found for load_at, found in future.result().items()})
     charges, energies = quiet.result()
     return result(job, figures, chosen, tables, widths, charges, energies, leakage.result())
 
@@ -821,7 +855,7 @@ def area(cell):
     """Cell area in um2 from its LEF, ours or the kit's."""
     from . import rules
 
-    own = Path("lef") / f"{cell}.lef"
+    own = Path(__file__).resolve().parents[1] / "lef" / f"{cell}.lef"
     text = own.read_text() if own.is_file() else rules.kit_file(rules.CELL_LEF).read_text()
     match = re.search(rf"^MACRO {re.escape(cell)}\b.*?^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.MULTILINE | re.DOTALL)
     if match is None:
@@ -950,15 +984,18 @@ def run_cell(cell, corner, netlist, folder, width, program="ngspice"):
     if cell not in FLOPS:
         raise CharacterisationError(f"no description of {cell} for the characteriser")
     job = Job(cell, Path(netlist), ports(netlist, cell), CORNERS[corner], Path(folder), FLOPS[cell], program)
+    if Path(folder).is_dir():
+        shutil.rmtree(folder)
     found = characterise(job, width)
     return job, found
 
 
 def summary(job, seconds):
-    lines = [f"{job.cell} at {job.corner.name}: {sum(job.counts.values())} transients, "
-             f"{sum(job.seconds.values()):.1f} CPU s, {seconds:.1f} s wall"]
+    lines = [f"{job.cell} at {job.corner.name}: {sum(job.counts.values())} transients in "
+             f"{sum(job.sessions.values())} ngspice runs, {sum(job.seconds.values()):.1f} CPU s, {seconds:.1f} s wall"]
     for kind in sorted(job.counts):
-        lines.append(f"  {kind:<10} {job.counts[kind]:>4} transients  {job.seconds[kind]:7.1f} CPU s")
+        lines.append(f"  {kind:<10} {job.counts[kind]:>4} transients {job.sessions[kind]:>4} runs "
+                     f"{job.seconds[kind]:7.1f} CPU s")
     return "\n".join(lines)
 
 

@@ -15,8 +15,10 @@ SLEW_HIGH = 0.8
 SLEW_SPAN = SLEW_HIGH - SLEW_LOW
 
 # transient accuracy, (largest step in ps, options), each checked against a 1 ps step by the benchmark
-FINE = (20, "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.2")
-COARSE = (100, "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=3")
+FINE = (50, "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.2")
+# a heavy load's slow edges take a longer step
+FINE_STEP_PER_PF = 500
+COARSE = (300, "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=7")
 REFERENCE = (1, "klu method=gear reltol=1e-4 chgtol=1e-16 trtol=0.2")
 
 
@@ -60,10 +62,12 @@ class Stimulus:
                 level = after
         return level
 
-    def pwl(self, pin):
+    def pwl(self, pin, seconds=False):
         points = [(0.0, self.start[pin])]
         for begin, end, before, after in self.edges.get(pin, []):
             points += [(begin, before), (end, after)]
+        if seconds:
+            return " ".join(f"{time * 1e-9:.9g} {level * self.vdd:.6g}" for time, level in points)
         return " ".join(f"{time:.6f}n {level * self.vdd:.6g}" for time, level in points)
 
 
@@ -77,12 +81,12 @@ class Waves:
         """First time in [after, before] that the pin crosses the fraction of the swing in that sense."""
         volts = self.volts[pin.lower()]
         level = fraction * vdd
-        low = np.searchsorted(self.time, after)
-        high = len(self.time) if before is None else np.searchsorted(self.time, before, side="right")
+        # the sample intervals that reach into the window, the outer two included
+        low = max(int(np.searchsorted(self.time, after, side="right")) - 1, 0)
+        high = len(self.time) if before is None else min(int(np.searchsorted(self.time, before)) + 1, len(self.time))
         if high - low < 2:
             return None
-        segment = volts[max(low - 1, 0):high]
-        times = self.time[max(low - 1, 0):high]
+        segment, times = volts[low:high], self.time[low:high]
         above = segment >= level
         if rising:
             hits = np.nonzero(~above[:-1] & above[1:])[0]
@@ -124,8 +128,11 @@ def read(path, columns):
     expected = ["time"] + columns
     if [word.lower() for word in head] != [word.lower() for word in expected]:
         raise SimulationError(f"{path.name} has columns {' '.join(head)}, not {' '.join(expected)}")
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if any(len(row) != len(expected) for row in rows):
+        raise SimulationError(f"{path.name} has a row that is not {len(expected)} columns long")
     try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+        data = np.array([[float(word) for word in row] for row in rows])
     except ValueError:
         raise SimulationError(f"{path.name} holds a value that is not a number") from None
     if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(expected):
@@ -142,8 +149,17 @@ def read(path, columns):
     return Waves(time, volts, amps)
 
 
-def deck(title, corner, netlist, cell, ports, stimulus, loads, length, step_ps, options, inner=()):
-    """A transient of the cell, writing every port voltage and source current to wave.txt."""
+def wave_file(run):
+    return "wave.txt" if run == 0 else f"wave{run}.txt"
+
+
+def deck(title, corner, netlist, cell, ports, runs, options, inner=()):
+    """Transients of the cell in one ngspice session, each writing every port voltage and source current.
+
+    runs is a list of (stimulus, loads, length, largest step in ps); the later ones alter the sources and
+    loads of the first.
+    """
+    first, loads, _, _ = runs[0]
     lines = [
         f"* {title}",
         f".lib cornerMOSlv.lib {corner.models}",
@@ -152,17 +168,18 @@ def deck(title, corner, netlist, cell, ports, stimulus, loads, length, step_ps, 
         f".option {options}",
         "",
     ]
-    sources = []
+    sources, loaded = [], []
     for pin in ports:
         node = pin.lower()
         if pin in ("VDD", "VSS"):
             lines.append(f"V{node} {node} 0 {corner.vdd if pin == 'VDD' else 0:g}")
             sources.append(node)
-        elif pin in stimulus.start:
-            lines.append(f"V{node} {node} 0 PWL({stimulus.pwl(pin)})")
+        elif pin in first.start:
+            lines.append(f"V{node} {node} 0 PWL({first.pwl(pin)})")
             sources.append(node)
         elif pin in loads:
             lines.append(f"C{node} {node} 0 {loads[pin]:.6g}p")
+            loaded.append(pin)
         else:
             raise WaveError(f"{cell} port {pin} is neither driven nor loaded")
     lines += ["", f"X1 {' '.join(pin.lower() for pin in ports)} {cell}", ""]
@@ -170,30 +187,34 @@ def deck(title, corner, netlist, cell, ports, stimulus, loads, length, step_ps, 
     columns = [f"v({pin.lower()})" for pin in ports if pin not in ("VDD", "VSS")]
     columns += [f"i(v{node})" for node in sources]
     columns += [f"v(x1.{node})" for node in inner]
-    lines += [
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        f"tran {step_ps / 10:g}p {length:.6f}n 0 {step_ps:g}p",
-        f"wrdata wave.txt {' '.join(columns)}",
-        "quit",
-        ".endc",
-        ".end",
-        "",
-    ]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+    for run, (stimulus, loads, length, step_ps) in enumerate(runs):
+        if set(stimulus.start) != set(first.start) or set(loads) != set(loaded):
+            raise WaveError(f"run {run} drives or loads other pins than the first")
+        if run:
+            for pin in stimulus.start:
+                lines.append(f"alter @v{pin.lower()}[pwl] = [ {stimulus.pwl(pin, seconds=True)} ]")
+            for pin in loaded:
+                lines.append(f"alter c{pin.lower()} = {loads[pin] * 1e-12:.6g}")
+        lines += [
+            f"tran {step_ps / 10:g}p {length:.6f}n 0 {step_ps:g}p",
+            f"wrdata {wave_file(run)} {' '.join(columns)}",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines), columns
 
 
-def simulate(folder, text, columns, program="ngspice"):
+def simulate(folder, text, columns, program="ngspice", count=1):
+    """The waves of each run of a deck, and the CPU seconds of the whole session."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("wave.txt"):
+    for old in folder.glob("wave*.txt"):
         old.unlink()
     path = folder / "transient.spice"
     path.write_text(text)
     run = ngspice.run(path, program)
-    return read(folder / "wave.txt", columns), run.cpu_seconds
+    return [read(folder / wave_file(number), columns) for number in range(count)], run.cpu_seconds
 
 
 def inner_nodes(netlist, cell, ports):

@@ -1,0 +1,377 @@
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from aptflopgen import characterize, waves
+from aptflopgen.characterize import (CONSTRAINT_SLEWS, CORNERS, LOADS, SLEWS, CharacterisationError, Flop, Job,
+                                     Search, SearchError, Timeline, Trial)
+from aptflopgen.ngspice import SimulationError
+from aptflopgen.waves import Stimulus, WaveError, Waves, ramp
+
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases"
+STUCK = CASES / "char_stuck.spice"
+RESET_FLOP = Flop(force="RESET_B", forced=0)
+VDD = 1.2
+
+
+@pytest.fixture(scope="session")
+def extracted():
+    netlist = ROOT / "build" / "extracted" / "sg13g2_dfrbp_1.spice"
+    if not netlist.is_file():
+        done = subprocess.run(["signoff", "extract", "signoff/kitref.toml", "sg13g2_dfrbp_1"],
+                              cwd=ROOT, capture_output=True, text=True)
+        if done.returncode != 0 or not netlist.is_file():
+            pytest.fail(f"signoff extract of sg13g2_dfrbp_1 failed: {done.stdout}{done.stderr}")
+    return netlist
+
+
+def job_of(netlist, cell, folder, program="ngspice"):
+    return Job(cell, netlist, characterize.ports(netlist, cell), CORNERS["tt"], folder, RESET_FLOP, program)
+
+
+def resolution(passing, floor):
+    return max(floor, characterize.RELATIVE * abs(passing))
+
+
+# least passing offset
+
+@pytest.mark.parametrize("offsets, verdicts, expected", [
+    ([0.1, 0.2, 0.3, 0.4], [False, False, True, True], (0.3, 0.2)),
+    ([0.1, 0.2, 0.3, 0.4], [True, True, True, True], (0.1, None)),
+    ([0.1, 0.2, 0.3, 0.4], [False, False, False, False], (None, 0.4)),
+    ([0.1, 0.2, 0.3, 0.4], [True, False, True, True], (0.3, 0.2)),
+    ([0.05, 0.13, 0.31, 0.32], [False, True, False, True], (0.32, 0.31)),
+])
+def test_least_passing(offsets, verdicts, expected):
+    assert characterize.least_passing(offsets, verdicts) == expected
+    assert characterize.least_passing(offsets[::-1], verdicts[::-1]) == expected
+
+
+@pytest.mark.parametrize("offsets, verdicts", [([], []), ([0.1, 0.2], [True]), ([0.1], [True, False])])
+def test_least_passing_needs_one_verdict_each(offsets, verdicts):
+    with pytest.raises(SearchError):
+        characterize.least_passing(offsets, verdicts)
+
+
+# search rounds
+
+def search(low=0.0, high=0.6, standing=False, reference=None):
+    return Search("setup", 1, standing, low, high, reference=reference)
+
+
+@pytest.mark.parametrize("passing", [0.0, 1.0])
+def test_bracket_at_resolution_is_resolved(passing):
+    at = search()
+    at.passing, at.failing = passing, passing - resolution(passing, at.floor)
+    assert at.resolved()
+
+    past = search()
+    past.passing, past.failing = passing, passing - resolution(passing, past.floor) - 0.001
+    assert not past.resolved()
+
+
+def test_update_sets_result_once_resolved():
+    found = search()
+    found.update([0.0, 0.2, 0.4, 0.6], [False, False, True, True])
+    assert (found.passing, found.failing, found.result) == (0.4, 0.2, None)
+    found.update([0.38, 0.39], [False, True])
+    assert (found.passing, found.failing, found.result) == (0.39, 0.38, 0.39)
+
+
+def test_failure_above_pass_fails():
+    found = search()
+    found.update([0.0, 0.2, 0.4, 0.6], [False, True, True, True])
+    with pytest.raises(SearchError, match="above a pass"):
+        found.update([0.3], [False])
+
+
+def test_range_moves_down_when_every_trial_passes():
+    found = search(0.0, 0.6)
+    found.update([0.0, 0.2, 0.4, 0.6], [True] * 4)
+    assert found.failing is None and found.result is None
+    assert found.high <= 0.0 and found.low < 0.0
+    assert max(found.offsets()) <= 0.0
+
+
+def test_range_moves_up_when_every_trial_fails():
+    found = search(0.0, 0.6)
+    found.update([0.0, 0.2, 0.4, 0.6], [False] * 4)
+    assert found.passing is None and found.failing == 0.6
+    assert found.low >= 0.6 and found.high > 0.6
+    assert min(found.offsets()) >= 0.6
+
+
+# verdict of one trial
+
+@pytest.mark.parametrize("outcome, verdict", [
+    ((True, 0.22, 0.0), True),
+    ((True, 0.221, 0.0), False),
+    ((True, 0.15, 0.0), True),
+    ((False, 0.15, 0.0), False),
+    ((True, None, 0.0), False),
+])
+def test_push_out_limit(outcome, verdict):
+    assert characterize.passes(search(reference=0.2), outcome) is verdict
+
+
+@pytest.mark.parametrize("outcome, verdict", [
+    ((True, None, 0.099), True),
+    ((True, None, 0.10), False),
+    ((False, None, 0.0), False),
+])
+def test_glitch_limit(outcome, verdict):
+    assert characterize.passes(search(standing=True), outcome) is verdict
+
+
+# slowest force state
+
+def test_slowest_takes_greatest_delay():
+    # the slews run the other way, so a pick by slew would be caught
+    slow = {"Q": (0.31, 0.02), "Q_N": (0.10, 0.05)}
+    quick = {"Q": (0.30, 0.09), "Q_N": (0.12, 0.01)}
+    assert characterize.slowest({"slow": slow, "quick": quick}, "Q") == "slow"
+    assert characterize.slowest({"quick": quick, "slow": slow}, "Q") == "slow"
+    assert characterize.slowest({"slow": slow, "quick": quick}, "Q_N") == "quick"
+    assert characterize.slowest({"quick": quick, "slow": slow}, "Q_N") == "quick"
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(CharacterisationError):
+        characterize.slowest({}, "Q")
+
+
+# seeds of table entries
+
+@pytest.mark.parametrize("table, point, expected", [
+    ({(0, 0): 0.10, (0, 1): 0.30, (1, 0): 0.20}, (1, 1), 0.40),
+    ({(0, 0): 0.10, (1, 0): 0.25}, (2, 0), 0.40),
+    ({(0, 0): 0.10, (0, 1): 0.25}, (0, 2), 0.40),
+    ({(0, 0): 0.10}, (1, 0), 0.10),
+    ({(0, 0): 0.10}, (0, 1), 0.10),
+    ({(0, 0): 0.10}, (1, 1), 0.10),
+])
+def test_predicted(table, point, expected):
+    assert characterize.predicted(table, *point) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("table", [{}, {(2, 2): 0.10}])
+def test_predicted_without_neighbours_is_none(table):
+    assert characterize.predicted(table, 1, 1) is None
+
+
+# pulse width entry
+
+def hand_result(widths, monkeypatch):
+    monkeypatch.setattr(characterize, "area", lambda cell: 1.0)
+    job = Job("char_plain", Path("char_plain.spice"), ["Q", "Q_N", "CLK", "D", "VDD", "VSS"], CORNERS["tt"],
+              Path("unused"), Flop())
+    figure = {"Q": (0.1, 0.02), "Q_N": (0.12, 0.03), "energy": 0.001}
+    figures = {point: {"clock1": figure, "clock0": figure} for point in np.ndindex(len(SLEWS), len(LOADS))}
+    count = len(CONSTRAINT_SLEWS)
+    square = {(row, column): 0.05 for row in range(count) for column in range(count)}
+    tables = {(kind, edge): square for kind in ("setup", "hold") for edge in (1, 0)}
+    charges = {(pin, level): [0.002] for pin in ("CLK", "D") for level in (1, 0)}
+    leakage = [{"when": "CLK", "value": 1.0}]
+    return characterize.result(job, figures, None, tables, widths, charges, charges, leakage)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_pulse_width_is_the_wider_level(swap, monkeypatch):
+    first = {1: [0.10, 0.50, 0.90], 0: [0.20, 0.60, 1.00]}
+    second = {1: [0.15, 0.45, 0.90], 0: [0.25, 0.55, 1.10]}
+    if swap:
+        first, second = second, first
+    widths = {}
+    for edge in (1, 0):
+        widths["pulse_clock_1", edge] = dict(enumerate(first[edge]))
+        widths["pulse_clock_0", edge] = dict(enumerate(second[edge]))
+    clock = hand_result(widths, monkeypatch)["pulse_widths"][0]
+    assert clock["pin"] == "CLK"
+    assert clock["rise_constraint"] == [0.15, 0.50, 0.90]
+    assert clock["fall_constraint"] == [0.25, 0.60, 1.10]
+
+
+# stimulus
+
+def test_pwl_of_one_edge():
+    stimulus = Stimulus(VDD, {"D": 0})
+    assert stimulus.edge("D", 1, 1.0, 0.06) == pytest.approx(1.05)
+    assert stimulus.pwl("D") == "0.000000n 0 0.950000n 0 1.050000n 1.2"
+    assert ramp(0.06) == pytest.approx(0.1)
+
+
+def test_edge_may_start_where_the_last_ends():
+    stimulus = Stimulus(VDD, {"D": 0})
+    end = stimulus.edge("D", 1, 1.0, 0.06)
+    stimulus.edge("D", 0, end + 0.05, 0.06)
+    assert stimulus.level("D", 2.0) == 0
+
+
+def test_overlapping_edges_fail():
+    stimulus = Stimulus(VDD, {"D": 0})
+    end = stimulus.edge("D", 1, 1.0, 0.06)
+    with pytest.raises(WaveError, match="overlaps"):
+        stimulus.edge("D", 0, end + 0.05 - 0.001, 0.06)
+
+
+def test_edge_to_held_level_fails():
+    stimulus = Stimulus(VDD, {"D": 0})
+    with pytest.raises(WaveError, match="already"):
+        stimulus.edge("D", 0, 1.0, 0.06)
+    stimulus.edge("D", 1, 1.0, 0.06)
+    with pytest.raises(WaveError, match="already"):
+        stimulus.edge("D", 1, 2.0, 0.06)
+
+
+def test_edge_before_time_zero_fails():
+    stimulus = Stimulus(VDD, {"D": 0})
+    with pytest.raises(WaveError, match="before time zero"):
+        stimulus.edge("D", 1, 0.049, 0.06)
+    stimulus.edge("D", 1, 0.051, 0.06)
+
+
+def test_setup_trial_with_late_data_stays_in_its_episode():
+    line = Timeline(RESET_FLOP, CORNERS["tt"], LOADS[0])
+    line.move("D", 1)
+    line.move("RESET_B", 1)
+    event = characterize.trial_episode(line, Trial("setup", 1, -3.0), (0.0186, 0.0186))
+    assert line.stimulus.edges["D"][-1][1] <= event.end
+    characterize.trial_episode(line, Trial("setup", 1, 0.2), (0.0186, 0.0186))
+
+
+# waves
+
+RAMP = Waves(np.array([0.0, 1.0, 2.0, 3.0, 4.0]), {"q": np.array([0.0, 0.0, 1.2, 1.2, 0.0])}, {})
+
+
+@pytest.mark.parametrize("fraction, rising, after, before, expected", [
+    (0.5, True, 0.0, None, 1.5),
+    (0.25, True, 0.0, 4.0, 1.25),
+    (0.5, False, 0.0, None, 3.5),
+    (0.2, False, 2.0, 4.0, 3.8),
+    (0.5, True, 2.0, None, None),
+    (0.5, True, 1.6, None, None),
+    (0.5, False, 0.0, 3.2, None),
+])
+def test_crossing(fraction, rising, after, before, expected):
+    found = RAMP.crossing("Q", fraction, rising, after, before, VDD)
+    assert found == (None if expected is None else pytest.approx(expected))
+
+
+@pytest.mark.parametrize("after, before", [(1.2, 2.5), (0.0, 1.7)])
+def test_crossing_near_window_ends(after, before):
+    assert RAMP.crossing("Q", 0.5, True, after, before, VDD) == pytest.approx(1.5)
+
+
+def test_charge_of_delivering_supply():
+    constant = Waves(np.array([0.0, 1.0, 2.0, 3.0]), {}, {"vvdd": np.full(4, -1e-3), "vd": np.full(4, 1e-3)})
+    assert constant.charge("vvdd", 0.5, 2.5) == pytest.approx(2.0)
+    assert constant.charge("vd", 0.5, 2.5) == pytest.approx(-2.0)
+
+
+COLUMNS = ["v(q)", "i(vvdd)"]
+
+
+def test_read_table(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(q) i(vvdd)\n 0 0 0\n 1e-09 1.2 -1e-3\n")
+    found = waves.read(path, COLUMNS)
+    assert list(found.time) == pytest.approx([0.0, 1.0])
+    assert list(found.volts["q"]) == [0.0, 1.2] and list(found.amps["vvdd"]) == [0.0, -1e-3]
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    (" time v(q_n) i(vvdd)\n 0 0 0\n 1e-09 1.2 0\n", "columns"),
+    (" time v(q) i(vvdd)\n 0 0 0\n 1e-09 1.2x 0\n", "not a number"),
+    (" time v(q) i(vvdd)\n 0 0 0\n 1e-09 nan 0\n", "not finite"),
+    (" time v(q) i(vvdd)\n 0 0 0\n 1e-09 inf 0\n", "not finite"),
+    (" time v(q) i(vvdd)\n 1e-09 0 0\n 0.5e-09 1.2 0\n", "back in time"),
+    (" time v(q) i(vvdd)\n 0 0 0\n", "no table"),
+])
+def test_bad_wave_file_fails(tmp_path, text, message):
+    path = tmp_path / "wave.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SimulationError, match=message):
+        waves.read(path, COLUMNS)
+
+
+# runs on ngspice
+
+@pytest.mark.parametrize("kinds, message", [
+    ((("setup", 1), ("setup", 0)), "never stores"),
+    ((("removal", 1),), "no boundary"),
+])
+def test_stuck_cell_has_no_constraint(tmp_path, kinds, message):
+    job = job_of(STUCK, "char_stuck", tmp_path)
+    with pytest.raises(SearchError, match=message):
+        characterize.constraint_search(job, {key: (0.1, 0.5) for key in kinds}, (0.0186, 0.0186), "stuck",
+                                       seeded=False)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharacterisationError, match="missing"):
+        characterize.run_cell("sg13g2_dfrbp_1", "tt", tmp_path / "sg13g2_dfrbp_1.spice", tmp_path / "run", 1)
+
+
+def test_netlist_without_cell_fails(tmp_path):
+    with pytest.raises(CharacterisationError, match="no subcircuit sg13g2_dfrbp_1"):
+        characterize.run_cell("sg13g2_dfrbp_1", "tt", STUCK, tmp_path / "run", 1)
+
+
+@pytest.mark.parametrize("script, message", [
+    ("char_garbled.sh", "wave.txt"),
+    ("char_silent.sh", "wave.txt is missing"),
+    ("char_short.sh", "stopped at 1.000 ns"),
+    ("char_error.sh", "exited with 1 .*Error: no such vector"),
+])
+def test_bad_simulator_output_fails(tmp_path, script, message):
+    job = job_of(STUCK, "char_stuck", tmp_path, str(CASES / script))
+    line = characterize.delay_timeline(RESET_FLOP, job.corner, SLEWS[0], LOADS[0])
+    with pytest.raises(SimulationError, match=message):
+        job.transient("delay", "s0l0", line, characterize.loads_of(RESET_FLOP, LOADS[0]))
+
+
+def test_setup_search_matches_sweep(extracted, tmp_path):
+    slew = 0.0186
+    job = job_of(extracted, "sg13g2_dfrbp_1", tmp_path / "search")
+    found = characterize.constraint_search(job, {("setup", 1): (0.1, 0.5)}, (slew, slew), "setup", seeded=False)
+    result = found["setup", 1]
+
+    # D rises offset ahead of CLK in every episode, on the default fine step
+    offsets = [round(0.08 + 0.01 * step, 3) for step in range(23)] + [2.0]
+    line = Timeline(RESET_FLOP, CORNERS["tt"], LOADS[0])
+    line.move("RESET_B", 1)
+    episodes = []
+    for offset in offsets:
+        line.clock_in(0)
+        line.move("CLK", 0)
+        clock = line.now + offset + ramp(slew) + 0.3
+        line.stimulus.edge("D", 1, clock - offset, slew)
+        line.stimulus.edge("CLK", 1, clock, slew)
+        line.now = clock + ramp(slew) + 2 * line.wait
+        episodes.append((offset, clock, line.now))
+    sweep = job_of(extracted, "sg13g2_dfrbp_1", tmp_path / "sweep")
+    traces = sweep.transient("sweep", "setup", line, characterize.loads_of(RESET_FLOP, LOADS[0]))
+
+    delays = {}
+    for offset, clock, end in episodes:
+        stored = traces.value("Q", end - 0.01) > 0.95 * VDD
+        middle = traces.crossing("Q", 0.5, True, clock - 0.5, end, VDD)
+        delays[offset] = middle - clock if stored and middle is not None else None
+    reference = delays.pop(2.0)
+    assert reference is not None, "Q does not follow D even 2 ns ahead of CLK"
+    verdicts = {offset: delay is not None and delay <= 1.10 * reference for offset, delay in delays.items()}
+    failing = [offset for offset, verdict in verdicts.items() if not verdict]
+    assert failing and failing[-1] < offsets[-2], f"the sweep does not bracket the boundary: {verdicts}"
+    least = min(offset for offset in verdicts if offset > failing[-1])
+
+    message = f"search {result:.4f} ns, sweep {least:.3f} ns (last failing {failing[-1]:.3f} ns)"
+    floor = max(characterize.RESOLUTION, characterize.EDGE_SHARE * ramp(slew))
+    assert abs(result - least) <= 0.010 + resolution(result, floor), message
+    assert result >= failing[-1], message
