@@ -1,12 +1,13 @@
 import sys
 
-from . import build, characterize, cycles
+from . import benchmark, build, characterize, cycles
 
 USAGE = """usage: python -m aptflopgen build [CELL ...]
        python -m aptflopgen cycles CELL --slew NS
-       python -m aptflopgen characterize CELL ... --corner tt|ss [--lib FILE]"""
+       python -m aptflopgen characterize CELL ... --corner tt|ss [--lib FILE]
+       python -m aptflopgen benchmark [CELL]"""
 
-commands = {"build": build.main, "cycles": cycles.main, "characterize": characterize.main}
+commands = {"build": build.main, "cycles": cycles.main, "characterize": characterize.main, "benchmark": benchmark.main}
 if len(sys.argv) < 2 or sys.argv[1] not in commands:
     print(USAGE, file=sys.stderr)
     sys.exit(2)

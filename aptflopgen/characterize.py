@@ -34,6 +34,8 @@ ROUNDS = 8
 RESOLUTION = 0.004
 RELATIVE = 0.1
 EDGE_SHARE = 0.01
+# a constraint near zero is resolved against half its CLK to Q delay
+DELAY_SHARE = 0.5
 
 
 class CharacterisationError(Exception):
@@ -444,7 +446,8 @@ class Search:
     def resolved(self):
         if self.passing is None or self.failing is None:
             return False
-        return self.passing - self.failing <= max(self.floor, RELATIVE * abs(self.passing))
+        scale = max(abs(self.passing), DELAY_SHARE * (self.reference or 0.0))
+        return self.passing - self.failing <= max(self.floor, RELATIVE * scale)
 
     def update(self, offsets, verdicts):
         passing, failing = least_passing(offsets, verdicts)
