@@ -1,6 +1,7 @@
 """Cost of characterising one cell at both corners, the step check, and the library's projected sum."""
 
 import argparse
+import json
 import sys
 import time
 from pathlib import Path
@@ -140,6 +141,7 @@ def main(arguments):
             started = time.monotonic()
             job, found = characterize.run_cell(options.cell, corner, netlist, options.out / corner / options.cell, width)
             print(characterize.summary(job, time.monotonic() - started))
+            (options.out / corner / f"{options.cell}.json").write_text(json.dumps(found, indent=1) + "\n")
             total = sum(job.seconds.values())
             verdict = "within" if total <= BUDGET else "over"
             print(f"  {total:.1f} CPU s against {BUDGET:g}: {verdict} the budget")

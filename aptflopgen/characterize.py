@@ -29,6 +29,7 @@ GLITCH = 0.10
 
 # searches
 FIRST_TRIALS = 6
+SEEDED_TRIALS = 3
 TRIALS = 2
 ROUNDS = 8
 RESOLUTION = 0.004
@@ -419,7 +420,7 @@ def judge(found, event, vdd, reference=None):
     return ends_right, delay, excursion
 
 
-@dataclass
+@dataclass(eq=False)
 class Search:
     kind: str
     edge: int
@@ -433,12 +434,40 @@ class Search:
     result: float = None
     seeded: bool = True
     floor: float = RESOLUTION
+    # offset: how far a trial missed (positive) or met (negative or zero) its limit, None where it lost the value
+    slack: dict = field(default_factory=dict)
+    widths: list = field(default_factory=list)
+
+    def target(self):
+        scale = max(abs(self.passing), DELAY_SHARE * (self.reference or 0.0))
+        return max(self.floor, RELATIVE * scale)
+
+    def aimed(self):
+        """Two trials close about where the push-out meets its limit, or the thirds of the bracket."""
+        width = self.passing - self.failing
+        thirds = list(np.linspace(self.failing, self.passing, TRIALS + 2)[1:-1])
+        outside, inside = self.slack.get(self.failing), self.slack.get(self.passing)
+        stalled = len(self.widths) >= 2 and self.widths[-1] > 0.5 * self.widths[-2]
+        if outside is None or inside is None or not outside > 0 >= inside or stalled:
+            return thirds
+        # push-out grows about exponentially towards the cliff, so its logarithm is interpolated
+        limit = GLITCH if self.standing else PUSH_OUT * self.reference
+        far, near = outside + limit, inside + limit
+        if near > 0.05 * limit:
+            share = (np.log(far) - np.log(limit)) / (np.log(far) - np.log(near))
+        else:
+            share = outside / (outside - inside)
+        aim = self.failing + width * share
+        half = 0.45 * self.target()
+        low = max(aim - half, self.failing + 0.05 * width)
+        high = min(aim + half, self.passing - 0.05 * width)
+        return [low, high] if high - low > 0.05 * width else thirds
 
     def offsets(self):
         if self.passing is not None and self.failing is not None:
-            offsets = np.linspace(self.failing, self.passing, TRIALS + 2)[1:-1]
+            offsets = np.array(self.aimed())
         else:
-            offsets = np.linspace(self.low, self.high, TRIALS if self.seeded else FIRST_TRIALS)
+            offsets = np.linspace(self.low, self.high, SEEDED_TRIALS if self.seeded else FIRST_TRIALS)
         if self.least is not None:
             offsets = np.maximum(offsets, self.least)
         return sorted(set(float(offset) for offset in offsets))
@@ -446,10 +475,11 @@ class Search:
     def resolved(self):
         if self.passing is None or self.failing is None:
             return False
-        scale = max(abs(self.passing), DELAY_SHARE * (self.reference or 0.0))
-        return self.passing - self.failing <= max(self.floor, RELATIVE * scale)
+        return self.passing - self.failing <= self.target()
 
-    def update(self, offsets, verdicts):
+    def update(self, offsets, verdicts, slacks=None):
+        if slacks is not None:
+            self.slack.update(zip(offsets, slacks))
         passing, failing = least_passing(offsets, verdicts)
         if passing is not None:
             self.passing = passing if self.passing is None else min(self.passing, passing)
@@ -461,13 +491,27 @@ class Search:
             raise SearchError(f"{self.kind} of edge {self.edge} fails at {self.failing:.4f} ns above a pass at {self.passing:.4f} ns")
         width = self.high - self.low
         if self.passing is None:
-            self.low, self.high = self.high, self.high + 2 * width
+            self.low, self.high = self.high, self.high + 1.5 * width
         elif self.failing is None:
             if self.least is not None and self.passing <= self.least:
                 self.failing = self.least - RESOLUTION
-            self.low, self.high = self.low - 2 * width, self.low
+            self.low, self.high = self.low - 1.5 * width, self.low
+        if self.passing is not None and self.failing is not None:
+            self.widths.append(self.passing - self.failing)
         if self.resolved():
             self.result = self.passing
+
+
+def slack(search, outcome):
+    """How far a trial's delay or excursion lies past its limit; None where the value was lost."""
+    ends_right, delay, excursion = outcome
+    if not ends_right:
+        return None
+    if search.standing:
+        return excursion - GLITCH
+    if delay is None:
+        return None
+    return delay - (1 + PUSH_OUT) * search.reference
 
 
 def passes(search, outcome):
@@ -492,6 +536,29 @@ def least_passing(offsets, verdicts):
     return passing, failing
 
 
+def references(flop, searches):
+    """The searches that push out the same CLK to Q edge, by (related pin, level Q takes)."""
+    shared = {}
+    for search in searches:
+        kind, edge = search.kind, search.edge
+        if search.standing:
+            continue
+        if kind == "setup":
+            key = ("clock", edge)
+        elif kind == "hold":
+            key = ("clock", 1 - edge)
+        elif kind == "recovery":
+            key = ("clock", 1 - flop.forced)
+        elif kind.startswith("pulse_clock"):
+            key = ("clock", int(kind[-1]))
+        elif kind == "pulse_force":
+            key = ("force", flop.forced)
+        else:
+            raise SearchError(f"no reference edge for {kind}")
+        shared.setdefault(key, []).append(search)
+    return shared
+
+
 def constraint_search(job, ranges, slews, name, least=None, seeded=True):
     """The least passing offset of each (kind, edge), all trials of a round in one transient.
 
@@ -512,26 +579,29 @@ def constraint_search(job, ranges, slews, name, least=None, seeded=True):
         line.move(flop.data, 1 - flop.forced if flop.force else 1)
         if flop.force:
             line.move(flop.force, 1)
-        plan = []
+        plan, proposed = [], {search: search.offsets() for search in live}
+        if round_number == 1:
+            # one long-offset episode for each output edge gives the CLK to Q that its searches push out
+            for key, sharing in references(flop, live).items():
+                far = max(max(proposed[search]) for search in sharing) + 2.0 + ramp(max(slews))
+                first = sharing[0]
+                plan.append((key, far, trial_episode(line, Trial(first.kind, first.edge, far), slews)))
         for search in live:
-            offsets = search.offsets()
-            if round_number == 1:
-                far = max(offsets) + 2.0 + ramp(max(slews))
-                plan.append((search, far, trial_episode(line, Trial(search.kind, search.edge, far), slews)))
-            for offset in offsets:
+            for offset in proposed[search]:
                 plan.append((search, offset, trial_episode(line, Trial(search.kind, search.edge, offset), slews)))
         found = job.transient("constraint", f"{name}-r{round_number}", line, loads_of(flop, light), coarse=True)
 
+        for key, sharing in (references(flop, live).items() if round_number == 1 else ()):
+            far, event = next((offset, event) for owner, offset, event in plan if owner == key)
+            ends_right, delay, _ = judge(found, event, corner.vdd)
+            if not ends_right or delay is None:
+                raise SearchError(f"{name}: {sharing[0].kind} of edge {sharing[0].edge} never stores, even {far:.3f} ns away")
+            for search in sharing:
+                search.reference = delay
         for search in live:
             trials = [(offset, judge(found, event, corner.vdd)) for owner, offset, event in plan if owner is search]
-            if round_number == 1:
-                (far, far_outcome), trials = trials[0], trials[1:]
-                if not far_outcome[0] or (not search.standing and far_outcome[1] is None):
-                    raise SearchError(f"{name}: {search.kind} of edge {search.edge} never stores, even {far:.3f} ns away")
-                if search.standing and far_outcome[2] >= GLITCH:
-                    raise SearchError(f"{name}: {search.kind} of edge {search.edge} moves the output even {far:.3f} ns away")
-                search.reference = far_outcome[1]
-            search.update([offset for offset, _ in trials], [passes(search, outcome) for _, outcome in trials])
+            search.update([offset for offset, _ in trials], [passes(search, outcome) for _, outcome in trials],
+                          [slack(search, outcome) for _, outcome in trials])
 
     unresolved = [f"{search.kind} edge {search.edge}" for search in searches if search.result is None]
     if unresolved:
@@ -541,7 +611,18 @@ def constraint_search(job, ranges, slews, name, least=None, seeded=True):
 
 # Tables of constraints and pulse widths
 
-def predicted(table, row, column):
+# How a constraint moves with its pin's ramp and the clock's ramp (ns a ns), for the first step along an
+# axis; measured on the extracted sg13g2_dfrbp_1 at tt. Later steps extrapolate from the table itself.
+FIRST_GUESS = {"setup": 0.15, "recovery": 0.15, "hold": 0.0, "removal": -0.1}
+SLOPES = {
+    "setup": (0.15, -0.06),
+    "recovery": (0.15, -0.06),
+    "hold": (-0.09, 0.03),
+    "removal": (-0.14, 0.05),
+}
+
+
+def predicted(table, row, column, slopes=(0.0, 0.0), axes=None):
     """A seed for a table entry from the entries already found next to it."""
     known = lambda i, j: 0 <= i and 0 <= j and (i, j) in table
     if known(row - 1, column) and known(row, column - 1) and known(row - 1, column - 1):
@@ -550,15 +631,19 @@ def predicted(table, row, column):
         return 2 * table[row - 1, column] - table[row - 2, column]
     if known(row, column - 1) and known(row, column - 2):
         return 2 * table[row, column - 1] - table[row, column - 2]
-    for i, j in ((row - 1, column), (row, column - 1), (row - 1, column - 1)):
-        if known(i, j):
-            return table[i, j]
+    ramps = [ramp(slew) for slew in (axes or CONSTRAINT_SLEWS)]
+    if known(row - 1, column):
+        return table[row - 1, column] + slopes[0] * (ramps[row] - ramps[row - 1])
+    if known(row, column - 1):
+        return table[row, column - 1] + slopes[1] * (ramps[column] - ramps[column - 1])
+    if known(row - 1, column - 1):
+        return table[row - 1, column - 1]
     return None
 
 
 def seed_span(slews, neighbour_slews):
     moved = max(abs(ramp(a) - ramp(b)) for a, b in zip(slews, neighbour_slews))
-    return 0.04 + 0.1 * moved
+    return 0.04 + 0.05 * moved
 
 
 def constraint_groups(flop):
@@ -575,9 +660,9 @@ def constraint_point(job, kinds, tables, row, column):
     """Every constraint at one point of the table, all in the same transients."""
     slews = (CONSTRAINT_SLEWS[row], CONSTRAINT_SLEWS[column])
     name = f"d{row}c{column}"
-    seeds = {key: predicted(tables[key], row, column) for key in kinds}
+    seeds = {key: predicted(tables[key], row, column, SLOPES[key[0]]) for key in kinds}
     if any(seed is None for seed in seeds.values()):
-        return constraint_search(job, {key: (0.1, 0.5) for key in kinds}, slews, name, seeded=False)
+        return constraint_search(job, {key: (FIRST_GUESS[key[0]], 0.3) for key in kinds}, slews, name, seeded=False)
     neighbour = (CONSTRAINT_SLEWS[max(row - 1, 0)], CONSTRAINT_SLEWS[max(column - 1, 0)])
     span = seed_span(slews, neighbour)
     return constraint_search(job, {key: (seed, span) for key, seed in seeds.items()}, slews, name)
@@ -968,6 +1053,30 @@ def result(job, figures, chosen, tables, widths, charges, energies, leakage):
     }
 
 
+# the kit's Liberty of each corner, for comparison
+KIT_LIBERTY = {
+    "tt": "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
+    "ss": "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib",
+}
+COMPARED_AT = (0.0966, 0.0234)
+
+
+def kit_comparison(found, corner):
+    """CLK to Q of our table beside the kit's Liberty at one point, for a kit cell."""
+    from . import liberty, rules
+
+    path = rules.kit_file(KIT_LIBERTY[corner])
+    slew, load = COMPARED_AT
+    flop = FLOPS[found["cell"]]
+    entry = next(delay for delay in found["delays"] if delay["pin"] == flop.q and delay["related"] == flop.clock)
+    lines = [f"CLK to Q at {slew:g} ns and {load:g} pF, ours against the kit's Liberty:"]
+    for table in ("cell_rise", "cell_fall"):
+        ours = liberty.at(found["index"]["slew"], found["index"]["load"], entry[table], slew, load)
+        kit = liberty.at(*liberty.kit_table(path, found["cell"], flop.q, flop.clock, table), slew, load)
+        lines.append(f"  {table:<9} {ours * 1e3:7.1f} ps  kit {kit * 1e3:7.1f} ps  ({100 * (ours / kit - 1):+.1f} %)")
+    return "\n".join(lines)
+
+
 def workers():
     return len(os.sched_getaffinity(0))
 
@@ -1032,6 +1141,8 @@ def main(arguments):
         path = options.out / options.corner / f"{cell}.json"
         path.write_text(json.dumps(found, indent=1) + "\n")
         results.append(found)
+        if not (Path("lef") / f"{cell}.lef").is_file():
+            print(kit_comparison(found, options.corner))
 
     if options.lib:
         name = options.library or options.lib.stem

@@ -18,7 +18,7 @@ SLEW_SPAN = SLEW_HIGH - SLEW_LOW
 FINE = (50, "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.2")
 # a heavy load's slow edges take a longer step
 FINE_STEP_PER_PF = 500
-COARSE = (300, "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1")
+COARSE = (300, "klu method=gear reltol=2e-3 chgtol=1e-16 trtol=1")
 REFERENCE = (1, "klu method=gear reltol=1e-4 chgtol=1e-16 trtol=0.2")
 
 
