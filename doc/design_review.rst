@@ -19,7 +19,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - Characterisation at about 1,000 transients a cell and corner takes CI past 60 minutes on 2 cores.
      - high
      - Several trials in each transient, a budget per cell and corner, constraints resolved to 10 %.
-     - Open: the characterisation benchmark on 2 cores (``release:characterisation_budget``). Its unit is measured: eight clock cycles of the extracted apt_dfsbp_1 take 0.74 to 0.75 CPU s at the fastest index slew and 3.36 to 3.90 s at the slowest (``python -m aptflopgen cycles``, one thread, README section Simulation cost).
+     - Open: ``release:characterisation_budget``. ``make benchmark`` at ec93932 characterised the extracted sg13g2_dfrbp_1 on 2 cores in 98 transients (56 delay, 40 constraint, 2 others) and 154.7 CPU s at tt, 148.6 CPU s at ss, against 150 (README section Characterisation). Eight clock cycles of the extracted apt_dfsbp_1 take 0.74 to 0.75 CPU s at the fastest index slew and 3.36 to 3.90 s at the slowest (``python -m aptflopgen cycles``, one thread).
    * - 2
      - An sg13_hv PMOS needs 0.62 um of NWell enclosure, so the hv balloon island does not fit the row.
      - high
@@ -94,7 +94,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - 150 transients a cell and corner is short, and slow-slew transients cost about four times the fast ones.
      - high
      - Budget in CPU seconds, transients fitted to their slews, searches seeded from neighbours, both data edges in one transient.
-     - Open: ``release:characterisation_budget``. The slow eight-cycle transient of apt_dfsbp_1 costs 4.5 to 5.3 times the fast one (3.36 to 3.90 against 0.74 to 0.75 CPU s, ``python -m aptflopgen cycles``).
+     - ``aptflopgen.characterize``: a delay transient holds two clock edges and the forcing edge in the slowest state, each followed by the output's settling time for its load; the eight loads of a slew share one ngspice session; searches are seeded from their neighbours and aim their trials by the push-out; both data edges and every constraint of a table point share each transient; step settings checked against 1 ps by ``make benchmark``. Open: ``release:characterisation_budget``, 154.7 CPU s at tt (row 1).
    * - 17
      - Antenna repair hangs a diode to the switched VDD on RETAIN, which clamps it in sleep.
      - medium
@@ -114,7 +114,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - apt_edfrbp_1 and apt_dfsbp_1 need 140 to 240 CPU s a corner, mostly in slow-clock constraint searches.
      - medium
      - Fewer trial cycles for slow-clock searches, and the library sum projected from measured per-transient costs.
-     - Open: ``release:characterisation_budget``. The per-transient costs of apt_dfsbp_1 at both ends of the slew index are measured (row 1); the projection waits for the characteriser.
+     - ``make benchmark`` projects the library from the costs measured on sg13g2_dfrbp_1: apt_edfrbp_1 207.8 and 197.2 CPU s, apt_sdfbp_1 213.2 and 200.0 CPU s at tt and ss, 3,043 CPU s for the nine cells at both corners against 2,700 (ec93932). Searches with a slow edge stop at 1 % of the edge. Open: ``release:characterisation_budget``.
    * - 21
      - A flop clean in DRC and LVS is shut in a block: other Metal2 over CLK, a pin's own Metal2 written as OBS, and a Via1 pad near the edge against a decap.
      - high
@@ -125,3 +125,13 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - medium
      - The description check rejects names that differ only in case; the net is now q_pre.
      - ``tests/test_netlist.py``; apt_dfsbp_1 lvs in ``signoff/central.toml``.
+   * - 23
+     - The extracted apt_dfsbp_1 is slower than the extracted sg13g2_dfrbp_1 in CLK to Q at tt and ss, 9 % rising and 14 to 15 % falling at 20 fF and a 100 ps clock slew, so a block that swaps the kit flop for ours loses timing.
+     - high
+     - CLK to Q no slower than the nearest kit cell is a goal of each cell, measured by our characteriser on both extracted netlists and shown in the datasheet, and a goal not met stays in ``signoff/pending`` with its cause.
+     - Open: ``release:clk_to_q_goal``. The characteriser measures the extracted kit flop (``make kitref``, README section Characterisation); apt_dfsbp_1 is not characterised yet.
+   * - 24
+     - A 64-flop block of apt_dfsbp_1 routes clean but takes 10.1 min on 2 cores against 4.9 min with sg13g2_dfrbp_1, with more vias, less Metal2 capacity and more detailed-route iterations, so the 5-minute block budget fails with the first cell.
+     - medium
+     - The central block reports these figures beside the same block with the kit flop, and clearing Metal2 tracks is the next routing goal once the central cells are drawn.
+     - Open: ``release:central_block``.

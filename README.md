@@ -22,11 +22,13 @@ python3 -m venv .venv
 .venv/bin/pip install -e '.[test]'
 ```
 
-Every Python package that the project uses (gdstk, numpy and pytest) is served by the package index.
+Every Python package that the project uses (gdstk, numpy, liberty-parser and pytest) is served by the package index.
+
+Liberty files are built and read with liberty-parser (import name `liberty`, GPL-3.0-or-later, with lark and sympy). It was chosen because it both writes Liberty groups and parses them in plain Python, so one package writes our libraries and reads tables from the kit's own Liberty, and it parses the kit's 1.7 MB typical library in about a second. It writes no comments and formats arrays to six decimal places, so aptflopgen puts the opening comment in front of its text and formats the numbers itself.
 
 ## Building and sign-off
 
-`make` builds every cell and then runs `signoff run signoff/central.toml`, which takes a few minutes. `make test` runs the unit tests. `make cells` builds the cells alone, `make views` builds them and copies their CDL and LEF over the committed ones in cdl/ and lef/, and `make clean` removes build/. The Makefile uses .venv when it exists.
+`make` builds every cell and then runs `signoff run signoff/central.toml`, which takes a few minutes. `make test` runs the unit tests. `make cells` builds the cells alone, `make views` builds them and copies their CDL and LEF over the committed ones in cdl/ and lef/, `make kitref` characterises the kit's sg13g2_dfrbp_1 at both corners, `make benchmark` measures what that costs on two cores, and `make clean` removes build/. The Makefile uses .venv when it exists.
 
 The build (`python -m aptflopgen build [CELL ...]`) writes these files for each cell and prints its width in sites, area, Metal2 area (horizontal and vertical apart), clear Metal2 tracks, pin access spans and router figures:
 
@@ -43,18 +45,71 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 signoff's abutment check lays each cell beside the kit cells that `library.abuts` in signoff/central.toml names: signoff's three default neighbours (sg13g2_nand2_1, sg13g2_dfrbpq_1, sg13g2_fill_1), the kit cells whose NWell reaches furthest past a side edge as the rule table measures them (0.30 um, sg13g2_slgcp_1 on the left, sg13g2_dlhq_1 and sg13g2_slgcp_1 on the right), and the fillers and decaps that a block places after routing (sg13g2_fill_2, sg13g2_decap_4, sg13g2_decap_8). tests/test_rules.py fails when the widest cells of the kit are missing from the list.
 
-CI runs `.ci/run`. It installs the package, builds the cells, runs signoff on signoff/central.toml and fails on SIGNOFF FAIL or SIGNOFF ERROR (a committed CDL or LEF that differs from the one just built fails signoff's rebuilt check), prints signoff/pending and runs the unit tests.
+CI runs `.ci/run`. It installs the package, builds the cells, runs signoff on signoff/central.toml and fails on SIGNOFF FAIL or SIGNOFF ERROR (a committed CDL or LEF that differs from the one just built fails signoff's rebuilt check), prints signoff/pending, characterises the kit's sg13g2_dfrbp_1 (`make kitref`), runs signoff on signoff/kitref.toml with the same verdict rule, and runs the unit tests.
 
-## Simulation cost
+## Characterisation
 
-`python -m aptflopgen cycles CELL --slew NS` simulates eight clock cycles of a cell's extracted netlist (build/extracted/CELL.spice, which `signoff extract signoff/central.toml CELL` writes) at tt with one ngspice thread in its own folder under build/cycles. It fails unless Q and Q_N take the value of D at each of the eight rising edges, and prints the CPU seconds of the ngspice process. These are the transients that the characterisation budget of aptflopgen architecture, section Characterisation, is counted in. For apt_dfsbp_1, each run on one core (`taskset -c N`):
+`python -m aptflopgen characterize CELL --corner tt|ss [--lib FILE]` characterises the netlist that `signoff extract` writes (build/extracted/CELL.spice) with the kit's ngspice models, writes the result to build/characterize/CORNER/CELL.json and, with `--lib`, a Liberty library. A kit cell is also printed beside the kit's own Liberty.
+
+| Corner | Models | VDD | Temperature |
+|---|---|---|---|
+| tt | mos_tt | 1.20 V | 25 C |
+| ss | mos_ss | 1.08 V | 125 C |
+
+Every input edge is a straight ramp, and delays are taken at 50 % and slews from 20 % to 80 %, as in the kit's Liberty. Both outputs carry the same load.
+
+| Figure | Grid | Definition |
+|---|---|---|
+| Delay and slew of Q and Q_N from CLK and from the asynchronous pin | 7 slews by 8 loads | input slew 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF, the kit's index values with 12.2 fF added; from the asynchronous pin, the slowest of the four states of CLK and D |
+| Setup, hold, recovery, removal | 3 by 3 over the pin's slew and the clock's slew, 0.0186, 1.263 and 2.5074 ns | least offset at which the flop stores the new value and CLK to Q grows by at most 10 % over its value at a long offset; for removal, least offset at which Q moves by less than 10 % of the swing |
+| Minimum pulse width | CLK high, CLK low, asynchronous pin low, over the same 3 slews | least width by the same 10 % rule, the wider of the two stored levels for CLK, never narrower than the edge itself |
+| Pin capacitance | 50 ps edges | charge from the pin's source over the swing, on edges that switch no output |
+| Leakage | every state of CLK, D, the asynchronous pin and Q | DC operating point from all sources, started from the node voltages of a transient that reached the state, gmin 1e-15 |
+| Internal energy | as the delay tables | energy from VDD over the event, less the load's CV2 on the output that rises, shared equally between Q and Q_N; inputs from edges that switch no output |
+
+The extra load point is there because signoff's arcs check compares each table between grid points too, and with the kit's seven loads the Q_N fall slew from CLK at 1.885 ns and 12.2 fF read 71.06 ps in the table against 75.87 ps in ngspice (-6.3 %, 5 % allowed). A light output's slew bends too much between 1 fF and 23.4 fF for interpolation.
+
+Each ngspice run has one thread and its own folder, and a pool runs as many runs at once as the process has cores. The eight loads of one slew share one ngspice session, and every constraint of one table point shares its transients. A constraint search starts with six trials across a wide range at the first table point and with three trials around a seed elsewhere, the seed extrapolated from the entries already found. After that each round is one transient with two trials for each search, aimed where the logarithm of the push-out, interpolated between the two sides of the bracket, reaches its limit. A search stops when the bracket is within the larger of 4 ps, 1 % of the slower edge, and 10 % of the value or of half the CLK to Q delay, and it fails after eight rounds, or when the flop never stores. The table takes the passing side of the bracket.
+
+Two transient settings are used, and `make benchmark` compares each with a 1 ps step (reltol 1e-4) at one point:
+
+| Transients | ngspice options | Largest step | Worst difference from 1 ps |
+|---|---|---|---|
+| Delay, slew, energy | gear, reltol 1e-3, trtol 0.2 | 50 ps plus 500 ps a pF of load | 0.56 % at 0.0186 ns and 1 fF, 0.59 % at 2.5074 ns and 0.3 pF (both slews of Q) |
+| Constraints, the leakage walk | gear, reltol 2e-3, trtol 1 | 300 ps | 0.56 % on CLK to Q in the trials about every constraint of the first table point, no verdict changed |
+
+### The kit's flop as a reference
+
+signoff/kitref.toml (kind models) judges our Liberty of the kit's sg13g2_dfrbp_1 at tt and ss, characterised on the kit's own layout extracted with capacitance and no resistance (`parasitics = "c"`). `make kitref` extracts it and writes build/lib/kitref_tt.lib and build/lib/kitref_ss.lib, and CI runs `signoff run signoff/kitref.toml` after signoff/central.toml. It ended SIGNOFF PASS after `make kitref` at ec93932: liberty, logic, arcs (89 of 89 items, among them every delay and slew table at one grid point and between grid points, a constraint point of each table, pin capacitance, leakage and energy) and reference (the median error of our delays and slews against the kit's tables is within 10 %). signoff notes that the constraints lie 21 % (tt) and 26 % (ss) from the kit's at the median, which it does not judge, since definitions vary.
+
+CLK to Q of sg13g2_dfrbp_1 at 0.0966 ns and 0.0234 pF, from the same run:
+
+| Corner | Edge | Ours | Kit's Liberty | Difference |
+|---|---|---|---|---|
+| tt | rise | 252.4 ps | 286.6 ps | -11.9 % |
+| tt | fall | 243.8 ps | 261.6 ps | -6.8 % |
+| ss | rise | 381.2 ps | 429.1 ps | -11.2 % |
+| ss | fall | 375.6 ps | 398.3 ps | -5.7 % |
+
+The kit's Liberty is slower than the kit's own extracted netlist, so our cells are to be compared with the kit's cells characterised here, not with the kit's Liberty.
+
+### Cost
+
+`make benchmark` characterises sg13g2_dfrbp_1 at both corners on two cores (`taskset -c 0,1`), prints the transients of each kind and the CPU seconds of the ngspice processes, runs the step checks above and projects the library's sum from the measured costs. Its run at ec93932 on this machine, with nothing else running:
+
+| Corner | Delay transients | Constraint transients | Leakage and quiet edges | ngspice runs | CPU s | Wall s |
+|---|---|---|---|---|---|---|
+| tt | 56 (50.3 s) | 40 (101.8 s) | 2 (2.6 s) | 52 | 154.7 | 88.2 |
+| ss | 56 (52.4 s) | 40 (93.2 s) | 2 (3.0 s) | 52 | 148.6 | 85.4 |
+
+The budget is 150 CPU s a cell and corner. The projection scales the delay cost by the events of each cell's delay transient and the constraint cost by its count of searches (apt_edfrbp_1 has ten a table point, apt_sdfbp_1 twelve, the others six), and gives 3,043 CPU s for the nine cells at both corners, 25.4 minutes on two cores, against 2,700 CPU s (22.5 minutes). The budget is therefore still open in signoff/pending.
+
+`python -m aptflopgen cycles CELL --slew NS` simulates eight clock cycles of a cell's extracted netlist at tt with a 10 ps step and prints the CPU seconds, as the architecture's own cost figures were measured. For apt_dfsbp_1, each run on one core (`taskset -c N`):
 
 | CLK slew, 20 to 80 % | Transient | Step | CPU seconds |
 |---|---|---|---|
 | 0.0186 ns | 15.93 ns | 10 ps | 0.74 to 0.75 in 4 runs |
 | 2.5074 ns | 99.93 ns | 10 ps | 3.36 to 3.90 in 4 runs |
-
-The architecture's figures for the kit's sg13g2_dfrbp_1 are 0.9 s and 4.0 s. The whole characterisation of a cell has not been run yet, so the budget of 150 CPU s a cell and corner is still open in signoff/pending.
 
 ## Cells
 
