@@ -101,6 +101,8 @@ def constraint_values(found):
     values = {}
     names = {"setup_rising": "setup", "hold_rising": "hold", "recovery_rising": "recovery", "removal_rising": "removal"}
     for entry in found["constraints"]:
+        if entry["timing_type"] not in names:
+            raise BenchmarkError(f"no search of timing type {entry['timing_type']}")
         kind = names[entry["timing_type"]]
         for edge, table in ((1, "rise_constraint"), (0, "fall_constraint")):
             if table in entry:
@@ -135,7 +137,7 @@ def main(arguments):
     netlist = options.extracted / f"{options.cell}.spice"
 
     print(f"{options.cell} on {width} cores, budget {BUDGET:g} CPU s a cell and corner")
-    lines, totals, failed = [], {}, False
+    totals, failed = {}, False
     try:
         for corner in sorted(characterize.CORNERS, reverse=True):
             started = time.monotonic()

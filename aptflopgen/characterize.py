@@ -119,9 +119,8 @@ class Timeline:
 
     def __post_init__(self):
         if self.stimulus is None:
+            # every input low, so a forcing pin starts active
             start = {pin: 0 for pin in self.flop.inputs}
-            if self.flop.force:
-                start[self.flop.force] = 0
             self.stimulus = Stimulus(self.corner.vdd, start)
             self.q = self.flop.forced if self.flop.force else None
         self.wait = settle(self.corner, self.load)
@@ -321,7 +320,7 @@ class Trial:
     offset: float
 
 
-def trial_episode(line, trial, slews, reference=False):
+def trial_episode(line, trial, slews):
     """One episode on the timeline; returns the event whose output must move or stand."""
     flop, kind, edge, offset = line.flop, trial.kind, trial.edge, trial.offset
     clock, data, force, forced = flop.clock, flop.data, flop.force, flop.forced
@@ -406,7 +405,7 @@ def trial_episode(line, trial, slews, reference=False):
     raise CharacterisationError(f"no trial of kind {kind}")
 
 
-def judge(found, event, vdd, reference=None):
+def judge(found, event, vdd):
     """(whether the episode ends right, the delay of its switching output or None, the largest excursion)."""
     pin = next(iter(event.outputs))
     level = event.outputs[pin]
@@ -519,7 +518,7 @@ def passes(search, outcome):
     if not ends_right:
         return False
     if search.standing:
-        return excursion < GLITCH
+        return excursion <= GLITCH
     return delay is not None and delay <= (1 + PUSH_OUT) * search.reference
 
 
@@ -729,8 +728,8 @@ def quiet_figures(job):
     found = job.transient("quiet", "edges", line, loads_of(flop, LOADS[0]))
     for pin in flop.outputs:
         low, high = found.span(pin, 0.1, found.time[-1])
-        if min(high - low, abs(low - 0), abs(high - corner.vdd)) > SETTLED * corner.vdd and high - low > SETTLED * corner.vdd:
-            raise CharacterisationError(f"{pin} moved during the quiet edges")
+        if high - low >= GLITCH * corner.vdd:
+            raise CharacterisationError(f"{pin} moved by {high - low:.3f} V during the edges that switch no output")
 
     charges, energies = {}, {}
     for pin, level, middle in marks:
@@ -866,7 +865,6 @@ def table(values, rows, columns):
 
 
 def characterise(job, workers):
-    corner, flop = job.corner, job.flop
     pool = ThreadPoolExecutor(max_workers=workers)
     try:
         return assemble(job, pool)
@@ -875,9 +873,8 @@ def characterise(job, workers):
 
 
 def assemble(job, pool):
-    corner, flop = job.corner, job.flop
+    flop = job.flop
     rows, columns = len(SLEWS), len(LOADS)
-    corners = [(0, 0), (0, columns - 1), (rows - 1, 0), (rows - 1, columns - 1)]
     states = FORCE_STATES
 
     # first wave: the delay corners in every force state, the first constraint and pulse points
@@ -1065,6 +1062,8 @@ def kit_comparison(found, corner):
     """CLK to Q of our table beside the kit's Liberty at one point, for a kit cell."""
     from . import liberty, rules
 
+    if corner not in KIT_LIBERTY:
+        raise CharacterisationError(f"no kit Liberty of corner {corner}")
     path = rules.kit_file(KIT_LIBERTY[corner])
     slew, load = COMPARED_AT
     flop = FLOPS[found["cell"]]

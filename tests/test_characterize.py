@@ -1,10 +1,11 @@
+import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from aptflopgen import characterize, waves
+from aptflopgen import characterize, liberty, rules, waves
 from aptflopgen.characterize import (CONSTRAINT_SLEWS, CORNERS, LOADS, SLEWS, CharacterisationError, Flop, Job,
                                      Search, SearchError, Timeline, Trial)
 from aptflopgen.ngspice import SimulationError
@@ -120,12 +121,181 @@ def test_push_out_limit(outcome, verdict):
 
 @pytest.mark.parametrize("outcome, verdict", [
     ((True, None, 0.099), True),
-    ((True, None, 0.10), False),
+    ((True, None, 0.10), True),
+    ((True, None, 0.101), False),
     ((False, None, 0.0), False),
 ])
 def test_glitch_limit(outcome, verdict):
     assert characterize.passes(search(standing=True), outcome) is verdict
 
+
+# aimed trials
+
+def bracket(slacks, failing=0.10, passing=0.20, widths=()):
+    """A setup search against a 200 ps CLK to Q (20 ps push-out limit) with both ends found."""
+    found = search(reference=0.2)
+    found.failing, found.passing = failing, passing
+    found.slack = {offset: value for offset, value in zip((failing, passing), slacks)}
+    found.widths = list(widths)
+    return found
+
+
+def thirds(failing=0.10, passing=0.20):
+    width = passing - failing
+    return [failing + width / 3, failing + 2 * width / 3]
+
+
+def test_aim_by_logarithm_of_push_out():
+    # push-out 80 ps failing and 10 ps passing against 20 ps: log 4 / log 8 = 2/3 of the way,
+    # then 0.45 of a 20 ps target either side
+    found = bracket((0.06, -0.01))
+    assert found.target() == pytest.approx(0.02)
+    aim = 0.10 + 0.10 * 2 / 3
+    assert found.aimed() == pytest.approx([aim - 0.009, aim + 0.009], abs=1e-12)
+
+
+def test_aim_follows_update():
+    found = search(0.0, 0.3, reference=0.2)
+    found.update([0.0, 0.1, 0.2, 0.3], [False, False, True, True], [0.1, 0.06, -0.01, -0.015])
+    assert (found.failing, found.passing, found.result) == (0.1, 0.2, None)
+    aim = 0.10 + 0.10 * 2 / 3
+    assert found.offsets() == pytest.approx([aim - 0.009, aim + 0.009], abs=1e-12)
+
+
+@pytest.mark.parametrize("slacks, expected", [
+    # the passing push-out just at the limit puts the aim on the passing end
+    ((0.01, 0.0), [0.191, 0.1975]),
+    # a failing push-out just over the limit puts it on the failing end
+    ((1e-9, -0.01), [0.1525, 0.159]),
+])
+def test_aim_kept_inside_bracket(slacks, expected):
+    found = bracket(slacks, failing=0.15)
+    assert found.aimed() == pytest.approx(expected, abs=1e-8)
+
+
+def test_aim_narrower_than_share_of_width_takes_thirds():
+    # a 20 ps target gives trials 18 ps apart, which must exceed 5 % of the bracket
+    aim = -0.15 + 0.35 * 2 / 3
+    assert bracket((0.06, -0.01), failing=-0.15).aimed() == pytest.approx([aim - 0.009, aim + 0.009], abs=1e-12)
+    assert bracket((0.06, -0.01), failing=-0.2).aimed() == pytest.approx(thirds(-0.2), abs=1e-12)
+
+
+def test_linear_aim_when_passing_push_out_is_small():
+    # passing push-out at 4.9 % of the 20 ps limit: straight line through the slacks
+    share = 0.06 / (0.06 + 0.01902)
+    aim = 0.10 + 0.10 * share
+    assert bracket((0.06, -0.01902)).aimed() == pytest.approx([aim - 0.009, aim + 0.009], abs=1e-12)
+
+    # at 5.1 % the logarithm again
+    share = (np.log(0.08) - np.log(0.02)) / (np.log(0.08) - np.log(0.00102))
+    aim = 0.10 + 0.10 * share
+    assert bracket((0.06, -0.01898)).aimed() == pytest.approx([aim - 0.009, aim + 0.009], abs=1e-12)
+
+
+# on a 50 ps bracket from 150 ps, either end would still leave room for two aimed trials
+@pytest.mark.parametrize("slacks", [
+    (None, -0.01),
+    (0.06, None),
+    (None, None),
+    (0.0, -0.01),
+    (-0.005, -0.01),
+    (0.01, 1e-9),
+    (0.06, 0.01),
+])
+def test_lost_or_unordered_slacks_take_thirds(slacks):
+    assert bracket(slacks, failing=0.15).aimed() == pytest.approx(thirds(0.15), abs=1e-12)
+
+
+def test_slack_never_recorded_takes_thirds():
+    found = bracket((0.06, -0.01))
+    del found.slack[0.10]
+    assert found.aimed() == pytest.approx(thirds(), abs=1e-12)
+
+
+def test_stalled_bracket_takes_thirds():
+    aim = 0.10 + 0.10 * 2 / 3
+    halved = bracket((0.06, -0.01), widths=(0.2, 0.1))
+    assert halved.aimed() == pytest.approx([aim - 0.009, aim + 0.009], abs=1e-12)
+    stalled = bracket((0.06, -0.01), widths=(0.2, 0.1001))
+    assert stalled.aimed() == pytest.approx(thirds(), abs=1e-12)
+
+
+def test_standing_search_aims_on_glitch():
+    # excursion 40 % failing and 2.5 % passing against the 10 % glitch: log 4 / log 16, half way
+    found = Search("removal", 1, True, -0.2, 0.0)
+    found.failing, found.passing = -0.12, -0.08
+    found.slack = {-0.12: 0.3, -0.08: -0.075}
+    assert found.target() == pytest.approx(0.008)
+    assert found.aimed() == pytest.approx([-0.1036, -0.0964], abs=1e-12)
+
+
+# slack of one trial
+
+@pytest.mark.parametrize("outcome, expected", [
+    ((True, 1.1 * 0.2, 0.0), 0.0),
+    ((True, 1.1 * 0.2 + 0.001, 0.0), 0.001),
+    ((True, 0.15, 0.5), -0.07),
+    ((False, 0.21, 0.0), None),
+    ((True, None, 0.0), None),
+])
+def test_push_out_slack(outcome, expected):
+    found = characterize.slack(search(reference=0.2), outcome)
+    assert found == (None if expected is None else pytest.approx(expected, abs=1e-12))
+
+
+@pytest.mark.parametrize("outcome, expected", [
+    ((True, None, 0.10), 0.0),
+    ((True, None, 0.099), -0.001),
+    ((True, None, 0.101), 0.001),
+    ((True, 0.3, 0.02), -0.08),
+    ((False, None, 0.02), None),
+])
+def test_glitch_slack(outcome, expected):
+    found = characterize.slack(search(standing=True), outcome)
+    assert found == (None if expected is None else pytest.approx(expected, abs=1e-12))
+
+
+@pytest.mark.parametrize("standing, outcome", [
+    (False, (True, 1.1 * 0.2, 0.0)),
+    (False, (True, 1.1 * 0.2 + 0.001, 0.0)),
+    (True, (True, None, 0.099)),
+    (True, (True, None, 0.10)),
+    (True, (True, None, 0.101)),
+])
+def test_slack_sign_agrees_with_verdict(standing, outcome):
+    found = search(standing=standing, reference=None if standing else 0.2)
+    assert (characterize.slack(found, outcome) > 0) is not characterize.passes(found, outcome)
+
+
+# searches sharing a CLK to Q
+
+SET_FLOP = Flop(force="SET_B", forced=1)
+
+
+@pytest.mark.parametrize("flop", [RESET_FLOP, SET_FLOP])
+def test_references_group_by_edge_q_takes(flop):
+    keys = [("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0), ("recovery", 1), ("removal", 1),
+            ("pulse_clock_1", 1), ("pulse_clock_1", 0), ("pulse_clock_0", 1), ("pulse_clock_0", 0), ("pulse_force", 0)]
+    made = {(kind, edge): Search(kind, edge, kind == "removal", 0.0, 0.6) for kind, edge in keys}
+    rise = [("setup", 1), ("hold", 0), ("pulse_clock_1", 1), ("pulse_clock_1", 0)]
+    fall = [("setup", 0), ("hold", 1), ("pulse_clock_0", 1), ("pulse_clock_0", 0)]
+    (fall if flop.forced else rise).insert(2, ("recovery", 1))
+    expected = {("clock", 1): rise, ("clock", 0): fall, ("force", flop.forced): [("pulse_force", 0)]}
+
+    found = characterize.references(flop, list(made.values()))
+    assert {key: [(search.kind, search.edge) for search in group] for key, group in found.items()} == expected
+    for key, group in expected.items():
+        assert all(search is made[name] for search, name in zip(found[key], group))
+
+
+def test_references_leave_out_standing_search():
+    removal = Search("removal", 1, True, -0.3, 0.3)
+    assert characterize.references(RESET_FLOP, [removal]) == {}
+
+
+def test_reference_of_unknown_kind_fails():
+    with pytest.raises(SearchError, match="no reference edge for skew"):
+        characterize.references(RESET_FLOP, [Search("setup", 1, False, 0.0, 0.6), Search("skew", 1, False, 0.0, 0.6)])
 
 # slowest force state
 
@@ -163,6 +333,24 @@ def test_predicted_without_neighbours_is_none(table):
     assert characterize.predicted(table, 1, 1) is None
 
 
+# first step by slope times ramp change
+# The first two constraint slews lie 2.074 ns of ramp apart. The hand axes have unequal steps (ramps 0.1,
+# 0.2 and 0.5 ns), so a step from the wrong pair of slews would show.
+HAND_AXES = (0.06, 0.12, 0.3)
+
+
+@pytest.mark.parametrize("table, point, axes, expected", [
+    ({(0, 0): 0.10}, (1, 0), None, 0.10 + 0.15 * 2.074),
+    ({(0, 0): 0.10}, (0, 1), None, 0.10 - 0.06 * 2.074),
+    ({(0, 0): 0.10}, (1, 0), HAND_AXES, 0.10 + 0.15 * 0.1),
+    ({(0, 0): 0.10}, (0, 1), HAND_AXES, 0.10 - 0.06 * 0.1),
+    ({(1, 0): 0.10}, (2, 0), HAND_AXES, 0.10 + 0.15 * 0.3),
+    ({(0, 1): 0.10}, (0, 2), HAND_AXES, 0.10 - 0.06 * 0.3),
+])
+def test_predicted_first_step_by_slope(table, point, axes, expected):
+    assert characterize.predicted(table, *point, (0.15, -0.06), axes) == pytest.approx(expected, abs=1e-12)
+
+
 # pulse width entry
 
 def hand_result(widths, monkeypatch):
@@ -193,6 +381,52 @@ def test_pulse_width_is_the_wider_level(swap, monkeypatch):
     assert clock["pin"] == "CLK"
     assert clock["rise_constraint"] == [0.15, 0.50, 0.90]
     assert clock["fall_constraint"] == [0.25, 0.60, 1.10]
+
+
+# CLK to Q beside the kit
+
+def kit_result(rise, fall):
+    """sg13g2_dfrbp_1 whose CLK to Q tables hold rise and fall at the compared point, 9 ns elsewhere."""
+    row, column = SLEWS.index(0.0966), LOADS.index(0.0234)
+
+    def filled(value):
+        values = [[9.0] * len(LOADS) for _ in SLEWS]
+        values[row][column] = value
+        return values
+
+    return {
+        "cell": "sg13g2_dfrbp_1",
+        "index": {"slew": list(SLEWS), "load": list(LOADS), "constraint": list(CONSTRAINT_SLEWS)},
+        "delays": [
+            {"pin": "Q_N", "related": "CLK", "cell_rise": filled(0.5), "cell_fall": filled(0.5)},
+            {"pin": "Q", "related": "RESET_B", "cell_fall": filled(0.6)},
+            {"pin": "Q", "related": "CLK", "cell_rise": filled(rise), "cell_fall": filled(fall)},
+        ],
+    }
+
+
+def test_kit_comparison():
+    path = rules.kit_file(characterize.KIT_LIBERTY["tt"])
+    kit = {}
+    for table in ("cell_rise", "cell_fall"):
+        index_1, index_2, values = liberty.kit_table(path, "sg13g2_dfrbp_1", "Q", "CLK", table, "rising_edge")
+        kit[table] = values[index_1.index(0.0966)][index_2.index(0.0234)]
+
+    lines = characterize.kit_comparison(kit_result(0.300, 0.240), "tt").splitlines()
+    assert lines[0] == "CLK to Q at 0.0966 ns and 0.0234 pF, ours against the kit's Liberty:"
+    assert len(lines) == 3
+    for line, table, ours in zip(lines[1:], ("cell_rise", "cell_fall"), (0.300, 0.240)):
+        match = re.fullmatch(r"  (\w+) +(\S+) ps  kit +(\S+) ps  \((\S+) %\)", line)
+        assert match, line
+        assert match.group(1) == table
+        assert float(match.group(2)) == pytest.approx(ours * 1e3, abs=0.05)
+        assert float(match.group(3)) == pytest.approx(kit[table] * 1e3, abs=0.05)
+        assert float(match.group(4)) == pytest.approx(100 * (ours / kit[table] - 1), abs=0.05)
+
+
+def test_kit_comparison_at_unknown_corner_fails():
+    with pytest.raises(characterize.CharacterisationError, match="ff"):
+        characterize.kit_comparison(kit_result(0.300, 0.240), "ff")
 
 
 # stimulus
