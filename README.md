@@ -102,7 +102,7 @@ The kit's Liberty is slower than the kit's own extracted netlist, so our cells a
 | tt | 56 (50.3 s) | 40 (101.8 s) | 2 (2.6 s) | 52 | 154.7 | 88.2 |
 | ss | 56 (52.4 s) | 40 (93.2 s) | 2 (3.0 s) | 52 | 148.6 | 85.4 |
 
-The budget is 150 CPU s a cell and corner. The projection scales the delay cost by the events of each cell's delay transient and the constraint cost by its count of searches (apt_edfrbp_1 has ten a table point, apt_sdfbp_1 twelve, the others six), and gives 3,043 CPU s for the nine cells at both corners, 25.4 minutes on two cores, against 2,700 CPU s (22.5 minutes). The budget is therefore still open in signoff/pending.
+The same characterisation inside `.ci/run` on a clean clone of 2df8cc9, also on two cores of this machine, took 186.6 CPU s at tt and 160.5 CPU s at ss with the same counts of transients, so these CPU figures vary by up to a fifth from run to run. The budget is 150 CPU s a cell and corner. The projection scales the delay cost by the events of each cell's delay transient and the constraint cost by its count of searches (apt_edfrbp_1 has ten a table point, apt_sdfbp_1 twelve, the others six), and gives 3,043 CPU s for the nine cells at both corners, 25.4 minutes on two cores, against 2,700 CPU s (22.5 minutes). The budget is therefore still open in signoff/pending.
 
 `python -m aptflopgen cycles CELL --slew NS` simulates eight clock cycles of a cell's extracted netlist at tt with a 10 ps step and prints the CPU seconds, as the architecture's own cost figures were measured. For apt_dfsbp_1, each run on one core (`taskset -c N`):
 
