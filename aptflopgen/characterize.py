@@ -829,7 +829,7 @@ def leakage_figures(job):
     corner, flop = job.corner, job.flop
     states = leakage_states(flop)
     line, moments = leakage_timeline(flop, corner, states)
-    inner = waves.inner_nodes(job.netlist, job.cell, job.ports)
+    inner = waves.inner_nodes(job.netlist, job.cell)
     found = job.transient("leakage", "states", line, loads_of(flop, LOADS[0]), coarse=True, inner=inner)
     check_levels(found, line, corner.vdd, "leakage")
     starts = [{net: found.value(f"x1.{net}", moment) for net in inner} for moment in moments]
@@ -1080,21 +1080,11 @@ def workers():
     return len(os.sched_getaffinity(0))
 
 
-def ports(netlist, cell):
-    if not Path(netlist).is_file():
-        raise CharacterisationError(f"netlist {netlist} is missing")
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise CharacterisationError(f"netlist {netlist} has no subcircuit {cell}")
-
-
 def run_cell(cell, corner, netlist, folder, width, program="ngspice"):
     if cell not in FLOPS:
         raise CharacterisationError(f"no description of {cell} for the characteriser")
-    job = Job(cell, Path(netlist), ports(netlist, cell), CORNERS[corner], Path(folder), FLOPS[cell], program)
+    ports, _ = ngspice.subcircuit(netlist, cell)
+    job = Job(cell, Path(netlist), ports, CORNERS[corner], Path(folder), FLOPS[cell], program)
     if Path(folder).is_dir():
         shutil.rmtree(folder)
     found = characterise(job, width)

@@ -1,7 +1,6 @@
 """Eight clock cycles on an extracted flop at tt."""
 
 import argparse
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -71,17 +70,6 @@ class Result:
     q: tuple
 
 
-def ports(netlist, cell):
-    if not Path(netlist).is_file():
-        raise BenchError(f"netlist {netlist} is missing")
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise BenchError(f"netlist {netlist} has no subcircuit {cell}")
-
-
 def nanoseconds(value):
     return f"{value:.9g}n"
 
@@ -89,7 +77,7 @@ def nanoseconds(value):
 def deck(cell, netlist, slew):
     if not 0 < slew < float("inf"):
         raise BenchError(f"a slew of {slew} ns cannot drive the clock")
-    pins = ports(netlist, cell)
+    pins, _ = ngspice.subcircuit(netlist, cell)
     missing = sorted({"CLK", "D", "VDD", "VSS", "Q"} - set(pins))
     unknown = sorted(set(pins) - DRIVEN - set(HELD))
     if missing or unknown:

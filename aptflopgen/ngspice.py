@@ -42,6 +42,24 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
+def subcircuit(netlist, cell):
+    """(ports, body lines) of one subcircuit of a netlist, with continuation lines joined."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise SimulationError(f"netlist {netlist} is missing")
+    lines = re.sub(r"\n\+", " ", path.read_text()).splitlines()
+    for at, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            body = []
+            for inner in lines[at + 1:]:
+                if inner.split()[:1] and inner.split()[0].lower() == ".ends":
+                    break
+                body.append(inner)
+            return words[2:], body
+    raise SimulationError(f"netlist {netlist} has no subcircuit {cell}")
+
+
 def source_path(init):
     folders = []
     for line in init.splitlines():

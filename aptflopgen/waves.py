@@ -1,6 +1,5 @@
 """Input edges, ngspice transients written out with wrdata, and what is read off them."""
 
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -217,22 +216,15 @@ def simulate(folder, text, columns, program="ngspice", count=1):
     return [read(folder / wave_file(number), columns) for number in range(count)], run.cpu_seconds
 
 
-def inner_nodes(netlist, cell, ports):
+def inner_nodes(netlist, cell):
     """Nets of the cell's subcircuit that are not its ports."""
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    inside, nets = False, []
-    for line in text.splitlines():
+    ports, body = ngspice.subcircuit(netlist, cell)
+    nets = []
+    for line in body:
         words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif head == ".ends":
-            inside = False
-        elif inside and head[0] in "xm":
+        if words and words[0][0].lower() in "xm":
             nets += words[1:5]
-        elif inside and head[0] in "cr":
+        elif words and words[0][0].lower() in "cr":
             nets += words[1:3]
     known = {port.lower() for port in ports} | {"0"}
     return sorted({net.lower() for net in nets} - known)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from aptflopgen import characterize, liberty, rules, waves
+from aptflopgen import characterize, liberty, ngspice, rules, waves
 from aptflopgen.characterize import (CONSTRAINT_SLEWS, CORNERS, LOADS, SLEWS, CharacterisationError, Flop, Job,
                                      Search, SearchError, Timeline, Trial)
 from aptflopgen.ngspice import SimulationError
@@ -31,7 +31,7 @@ def extracted():
 
 
 def job_of(netlist, cell, folder, program="ngspice"):
-    return Job(cell, netlist, characterize.ports(netlist, cell), CORNERS["tt"], folder, RESET_FLOP, program)
+    return Job(cell, netlist, ngspice.subcircuit(netlist, cell)[0], CORNERS["tt"], folder, RESET_FLOP, program)
 
 
 def resolution(passing, floor):
@@ -549,12 +549,12 @@ def test_stuck_cell_has_no_constraint(tmp_path, kinds, message):
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(CharacterisationError, match="missing"):
+    with pytest.raises(SimulationError, match="missing"):
         characterize.run_cell("sg13g2_dfrbp_1", "tt", tmp_path / "sg13g2_dfrbp_1.spice", tmp_path / "run", 1)
 
 
 def test_netlist_without_cell_fails(tmp_path):
-    with pytest.raises(CharacterisationError, match="no subcircuit sg13g2_dfrbp_1"):
+    with pytest.raises(SimulationError, match="no subcircuit sg13g2_dfrbp_1"):
         characterize.run_cell("sg13g2_dfrbp_1", "tt", STUCK, tmp_path / "run", 1)
 
 

@@ -74,12 +74,12 @@ def test_unknown_pin_fails():
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(BenchError, match="missing"):
+    with pytest.raises(SimulationError, match="missing"):
         cycles.bench("apt_dfsbp_1", tmp_path / "apt_dfsbp_1.spice", 0.0186, tmp_path / "run")
 
 
 def test_missing_subcircuit_fails():
-    with pytest.raises(BenchError, match="no subcircuit apt_dfsbp_1"):
+    with pytest.raises(SimulationError, match="no subcircuit apt_dfsbp_1"):
         cycles.deck("apt_dfsbp_1", STUCK, 0.0186)
 
 
