@@ -191,6 +191,7 @@ def build(cell, rules, pad_rounds=PAD_ROUNDS, rounds=ROUTING_ROUNDS, seed=0):
     statistics = router.statistics
     layout.report = {
         "sites": width // rules.site_width,
+        "route_seed": seed,
         "width_um": width / 1000,
         "area_um2": width * height / 1e6,
         "breaks": placement.breaks,

@@ -53,6 +53,7 @@ class Cell:
     columns: list
     function: str = ""
     notes: dict = field(default_factory=dict)
+    route_seed: int = 0
 
     def __post_init__(self):
         self.check()
@@ -76,6 +77,8 @@ class Cell:
                 raise DescriptionError(f"{self.name}: {device.name} is no known device")
             if device.width <= 0 or device.length <= 0:
                 raise DescriptionError(f"{self.name}: {device.name} has no size")
+        if not isinstance(self.route_seed, int) or isinstance(self.route_seed, bool) or self.route_seed < 0:
+            raise DescriptionError(f"{self.name}: route_seed must be a whole number, 0 or more")
         for port in self.ports:
             if port not in self.directions:
                 raise DescriptionError(f"{self.name}: port {port} has no direction")

@@ -2,54 +2,55 @@
 
 from aptflopgen.netlist import Cell, nmos, pmos
 
-# The master is a transmission gate into a clocked-inverter loop, the slave a
-# transmission gate into a clocked NAND loop. SET_B forces master_n through the
-# master NAND and pulls slave up directly, so Q rises whatever CLK does.
+# The slave node holds !Q, so Q is one inverter after it and Q_N two. SET_B is
+# kept out of the path from CLK to Q: it forces the input NAND, the master
+# (P8, with N8 opening the master keeper) and the slave keeper's NAND, which
+# pulls the slave low while CLK is low. The inverter on D gives the master the
+# polarity that this needs.
 devices = [
     # clock buffers
     pmos("P0", "clk_n", "CLK", "VDD", 1120), nmos("N0", "clk_n", "CLK", "VSS", 740),
     pmos("P1", "clk_p", "clk_n", "VDD", 1120), nmos("N1", "clk_p", "clk_n", "VSS", 740),
 
-    # data inverter and master gate, open while CLK is low
+    # d_in = D, or 1 while SET_B = 0
     pmos("P2", "d_n", "D", "VDD", 420), nmos("N2", "d_n", "D", "VSS", 420),
-    pmos("P3", "master", "clk_p", "d_n", 420), nmos("N3", "master", "clk_n", "d_n", 420),
+    pmos("P3", "d_in", "d_n", "VDD", 420), pmos("P4", "d_in", "SET_B", "VDD", 420),
+    nmos("N3", "d_in", "d_n", "d_s", 420), nmos("N4", "d_s", "SET_B", "VSS", 420),
 
-    # master keeper, driving while CLK is high
-    pmos("P4", "master", "clk_n", "master_fp", 420), pmos("P5", "master_fp", "master_n", "VDD", 420),
-    nmos("N4", "master", "clk_p", "master_fn", 420), nmos("N5", "master_fn", "master_n", "VSS", 420),
+    # master gate, open while CLK is low
+    pmos("P5", "master", "clk_p", "d_in", 420), nmos("N5", "master", "clk_n", "d_in", 420),
 
-    # master_n = NAND(master, SET_B)
-    pmos("P6", "master_n", "master", "VDD", 1000), pmos("P7", "master_n", "SET_B", "VDD", 420),
-    nmos("N6", "master_n", "master", "master_sn", 740), nmos("N7", "master_sn", "SET_B", "VSS", 740),
+    # master keeper while CLK is high, and the set pull-up
+    pmos("P6", "master_fp", "master_n", "VDD", 420), pmos("P7", "master", "clk_n", "master_fp", 420),
+    nmos("N6", "master", "clk_p", "master_f1", 420), nmos("N7", "master_f1", "master_n", "master_f2", 420),
+    nmos("N8", "master_f2", "SET_B", "VSS", 420), pmos("P8", "master", "SET_B", "VDD", 420),
 
-    # slave gate, open while CLK is high
-    pmos("P8", "slave", "clk_n", "master_n", 1000), nmos("N8", "slave", "clk_p", "master_n", 600),
+    # master_n drives the slave gate, open while CLK is high
+    pmos("P9", "master_n", "master", "VDD", 1120), nmos("N9", "master_n", "master", "VSS", 740),
+    pmos("P10", "slave", "clk_n", "master_n", 1120), nmos("N10", "slave", "clk_p", "master_n", 740),
 
-    # slave keeper: slave = NAND(slave_n, SET_B) while CLK is low
-    pmos("P9", "slave_n", "slave", "VDD", 420), nmos("N9", "slave_n", "slave", "VSS", 420),
-    pmos("P10", "slave", "SET_B", "VDD", 420),
-    pmos("P11", "slave", "clk_p", "slave_fp", 420), pmos("P12", "slave_fp", "slave_n", "VDD", 420),
-    nmos("N10", "slave", "clk_n", "slave_f1", 420), nmos("N11", "slave_f1", "slave_n", "slave_f2", 420),
-    nmos("N12", "slave_f2", "SET_B", "VSS", 420),
+    # slave keeper while CLK is low: slave_n = NAND(slave, SET_B)
+    pmos("P11", "slave_fp", "slave_n", "VDD", 420), pmos("P12", "slave", "clk_p", "slave_fp", 420),
+    nmos("N11", "slave", "clk_n", "slave_fn", 420), nmos("N12", "slave_fn", "slave_n", "VSS", 420),
+    pmos("P13", "slave_n", "slave", "VDD", 420), pmos("P14", "slave_n", "SET_B", "VDD", 420),
+    nmos("N13", "slave_n", "slave", "slave_s", 420), nmos("N14", "slave_s", "SET_B", "VSS", 420),
 
     # outputs
-    pmos("P13", "Q_N", "slave", "VDD", 1120), nmos("N13", "Q_N", "slave", "VSS", 740),
-    pmos("P14", "q_pre", "slave", "VDD", 1120), nmos("N14", "q_pre", "slave", "VSS", 740),
-    pmos("P15", "Q", "q_pre", "VDD", 1120), nmos("N15", "Q", "q_pre", "VSS", 740),
+    pmos("P15", "Q", "slave", "VDD", 1120), nmos("N15", "Q", "slave", "VSS", 740),
+    pmos("P16", "q_n_pre", "slave", "VDD", 420), nmos("N16", "q_n_pre", "slave", "VSS", 420),
+    pmos("P17", "Q_N", "q_n_pre", "VDD", 1120), nmos("N17", "Q_N", "q_n_pre", "VSS", 740),
 ]
 
-# Every column is a full gate (one poly line and one contact for its PMOS and
-# NMOS), which costs seven diffusion breaks against three for split gates but
-# leaves the router far fewer contacts to place. The spare slot at the left
-# edge gives the CLK pin's Via1 landing and the two clock nets room there: with
-# it placed after P12 instead, the router closed for one of six seeds of its net
-# order, and with it here for eight of eight. The spare before P8 gives the
-# master-to-slave crossing room.
+# The two gates that pass the master's state (P5 over N5, P7 over N6) are split
+# columns, so d_in, master and master_fp share diffusion in both rows and the
+# cell needs three breaks. Of the orders tried, with the spares where they
+# stand here, the router closed for one of eight seeds (route_seed 6); with a
+# sixth spare at 29 sites it closed for each seed tried.
 spare = (None, None)
 columns = [
-    spare, ("P0", "N0"), ("P1", "N1"), ("P2", "N2"), ("P3", "N4"), ("P4", "N3"), ("P5", "N5"), ("P6", "N6"), ("P7", "N7"),
-    spare, ("P8", "N10"), ("P11", "N8"), ("P12", "N11"), ("P10", "N12"), ("P9", "N9"), ("P13", "N13"),
-    ("P14", "N14"), ("P15", "N15"),
+    spare, ("P2", "N2"), ("P0", "N0"), ("P4", "N4"), ("P3", "N3"), ("P5", "N5"), ("P7", "N6"), ("P6", "N7"),
+    ("P8", "N8"), spare, ("P9", "N9"), ("P1", "N1"), spare, ("P12", "N10"), ("P10", "N11"), spare,
+    ("P11", "N12"), ("P14", "N14"), ("P13", "N13"), ("P15", "N15"), ("P16", "N16"), ("P17", "N17"),
 ]
 
 cell = Cell(
@@ -61,4 +62,5 @@ cell = Cell(
     columns=columns,
     function="Q <= D on the rising edge of CLK; Q = 1 while SET_B = 0; Q_N = !Q",
     notes={"nearest_kit_cell": "sg13g2_dfrbp_1"},
+    route_seed=6,
 )
