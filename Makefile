@@ -1,17 +1,42 @@
 PYTHON := $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 
-.PHONY: all cells views kitref benchmark test clean
+CELLS := $(sort $(basename $(notdir $(wildcard cells/*.py))))
+CORNERS := tt ss
 
-all: cells
+.PHONY: all cells extracted libs verilog datasheets views kitref benchmark test clean
+
+all: cells libs
 	signoff run signoff/central.toml
 
 cells:
 	$(PYTHON) -m aptflopgen build
 
-# the committed CDL and LEF, generated
-views: cells
+extracted:
+	signoff extract signoff/central.toml $(CELLS)
+
+# one library a corner, every cell in it
+libs: extracted
+	for corner in $(CORNERS); do \
+		$(PYTHON) -m aptflopgen characterize $(CELLS) --corner $$corner --lib build/lib/aptflop_$$corner.lib || exit 1; \
+	done
+
+verilog:
+	$(PYTHON) -m aptflopgen verilog $(CELLS) --lib lib/aptflop_tt.lib --out verilog
+
+datasheets: kitref
+	for cell in $(CELLS); do \
+		$(PYTHON) -m aptflopgen datasheet $$cell --lib tt=lib/aptflop_tt.lib --lib ss=lib/aptflop_ss.lib \
+			--kit $(KITREF) --kit-lib tt=build/lib/kitref_tt.lib --kit-lib ss=build/lib/kitref_ss.lib \
+			--out doc/datasheets || exit 1; \
+	done
+
+# the committed CDL, LEF and Liberty, then the views made from them
+views: cells libs
 	cp build/cdl/*.cdl cdl/
 	cp build/lef/*.lef lef/
+	mkdir -p lib
+	cp build/lib/aptflop_*.lib lib/
+	$(MAKE) verilog datasheets
 
 # the kit's flop, characterised, for signoff/kitref.toml
 KITREF := sg13g2_dfrbp_1

@@ -1,13 +1,15 @@
 import sys
 
-from . import benchmark, build, characterize, cycles
+from . import benchmark, build, characterize, cycles, verilog
 
 USAGE = """usage: python -m aptflopgen build [CELL ...]
        python -m aptflopgen cycles CELL --slew NS
        python -m aptflopgen characterize CELL ... --corner tt|ss [--lib FILE]
-       python -m aptflopgen benchmark [CELL]"""
+       python -m aptflopgen benchmark [CELL]
+       python -m aptflopgen verilog CELL ... --lib FILE --out DIR"""
 
-commands = {"build": build.main, "cycles": cycles.main, "characterize": characterize.main, "benchmark": benchmark.main}
+commands = {"build": build.main, "cycles": cycles.main, "characterize": characterize.main, "benchmark": benchmark.main,
+            "verilog": verilog.main}
 if len(sys.argv) < 2 or sys.argv[1] not in commands:
     print(USAGE, file=sys.stderr)
     sys.exit(2)

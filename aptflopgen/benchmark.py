@@ -18,17 +18,17 @@ STEP_ERROR = 0.01
 # (events in a delay transient, constraint searches at each table point, pulse width searches at each slew).
 # Two clocked edges and one forcing edge make three events; setup and hold of both data edges make four
 # searches for each synchronous input, recovery and removal two for each asynchronous pin; the clock takes
-# four pulse searches (high and low, storing either level) and each asynchronous pin one.
+# four pulse searches (high and low, storing either level) and each asynchronous pin two (CLK held low or high).
 LIBRARY = {
-    "apt_dfsbp_1": (3, 6, 5),
-    "apt_dfsbp_2": (3, 6, 5),
-    "apt_edfrbp_1": (3, 10, 5),
-    "apt_edfrbp_2": (3, 10, 5),
-    "apt_srdfrtp_1": (3, 6, 5),
-    "apt_srdfrtp_hv_1": (3, 6, 5),
-    "apt_srdfrtp_2": (3, 6, 5),
+    "apt_dfsbp_1": (3, 6, 6),
+    "apt_dfsbp_2": (3, 6, 6),
+    "apt_edfrbp_1": (3, 10, 6),
+    "apt_edfrbp_2": (3, 10, 6),
+    "apt_srdfrtp_1": (3, 6, 6),
+    "apt_srdfrtp_hv_1": (3, 6, 6),
+    "apt_srdfrtp_2": (3, 6, 6),
     "apt_sdfbp_1": (2, 12, 4),
-    "apt_mrdfrtp_1": (3, 6, 5),
+    "apt_mrdfrtp_1": (3, 6, 6),
 }
 
 
@@ -117,7 +117,7 @@ def projection(costs):
 
 
 def unit_costs(job, cell):
-    events, searches, pulses = LIBRARY.get(cell, (3, 6, 5))
+    events, searches, pulses = LIBRARY.get(cell, (3, 6, 6))
     count = searches * 9 + pulses * 3
     return {
         "delay": job.seconds["delay"],

@@ -391,16 +391,18 @@ def trial_episode(line, trial, slews):
         line.q = value
         return Event(f"{kind}/{edge}@{offset:.4f}", clock, measured, True, line.output_levels(value), line.now)
 
-    if kind == "pulse_force":
+    if kind.startswith("pulse_force"):
+        # the last digit is the level CLK holds through the pulse
         line.clock_in(1 - forced)
-        line.move(clock, 0)
+        if kind[-1] == "0":
+            line.move(clock, 0)
         line.move(data, 1 - forced)
         start = line.now + ramp(slew_pin) / 2
         line.stimulus.edge(force, 0, start, slew_pin)
         line.stimulus.edge(force, 1, start + offset, slew_pin)
         line.now = start + offset + ramp(slew_pin) / 2 + 2 * wait
         line.q = forced
-        return Event(f"pulse_force@{offset:.4f}", force, start, False, line.output_levels(forced), line.now)
+        return Event(f"{kind}@{offset:.4f}", force, start, False, line.output_levels(forced), line.now)
 
     raise CharacterisationError(f"no trial of kind {kind}")
 
@@ -550,8 +552,8 @@ def references(flop, searches):
             key = ("clock", 1 - flop.forced)
         elif kind.startswith("pulse_clock"):
             key = ("clock", int(kind[-1]))
-        elif kind == "pulse_force":
-            key = ("force", flop.forced)
+        elif kind.startswith("pulse_force"):
+            key = ("force", flop.forced, int(kind[-1]))
         else:
             raise SearchError(f"no reference edge for {kind}")
         shared.setdefault(key, []).append(search)
@@ -681,7 +683,7 @@ def pulse_point(job, kinds, widths, at):
 def pulse_groups(flop):
     groups = {"clock": tuple((f"pulse_clock_{value}", edge) for edge in (1, 0) for value in (1, 0))}
     if flop.force:
-        groups["force"] = (("pulse_force", 0),)
+        groups["force"] = (("pulse_force_0", 0), ("pulse_force_1", 0))
     return groups
 
 
@@ -1016,7 +1018,8 @@ def result(job, figures, chosen, tables, widths, charges, energies, leakage):
             {"pin": force, "related": clock, "timing_type": "removal_rising",
              f"{release}_constraint": table(tables["removal", 1], count, count)},
         ]
-        pulse_widths.append({"pin": force, "fall_constraint": [widths["pulse_force", 0][at] for at in range(count)]})
+        pulse_widths.append({"pin": force, "fall_constraint": [max(widths["pulse_force_0", 0][at], widths["pulse_force_1", 0][at])
+                                                                for at in range(count)]})
 
     pins = {}
     for pin in job.ports:

@@ -275,12 +275,13 @@ SET_FLOP = Flop(force="SET_B", forced=1)
 @pytest.mark.parametrize("flop", [RESET_FLOP, SET_FLOP])
 def test_references_group_by_edge_q_takes(flop):
     keys = [("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0), ("recovery", 1), ("removal", 1),
-            ("pulse_clock_1", 1), ("pulse_clock_1", 0), ("pulse_clock_0", 1), ("pulse_clock_0", 0), ("pulse_force", 0)]
+            ("pulse_clock_1", 1), ("pulse_clock_1", 0), ("pulse_clock_0", 1), ("pulse_clock_0", 0), ("pulse_force_0", 0), ("pulse_force_1", 0)]
     made = {(kind, edge): Search(kind, edge, kind == "removal", 0.0, 0.6) for kind, edge in keys}
     rise = [("setup", 1), ("hold", 0), ("pulse_clock_1", 1), ("pulse_clock_1", 0)]
     fall = [("setup", 0), ("hold", 1), ("pulse_clock_0", 1), ("pulse_clock_0", 0)]
     (fall if flop.forced else rise).insert(2, ("recovery", 1))
-    expected = {("clock", 1): rise, ("clock", 0): fall, ("force", flop.forced): [("pulse_force", 0)]}
+    expected = {("clock", 1): rise, ("clock", 0): fall, ("force", flop.forced, 0): [("pulse_force_0", 0)],
+                ("force", flop.forced, 1): [("pulse_force_1", 0)]}
 
     found = characterize.references(flop, list(made.values()))
     assert {key: [(search.kind, search.edge) for search in group] for key, group in found.items()} == expected
@@ -381,6 +382,47 @@ def test_pulse_width_is_the_wider_level(swap, monkeypatch):
     assert clock["pin"] == "CLK"
     assert clock["rise_constraint"] == [0.15, 0.50, 0.90]
     assert clock["fall_constraint"] == [0.25, 0.60, 1.10]
+
+
+def hand_set_result(widths, monkeypatch):
+    """A set flop's result with every figure made up; only the pulse widths matter."""
+    monkeypatch.setattr(characterize, "area", lambda cell: 1.0)
+    job = Job("char_set", Path("char_set.spice"), ["Q", "Q_N", "CLK", "D", "SET_B", "VDD", "VSS"], CORNERS["tt"],
+              Path("unused"), SET_FLOP)
+    figure = {"Q": (0.1, 0.02), "Q_N": (0.12, 0.03), "energy": 0.001}
+    events = ("clock1", "clock0") + characterize.FORCE_STATES
+    figures = {point: {event: figure for event in events} for point in np.ndindex(len(SLEWS), len(LOADS))}
+    count = len(CONSTRAINT_SLEWS)
+    square = {(row, column): 0.05 for row in range(count) for column in range(count)}
+    tables = {(kind, edge): square for kind in ("setup", "hold") for edge in (1, 0)}
+    tables |= {(kind, 1): square for kind in ("recovery", "removal")}
+    charges = {(pin, level): [0.002] for pin in ("CLK", "D", "SET_B") for level in (1, 0)}
+    leakage = [{"when": "CLK", "value": 1.0}]
+    return characterize.result(job, figures, None, tables, widths, charges, charges, leakage)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_force_pulse_is_the_wider_clock_level(swap, monkeypatch):
+    low, high = [0.10, 0.40, 0.90], [0.12, 0.35, 0.95]
+    if swap:
+        low, high = high, low
+    widths = {("pulse_clock_1", edge): dict(enumerate([0.2, 0.5, 0.9])) for edge in (1, 0)}
+    widths |= {("pulse_clock_0", edge): dict(enumerate([0.2, 0.5, 0.9])) for edge in (1, 0)}
+    widths["pulse_force_0", 0] = dict(enumerate(low))
+    widths["pulse_force_1", 0] = dict(enumerate(high))
+    force = hand_set_result(widths, monkeypatch)["pulse_widths"][1]
+    assert force["pin"] == "SET_B"
+    assert force["fall_constraint"] == [0.12, 0.40, 0.95]
+
+
+def test_force_pulse_holds_the_clock_level_its_name_gives():
+    for level in (0, 1):
+        line = Timeline(SET_FLOP, CORNERS["tt"], LOADS[0])
+        line.move("D", 0)
+        line.move("SET_B", 1)
+        event = characterize.trial_episode(line, characterize.Trial(f"pulse_force_{level}", 0, 0.2), (0.0186, 0.0186))
+        assert line.stimulus.level("CLK", event.middle) == level
+        assert line.stimulus.level("D", event.middle) == 0
 
 
 # CLK to Q beside the kit
