@@ -11,6 +11,7 @@ from aptflopgen import liberty, verilog
 from aptflopgen.verilog import Expression, VerilogError
 from cases import liberty_result
 from cases.liberty_result import TT
+from conftest import ROOT
 
 CLEAR_CELL = "apt_test_dfrbp_1"
 SET_CELL = "apt_test_dfsbp_1"
@@ -425,3 +426,21 @@ def test_model_follows_its_ff_group(tmp_path):
     assert "wire preset = ~SET_B;" in text and "wire clear" not in text
     assert "always @(posedge clocked_on)\n    if (!preset)" in text
     assert "assign Q = IQ;" in text and "assign Q_N = IQN;" in text
+
+
+# committed models
+
+def committed_cells():
+    return sorted(path.stem for path in (ROOT / "verilog").glob("*.v"))
+
+
+def test_every_library_cell_has_a_model():
+    text = (ROOT / "lib/aptflop_tt.lib").read_text()
+    cells = sorted(re.findall(r"^\s*cell \((\w+)\)", text, re.M))
+    assert cells and cells == committed_cells()
+
+
+@pytest.mark.parametrize("cell", committed_cells())
+def test_committed_model_is_the_writer_output(cell, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert verilog.module_text(Path("lib/aptflop_tt.lib"), cell) == (ROOT / "verilog" / f"{cell}.v").read_text()
