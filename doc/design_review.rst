@@ -129,7 +129,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - The extracted apt_dfsbp_1 is slower than the extracted sg13g2_dfrbp_1 in CLK to Q at tt and ss, 9 % rising and 14 to 15 % falling at 20 fF and a 100 ps clock slew, so a block that swaps the kit flop for ours loses timing.
      - high
      - CLK to Q no slower than the nearest kit cell is a goal of each cell, measured by our characteriser on both extracted netlists and shown in the datasheet, and a goal not met stays in ``signoff/pending`` with its cause. Node by node at tt, the old cell lost 4 to 7 ps in the clock inverters, 10 to 13 ps in the slave stage (the set NAND in the path) and 5 to 10 ps in the first output inverter. The cell was redrawn in the same 28 sites: the slave node holds the complement of Q, so Q is one inverter after it, and SET_B acts through the input NAND, the master pull-up and the slave keeper's NAND, out of the path from CLK to Q. Two split gate columns bring the diffusion breaks from seven to three.
-     - The comparison table of ``doc/datasheets/apt_dfsbp_1.rst``; ``tests/test_datasheet.py`` checks it against a plain transient of both cells. At 0.0966 ns and 0.0234 pF, from ``python -m aptflopgen characterize``: tt rise 236.0 ps against 252.4 ps, fall 229.0 ps against 243.8 ps; ss rise 355.2 ps against 381.2 ps, fall 346.2 ps against 375.6 ps. CLK to Q_N is now the slower output (259.2 and 274.2 ps at tt, against 239.6 and 241.1 ps for the kit's Q_N).
+     - The comparison table of ``doc/datasheets/apt_dfsbp_1.rst``; ``tests/test_datasheet.py`` checks it against a plain transient of both cells. At 0.0966 ns and 0.0234 pF, from ``python -m aptflopgen characterize``: tt rise 236.0 ps against 252.4 ps, fall 229.0 ps against 243.8 ps; ss rise 355.2 ps against 381.2 ps, fall 346.2 ps against 375.6 ps. CLK to Q_N is now the slower output (259.2 and 274.2 ps at tt, against 239.6 and 241.1 ps for the kit's Q_N), and the setup of a falling D is 40 ps longer at tt (208.0 against 168.0 ps at 18.6 ps slews).
    * - 24
      - A 64-flop block of apt_dfsbp_1 routes clean but takes 10.1 min on 2 cores against 4.9 min with sg13g2_dfrbp_1, with more vias, less Metal2 capacity and more detailed-route iterations, so the 5-minute block budget fails with the first cell.
      - medium
