@@ -383,15 +383,14 @@ def test_along():
 # CLK to Q against a plain transient
 
 def characterised_cells():
-    """The kit flop always, and each of our cells whose Liberty and extracted netlist exist."""
+    """The kit flop and every cell of the typical library; a missing netlist fails the test."""
     cells = [(KIT_FLOP, ROOT / "build" / "lib" / "kitref_tt.lib")]
     library = ROOT / "lib" / "aptflop_tt.lib"
     if library.is_file():
         text = library.read_text()
         for description in sorted((ROOT / "cells").glob("*.py")):
             name = description.stem
-            if re.search(rf"\bcell\s*\(\s*\"?{re.escape(name)}\"?\s*\)", text) and \
-                    (ROOT / "build" / "extracted" / f"{name}.spice").is_file():
+            if re.search(rf"\bcell\s*\(\s*\"?{re.escape(name)}\"?\s*\)", text):
                 cells.append((name, library))
     return cells
 
