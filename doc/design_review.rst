@@ -19,7 +19,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - Characterisation at about 1,000 transients a cell and corner takes CI past 60 minutes on 2 cores.
      - high
      - Several trials in each transient, a budget per cell and corner, constraints resolved to 10 %.
-     - Open: ``release:characterisation_budget``. ``make benchmark`` at ec93932 characterised the extracted sg13g2_dfrbp_1 on 2 cores in 98 transients (56 delay, 40 constraint, 2 others) and 154.7 CPU s at tt, 148.6 CPU s at ss, against 150 (README section Characterisation). Eight clock cycles of the extracted apt_dfsbp_1 take 0.74 to 0.75 CPU s at the fastest index slew and 3.36 to 3.90 s at the slowest (``python -m aptflopgen cycles``, one thread).
+     - Open: ``release:characterisation_budget``. ``make benchmark`` at ec93932 characterised the extracted sg13g2_dfrbp_1 on 2 cores in 98 transients (56 delay, 40 constraint, 2 others) and 154.7 CPU s at tt, 148.6 CPU s at ss, against 150 (README section Characterisation). In ``.ci/run`` on 2 cores the redrawn apt_dfsbp_1 took 165.5 to 198.3 CPU s at tt and 152.1 to 204.6 CPU s at ss over three runs (2d74cd7, 0c1baa7, 0e5d981). Eight clock cycles of it take 0.95 to 1.48 CPU s at the fastest index slew and 4.22 to 5.23 s at the slowest (``python -m aptflopgen cycles``, one thread, four runs at once at 0e5d981).
    * - 2
      - An sg13_hv PMOS needs 0.62 um of NWell enclosure, so the hv balloon island does not fit the row.
      - high

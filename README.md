@@ -119,12 +119,12 @@ The kit's Liberty is slower than the kit's own extracted netlist, so our cells a
 
 The same characterisation inside `.ci/run` on a clean clone of 2df8cc9, also on two cores of this machine, took 186.6 CPU s at tt and 160.5 CPU s at ss with the same counts of transients, so these CPU figures vary by up to a fifth from run to run. The budget is 150 CPU s a cell and corner. The projection scales the delay cost by the events of each cell's delay transient and the constraint cost by its count of searches (apt_edfrbp_1 has ten a table point, apt_sdfbp_1 twelve, the others six), and gives 3,043 CPU s for the nine cells at both corners, 25.4 minutes on two cores, against 2,700 CPU s (22.5 minutes). The budget is therefore still open in signoff/pending.
 
-`python -m aptflopgen cycles CELL --slew NS` simulates eight clock cycles of a cell's extracted netlist at tt with a 10 ps step and prints the CPU seconds, as the architecture's own cost figures were measured. For apt_dfsbp_1, each run on one core (`taskset -c N`):
+`python -m aptflopgen cycles CELL --slew NS` simulates eight clock cycles of a cell's extracted netlist at tt with a 10 ps step and prints the CPU seconds, as the architecture's own cost figures were measured. For the redrawn apt_dfsbp_1 at 0e5d981, four runs at once, each on its own core (`taskset -c N`, cores 2 to 5):
 
 | CLK slew, 20 to 80 % | Transient | Step | CPU seconds |
 |---|---|---|---|
-| 0.0186 ns | 15.93 ns | 10 ps | 0.74 to 0.75 in 4 runs |
-| 2.5074 ns | 99.93 ns | 10 ps | 3.36 to 3.90 in 4 runs |
+| 0.0186 ns | 15.93 ns | 10 ps | 0.95 to 1.48 in 4 runs |
+| 2.5074 ns | 99.93 ns | 10 ps | 4.22 to 5.23 in 4 runs |
 
 ## Cells
 
@@ -142,7 +142,7 @@ The first release contains the cells below.
 
 apt_dfsbp_1 stores the complement of Q on its slave node, so Q is one inverter after the slave and Q_N two, and its set acts through the input NAND, a master pull-up and the slave keeper's NAND, none of them in the path from CLK to Q. It is 28 sites wide (13.44 um, 50.80 um2, against 52.62 um2 for sg13g2_dfrbp_1) with 36 transistors, two split gate columns and three diffusion breaks. Its datasheet, doc/datasheets/apt_dfsbp_1.rst, compares it with sg13g2_dfrbp_1 as both are extracted and characterised here. At 20 fF and a 100 ps clock slew its CLK to Q is 227.1 ps rising and 220.6 ps falling at tt against 244.2 and 237.4 ps, and 340.6 and 332.0 ps at ss against 368.0 and 364.5 ps. The price is in the other figures. The setup of a falling D is 40 ps longer at tt (208.0 against 168.0 ps), since D passes an inverter and a NAND with two 0.42 um NMOS in series before the master. CLK to Q_N is slower than the kit's (259.2 and 274.2 ps against 239.6 and 241.1 ps at 0.0966 ns and 0.0234 pF, tt). The energy of a clock cycle is 8 to 16 % higher. A trial with the NAND's NMOS at 0.74 um did not route for any of seeds 0 to 4 and 6.
 
-tests/test_datasheet.py compares the page's CLK to Q of both cells with a plain ngspice transient (100 ps clock ramp, 20 fF on each output, 1 ps step) and fails past 1 %. The two agreed within 0.36 % for apt_dfsbp_1 and 0.04 % for sg13g2_dfrbp_1 when the test was written. It also fails when a committed page or picture differs from what the writer makes of the committed Liberty, the kit flop's Liberty from `make kitref` and the current build.
+tests/test_datasheet.py compares the page's CLK to Q of both cells with a plain ngspice transient (100 ps clock ramp, 20 fF on each output, 1 ps step) and fails past 1 %. Run at 0e5d981, the transient gave 227.31 and 221.39 ps for apt_dfsbp_1 against the page's 227.05 and 220.59 ps (-0.11 % and -0.36 %), and 244.33 and 237.49 ps for sg13g2_dfrbp_1 against 244.24 and 237.41 ps (-0.04 %). It also fails when a committed page or picture differs from what the writer makes of the committed Liberty, the kit flop's Liberty from `make kitref` and the current build.
 
 In `make cells` its router closed with route_seed 6 in 173 routing rounds (6 pad rounds) and about 100 s of one core, and left 2 of the 32 vertical Metal2 tracks over the cell clear (10.62 um2 of Metal2, 7.81 um2 horizontal and 2.80 um2 vertical). The router does not close this cell for every seed. Of seeds 0 to 7 of the net order at 28 sites only seed 6 closed; seeds 0 of two column orders still failed with 60 routing rounds in place of 30; with one more spare slot before P5 the cell is 29 sites wide and closed for both seeds tried (0 and 1). tests/test_route.py routes it with seed 4, which fails, and stays as a listed miss below. `signoff run signoff/central.toml` passes its drc, lvs, abutment, lef, original, pex, rebuilt, logic, liberty and arcs checks.
 
