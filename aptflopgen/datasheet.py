@@ -1,19 +1,16 @@
 """Datasheet pages of characterised flops: tables read from Liberty, the layout drawn from GDS."""
 
 import argparse
-import functools
 import html
 import itertools
 import json
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
-from liberty.parser import LibertyParser, LibertyParserError
 from liberty.types import select_cell
 
 from . import liberty, rules
@@ -60,15 +57,6 @@ class DatasheetError(Exception):
 
 # Liberty
 
-@functools.cache
-def parsed(path, cell, stamp):
-    """(whether our characteriser wrote it, library group holding the one cell); stamp is the change time."""
-    parser = LibertyParser()
-    parser.set_cell_name_filter(lambda name: name == cell)
-    text = Path(path).read_text()
-    return text.startswith(liberty.BANNER), parser.parse_liberty(text)
-
-
 def plain(value):
     return str(getattr(value, "value", value))
 
@@ -86,15 +74,11 @@ class Library:
     def __init__(self, path, cell):
         self.path, self.cell = Path(path), cell
         try:
-            stamp = os.stat(path).st_mtime_ns
-        except OSError as error:
-            raise DatasheetError(f"{path}: {error.strerror}") from error
-        try:
-            self.generated, self.top = parsed(str(path), cell, stamp)
-        except (LibertyParserError, OSError, UnicodeDecodeError, ValueError) as error:
-            raise DatasheetError(f"{path}: not readable as Liberty ({error})") from error
-        if getattr(self.top, "group_name", None) != "library":
-            raise DatasheetError(f"{path}: no library group")
+            self.top = liberty.read(path, cell)
+            with open(path) as file:
+                self.generated = file.read(len(liberty.BANNER)) == liberty.BANNER
+        except LibertyError as error:
+            raise DatasheetError(str(error)) from error
         try:
             self.group = select_cell(self.top, cell)
         except KeyError:
@@ -294,85 +278,19 @@ def greater(edges):
 
 # Pin roles from the ff group
 
-TOKENS = re.compile(r"\s*([A-Za-z_][\w\[\]]*|[01]|[!'&*|+^()])")
+def expression(text):
+    try:
+        return liberty.Expression(text)
+    except ValueError as error:
+        raise DatasheetError(f"{text!r} is not a Liberty expression ({error})") from None
 
 
-def tokens(expression):
-    found, position = [], 0
-    while position < len(expression.rstrip()):
-        match = TOKENS.match(expression, position)
-        if match is None:
-            raise DatasheetError(f"{expression!r} is not a Liberty expression")
-        found.append(match.group(1))
-        position = match.end()
-    return found
-
-
-def evaluate(expression, levels):
-    """Value of a Liberty function of pins, with ! and ' for not, & * or a space for and, | + for or, ^ for xor."""
-    items = tokens(expression)
-    at = 0
-
-    def peek():
-        return items[at] if at < len(items) else None
-
-    def take():
-        nonlocal at
-        at += 1
-        return items[at - 1]
-
-    def starts_operand(token):
-        return token is not None and (token in ("(", "!", "0", "1") or token[0].isalpha() or token[0] == "_")
-
-    def atom():
-        token = take() if at < len(items) else None
-        if token == "(":
-            value = either()
-            if peek() != ")":
-                raise DatasheetError(f"{expression!r} has an unclosed parenthesis")
-            take()
-            return value
-        if token == "!":
-            return not atom()
-        if token in ("0", "1"):
-            value = token == "1"
-        elif token is not None and (token[0].isalpha() or token[0] == "_"):
-            if token not in levels:
-                raise DatasheetError(f"{expression!r} names {token}, which is not a pin")
-            value = bool(levels[token])
-        else:
-            raise DatasheetError(f"{expression!r} is not a Liberty expression")
-        while peek() == "'":
-            take()
-            value = not value
-        return value
-
-    def exclusive():
-        value = atom()
-        while peek() == "^":
-            take()
-            value = value != atom()
-        return value
-
-    def both():
-        value = exclusive()
-        while peek() in ("&", "*") or starts_operand(peek()):
-            if peek() in ("&", "*"):
-                take()
-            value = exclusive() and value
-        return value
-
-    def either():
-        value = both()
-        while peek() in ("|", "+"):
-            take()
-            value = both() or value
-        return value
-
-    result = either()
-    if at != len(items):
-        raise DatasheetError(f"{expression!r} is not a Liberty expression")
-    return int(result)
+def evaluate(text, levels):
+    """Value of a Liberty function of pins at the given levels."""
+    found = expression(text)
+    if unknown := sorted(found.names() - set(levels)):
+        raise DatasheetError(f"{text!r} names {unknown[0]}, which is not a pin")
+    return int(found.value(levels))
 
 
 @dataclass(frozen=True)
@@ -398,7 +316,7 @@ def roles(library):
     if clock not in pins or library.direction(clock) != "input":
         library.fail(f"clocked_on {clock} is not an input pin; a rising-edge clock pin is needed")
     try:
-        data = tuple(name for name in names if name in tokens(flop["next_state"]))
+        data = tuple(name for name in names if name in expression(flop["next_state"]).names())
         evaluate(flop["next_state"], {name: 0 for name in names})
     except DatasheetError as error:
         library.fail(f"ff next_state: {error}")

@@ -347,31 +347,47 @@ def library(results, name, corner):
     return f"{BANNER}\n{top}\n"
 
 
-# Kit tables
+# Reading
 
 @functools.cache
-def kit_cell(path, cell, stamp):
-    """The cell group alone; stamp is the file's change time, so a rewritten file is read again."""
+def parsed(path, cell, stamp):
+    """The library group, holding only the cell named, or every cell for None; stamp is the change time and
+    size, so a rewritten file is read again."""
     parser = LibertyParser()
-    parser.set_cell_name_filter(lambda name: name == cell)
+    if cell is not None:
+        parser.set_cell_name_filter(lambda name: name == cell)
     try:
         with open(path) as file:
             top = parser.parse_liberty(file.read())
-        return select_cell(top, cell)
+    except (LibertyParserError, OSError, UnicodeDecodeError, ValueError) as error:
+        raise LibertyError(f"{path}: not readable as Liberty ({error})") from error
+    if getattr(top, "group_name", None) != "library":
+        raise LibertyError(f"{path}: the top group is not a library")
+    return top
+
+
+def read(path, cell=None):
+    """The library group of a Liberty file; every failure is a LibertyError naming the file."""
+    try:
+        status = os.stat(path)
+    except OSError as error:
+        raise LibertyError(f"{path}: {error.strerror}") from error
+    return parsed(str(path), cell, (status.st_mtime_ns, status.st_size))
+
+
+def kit_cell(path, cell):
+    try:
+        return select_cell(read(path, cell), cell)
     except KeyError as error:
         raise LibertyError(f"{path}: no cell {cell}") from error
-    except LibertyParserError as error:
-        raise LibertyError(f"{path}: not readable as Liberty ({error})") from error
 
+
+# Kit tables
 
 def kit_table(path, cell, pin, related, table, timing_type=None):
     """(index_1, index_2, values) of one timing table; index_2 is None in a 1-D table."""
     try:
-        stamp = os.stat(path).st_mtime_ns
-    except OSError as error:
-        raise LibertyError(f"{path}: {error.strerror}") from error
-    try:
-        pin_group = select_pin(kit_cell(str(path), cell, stamp), pin)
+        pin_group = select_pin(kit_cell(path, cell), pin)
     except KeyError as error:
         raise LibertyError(f"{path}: {cell} has no pin {pin}") from error
 
@@ -403,3 +419,96 @@ def at(index_1, index_2, values, x, y):
     (row, across), (column, down) = cells
     return ((1 - across) * (1 - down) * values[row][column] + (1 - across) * down * values[row][column + 1]
             + across * (1 - down) * values[row + 1][column] + across * down * values[row + 1][column + 1])
+
+
+# Boolean expressions
+
+class Expression:
+    """A Liberty expression as a tree of ("name", pin), ("constant", 0 or 1), ("not", x), (operator, x, y)."""
+
+    TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([01])(?!\w)|([!'&*|+^()]))")
+
+    def __init__(self, text):
+        self.tokens = []
+        at = 0
+        while text[at:].strip():
+            found = self.TOKEN.match(text, at)
+            if not found:
+                raise ValueError(f"{text[at:].strip()[0]!r} is not an operator, pin or constant")
+            name, constant, operator = found.groups()
+            self.tokens.append(("name", name) if name else ("constant", int(constant)) if constant else (operator, operator))
+            at = found.end()
+        self.at = 0
+        self.tree = self.either()
+        if self.at < len(self.tokens):
+            raise ValueError(f"{str(self.tokens[self.at][1])!r} follows a whole expression")
+
+    def peek(self):
+        return self.tokens[self.at][0] if self.at < len(self.tokens) else None
+
+    def take(self):
+        self.at += 1
+        return self.tokens[self.at - 1]
+
+    # Liberty binds inversion first, then ^, then AND, then OR.
+    def either(self):
+        tree = self.both()
+        while self.peek() in ("|", "+"):
+            self.take()
+            tree = ("|", tree, self.both())
+        return tree
+
+    def both(self):
+        tree = self.differ()
+        while self.peek() in ("&", "*", "name", "constant", "(", "!"):
+            if self.peek() in ("&", "*"):
+                self.take()
+            tree = ("&", tree, self.differ())
+        return tree
+
+    def differ(self):
+        tree = self.inverted()
+        while self.peek() == "^":
+            self.take()
+            tree = ("^", tree, self.inverted())
+        return tree
+
+    def inverted(self):
+        if self.peek() == "!":
+            self.take()
+            return ("not", self.inverted())
+        kind = self.peek()
+        if kind in ("name", "constant"):
+            tree = self.take()
+        elif kind == "(":
+            self.take()
+            tree = self.either()
+            if self.peek() != ")":
+                raise ValueError("a parenthesis is not closed")
+            self.take()
+        else:
+            raise ValueError("an operand is missing" + (f" before {kind!r}" if kind else " at the end"))
+        while self.peek() == "'":
+            self.take()
+            tree = ("not", tree)
+        return tree
+
+    def names(self, tree=None):
+        tree = self.tree if tree is None else tree
+        if tree[0] == "name":
+            return {tree[1]}
+        if tree[0] == "constant":
+            return set()
+        return set().union(*(self.names(part) for part in tree[1:]))
+
+    def value(self, levels, tree=None):
+        tree = self.tree if tree is None else tree
+        kind = tree[0]
+        if kind == "name":
+            return levels[tree[1]]
+        if kind == "constant":
+            return tree[1]
+        if kind == "not":
+            return 1 - self.value(levels, tree[1])
+        left, right = self.value(levels, tree[1]), self.value(levels, tree[2])
+        return {"&": left & right, "|": left | right, "^": left ^ right}[kind]

@@ -1,14 +1,11 @@
 """Verilog simulation models of the cells, built from their Liberty groups."""
 
 import argparse
-import functools
 import itertools
-import os
 import re
 import sys
 from pathlib import Path
 
-from liberty.parser import LibertyParser, LibertyParserError
 
 from . import liberty
 
@@ -38,98 +35,9 @@ def ns(value):
     return f"{round(value, 3) + 0.0:.3f}"
 
 
-# Liberty boolean expressions
+# Liberty boolean expressions in Verilog
 
-class Expression:
-    """A Liberty expression as a tree of ("name", pin), ("constant", 0 or 1), ("not", x), (operator, x, y)."""
-
-    TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([01])(?!\w)|([!'&*|+^()]))")
-
-    def __init__(self, text):
-        self.tokens = []
-        at = 0
-        while text[at:].strip():
-            found = self.TOKEN.match(text, at)
-            if not found:
-                raise ValueError(f"{text[at:].strip()[0]!r} is not an operator, pin or constant")
-            name, constant, operator = found.groups()
-            self.tokens.append(("name", name) if name else ("constant", int(constant)) if constant else (operator, operator))
-            at = found.end()
-        self.at = 0
-        self.tree = self.either()
-        if self.at < len(self.tokens):
-            raise ValueError(f"{str(self.tokens[self.at][1])!r} follows a whole expression")
-
-    def peek(self):
-        return self.tokens[self.at][0] if self.at < len(self.tokens) else None
-
-    def take(self):
-        self.at += 1
-        return self.tokens[self.at - 1]
-
-    # Liberty binds inversion first, then ^, then AND, then OR.
-    def either(self):
-        tree = self.both()
-        while self.peek() in ("|", "+"):
-            self.take()
-            tree = ("|", tree, self.both())
-        return tree
-
-    def both(self):
-        tree = self.differ()
-        while self.peek() in ("&", "*", "name", "constant", "(", "!"):
-            if self.peek() in ("&", "*"):
-                self.take()
-            tree = ("&", tree, self.differ())
-        return tree
-
-    def differ(self):
-        tree = self.inverted()
-        while self.peek() == "^":
-            self.take()
-            tree = ("^", tree, self.inverted())
-        return tree
-
-    def inverted(self):
-        if self.peek() == "!":
-            self.take()
-            return ("not", self.inverted())
-        kind = self.peek()
-        if kind in ("name", "constant"):
-            tree = self.take()
-        elif kind == "(":
-            self.take()
-            tree = self.either()
-            if self.peek() != ")":
-                raise ValueError("a parenthesis is not closed")
-            self.take()
-        else:
-            raise ValueError("an operand is missing" + (f" before {kind!r}" if kind else " at the end"))
-        while self.peek() == "'":
-            self.take()
-            tree = ("not", tree)
-        return tree
-
-    def names(self, tree=None):
-        tree = self.tree if tree is None else tree
-        if tree[0] == "name":
-            return {tree[1]}
-        if tree[0] == "constant":
-            return set()
-        return set().union(*(self.names(part) for part in tree[1:]))
-
-    def value(self, levels, tree=None):
-        tree = self.tree if tree is None else tree
-        kind = tree[0]
-        if kind == "name":
-            return levels[tree[1]]
-        if kind == "constant":
-            return tree[1]
-        if kind == "not":
-            return 1 - self.value(levels, tree[1])
-        left, right = self.value(levels, tree[1]), self.value(levels, tree[2])
-        return {"&": left & right, "|": left | right, "^": left ^ right}[kind]
-
+class Expression(liberty.Expression):
     def verilog(self, tree=None, inner=False):
         tree = self.tree if tree is None else tree
         kind = tree[0]
@@ -145,25 +53,11 @@ class Expression:
 
 # Reading the library
 
-@functools.cache
-def parsed(path, stamp):
-    """The library group; stamp is the file's change time and size, so a rewritten file is read again."""
-    try:
-        with open(path) as file:
-            top = LibertyParser().parse_liberty(file.read())
-    except (LibertyParserError, ValueError) as error:
-        raise VerilogError(f"{path}: not readable as Liberty ({error})") from error
-    if top.group_name != "library":
-        raise VerilogError(f"{path}: the top group is {top.group_name}, not library")
-    return top
-
-
 def read_library(path):
     try:
-        status = os.stat(path)
-    except OSError as error:
-        raise VerilogError(f"{path}: {error.strerror}") from error
-    return parsed(str(path), (status.st_mtime_ns, status.st_size))
+        return liberty.read(path)
+    except liberty.LibertyError as error:
+        raise VerilogError(str(error)) from error
 
 
 class Cell:

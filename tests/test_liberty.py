@@ -563,3 +563,16 @@ def test_readers_complain(tmp_path):
     path.write_text(text[:len(text) // 2])
     done = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, timeout=120)
     assert complaints(done.stdout + done.stderr)
+
+
+def test_read_fails_naming_the_file(tmp_path):
+    binary = tmp_path / "binary.lib"
+    binary.write_bytes(b"\xff\xfe\x00library")
+    with pytest.raises(LibertyError, match=f"{binary}: not readable as Liberty"):
+        liberty.read(binary)
+    other = tmp_path / "other.lib"
+    other.write_text("cell (x) {\n  area : 1;\n}\n")
+    with pytest.raises(LibertyError, match=f"{other}: the top group is not a library"):
+        liberty.kit_table(other, "x", "Q", "CLK", "cell_rise")
+    with pytest.raises(LibertyError, match="No such file"):
+        liberty.read(tmp_path / "none.lib")
