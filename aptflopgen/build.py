@@ -44,7 +44,7 @@ def build_cell(root, cell, rules):
 
     cdl_path.write_text(netlist.cdl(cell))
 
-    drawn_layout = layout.build(cell, rules, seed=cell.route_seed)
+    drawn_layout = layout.build(cell, rules)
     layout.write_gds(drawn_layout, rules, gds_path)
 
     # the abstract comes from the GDS as written, never from the router

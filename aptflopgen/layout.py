@@ -136,8 +136,9 @@ def diffusion_pieces(placement, kind):
     return pieces
 
 
-def build(cell, rules, pad_rounds=PAD_ROUNDS, rounds=ROUTING_ROUNDS, seed=0):
+def build(cell, rules, pad_rounds=PAD_ROUNDS, rounds=ROUTING_ROUNDS, seed=None):
     started = time.process_time()
+    seed = cell.route_seed if seed is None else seed
     check_sizes(rules, cell)
     placement = place(cell)
     frame = Frame(rules, placement.slots)

@@ -82,8 +82,7 @@ from aptflopgen import layout, rules
 sys.path.insert(0, "tests")
 from conftest import load
 r = rules.load()
-cell = load("cells/apt_dfsbp_1.py")
-layout.write_gds(layout.build(cell, r, seed=cell.route_seed), r, sys.argv[1])
+layout.write_gds(layout.build(load("cells/apt_dfsbp_1.py"), r), r, sys.argv[1])
 """
 
 
