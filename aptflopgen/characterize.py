@@ -730,7 +730,7 @@ def quiet_figures(job):
     found = job.transient("quiet", "edges", line, loads_of(flop, LOADS[0]))
     for pin in flop.outputs:
         low, high = found.span(pin, 0.1, found.time[-1])
-        if high - low >= GLITCH * corner.vdd:
+        if high - low >= SETTLED * corner.vdd:
             raise CharacterisationError(f"{pin} moved by {high - low:.3f} V during the edges that switch no output")
 
     charges, energies = {}, {}

@@ -651,3 +651,35 @@ def test_setup_search_matches_sweep(extracted, tmp_path):
     floor = max(characterize.RESOLUTION, characterize.EDGE_SHARE * ramp(slew))
     assert abs(result - least) <= 0.010 + resolution(result, floor), message
     assert result >= failing[-1], message
+
+
+# quiet edges
+
+def quiet_job(monkeypatch, moves):
+    """A set flop whose outputs stand still in the quiet transient but for a step of moves[pin] volts."""
+    job = Job("char_set", Path("char_set.spice"), ["Q", "Q_N", "CLK", "D", "SET_B", "VDD", "VSS"], CORNERS["tt"],
+              Path("unused"), SET_FLOP)
+
+    def transient(kind, name, line, loads, **options):
+        time = np.linspace(0.0, line.now + 0.5, 2001)
+        step = (time > line.now / 2).astype(float)
+        volts = {"q": 1.2 - moves.get("Q", 0.0) * step, "q_n": moves.get("Q_N", 0.0) * step}
+        amps = {f"v{pin}": np.zeros_like(time) for pin in ("clk", "d", "set_b", "vdd", "vss")}
+        return Waves(time, volts, amps)
+
+    monkeypatch.setattr(job, "transient", transient)
+    return job
+
+
+@pytest.mark.parametrize("pin", ["Q", "Q_N"])
+def test_quiet_edges_fail_at_five_percent(pin, monkeypatch):
+    other = "Q_N" if pin == "Q" else "Q"
+    with pytest.raises(CharacterisationError, match=f"{pin} moved by 0.060 V"):
+        characterize.quiet_figures(quiet_job(monkeypatch, {pin: 0.06, other: 0.01}))
+    with pytest.raises(CharacterisationError, match=f"{pin} moved by 1.200 V"):
+        characterize.quiet_figures(quiet_job(monkeypatch, {pin: 1.2}))
+
+
+def test_quiet_edges_pass_just_under_five_percent(monkeypatch):
+    charges, energies = characterize.quiet_figures(quiet_job(monkeypatch, {"Q": 0.0599, "Q_N": 0.0599}))
+    assert ("CLK", 1) in charges and ("SET_B", 0) in energies

@@ -76,7 +76,7 @@ Every input edge is a straight ramp, and delays are taken at 50 % and slews from
 | Delay and slew of Q and Q_N from CLK and from the asynchronous pin | 7 slews by 8 loads | input slew 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF, the kit's index values with 12.2 fF added; from the asynchronous pin, the slowest of the four states of CLK and D |
 | Setup, hold, recovery, removal | 3 by 3 over the pin's slew and the clock's slew, 0.0186, 1.263 and 2.5074 ns | least offset at which the flop stores the new value and CLK to Q grows by at most 10 % over its value at a long offset; for removal, least offset at which Q moves by at most 10 % of the swing |
 | Minimum pulse width | CLK high, CLK low, asynchronous pin low, over the same 3 slews | least width by the same 10 % rule, never narrower than the edge itself; for CLK the wider of the two stored levels, for the asynchronous pin the wider of CLK held low and CLK held high |
-| Pin capacitance | 50 ps edges | charge from the pin's source over the swing, on edges that switch no output |
+| Pin capacitance | 50 ps edges | charge from the pin's source over the swing, on edges that switch no output; the run fails when an output moves by 5 % of the swing during them |
 | Leakage | every state of CLK, D, the asynchronous pin and Q | DC operating point from all sources, started from the node voltages of a transient that reached the state, gmin 1e-15 |
 | Internal energy | as the delay tables | energy from VDD over the event, less the load's CV2 on the output that rises, shared equally between Q and Q_N; inputs from edges that switch no output |
 
