@@ -195,7 +195,7 @@ class Library:
             if table.index_2 is not None:
                 return liberty.at(table.index_1, table.index_2, table.values, x, y)
             if table.index_1 is not None:
-                return along(table.index_1, table.values, x)
+                return liberty.along(table.index_1, table.values, x)
         except LibertyError as error:
             self.fail(f"{entry}: {error}")
         if len(table.values) != 1:
@@ -248,16 +248,6 @@ class Library:
         if not states:
             self.fail("no leakage_power states")
         return states
-
-
-def along(index, values, x):
-    """Linear value of a 1-D table at x, which must lie inside its index."""
-    if not index[0] <= x <= index[-1]:
-        raise LibertyError(f"{x} is outside index_1, which runs from {index[0]} to {index[-1]}")
-    for low, high, below, above in zip(index, index[1:], values, values[1:]):
-        if x <= high:
-            return below + (above - below) * (x - low) / (high - low)
-    return values[-1]
 
 
 # Picks

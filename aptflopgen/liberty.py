@@ -408,6 +408,14 @@ def kit_table(path, cell, pin, related, table, timing_type=None):
     return index_1, index_2, values if index_2 is not None else values[0]
 
 
+def along(index, values, x):
+    """Linear value of a 1-D table at x, which must lie inside its index."""
+    if not index[0] <= x <= index[-1]:
+        raise LibertyError(f"{x} is outside index_1, which runs from {index[0]} to {index[-1]}")
+    low = min(bisect.bisect_right(index, x), len(index) - 1) - 1
+    return values[low] + (values[low + 1] - values[low]) * (x - index[low]) / (index[low + 1] - index[low])
+
+
 def at(index_1, index_2, values, x, y):
     """Bilinear value of a 2-D table at (x, y), which must lie inside its grid."""
     cells = []

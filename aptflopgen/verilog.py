@@ -187,10 +187,9 @@ class Cell:
             if not axes:
                 self.fail(f"the template of {entry} has no variable_1")
             values = values.tolist()
-            # at() reads 2-D tables, so a 1-D table is read as two equal columns.
             if len(axes) == 1:
                 (index, point), = axes
-                return liberty.at(index, [0.0, 1.0], [[value, value] for value in values[0]], point, 0.0)
+                return liberty.along(index, values[0], point)
             (index_1, point_1), (index_2, point_2) = axes
             return liberty.at(index_1, index_2, values, point_1, point_2)
         except liberty.LibertyError as error:

@@ -373,13 +373,6 @@ def test_function_rows_of_a_clear():
                     ["no rise", "x", "1", "held", "held"]]
 
 
-def test_along():
-    assert datasheet.along([0.0186, 1.263, 2.5074], [0.1, 2.1, 4.2], 1.263) == pytest.approx(2.1)
-    assert datasheet.along([0.0186, 1.263, 2.5074], [0.1, 2.1, 4.2], 0.6408) == pytest.approx(0.1 + 2.0 * 0.5)
-    with pytest.raises(liberty.LibertyError):
-        datasheet.along([0.0186, 1.263], [0.1, 2.1], 1.3)
-
-
 # CLK to Q against a plain transient
 
 def characterised_cells():

@@ -520,6 +520,17 @@ def test_at(kit_typ):
             liberty.at(index_1, index_2, values, x, y)
 
 
+def test_along():
+    index, values = [0.0186, 1.263, 2.5074], [0.1, 2.1, 4.2]
+    assert liberty.along(index, values, 1.263) == pytest.approx(2.1)
+    assert liberty.along(index, values, 0.6408) == pytest.approx(0.1 + 2.0 * 0.5)
+    assert liberty.along(index, values, 0.0186) == pytest.approx(0.1)
+    assert liberty.along(index, values, 2.5074) == pytest.approx(4.2)
+    for x in (0.0186 - 1e-6, 2.5074 + 1e-6):
+        with pytest.raises(LibertyError, match="is outside index_1"):
+            liberty.along(index, values, x)
+
+
 # Readers of the written library
 
 def complaints(text):
