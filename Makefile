@@ -3,7 +3,7 @@ PYTHON := $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.py))))
 CORNERS := tt ss
 
-.PHONY: all cells extracted libs verilog datasheets views kitref benchmark test clean
+.PHONY: all cells extracted libs verilog datasheets views kitref benchmark block block-kit test clean
 
 all: cells libs
 	signoff run signoff/central.toml
@@ -37,6 +37,7 @@ views: cells libs
 	mkdir -p lib
 	cp build/lib/aptflop_*.lib lib/
 	$(MAKE) verilog datasheets
+	$(PYTHON) -m aptflopgen block verilog signoff/central.toml --out block/central/central.v
 
 # the kit's flop, characterised, for signoff/kitref.toml
 KITREF := sg13g2_dfrbp_1
@@ -51,6 +52,29 @@ build/extracted/$(KITREF).spice:
 # characterisation cost on two cores, not part of the tests
 benchmark: build/extracted/$(KITREF).spice
 	taskset -c 0,1 $(PYTHON) -m aptflopgen benchmark $(KITREF)
+
+# the central block, and the same block with kit flops in place of ours
+CENTRAL = $(shell $(PYTHON) -m aptflopgen block list signoff/central.toml)
+FLOW = $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/central/config.mk \
+	APTFLOP_ROOT=$(CURDIR) BLOCK_CELLS="$(CENTRAL)"
+RESULTS = results/ihp-sg13g2/central/base
+
+block:
+	$(call route_block,build/block,)
+
+block-kit:
+	$(call route_block,build/block-kit,--kit,VERILOG_DEFINES=-DKIT_FLOPS)
+
+# synthesis, the count of listed cells, the rest of the flow, the final counts and figures
+define route_block
+	rm -rf $(1)
+	$(FLOW) WORK_HOME=$(CURDIR)/$(1) $(3) synth
+	$(PYTHON) -m aptflopgen block cells signoff/central.toml $(1)/$(RESULTS)/1_2_yosys.v $(2)
+	$(FLOW) WORK_HOME=$(CURDIR)/$(1) $(3)
+	cp $(1)/$(RESULTS)/6_final.odb $(1)/$(RESULTS)/6_final.gds $(1)/
+	$(PYTHON) -m aptflopgen block cells signoff/central.toml $(1)/$(RESULTS)/6_final.v $(2) --report $(1)/cells.rpt
+	$(PYTHON) -m aptflopgen block figures $(1)
+endef
 
 test:
 	$(PYTHON) -m pytest

@@ -1,16 +1,17 @@
 import sys
 
-from . import benchmark, build, characterize, cycles, datasheet, verilog
+from . import benchmark, block, build, characterize, cycles, datasheet, verilog
 
 USAGE = """usage: python -m aptflopgen build [CELL ...]
        python -m aptflopgen cycles CELL --slew NS
        python -m aptflopgen characterize CELL ... --corner tt|ss [--lib FILE]
        python -m aptflopgen benchmark [CELL]
        python -m aptflopgen verilog CELL ... --lib FILE --out DIR
-       python -m aptflopgen datasheet CELL --lib CORNER=FILE ... --kit CELL --kit-lib CORNER=FILE ... --out DIR"""
+       python -m aptflopgen datasheet CELL --lib CORNER=FILE ... --kit CELL --kit-lib CORNER=FILE ... --out DIR
+       python -m aptflopgen block list|verilog|cells CONFIG ..."""
 
 commands = {"build": build.main, "cycles": cycles.main, "characterize": characterize.main, "benchmark": benchmark.main,
-            "verilog": verilog.main, "datasheet": datasheet.main}
+            "verilog": verilog.main, "datasheet": datasheet.main, "block": block.main}
 if len(sys.argv) < 2 or sys.argv[1] not in commands:
     print(USAGE, file=sys.stderr)
     sys.exit(2)

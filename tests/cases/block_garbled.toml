@@ -1,0 +1,2 @@
+[library]
+cells = ["apt_dfsbp_1"

@@ -1,0 +1,3 @@
+# a configuration with no cell list
+[library]
+layout = "build/gds/{cell}.gds"

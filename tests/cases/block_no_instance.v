@@ -1,0 +1,5 @@
+module central(clk);
+  input clk;
+  wire n1;
+  assign n1 = clk;
+endmodule
