@@ -159,6 +159,10 @@ def cells_report(counts, cells, kit=False):
 # the flow's logs
 
 LOGS = "logs/ihp-sg13g2/central/base"
+STEPS = ("1_1_yosys_canonicalize", "1_2_yosys", "1_synth", "2_1_floorplan", "2_2_floorplan_macro", "2_3_floorplan_tapcell",
+         "2_4_floorplan_pdn", "3_1_place_gp_skip_io", "3_2_place_iop", "3_3_place_gp", "3_4_place_resized", "3_5_place_dp",
+         "4_1_cts", "5_1_grt", "5_2_route", "5_3_fillcell", "6_1_fill", "6_1_merge", "6_report")
+ELAPSED = r"^Elapsed time: ([\d:.]+)\[h:\]min:sec"
 
 
 def read_log(run, step):
@@ -218,7 +222,7 @@ def figures(run):
     if not layers:
         raise BlockError(f"{path} has no wire length by layer")
     result |= {f"{layer}_um": int(length) for layer, length in layers}
-    result["route_s"] = seconds(last(route, path, r"^Elapsed time: ([\d:.]+)\[h:\]min:sec", "elapsed time"))
+    result["route_s"] = seconds(last(route, path, ELAPSED, "elapsed time"))
 
     path, grt = read_log(run, "5_1_grt")
     table = after(grt, path, "Final congestion report", r"\nMetal2\s+(\d+)\s", "Metal2 capacity in the final congestion report")
@@ -226,7 +230,9 @@ def figures(run):
     access = after(grt, path, "Complete pin access", r"DRT-0267\] cpu time = [\d:]+, elapsed time = ([\d:]+)",
                    "elapsed time after pin access")
     result["pin_access_s"] = seconds(access[1])
-    result["grt_s"] = seconds(last(grt, path, r"^Elapsed time: ([\d:.]+)\[h:\]min:sec", "elapsed time"))
+    result["grt_s"] = seconds(last(grt, path, ELAPSED, "elapsed time"))
+    result["steps_s"] = round(sum(seconds(last(text, path, ELAPSED, "elapsed time"))
+                                  for path, text in (read_log(run, step) for step in STEPS)), 2)
     return result
 
 
@@ -258,6 +264,7 @@ ROWS = [
     ("pin_access_s", "pin access in global routing, elapsed (s)"),
     ("grt_s", "global route step, elapsed (s)"),
     ("route_s", "detailed route step, elapsed (s)"),
+    ("steps_s", "every flow step, elapsed (s)"),
 ]
 
 

@@ -105,6 +105,8 @@ def test_figures_of_a_run_match_its_logs_read_by_hand():
     assert figures["metal2_capacity"] == 4460
     assert figures["pin_access_s"] == 57
     assert figures["utilisation_percent"] == 24
+    # the sum of the 19 Elapsed time lines, added up with awk
+    assert figures["steps_s"] == pytest.approx(141.12)
 
 
 @pytest.mark.parametrize("clock, value", [("1:04.17", 64.17), ("00:01:03", 63), ("0:00.46", 0.46), ("1:00:00", 3600)])
@@ -112,7 +114,7 @@ def test_elapsed_times_are_read_as_seconds(clock, value):
     assert block.seconds(clock) == pytest.approx(value)
 
 
-@pytest.mark.parametrize("step", ["5_1_grt", "5_2_route", "6_report"])
+@pytest.mark.parametrize("step", ["5_1_grt", "5_2_route", "6_report", "1_2_yosys", "6_1_merge"])
 def test_a_missing_log_fails(tmp_path, step):
     run = tmp_path / "run"
     shutil.copytree(RUN, run)
@@ -130,6 +132,7 @@ def test_a_missing_log_fails(tmp_path, step):
     ("5_1_grt", "Metal2            4460", "Metal2 capacity"),
     ("5_1_grt", "Complete pin access", "pin access"),
     ("6_report", "Design area", "design area"),
+    ("4_1_cts", "Elapsed time", "elapsed time"),
 ])
 def test_a_log_without_its_figure_fails(tmp_path, step, line, figure):
     run = tmp_path / "run"

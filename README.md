@@ -28,7 +28,7 @@ Liberty files are built and read with liberty-parser (import name `liberty`, GPL
 
 ## Building and sign-off
 
-`make` builds every cell, extracts and characterises it, and then runs `signoff run signoff/central.toml`, which takes a few minutes. `make test` runs the unit tests. The other targets are these:
+`make` builds every cell, extracts and characterises it, and then runs `signoff run signoff/central.toml`, which takes a few minutes. `make test` runs the unit tests, some of which read what `make libs`, `make kitref` and `make block` have built, so they run after those, as in CI. The other targets are these:
 
 | Target | Does |
 |---|---|
@@ -36,9 +36,11 @@ Liberty files are built and read with liberty-parser (import name `liberty`, GPL
 | `make libs` | extracts every cell with `signoff extract` and characterises it at tt and ss into build/lib/aptflop_tt.lib and build/lib/aptflop_ss.lib |
 | `make verilog` | writes verilog/CELL.v from the committed lib/aptflop_tt.lib |
 | `make datasheets` | characterises the kit's flop (`make kitref`) and writes doc/datasheets/CELL.rst and its layout picture |
-| `make views` | builds and characterises the cells, copies their CDL, LEF and Liberty over the committed ones in cdl/, lef/ and lib/, and then writes the Verilog and the datasheets from them |
+| `make views` | builds and characterises the cells, copies their CDL, LEF and Liberty over the committed ones in cdl/, lef/ and lib/, and then writes the Verilog, the datasheets and the central block's Verilog top from them |
 | `make kitref` | characterises the kit's sg13g2_dfrbp_1 at both corners |
 | `make benchmark` | measures what characterisation costs on two cores |
+| `make block` | places and routes the central block (doc/block.rst) into build/block and leaves 6_final.odb and 6_final.gds there |
+| `make block-kit` | the same block with sg13g2_dfrbp_1 in place of apt_dfsbp_1, into build/block-kit; CI does not run it |
 | `make clean` | removes build/ |
 
 The Makefile uses .venv when it exists.
@@ -58,7 +60,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 signoff's abutment check lays each cell beside the kit cells that `library.abuts` in signoff/central.toml names: signoff's three default neighbours (sg13g2_nand2_1, sg13g2_dfrbpq_1, sg13g2_fill_1), the kit cells whose NWell reaches furthest past a side edge as the rule table measures them (0.30 um, sg13g2_slgcp_1 on the left, sg13g2_dlhq_1 and sg13g2_slgcp_1 on the right), and the fillers and decaps that a block places after routing (sg13g2_fill_2, sg13g2_decap_4, sg13g2_decap_8). tests/test_rules.py fails when the widest cells of the kit are missing from the list.
 
-CI runs `.ci/run`. It installs the package, builds the cells, extracts and characterises them at both corners (`make libs`, which prints the CPU seconds of each cell and corner), runs signoff on signoff/central.toml and fails on SIGNOFF FAIL or SIGNOFF ERROR, prints signoff/pending, characterises the kit's sg13g2_dfrbp_1 (`make kitref`), runs signoff on signoff/kitref.toml with the same verdict rule, runs the unit tests and prints its wall time from the cell build on.
+CI runs `.ci/run`. It installs the package, builds the cells, extracts and characterises them at both corners (`make libs`, which prints the CPU seconds of each cell and corner), places and routes the central block (`make block`, which prints the block's figures, and CI then prints the flow's wall time), runs signoff on signoff/central.toml and fails on SIGNOFF FAIL or SIGNOFF ERROR, prints signoff/pending, characterises the kit's sg13g2_dfrbp_1 (`make kitref`), runs signoff on signoff/kitref.toml with the same verdict rule, runs the unit tests and prints its wall time from the cell build on.
 
 ## Characterisation
 
