@@ -134,4 +134,4 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - A 64-flop block of apt_dfsbp_1 routes clean but takes 10.1 min on 2 cores against 4.9 min with sg13g2_dfrbp_1, with more vias, less Metal2 capacity and more detailed-route iterations, so the 5-minute block budget fails with the first cell.
      - medium
      - The central block reports these figures beside the same block with the kit flop, and clearing Metal2 tracks is the next routing goal once the central cells are drawn.
-     - Open: ``release:central_block``.
+     - The central block (Central block, section Figures), built by ``make block`` in CI and judged by signoff's routed check. With 32 apt_dfsbp_1 at 24 % utilisation, on 2 cores at 32965b3, against the same block with sg13g2_dfrbp_1: 4 detailed-route iterations against 3, 601 vias against 487 (+23 %), 2,529 um of wire against 2,386, 538 um of Metal4 against none, Metal2 capacity 4,460 against 5,169 (-14 %), pin access 60 s against 20 s, and 188 s of flow wall time against 85 s, within the 5-minute budget. Clearing Metal2 tracks over the cell is still to do.

@@ -39,7 +39,7 @@ Liberty files are built and read with liberty-parser (import name `liberty`, GPL
 | `make views` | builds and characterises the cells, copies their CDL, LEF and Liberty over the committed ones in cdl/, lef/ and lib/, and then writes the Verilog, the datasheets and the central block's Verilog top from them |
 | `make kitref` | characterises the kit's sg13g2_dfrbp_1 at both corners |
 | `make benchmark` | measures what characterisation costs on two cores |
-| `make block` | places and routes the central block (doc/block.rst) into build/block and leaves 6_final.odb and 6_final.gds there |
+| `make block` | places and routes the central block (described in the document Central block) into build/block and leaves 6_final.odb and 6_final.gds there |
 | `make block-kit` | the same block with sg13g2_dfrbp_1 in place of apt_dfsbp_1, into build/block-kit; CI does not run it |
 | `make clean` | removes build/ |
 
@@ -127,6 +127,10 @@ The same characterisation inside `.ci/run` on a clean clone of 2df8cc9, also on 
 |---|---|---|---|
 | 0.0186 ns | 15.93 ns | 10 ps | 0.95 to 1.48 in 4 runs |
 | 2.5074 ns | 99.93 ns | 10 ps | 4.22 to 5.23 in 4 runs |
+
+## Central block
+
+`make block` places and routes 32 of each cell listed in signoff/central.toml, with kit logic around them, through OpenROAD-flow-scripts on ihp-sg13g2, and signoff's routed check judges its final GDS in DRC and LVS. The document Central block describes the design and compares it with the same block built with sg13g2_dfrbp_1 (`make block-kit`). On 2 cores at 32965b3 the flow took 188 s against 85 s, with 601 vias against 487 and a Metal2 capacity of 4,460 against 5,169 in global routing. `python -m aptflopgen block figures RUN ...` prints these figures from the logs of flow runs.
 
 ## Cells
 
