@@ -5,7 +5,7 @@ CORNERS := tt ss
 
 .PHONY: all cells extracted libs verilog datasheets views kitref benchmark block block-kit test clean
 
-all: cells libs
+all: cells libs block
 	signoff run signoff/central.toml
 
 cells:

@@ -70,6 +70,8 @@ Figures
 
 Neither block uses Metal1 or Metal5 for signal wires. Our cell leaves the block 14 % less Metal2 capacity, the router moves wire up to Metal4, and the block needs 23 % more vias and 6 % more wire. Pin access takes three times as long, and the detailed router runs pin access again, so the detailed route step is almost four times as long. The flow still ends in 188 s on 2 cores, within the 5 minutes that the plan gives the block.
 
+Both blocks meet the 2.0 ns clock at the end of the flow, with a worst setup slack of 1.15 ns for ours and 1.11 ns for the kit flops (6_finish.rpt). The two are timed with different Liberty, ours from our characteriser and the kit's own, which is slower than the kit's extracted cell, so the slacks are not a comparison of the cells.
+
 The utilisation is low because apt_dfsbp_1 is the only central cell drawn so far, and the core cannot shrink below the 100 um that the power ring needs. The placer still packs the cells to its target density of 0.65 in part of the core. By the area goals of apt_edfrbp_1 (70.8 um2) and apt_srdfrtp_1 (84 um2), banks of 32 of all three cells with this much kit logic each would fill about 89 % of the core, so the bank size or the core will have to change when they join.
 
 The via count that the log gives is the count in the routed database: tests/test_block.py counts the vias of every signal wire in build/block/6_final.odb with ``openroad -python`` and compares the two.
@@ -77,4 +79,4 @@ The via count that the log gives is the count in the routed database: tests/test
 Sign-off
 --------
 
-The routed check of ``signoff run signoff/central.toml --only routed`` on the build/block of c8a8b91's tree passed in 12 s: apt_dfsbp_1 is in the block as now drawn, the kit's KLayout DRC found no violation, and LVS matched 2,744 devices over 720 instances, fillers included. signoff does not judge the block's timing, antennas or density there.
+In ``.ci/run`` on a clean clone of c8a8b91 on 2 cores, ``make block`` took 172 s and the routed check of ``signoff run signoff/central.toml`` passed its 3 items in 44 s, and the whole run ended SIGNOFF PASS. A run of ``signoff run signoff/central.toml --only routed -v`` on the tree committed as 32965b3 printed the items: apt_dfsbp_1 is in the block as now drawn, the kit's KLayout DRC found no violation, and LVS matched 2,744 devices over 720 instances, fillers included. signoff does not judge the block's timing, antennas or density there.

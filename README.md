@@ -28,7 +28,7 @@ Liberty files are built and read with liberty-parser (import name `liberty`, GPL
 
 ## Building and sign-off
 
-`make` builds every cell, extracts and characterises it, and then runs `signoff run signoff/central.toml`, which takes a few minutes. `make test` runs the unit tests, some of which read what `make libs`, `make kitref` and `make block` have built, so they run after those, as in CI. The other targets are these:
+`make` builds every cell, extracts and characterises it, routes the central block, and then runs `signoff run signoff/central.toml`, which takes a few minutes. `make test` runs the unit tests, some of which read what `make libs`, `make kitref` and `make block` have built, so they run after those, as in CI. The other targets are these:
 
 | Target | Does |
 |---|---|
