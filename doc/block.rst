@@ -29,7 +29,7 @@ Flow
 
 block/central/config.mk gives the flow our committed LEF, the GDS that ``make cells`` has built and the committed typical Liberty (ADDITIONAL_LEFS, ADDITIONAL_GDS and ADDITIONAL_TYP_LIBS). The die is 135 um square with a core of about 100 um, which the platform's power ring needs, PLACE_DENSITY is the platform's 0.65, OR_SEED is 1 and the clock period is 2.0 ns (block/central/central.sdc). The platform places its own fillers and decaps after routing.
 
-``make block`` runs synthesis first and stops when the synthesised netlist holds fewer than 32 of a listed cell. A probe at 9386a34 with ADDITIONAL_TYP_LIBS left empty stopped even earlier, in Yosys's hierarchy check, since an instantiated cell without Liberty is not part of the design there. The count is there for cells that synthesis removes: in a Yosys run with the flow's reading of our Liberty, of two apt_dfsbp_1 instances the one with both outputs open was removed. Then the rest of the flow runs, 6_final.odb and 6_final.gds are copied to build/block, the cell counts of the final netlist go to build/block/cells.rpt and the figures below are printed. ``python -m aptflopgen block figures RUN ...`` reads them from the flow's logs of one or more runs.
+``make block`` runs synthesis first and stops when the synthesised netlist holds fewer than 32 of a listed cell. A probe at 9386a34 with ADDITIONAL_TYP_LIBS left empty stopped even earlier, in Yosys's hierarchy check, since an instantiated cell without Liberty is not part of the design there. The count is there for cells that synthesis removes: in a Yosys run with the flow's reading of our Liberty, of two apt_dfsbp_1 instances the one with both outputs open was removed, and tests/test_block.py repeats that run and checks that the count fails on it. Then the rest of the flow runs, 6_final.odb and 6_final.gds are copied to build/block, the cell counts of the final netlist go to build/block/cells.rpt and the figures below are printed. ``python -m aptflopgen block figures RUN ...`` reads them from the flow's logs of one or more runs.
 
 Figures
 -------

@@ -1,5 +1,6 @@
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -153,3 +154,18 @@ def test_the_via_count_of_the_log_is_the_count_in_the_routed_database():
 def test_a_missing_database_fails(tmp_path):
     with pytest.raises(BlockError, match="nokit.odb"):
         block.odb_vias(tmp_path / "nokit.odb")
+
+
+def test_the_count_catches_a_flop_that_synthesis_removes(tmp_path):
+    netlist = tmp_path / "open_outputs.v"
+    library = ROOT / "lib/aptflop_tt.lib"
+    script = (f"read_liberty -overwrite -setattr liberty_cell -lib {library}; "
+              f"read_liberty -overwrite -setattr liberty_cell -unit_delay -wb -ignore_miss_func -ignore_buses {library}; "
+              f"read_verilog {CASES / 'block_open_outputs.v'}; hierarchy -check -top open_outputs; "
+              f"synth -flatten -top open_outputs; opt_clean -purge; write_verilog -noattr {netlist}")
+    done = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    counts = block.instances(netlist)
+    assert counts["apt_dfsbp_1"] == 1
+    with pytest.raises(BlockError, match="apt_dfsbp_1 1"):
+        block.check_cells(counts, ["apt_dfsbp_1"], least=2)
