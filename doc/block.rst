@@ -6,7 +6,7 @@ The central block places and routes every central cell in a small design on the 
 Design
 ------
 
-The Verilog top, block/central/central.v, is written by ``python -m aptflopgen block verilog signoff/central.toml`` (``make views``). Each cell listed under ``[library]`` in signoff/central.toml gets a bank of 32 flops. Flop i of a bank takes D from a kit XOR of Q of flop i-1 and Q_N of flop i+7 (around the bank), and flop 0 also takes the bank's data input. Its asynchronous pin comes from a kit NAND of ``arst`` and one of the four selects, ``sel[i mod 4]``. Every Q and Q_N is therefore read, and Q of the last flop is the bank's output. A new central cell joins the block by being listed there, once the block generator knows its pin roles and its kit stand-in.
+The Verilog top, block/central/central.v, is written by ``python -m aptflopgen block verilog signoff/central.toml`` (``make views``). Each cell listed under ``[library]`` in signoff/central.toml gets a bank of 32 flops. Flop i of a bank takes D from a kit XOR of Q of flop i-1 and Q_N of flop i+7 (around the bank), and flop 0 also takes the bank's data input. Its asynchronous pin comes from a kit NAND of ``arst`` and the select numbered i mod 4 (sel0 to sel3). Every Q and Q_N is therefore read, and Q of the last flop is the bank's output. A new central cell joins the block by being listed there, once the block generator knows its pin roles and its kit stand-in.
 
 +-------------------+-----------+----------------------------------------------+
 | Port              | Direction | Function                                     |
