@@ -199,11 +199,12 @@ def last(text, path, pattern, what):
 
 def figures(run):
     """The block's figures from the logs of one flow run."""
-    path, report = read_log(run, "6_report")
+    logs = {step: read_log(run, step) for step in STEPS}
+    path, report = logs["6_report"]
     area, utilisation = last(report, path, r"^Design area (\d+) um\^2 (\d+)% utilization", "design area")
     result = {"area_um2": int(area), "utilisation_percent": int(utilisation)}
 
-    path, route = read_log(run, "5_2_route")
+    path, route = logs["5_2_route"]
     rounds = 0
     for line in route.splitlines():
         if "DRT-0195" in line:
@@ -222,17 +223,17 @@ def figures(run):
     if not layers:
         raise BlockError(f"{path} has no wire length by layer")
     result |= {f"{layer}_um": int(length) for layer, length in layers}
-    result["route_s"] = seconds(last(route, path, ELAPSED, "elapsed time"))
 
-    path, grt = read_log(run, "5_1_grt")
+    path, grt = logs["5_1_grt"]
     table = after(grt, path, "Final congestion report", r"\nMetal2\s+(\d+)\s", "Metal2 capacity in the final congestion report")
     result["metal2_capacity"] = int(table[1])
     access = after(grt, path, "Complete pin access", r"DRT-0267\] cpu time = [\d:]+, elapsed time = ([\d:]+)",
                    "elapsed time after pin access")
     result["pin_access_s"] = seconds(access[1])
-    result["grt_s"] = seconds(last(grt, path, ELAPSED, "elapsed time"))
-    result["steps_s"] = round(sum(seconds(last(text, path, ELAPSED, "elapsed time"))
-                                  for path, text in (read_log(run, step) for step in STEPS)), 2)
+
+    elapsed = {step: seconds(last(text, path, ELAPSED, "elapsed time")) for step, (path, text) in logs.items()}
+    result["grt_s"], result["route_s"] = elapsed["5_1_grt"], elapsed["5_2_route"]
+    result["steps_s"] = round(sum(elapsed.values()), 2)
     return result
 
 
@@ -306,8 +307,6 @@ def main(arguments):
         if options.command == "list":
             print(" ".join(cells))
         elif options.command == "verilog":
-            for cell in cells:
-                flop(cell)
             options.out.parent.mkdir(parents=True, exist_ok=True)
             options.out.write_text(top_text(cells, f"python -m aptflopgen block verilog {options.config}"))
             print(f"wrote {options.out}")
