@@ -20,12 +20,21 @@ def describe(root, name):
     path = root / "cells" / f"{name}.py"
     if not path.is_file():
         raise DescriptionError(f"no description {path.relative_to(root)}")
+    shown = path.relative_to(root)
     spec = importlib.util.spec_from_file_location(f"cells.{name}", path)
     module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    try:
+        spec.loader.exec_module(module)
+    except SyntaxError as error:
+        raise DescriptionError(f"{shown} is not valid Python: line {error.lineno}: {error.msg}") from error
+    except DescriptionError as error:
+        raise DescriptionError(f"{shown}: {error}") from error
+    except Exception as error:
+        # a description is run as it stands, so any error in it is the description's
+        raise DescriptionError(f"{shown} fails to run: {type(error).__name__}: {error}") from error
     cell = getattr(module, "cell", None)
     if not isinstance(cell, netlist.Cell) or cell.name != name:
-        raise DescriptionError(f"{path.relative_to(root)} defines no cell named {name}")
+        raise DescriptionError(f"{shown} defines no cell named {name}")
     return cell
 
 
@@ -110,6 +119,6 @@ def main(names):
             failed.append(name)
             continue
         print(table(name, *figures))
-    if failed:
+    if failed and len(names) > 1:
         print(f"aptflopgen: {len(failed)} of {len(names)} cells failed: {' '.join(failed)}", file=sys.stderr)
     return 1 if failed else 0

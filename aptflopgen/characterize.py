@@ -66,7 +66,8 @@ CORNERS = {
 
 @dataclass(frozen=True)
 class Flop:
-    """A rising-edge flop: its pins, and the active-low pin that forces Q to 0 (clear) or 1 (preset)."""
+    """A rising-edge flop: its pins, the active-low pin that forces Q to 0 (clear) or 1 (preset),
+    and the data enable that keeps Q while low."""
 
     clock: str = "CLK"
     data: str = "D"
@@ -74,10 +75,11 @@ class Flop:
     q_n: str = "Q_N"
     force: str = None
     forced: int = 0
+    enable: str = None
 
     @property
     def inputs(self):
-        return [self.clock, self.data] + ([self.force] if self.force else [])
+        return [self.clock, self.data] + ([self.enable] if self.enable else []) + ([self.force] if self.force else [])
 
     @property
     def outputs(self):
@@ -87,6 +89,7 @@ class Flop:
 FLOPS = {
     "sg13g2_dfrbp_1": Flop(force="RESET_B", forced=0),
     "apt_dfsbp_1": Flop(force="SET_B", forced=1),
+    "apt_edfrbp_1": Flop(force="RESET_B", forced=0, enable="DE"),
 }
 
 
@@ -119,8 +122,10 @@ class Timeline:
 
     def __post_init__(self):
         if self.stimulus is None:
-            # every input low, so a forcing pin starts active
+            # every input low, so a forcing pin starts active, but the enable high
             start = {pin: 0 for pin in self.flop.inputs}
+            if self.flop.enable:
+                start[self.flop.enable] = 1
             self.stimulus = Stimulus(self.corner.vdd, start)
             self.q = self.flop.forced if self.flop.force else None
         self.wait = settle(self.corner, self.load)
@@ -140,6 +145,8 @@ class Timeline:
     def clock_in(self, value):
         """Q takes value by a quick clock cycle with D long set up."""
         flop = self.flop
+        if flop.enable:
+            self.move(flop.enable, 1)
         self.move(flop.clock, 0)
         self.move(flop.data, value)
         self.move(flop.clock, 1, switches=True)
@@ -349,6 +356,30 @@ def trial_episode(line, trial, slews):
         line.q = new
         return Event(f"{kind}{edge}@{offset:.4f}", clock, clock_middle, True, line.output_levels(new), line.now)
 
+    if kind.startswith("enable_"):
+        # the last digit is D, the level the flop takes while DE is high at the clock
+        enable, value = flop.enable, int(kind[-1])
+        line.clock_in(1 - value)
+        line.move(clock, 0)
+        line.move(data, value)
+        line.move(enable, 1 - edge)
+        if kind.startswith("enable_setup"):
+            lead = max(offset + ramp(slew_pin) / 2, ramp(slew_clock) / 2) + GAP
+            clock_middle = line.now + lead
+            enable_middle = clock_middle - offset
+            stored = value if edge == 1 else 1 - value
+        else:
+            lead = max(ramp(slew_clock) / 2, -offset + ramp(slew_pin) / 2) + GAP
+            clock_middle = line.now + lead
+            enable_middle = clock_middle + offset
+            stored = value if edge == 0 else 1 - value
+        line.stimulus.edge(enable, edge, enable_middle, slew_pin)
+        line.stimulus.edge(clock, 1, clock_middle, slew_clock)
+        end = max(clock_middle + ramp(slew_clock) / 2, enable_middle + ramp(slew_pin) / 2)
+        line.now = end + 2 * wait
+        line.q = stored
+        return Event(f"{kind}/{edge}@{offset:.4f}", clock, clock_middle, True, line.output_levels(stored), line.now)
+
     if kind in ("recovery", "removal"):
         line.clock_in(1 - forced)
         line.move(clock, 0)
@@ -503,6 +534,25 @@ class Search:
             self.result = self.passing
 
 
+def standing(kind, edge):
+    """Whether a search judges Q holding its level rather than taking the new one in time."""
+    if kind == "removal":
+        return True
+    if kind.startswith("enable_setup"):
+        return edge == 0
+    if kind.startswith("enable_hold"):
+        return edge == 1
+    return False
+
+
+def family(kind):
+    """setup or hold for the enable's searches, else the kind itself."""
+    for name in ("setup", "hold"):
+        if kind.startswith(f"enable_{name}"):
+            return name
+    return kind
+
+
 def slack(search, outcome):
     """How far a trial's delay or excursion lies past its limit; None where the value was lost."""
     ends_right, delay, excursion = outcome
@@ -550,7 +600,7 @@ def references(flop, searches):
             key = ("clock", 1 - edge)
         elif kind == "recovery":
             key = ("clock", 1 - flop.forced)
-        elif kind.startswith("pulse_clock"):
+        elif kind.startswith("pulse_clock") or kind.startswith("enable_"):
             key = ("clock", int(kind[-1]))
         elif kind.startswith("pulse_force"):
             key = ("force", flop.forced, int(kind[-1]))
@@ -569,7 +619,7 @@ def constraint_search(job, ranges, slews, name, least=None, seeded=True):
     light = LOADS[0]
     # slow edges leave the boundary less sharp, so they are resolved more coarsely
     floor = max(RESOLUTION, EDGE_SHARE * ramp(max(slews)))
-    searches = [Search(kind, edge, kind == "removal", centre - span, centre + span, least, seeded=seeded, floor=floor)
+    searches = [Search(kind, edge, standing(kind, edge), centre - span, centre + span, least, seeded=seeded, floor=floor)
                 for (kind, edge), (centre, span) in ranges.items()]
 
     for round_number in range(1, ROUNDS + 1):
@@ -652,6 +702,10 @@ def constraint_groups(flop):
         "setup": (("setup", 1), ("setup", 0)),
         "hold": (("hold", 1), ("hold", 0)),
     }
+    if flop.enable:
+        # both levels of D for each edge of DE, as either can be the slower
+        groups["enable_setup"] = tuple((f"enable_setup_{value}", edge) for edge in (1, 0) for value in (1, 0))
+        groups["enable_hold"] = tuple((f"enable_hold_{value}", edge) for edge in (1, 0) for value in (1, 0))
     if flop.force:
         groups["recovery"] = (("recovery", 1), ("removal", 1))
     return groups
@@ -661,9 +715,10 @@ def constraint_point(job, kinds, tables, row, column):
     """Every constraint at one point of the table, all in the same transients."""
     slews = (CONSTRAINT_SLEWS[row], CONSTRAINT_SLEWS[column])
     name = f"d{row}c{column}"
-    seeds = {key: predicted(tables[key], row, column, SLOPES[key[0]]) for key in kinds}
+    seeds = {key: predicted(tables[key], row, column, SLOPES[family(key[0])]) for key in kinds}
     if any(seed is None for seed in seeds.values()):
-        return constraint_search(job, {key: (FIRST_GUESS[key[0]], 0.3) for key in kinds}, slews, name, seeded=False)
+        return constraint_search(job, {key: (FIRST_GUESS[family(key[0])], 0.3) for key in kinds}, slews, name,
+                                 seeded=False)
     neighbour = (CONSTRAINT_SLEWS[max(row - 1, 0)], CONSTRAINT_SLEWS[max(column - 1, 0)])
     span = seed_span(slews, neighbour)
     return constraint_search(job, {key: (seed, span) for key, seed in seeds.items()}, slews, name)
@@ -691,7 +746,7 @@ def pulse_groups(flop):
 
 def quiet_timeline(flop, corner):
     line = Timeline(flop, corner, LOADS[0])
-    clock, data, force, forced = flop.clock, flop.data, flop.force, flop.forced
+    clock, data, force, forced, enable = flop.clock, flop.data, flop.force, flop.forced, flop.enable
     marks = []
 
     def quiet(pin, level):
@@ -709,9 +764,15 @@ def quiet_timeline(flop, corner):
     quiet(clock, 0)
     quiet(data, 1 - value)
     quiet(data, value)
+    if enable:
+        quiet(enable, 0)
+        quiet(enable, 1)
     quiet(clock, 1)
     quiet(data, 1 - value)
     quiet(data, value)
+    if enable:
+        quiet(enable, 0)
+        quiet(enable, 1)
     quiet(clock, 0)
     if force:
         # Q already holds the forced level
@@ -745,18 +806,26 @@ def quiet_figures(job):
 
 def leakage_states(flop):
     states = []
-    clock, data = flop.clock, flop.data
+    clock, data, enable = flop.clock, flop.data, flop.enable
+    enables = (0, 1) if enable else (None,)
     if flop.force:
         for clock_level in (0, 1):
             for data_level in (0, 1):
-                states.append({clock: clock_level, data: data_level, flop.force: 0, "q": flop.forced})
+                for enable_level in enables:
+                    state = {clock: clock_level, data: data_level, flop.force: 0, "q": flop.forced}
+                    if enable:
+                        state[enable] = enable_level
+                    states.append(state)
     for clock_level in (0, 1):
         for data_level in (0, 1):
-            for q in (0, 1):
-                state = {clock: clock_level, data: data_level, "q": q}
-                if flop.force:
-                    state[flop.force] = 1
-                states.append(state)
+            for enable_level in enables:
+                for q in (0, 1):
+                    state = {clock: clock_level, data: data_level, "q": q}
+                    if enable:
+                        state[enable] = enable_level
+                    if flop.force:
+                        state[flop.force] = 1
+                    states.append(state)
     return states
 
 
@@ -776,6 +845,8 @@ def leakage_timeline(flop, corner, states, hold=2.0):
             if state[flop.clock] == 0:
                 line.move(flop.clock, 0)
             line.move(flop.data, state[flop.data])
+        if flop.enable:
+            line.move(flop.enable, state[flop.enable])
         line.now += hold
         moments.append(line.now)
         line.expect(line.now, line.output_levels(state["q"]))
@@ -1004,6 +1075,17 @@ def result(job, figures, chosen, tables, widths, charges, energies, leakage):
         {"pin": flop.data, "related": clock, "timing_type": "hold_rising",
          "rise_constraint": table(tables["hold", 1], count, count), "fall_constraint": table(tables["hold", 0], count, count)},
     ]
+    if flop.enable:
+        def worse(kind, edge):
+            """The greater constraint of the two levels of D at each point."""
+            return [[max(tables[f"{kind}_{value}", edge][row, column] for value in (0, 1)) for column in range(count)]
+                    for row in range(count)]
+
+        for kind in ("setup", "hold"):
+            constraints.append({"pin": flop.enable, "related": clock, "timing_type": f"{kind}_rising",
+                                "rise_constraint": worse(f"enable_{kind}", 1),
+                                "fall_constraint": worse(f"enable_{kind}", 0)})
+
     def wider(edge):
         """The wider pulse of the two levels stored."""
         return [max(widths["pulse_clock_1", edge][at], widths["pulse_clock_0", edge][at]) for at in range(count)]
@@ -1033,7 +1115,10 @@ def result(job, figures, chosen, tables, widths, charges, energies, leakage):
             pins[pin] = {"direction": "output", "function": "IQ" if pin == q else "IQN",
                          "max_capacitance": LOADS[-1], "min_capacitance": LOADS[0]}
 
-    ff = {"state": "IQ", "state_n": "IQN", "clocked_on": clock, "next_state": flop.data,
+    if flop.enable:
+        pins[flop.data]["nextstate_type"] = "data"
+    next_state = f"({flop.data}&{flop.enable}) | (IQ&!{flop.enable})" if flop.enable else flop.data
+    ff = {"state": "IQ", "state_n": "IQN", "clocked_on": clock, "next_state": next_state,
           "clear": f"!{force}" if force and flop.forced == 0 else None,
           "preset": f"!{force}" if force and flop.forced == 1 else None}
     return {

@@ -233,8 +233,8 @@ def pin_group(check, name, index, names):
     if pin["direction"] == "input":
         if pin.get("clock"):
             attributes.append(Attribute("clock", "true"))
-        if flop.get("next_state") == name:
-            attributes.append(Attribute("nextstate_type", "data"))
+        if pin.get("nextstate_type") or flop.get("next_state") == name:
+            attributes.append(Attribute("nextstate_type", pin.get("nextstate_type", "data")))
         for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
             attributes.append(Attribute(key, text(check.number(pin.get(key), f"pin {name} {key}", 0))))
     else:
@@ -279,7 +279,9 @@ def cell_group(check, index, names):
     order += [name for name in pins if pins[name]["direction"] == "input"]
     groups += [pin_group(check, name, index, names) for name in order]
 
-    flop_attributes = [Attribute(key, EscapedString(check.names(flop[key], pins, f"ff {key}")))
+    # next_state may hold the state itself, as an enable flop's does
+    known = {"next_state": set(pins) | {flop["state"], flop["state_n"]}}
+    flop_attributes = [Attribute(key, EscapedString(check.names(flop[key], known.get(key, pins), f"ff {key}")))
                        for key in FLOP_KEYS if flop.get(key) is not None]
     groups.append(Group("ff", [flop["state"], flop["state_n"]], flop_attributes))
     return Group("cell", [check.cell], attributes, groups)

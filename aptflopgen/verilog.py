@@ -284,9 +284,17 @@ class Cell:
             return "-"
         return ""
 
+    def data_source(self):
+        """The pin Liberty marks as the flop's data, else the whole next state."""
+        marked = [name for name, pin in self.pins.items()
+                  if self.attribute(pin, "nextstate_type", f"pin {name}", "") == "data"]
+        if len(marked) == 1:
+            return marked[0]
+        return self.flop_expression("next_state").verilog()
+
     def paths(self):
         lines = []
-        next_state = self.flop_expression("next_state")
+        source_of_data = self.data_source()
         for output, related, kind, timing, arc in self.arcs():
             if self.attribute(self.pins[output], "direction", output) != "output":
                 continue
@@ -296,7 +304,7 @@ class Cell:
                     if value is None:
                         self.fail(f"{arc} has no cell_{edge} table")
                 source = f"{CLOCK_EDGES[kind[:-5]]} {related}" if kind != "combinational" else related
-                target = f"({output} {self.polarity(output)}: {next_state.verilog()})" if kind != "combinational" else output
+                target = f"({output} {self.polarity(output)}: {source_of_data})" if kind != "combinational" else output
                 lines.append(f"    ({source} => {target}) = ({ns(rise)}, {ns(fall)});")
             elif kind in ("clear", "preset"):
                 if rise is None and fall is None:

@@ -1,4 +1,9 @@
 import json
+import os
+import re
+import shutil
+import subprocess
+import sys
 
 import gdstk
 import pytest
@@ -49,3 +54,20 @@ def test_failed_build_leaves_no_built_copies(tmp_path, kit_rules):
         build.build_cell(tmp_path, cell, kit_rules)
     assert not [path for folder in ("lef", "gds") for path in (tmp_path / "build" / folder).iterdir()]
     assert "stale" not in (tmp_path / "build/cdl" / f"{cell.name}.cdl").read_text()
+
+
+@pytest.mark.parametrize("name, message", [
+    ("garbled_cell", r"cells/garbled_cell\.py is not valid Python: line 5: "),
+    ("unknown_name", r"cells/unknown_name\.py fails to run: NameError: name 'pmos' is not defined"),
+])
+def test_broken_description_fails_in_one_line(tmp_path, name, message):
+    (tmp_path / "cells").mkdir()
+    shutil.copy(ROOT / "tests/cases/descriptions" / f"{name}.py", tmp_path / "cells")
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    run = subprocess.run([sys.executable, "-m", "aptflopgen", "build", name], cwd=tmp_path, env=environment,
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 1
+    lines = run.stderr.splitlines()
+    assert len(lines) == 1, run.stderr
+    assert re.search(message, lines[0])
+    assert not (tmp_path / "build/gds" / f"{name}.gds").exists()

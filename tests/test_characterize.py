@@ -683,3 +683,117 @@ def test_quiet_edges_fail_at_five_percent(pin, monkeypatch):
 def test_quiet_edges_pass_just_under_five_percent(monkeypatch):
     charges, energies = characterize.quiet_figures(quiet_job(monkeypatch, {"Q": 0.0599, "Q_N": 0.0599}))
     assert ("CLK", 1) in charges and ("SET_B", 0) in energies
+
+
+# data enable
+
+ENABLE_FLOP = Flop(force="RESET_B", forced=0, enable="DE")
+
+
+@pytest.mark.parametrize("kind, edge, expected", [
+    ("enable_setup_1", 1, False), ("enable_setup_0", 0, True),
+    ("enable_hold_1", 1, True), ("enable_hold_0", 0, False),
+    ("removal", 1, True), ("setup", 0, False), ("hold", 1, False),
+])
+def test_standing_searches(kind, edge, expected):
+    assert characterize.standing(kind, edge) is expected
+
+
+@pytest.mark.parametrize("kind, expected", [
+    ("enable_setup_0", "setup"), ("enable_hold_1", "hold"), ("setup", "setup"), ("recovery", "recovery"),
+])
+def test_family_of_kinds(kind, expected):
+    assert characterize.family(kind) == expected
+
+
+def test_enable_groups_take_both_levels_of_d():
+    groups = characterize.constraint_groups(ENABLE_FLOP)
+    assert set(groups["enable_setup"]) == {(f"enable_setup_{value}", edge) for value in (0, 1) for edge in (0, 1)}
+    assert set(groups["enable_hold"]) == {(f"enable_hold_{value}", edge) for value in (0, 1) for edge in (0, 1)}
+    assert "enable_setup" not in characterize.constraint_groups(RESET_FLOP)
+
+
+@pytest.mark.parametrize("kind, edge, stored", [
+    ("enable_setup_1", 1, 1), ("enable_setup_1", 0, 0), ("enable_setup_0", 1, 0), ("enable_setup_0", 0, 1),
+    ("enable_hold_1", 0, 1), ("enable_hold_1", 1, 0), ("enable_hold_0", 0, 0), ("enable_hold_0", 1, 1),
+])
+def test_enable_episode(kind, edge, stored):
+    """D holds the digit of the kind, Q starts at the other level, and DE moves by edge either side of CLK."""
+    line = Timeline(ENABLE_FLOP, CORNERS["tt"], LOADS[0])
+    line.move("D", 1)
+    line.move("RESET_B", 1)
+    offset = 0.2
+    event = characterize.trial_episode(line, Trial(kind, edge, offset), (0.0186, 0.0186))
+    value = int(kind[-1])
+    assert event.outputs == {"Q": stored, "Q_N": 1 - stored}
+    assert line.stimulus.level("D", event.middle) == value
+    begin, end, before, after = line.stimulus.edges["DE"][-1]
+    assert (before, after) == (1 - edge, edge)
+    expected = event.middle - offset if "setup" in kind else event.middle + offset
+    assert (begin + end) / 2 == pytest.approx(expected)
+
+
+def test_clock_in_raises_the_enable_first():
+    line = Timeline(ENABLE_FLOP, CORNERS["tt"], LOADS[0])
+    line.move("RESET_B", 1)
+    line.move("DE", 0)
+    line.clock_in(1)
+    clock_edge = line.stimulus.edges["CLK"][-1][0]
+    assert line.stimulus.level("DE", clock_edge) == 1
+
+
+def test_enable_leakage_states_cover_de():
+    states = characterize.leakage_states(ENABLE_FLOP)
+    assert len(states) == 24
+    assert {state["DE"] for state in states} == {0, 1}
+    assert len({characterize.when(ENABLE_FLOP, state) for state in states}) == 24
+
+
+def hand_enable_result(first, second, monkeypatch):
+    """An enable flop's result with every figure made up; the two levels of D give first and second."""
+    monkeypatch.setattr(characterize, "area", lambda cell: 1.0)
+    job = Job("char_enable", Path("char_enable.spice"), ["Q", "Q_N", "CLK", "D", "DE", "RESET_B", "VDD", "VSS"],
+              CORNERS["tt"], Path("unused"), ENABLE_FLOP)
+    figure = {"Q": (0.1, 0.02), "Q_N": (0.12, 0.03), "energy": 0.001}
+    events = ("clock1", "clock0") + characterize.FORCE_STATES
+    figures = {point: {event: figure for event in events} for point in np.ndindex(len(SLEWS), len(LOADS))}
+    count = len(CONSTRAINT_SLEWS)
+    square = {(row, column): 0.05 for row in range(count) for column in range(count)}
+    tables = {(kind, edge): square for kind in ("setup", "hold") for edge in (1, 0)}
+    tables |= {(kind, 1): square for kind in ("recovery", "removal")}
+    for kind in ("enable_setup", "enable_hold"):
+        for edge in (1, 0):
+            tables[f"{kind}_1", edge] = {point: first + 0.01 * edge for point in square}
+            tables[f"{kind}_0", edge] = {point: second + 0.01 * edge for point in square}
+    widths = {(name, edge): dict(enumerate([0.2, 0.5, 0.9])) for name in ("pulse_clock_1", "pulse_clock_0")
+              for edge in (1, 0)}
+    widths |= {(name, 0): dict(enumerate([0.2, 0.5, 0.9])) for name in ("pulse_force_0", "pulse_force_1")}
+    charges = {(pin, level): [0.002] for pin in ("CLK", "D", "DE", "RESET_B") for level in (1, 0)}
+    leakage = [{"when": "CLK", "value": 1.0}]
+    return characterize.result(job, figures, None, tables, widths, charges, charges, leakage)
+
+
+@pytest.mark.parametrize("first, second", [(0.08, 0.11), (0.11, 0.08)])
+def test_enable_constraint_is_the_greater_level_of_d(first, second, monkeypatch):
+    found = hand_enable_result(first, second, monkeypatch)
+    entries = {entry["timing_type"]: entry for entry in found["constraints"] if entry["pin"] == "DE"}
+    assert set(entries) == {"setup_rising", "hold_rising"}
+    for entry in entries.values():
+        assert entry["related"] == "CLK"
+        assert entry["rise_constraint"][1][2] == pytest.approx(0.12)
+        assert entry["fall_constraint"][0][0] == pytest.approx(0.11)
+    assert found["ff"]["next_state"] == "(D&DE) | (IQ&!DE)"
+    assert found["pins"]["D"]["nextstate_type"] == "data"
+    assert "DE" in found["pins"] and found["pins"]["DE"]["direction"] == "input"
+
+
+def test_enable_result_without_a_level_of_d_fails(monkeypatch):
+    original = characterize.result
+
+    def dropped(job, figures, chosen, tables, *rest):
+        del tables["enable_hold_0", 1]
+        return original(job, figures, chosen, tables, *rest)
+
+    monkeypatch.setattr(characterize, "result", dropped)
+    with pytest.raises(KeyError):
+        hand_enable_result(0.1, 0.1, monkeypatch)

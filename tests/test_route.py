@@ -60,7 +60,7 @@ def test_net_through_gap_routes(kit_rules):
     assert router.statistics.routing_rounds == 1
 
 
-@pytest.mark.parametrize("name", ["latch_master", "latch_slave"])
+@pytest.mark.parametrize("name", ["latch_master", "latch_slave", "enable_select"])
 def test_latch_alone_routes(kit_rules, name):
     cell = load(CASES / f"{name}.py")
     drawn = layout.build(cell, kit_rules)

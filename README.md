@@ -45,7 +45,7 @@ Liberty files are built and read with liberty-parser (import name `liberty`, GPL
 
 The Makefile uses .venv when it exists.
 
-The build (`python -m aptflopgen build [CELL ...]`) writes these files for each cell and prints its width in sites, area, Metal2 area (horizontal and vertical apart), clear Metal2 tracks, pin access spans and router figures:
+A description that is not valid Python, or that fails when it runs, stops its cell's build with one line that names the file. The build (`python -m aptflopgen build [CELL ...]`) writes these files for each cell and prints its width in sites, area, Metal2 area (horizontal and vertical apart), clear Metal2 tracks, pin access spans and router figures:
 
 | File | Committed |
 |---|---|
@@ -72,6 +72,8 @@ CI runs `.ci/run`. It installs the package, builds the cells, extracts and chara
 | ss | mos_ss | 1.08 V | 125 C |
 
 Every input edge is a straight ramp, and delays are taken at 50 % and slews from 20 % to 80 %, as in the kit's Liberty. Both outputs carry the same load.
+
+A flop with a data enable (DE) is characterised with DE high except in the enable's own searches. Those run with D at the level Q does not hold, for both levels of D, and the table keeps the greater of the two at each point. A DE edge that makes the flop take D (rising before the clock, falling after it) is judged as a setup of D is. A DE edge that makes it keep Q (falling before the clock, rising after it) is judged as removal is, by Q moving at most 10 % of the swing. The quiet edges toggle DE with CLK low and high, and the leakage states include both levels of DE. The Liberty ff group of such a cell has `next_state : "(D&DE) | (IQ&!DE)"` and D carries `nextstate_type : data`, which the Verilog writer reads to name D as the data of each clock path.
 
 | Figure | Grid | Definition |
 |---|---|---|
@@ -139,7 +141,7 @@ The first release contains the cells below.
 | Cell | Function | Status |
 |---|---|---|
 | apt_dfsbp_1 | D flop with asynchronous set (active low), Q and Q_N | drawn, characterised at tt and ss, Verilog and datasheet |
-| apt_edfrbp_1 | D flop with data enable and asynchronous reset | planned |
+| apt_edfrbp_1 | D flop with data enable and asynchronous reset | described and routed at 38 sites as a candidate in tests/cases, not yet in the library |
 | apt_srdfrtp_1 | balloon retention flop with reset | planned |
 | apt_srdfrtp_hv_1 | balloon retention flop with an sg13_hv balloon latch | planned |
 | apt_dfsbp_2, apt_edfrbp_2, apt_srdfrtp_2 | drive-2 versions of the drive-1 cells | planned |
@@ -151,6 +153,19 @@ apt_dfsbp_1 stores the complement of Q on its slave node, so Q is one inverter a
 tests/test_datasheet.py compares the page's CLK to Q of both cells with a plain ngspice transient (100 ps clock ramp, 20 fF on each output, 1 ps step) and fails past 1 %. Run at 0e5d981, the transient gave 227.31 and 221.39 ps for apt_dfsbp_1 against the page's 227.05 and 220.59 ps (-0.11 % and -0.36 %), and 244.33 and 237.49 ps for sg13g2_dfrbp_1 against 244.24 and 237.41 ps (-0.04 %). It also fails when a committed page or picture differs from what the writer makes of the committed Liberty, the kit flop's Liberty from `make kitref` and the current build.
 
 In `make cells` its router closed with route_seed 6 in 173 routing rounds (6 pad rounds) and about 100 s of one core, and left 2 of the 32 vertical Metal2 tracks over the cell clear (10.62 um2 of Metal2, 7.81 um2 horizontal and 2.80 um2 vertical). The router does not close this cell for every seed. Of seeds 0 to 7 of the net order at 28 sites only seed 6 closed; seeds 0 of two column orders still failed with 60 routing rounds in place of 30; with one more spare slot before P5 the cell is 29 sites wide and closed for both seeds tried (0 and 1). tests/test_route.py routes it with seed 4, which fails, and stays as a listed miss below. `signoff run signoff/central.toml` passes its drc, lvs, abutment, lef, original, pex, rebuilt, logic, liberty and arcs checks.
+
+apt_edfrbp_1 takes D while DE is high and keeps its state while DE is low, through an AOI mux in front of the master whose second input is the slave node, so the clock is never gated. The slave node holds !Q as in apt_dfsbp_1. Reset acts through a NAND of the master and RESET_B that drives the slave gate, so master_n is high whatever the master holds, and through a 0.64 um PMOS that pulls the slave high while an NMOS in the slave keeper cuts it. The NAND's NMOS are 0.89 um, the widest the row allows, because they pull the slave low on the way from CLK to a rising Q. The cell has 40 transistors. On the schematic netlist (no parasitics) a plain ngspice transient run here, whose deck is not committed (125 ps clock ramp, 20 fF on each output, tt, 5 ps largest step), gave CLK to Q of 219.5 ps rising and 211.5 ps falling, against 252.6 and 227.3 ps for the kit's sg13g2_dfrbp_1 schematic in the same deck, and RESET_B to Q of about 110 ps with CLK high and 120 ps with CLK low. These are pre-layout figures and stand in for nothing that signoff judges.
+
+The description is tests/cases/edfrbp_candidate.py, and it moves to cells/ once it routes at a width the issue accepts. The router closed the first three column orders for none of the seeds tried:
+
+| Order | Sites | Seeds tried | Closed | Where the clashes stayed |
+|---|---|---|---|---|
+| 44 transistors, AOI mux with split DE columns, master split columns, reset inverter | 33 to 35 | 0 to 5 of four orders | none | 200 to 400 clashing places after every pass; clk_p, clk_n, slave and d_in |
+| 40 transistors, the NAND in place of the reset inverter, AOI mux | 31 and 33 | 0 to 2, and 0 and 1 | none | 50 to 220 places; the master and its clocks first (master, d_in, clk_p), then slave |
+| 40 transistors, OAI mux without split columns | 33 | 0 and 1 | none | 67 to 201 places; master, clk_n, master_n |
+| 40 transistors, AOI mux, eleven spares | 38 | 0 to 3 | 0 and 2, in 113 and 226 routing rounds (110 and 222 s of one core) | seeds 1 and 3: 30 and 94 places after the last pass; master_n, clk_n |
+
+Each failing build ran all 8 pad rounds of 30 routing rounds in 215 to 317 s of one core. The figures come from routing each description with `layout.build` at the seed given, one process a seed. At 38 sites the cell is 68.95 um2, under the 70.76 um2 of sg13g2_dfrbp_1 with sg13g2_mux2_1 but above the 34 sites (61.7 um2) that the issue aims for. The layout of seed 0 passed signoff's lvs and lef checks through a configuration written for the trial alone (`signoff run build/trial.toml --only drc,lvs,abutment,lef`, not committed). Its drc check failed on two shapes that the generator draws wrong: a GatPoly piece under Gat.a (0.13 um) at (8.61, 1.105), on the NMOS half of the split gate column of P10 and N9, and a Metal1 piece under M1.a (0.16 um) at (7.03, 1.157), over the spare slot between N1 and N10. apt_dfsbp_1 shows neither, so the cell waits for that fix before it joins the library.
 
 ## Listed misses
 
