@@ -384,11 +384,10 @@ def test_pulse_width_is_the_wider_level(swap, monkeypatch):
     assert clock["fall_constraint"] == [0.25, 0.60, 1.10]
 
 
-def hand_set_result(widths, monkeypatch):
-    """A set flop's result with every figure made up; only the pulse widths matter."""
+def hand_forced_result(flop, ports, widths, monkeypatch, extra=None):
+    """A forced flop's result with every figure made up, and extra constraint tables beside the usual."""
     monkeypatch.setattr(characterize, "area", lambda cell: 1.0)
-    job = Job("char_set", Path("char_set.spice"), ["Q", "Q_N", "CLK", "D", "SET_B", "VDD", "VSS"], CORNERS["tt"],
-              Path("unused"), SET_FLOP)
+    job = Job("char_forced", Path("char_forced.spice"), ports, CORNERS["tt"], Path("unused"), flop)
     figure = {"Q": (0.1, 0.02), "Q_N": (0.12, 0.03), "energy": 0.001}
     events = ("clock1", "clock0") + characterize.FORCE_STATES
     figures = {point: {event: figure for event in events} for point in np.ndindex(len(SLEWS), len(LOADS))}
@@ -396,9 +395,15 @@ def hand_set_result(widths, monkeypatch):
     square = {(row, column): 0.05 for row in range(count) for column in range(count)}
     tables = {(kind, edge): square for kind in ("setup", "hold") for edge in (1, 0)}
     tables |= {(kind, 1): square for kind in ("recovery", "removal")}
-    charges = {(pin, level): [0.002] for pin in ("CLK", "D", "SET_B") for level in (1, 0)}
+    tables |= extra or {}
+    charges = {(pin, level): [0.002] for pin in flop.inputs for level in (1, 0)}
     leakage = [{"when": "CLK", "value": 1.0}]
     return characterize.result(job, figures, None, tables, widths, charges, charges, leakage)
+
+
+def hand_set_result(widths, monkeypatch):
+    """A set flop's result with every figure made up; only the pulse widths matter."""
+    return hand_forced_result(SET_FLOP, ["Q", "Q_N", "CLK", "D", "SET_B", "VDD", "VSS"], widths, monkeypatch)
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -751,26 +756,18 @@ def test_enable_leakage_states_cover_de():
 
 def hand_enable_result(first, second, monkeypatch):
     """An enable flop's result with every figure made up; the two levels of D give first and second."""
-    monkeypatch.setattr(characterize, "area", lambda cell: 1.0)
-    job = Job("char_enable", Path("char_enable.spice"), ["Q", "Q_N", "CLK", "D", "DE", "RESET_B", "VDD", "VSS"],
-              CORNERS["tt"], Path("unused"), ENABLE_FLOP)
-    figure = {"Q": (0.1, 0.02), "Q_N": (0.12, 0.03), "energy": 0.001}
-    events = ("clock1", "clock0") + characterize.FORCE_STATES
-    figures = {point: {event: figure for event in events} for point in np.ndindex(len(SLEWS), len(LOADS))}
     count = len(CONSTRAINT_SLEWS)
-    square = {(row, column): 0.05 for row in range(count) for column in range(count)}
-    tables = {(kind, edge): square for kind in ("setup", "hold") for edge in (1, 0)}
-    tables |= {(kind, 1): square for kind in ("recovery", "removal")}
+    points = [(row, column) for row in range(count) for column in range(count)]
+    extra = {}
     for kind in ("enable_setup", "enable_hold"):
         for edge in (1, 0):
-            tables[f"{kind}_1", edge] = {point: first + 0.01 * edge for point in square}
-            tables[f"{kind}_0", edge] = {point: second + 0.01 * edge for point in square}
+            extra[f"{kind}_1", edge] = {point: first + 0.01 * edge for point in points}
+            extra[f"{kind}_0", edge] = {point: second + 0.01 * edge for point in points}
     widths = {(name, edge): dict(enumerate([0.2, 0.5, 0.9])) for name in ("pulse_clock_1", "pulse_clock_0")
               for edge in (1, 0)}
     widths |= {(name, 0): dict(enumerate([0.2, 0.5, 0.9])) for name in ("pulse_force_0", "pulse_force_1")}
-    charges = {(pin, level): [0.002] for pin in ("CLK", "D", "DE", "RESET_B") for level in (1, 0)}
-    leakage = [{"when": "CLK", "value": 1.0}]
-    return characterize.result(job, figures, None, tables, widths, charges, charges, leakage)
+    ports = ["Q", "Q_N", "CLK", "D", "DE", "RESET_B", "VDD", "VSS"]
+    return hand_forced_result(ENABLE_FLOP, ports, widths, monkeypatch, extra)
 
 
 @pytest.mark.parametrize("first, second", [(0.08, 0.11), (0.11, 0.08)])
