@@ -69,7 +69,9 @@ def poly_contact_features(rules, gate_x, gate_length, line, x, y, net, poly_owne
     pad = centred(x, y, rules.poly_pad, rules.poly_pad)
     shapes = [pad]
     if x != gate_x:
-        shapes.append(rect(gate_x - half_gate, y - half_pad, x, y + half_pad))
+        # the strap covers the whole width of the line, so a pad beside a line end leaves no neck
+        far = gate_x - half_gate if x > gate_x else gate_x + half_gate
+        shapes.append(rect(far, y - half_pad, x, y + half_pad))
     bottom, top = line
     if y + half_pad < bottom:
         shapes.append(rect(gate_x - half_gate, y, gate_x + half_gate, bottom))

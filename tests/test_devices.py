@@ -34,6 +34,22 @@ def test_pad_reaches_line_end_just_past_it(kit_rules):
     assert all(box[3] <= far + half for box in boxes)
 
 
+def test_offset_pad_strap_covers_the_line_on_either_side(kit_rules):
+    """A pad one column off a line that ends inside the pad's height: the strap must span
+    the whole line, or the two meet in a neck under Gat.a."""
+    half_pad, half_gate = kit_rules.poly_pad // 2, kit_rules.gate_length // 2
+    line = (370, 1150)
+    y = line[1] + 60
+    for x in (-kit_rules.column_pitch, kit_rules.column_pitch):
+        boxes = [feature.box for feature in devices.poly_contact_features(
+            kit_rules, 0, kit_rules.gate_length, line, x, y, 0, 1, 0) if feature.plane == "poly"]
+        pad = (x - half_pad, y - half_pad, x + half_pad, y + half_pad)
+        straps = [box for box in boxes if box != pad and box[1] == pad[1] and box[3] == pad[3]]
+        assert len(straps) == 1
+        assert straps[0][0] <= min(x, -half_gate)
+        assert straps[0][2] >= max(x, half_gate)
+
+
 def test_rails_are_drawn_on_metal1(kit_rules, tmp_path):
     cell = load(ROOT / "tests/cases/latch_slave.py")
     drawn = layout.build(cell, kit_rules)

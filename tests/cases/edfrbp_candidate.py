@@ -51,7 +51,8 @@ devices = [
 
 # The slave gate's halves are too wide to split one column, so P13 and N14
 # stand alone over continued diffusion. Of the orders tried, this one with
-# eleven spares (38 sites) is the first that closed, for route_seed 0.
+# eleven spares (38 sites) is the first that closed, for route_seeds 4 and 5
+# of 0 to 5.
 spare = (None, None)
 columns = [
     spare, ("P3", "N3"), spare, ("P5", "N5"), ("P4", "N4"), ("P6", "N6"), ("P7", "N7"), spare, ("P2", "N2"), spare,
@@ -71,5 +72,5 @@ cell = Cell(
     function="Q <= D on the rising edge of CLK while DE = 1, Q kept while DE = 0; Q = 0 while RESET_B = 0; "
              "Q_N = !Q",
     notes={"nearest_kit_cell": "sg13g2_dfrbp_1 with sg13g2_mux2_1"},
-    route_seed=0,
+    route_seed=5,
 )
