@@ -160,13 +160,13 @@ The description is tests/cases/edfrbp_candidate.py, and it moves to cells/ toget
 
 | Order | Sites | Seeds tried | Closed | Where the clashes stayed |
 |---|---|---|---|---|
-| 44 transistors, AOI mux with split DE columns, master split columns, reset inverter | 33 to 35 | 0 to 5 of four orders | none | 200 to 400 clashing places after every pass; clk_p, clk_n, slave and d_in |
+| 44 transistors with a reset inverter, AOI or OAI mux, five orders | 33 to 35 | 0 to 3, 0 to 2 or 0 and 1 | none | 200 to 400 clashing places after every pass; clk_p, clk_n, slave and d_in |
 | 40 transistors, the NAND in place of the reset inverter, AOI mux | 31 and 33 | 0 to 2, and 0 and 1 | none | 50 to 220 places; the master and its clocks first (master, d_in, clk_p), then slave |
 | 40 transistors, OAI mux without split columns | 33 | 0 and 1 | none | 67 to 201 places; master, clk_n, master_n |
 | 40 transistors, AOI mux, eleven spares | 38 | 0 to 3 | 0 and 2, in 113 and 226 routing rounds (110 and 222 s of one core) | seeds 1 and 3: 30 and 94 places after the last pass; master_n, clk_n |
 | the same, after the poly strap fix below | 38 | 0 to 5 | 4 and 5, in 142 and 57 routing rounds (138 and 61 s of one core) | seeds 0 to 3: clk_n, d_in, master_n |
 
-Each failing build ran all 8 pad rounds of 30 routing rounds in 215 to 317 s of one core. The figures come from routing each description with `layout.build` at the seed given, one process a seed. At 38 sites the cell is 68.95 um2, under the 70.76 um2 of sg13g2_dfrbp_1 with sg13g2_mux2_1 but above the 34 sites (61.7 um2) that the issue aims for. The layout of seed 0 passed signoff's lvs and lef checks through a configuration written for the trial alone (`signoff run build/trial.toml --only drc,lvs,abutment,lef`, not committed), and failed its drc check on two shapes. One was a GatPoly neck under Gat.a at (8.61, 1.105), where a poly pad one column to the left of a split gate's line was joined by a strap that stopped at the line's near edge, so pad and line met only over the 0.09 um by which the line end reached into the pad. The strap now spans the whole line on either side (tests/test_devices.py has the case), which leaves apt_dfsbp_1's GDS byte for byte as it was and changes the candidate's routing. The other was a Metal1 neck under M1.a (0.16 um) at (7.03, 1.157), where a poly contact's pad, a horizontal wire and a vertical wire met over the spare slot between N1 and N10; its cause was not found. The layout of seed 5 after the fix passed drc, lvs, abutment and lef in the same trial configuration. The cell joins the library, with its characterisation, views, datasheet and place in the central block, in the next step.
+Each failing build ran all 8 pad rounds of 30 routing rounds in 215 to 317 s of one core. The figures come from routing each description with `layout.build` at the seed given, one process a seed. At 38 sites the cell is 68.95 um2, under the 70.76 um2 of sg13g2_dfrbp_1 with sg13g2_mux2_1 but above the 34 sites (61.7 um2) aimed for. The layout of seed 0 passed signoff's lvs and lef checks through a configuration written for the trial alone (`signoff run build/trial.toml --only drc,lvs,abutment,lef`, not committed), and failed its drc check on two shapes. One was a GatPoly neck under Gat.a at (8.61, 1.105), where a poly pad one column to the left of a split gate's line was joined by a strap that stopped at the line's near edge, so pad and line met only over the 0.09 um by which the line end reached into the pad. The strap now spans the whole line on either side (tests/test_devices.py has the case), which leaves apt_dfsbp_1's GDS byte for byte as it was and changes the candidate's routing. The other was a Metal1 neck under M1.a (0.16 um) at (7.03, 1.157), where a poly contact's pad, a horizontal wire and a vertical wire met over the spare slot between N1 and N10; its cause was not found. The layout of seed 5 after the fix passed drc, lvs, abutment and lef in the same trial configuration. The cell joins the library, with its characterisation, views, datasheet and place in the central block, in the next step.
 
 ## Listed misses
 
