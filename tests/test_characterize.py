@@ -794,3 +794,16 @@ def test_enable_result_without_a_level_of_d_fails(monkeypatch):
     monkeypatch.setattr(characterize, "result", dropped)
     with pytest.raises(KeyError):
         hand_enable_result(0.1, 0.1, monkeypatch)
+
+
+def test_enable_result_writes_liberty_and_verilog(monkeypatch, tmp_path):
+    """The ff group keeps IQ in next_state, and the Verilog names D as the data of each clock path."""
+    from aptflopgen import verilog
+
+    found = hand_enable_result(0.08, 0.11, monkeypatch)
+    path = tmp_path / "enable.lib"
+    path.write_text(liberty.library([found], "enable", CORNERS["tt"]))
+    text = verilog.Cell(path, "char_forced").text("test")
+    assert "wire next_state = (D & DE) | (IQ & ~DE);" in text
+    assert "(posedge CLK => (Q +: D))" in text
+    assert "$setuphold(posedge CLK, DE, 0.120, 0.120, notifier);" in text
