@@ -27,6 +27,7 @@ datasheets: kitref
 	for cell in $(CELLS); do \
 		$(PYTHON) -m aptflopgen datasheet $$cell --lib tt=lib/aptflop_tt.lib --lib ss=lib/aptflop_ss.lib \
 			--kit $(KITREF) --kit-lib tt=build/lib/kitref_tt.lib --kit-lib ss=build/lib/kitref_ss.lib \
+			--kit-pair tt=build/lib/kitpair_tt.json --kit-pair ss=build/lib/kitpair_ss.json \
 			--out doc/datasheets || exit 1; \
 	done
 
@@ -39,15 +40,20 @@ views: cells libs
 	$(MAKE) verilog datasheets
 	$(PYTHON) -m aptflopgen block verilog signoff/central.toml --out block/central/central.v
 
-# the kit's flop, characterised, for signoff/kitref.toml
+# the kit's flop, characterised, for signoff/kitref.toml, and the delays of the kit's mux in
+# front of it, which an enable flop's datasheet compares with
 KITREF := sg13g2_dfrbp_1
+KITMUX := sg13g2_mux2_1
 
-kitref: build/extracted/$(KITREF).spice
-	$(PYTHON) -m aptflopgen characterize $(KITREF) --corner tt --lib build/lib/kitref_tt.lib
-	$(PYTHON) -m aptflopgen characterize $(KITREF) --corner ss --lib build/lib/kitref_ss.lib
+kitref: build/extracted/$(KITREF).spice build/extracted/$(KITMUX).spice
+	for corner in $(CORNERS); do \
+		$(PYTHON) -m aptflopgen characterize $(KITREF) --corner $$corner --lib build/lib/kitref_$$corner.lib || exit 1; \
+		$(PYTHON) -m aptflopgen pair --corner $$corner --flop-lib build/lib/kitref_$$corner.lib \
+			--out build/lib/kitpair_$$corner.json || exit 1; \
+	done
 
-build/extracted/$(KITREF).spice:
-	signoff extract signoff/kitref.toml $(KITREF)
+build/extracted/%.spice:
+	signoff extract signoff/kitref.toml $*
 
 # characterisation cost on two cores, not part of the tests
 benchmark: build/extracted/$(KITREF).spice

@@ -1,6 +1,6 @@
 import sys
 
-from . import benchmark, block, build, characterize, cycles, datasheet, verilog
+from . import benchmark, block, build, characterize, cycles, datasheet, pair, verilog
 
 USAGE = """usage: python -m aptflopgen build [CELL ...]
        python -m aptflopgen cycles CELL --slew NS
@@ -8,10 +8,12 @@ USAGE = """usage: python -m aptflopgen build [CELL ...]
        python -m aptflopgen benchmark [CELL]
        python -m aptflopgen verilog CELL ... --lib FILE --out DIR
        python -m aptflopgen datasheet CELL --lib CORNER=FILE ... --kit CELL --kit-lib CORNER=FILE ... --out DIR
-       python -m aptflopgen block list|verilog|cells CONFIG ..."""
+       python -m aptflopgen block list|verilog|cells CONFIG ...
+       python -m aptflopgen pair --corner tt|ss --flop-lib FILE --out FILE"""
 
 commands = {"build": build.main, "cycles": cycles.main, "characterize": characterize.main, "benchmark": benchmark.main,
-            "verilog": verilog.main, "datasheet": datasheet.main, "block": block.main}
+            "verilog": verilog.main, "datasheet": datasheet.main, "block": block.main,
+            "pair": pair.main}
 if len(sys.argv) < 2 or sys.argv[1] not in commands:
     print(USAGE, file=sys.stderr)
     sys.exit(2)

@@ -19,11 +19,12 @@ STEP_ERROR = 0.01
 # Two clocked edges and one forcing edge make three events; setup and hold of both data edges make four
 # searches for each synchronous input, recovery and removal two for each asynchronous pin; the clock takes
 # four pulse searches (high and low, storing either level) and each asynchronous pin two (CLK held low or high).
+# A data enable's setup and hold are searched for both of its edges at both levels of D, eight searches.
 LIBRARY = {
     "apt_dfsbp_1": (3, 6, 6),
     "apt_dfsbp_2": (3, 6, 6),
-    "apt_edfrbp_1": (3, 10, 6),
-    "apt_edfrbp_2": (3, 10, 6),
+    "apt_edfrbp_1": (3, 14, 6),
+    "apt_edfrbp_2": (3, 14, 6),
     "apt_srdfrtp_1": (3, 6, 6),
     "apt_srdfrtp_hv_1": (3, 6, 6),
     "apt_srdfrtp_2": (3, 6, 6),

@@ -13,12 +13,15 @@ from .characterize import FLOPS
 # flops of each listed cell in the block
 BANK = 32
 
-# the kit flop that stands in for each cell under KIT_FLOPS, and its pin names
+# the kit flop that stands in for each cell under KIT_FLOPS, and its pin names; a cell with a data
+# enable has the kit flop with a mux in front of D, which synthesis maps
 STAND_INS = {
     "apt_dfsbp_1": ("sg13g2_dfrbp_1", {"SET_B": "RESET_B"}),
+    "apt_edfrbp_1": ("sg13g2_dfrbp_1", {}),
 }
 
-# the async pin of flop i is NAND(arst, sel[i % GROUPS])
+# the async pin of flop i is NAND(arst, sel[i % GROUPS]), and its data enable, where it has one,
+# is sel[(i + 1) % GROUPS]
 GROUPS = 4
 
 # XOR taps: flop i takes Q of flop i - 1 and Q_N of flop i + STRIDE
@@ -67,14 +70,22 @@ def bank_text(cell):
     for index in range(BANK):
         pins = {roles.clock: "clk", roles.data: f"{cell}_d{index}", roles.force: f"{cell}_force{index}",
                 roles.q: f"{cell}_q{index}", roles.q_n: f"{cell}_qn{index}"}
+        enable = f"sel{(index + 1) % GROUPS}"
 
-        def connections(names):
+        def connections(pins, names):
             return ", ".join(f".{names.get(pin, pin)}({net})" for pin, net in pins.items())
 
-        lines += ["`ifdef KIT_FLOPS",
-                  f"    {kit} {cell}_{index} ({connections(renamed)});",
-                  "`else",
-                  f"    {cell} {cell}_{index} ({connections({})});",
+        lines.append("`ifdef KIT_FLOPS")
+        if roles.enable:
+            # the kit flop keeps its state through a mux from its own Q
+            kit_pins = pins | {roles.data: f"{cell}_m{index}"}
+            lines += [f"    wire {cell}_m{index} = {enable} ? {cell}_d{index} : {cell}_q{index};",
+                      f"    {kit} {cell}_{index} ({connections(kit_pins, renamed)});"]
+        else:
+            lines.append(f"    {kit} {cell}_{index} ({connections(pins, renamed)});")
+        ours = pins | ({roles.enable: enable} if roles.enable else {})
+        lines += ["`else",
+                  f"    {cell} {cell}_{index} ({connections(ours, {})});",
                   "`endif"]
     lines.append("")
 

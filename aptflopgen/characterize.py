@@ -134,12 +134,18 @@ class Timeline:
         return self.stimulus.level(pin, float("inf"))
 
     def move(self, pin, level, slew=QUICK, switches=False):
-        """An edge at the cursor, then the cursor past its settling time."""
+        """An edge at the cursor, then the cursor past its settling time. D and the enable are given the
+        settling time of an unloaded output, longer than any setup, since a clock edge may follow."""
         if self.level(pin) == level:
             return None
         middle = self.now + ramp(slew) / 2
         end = self.stimulus.edge(pin, level, middle, slew)
-        self.now = end + (self.wait if switches else GAP)
+        if switches:
+            self.now = end + self.wait
+        elif pin in (self.flop.data, self.flop.enable):
+            self.now = end + max(GAP, settle(self.corner, 0.0))
+        else:
+            self.now = end + GAP
         return middle
 
     def clock_in(self, value):

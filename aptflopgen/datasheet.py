@@ -296,6 +296,35 @@ class Roles:
     q_n: str
     inputs: tuple
     outputs: tuple
+    # the pin whose level `keeps` leaves the state as it was at a clock edge
+    enable: str = None
+    keeps: int = None
+    state: str = "IQ"
+
+
+def enable_of(next_state, pins, state):
+    """(pin, level) of the one pin at whose level next_state is the state whatever the other pins are,
+    or (None, None); DatasheetError if next_state reads the state without such a pin."""
+    found = []
+    for pin in pins:
+        others = [name for name in pins if name != pin] + [state]
+        for level in (0, 1):
+            if all(evaluate(next_state, dict(zip(others, levels)) | {pin: level}) == levels[-1]
+                   for levels in itertools.product((0, 1), repeat=len(others))):
+                found.append((pin, level))
+    if len(found) > 1:
+        raise DatasheetError(f"{', '.join(pin for pin, _ in found)} each keep the state, and one enable is described")
+    enable, keeps = found[0] if found else (None, None)
+    # with the enable taking, or with no enable, the next state must not read the state
+    for values in itertools.product((0, 1), repeat=len(pins)):
+        levels = dict(zip(pins, values))
+        if enable and levels[enable] == keeps:
+            continue
+        if evaluate(next_state, levels | {state: 0}) != evaluate(next_state, levels | {state: 1}):
+            raise DatasheetError(f"{next_state!r} reads {state} without a pin that keeps it")
+    if enable and len(pins) == 1:
+        raise DatasheetError(f"{next_state!r} has an enable {enable} and no data pin")
+    return enable, keeps
 
 
 def roles(library):
@@ -303,13 +332,18 @@ def roles(library):
     pins = library.pins()
     names = list(pins)
     clock = flop["clocked_on"]
+    state = flop["state"]
     if clock not in pins or library.direction(clock) != "input":
         library.fail(f"clocked_on {clock} is not an input pin; a rising-edge clock pin is needed")
+    if state in pins:
+        library.fail(f"the ff state {state} is also a pin")
     try:
         data = tuple(name for name in names if name in expression(flop["next_state"]).names())
-        evaluate(flop["next_state"], {name: 0 for name in names})
+        evaluate(flop["next_state"], {name: 0 for name in names} | {state: 0})
+        enable, keeps = enable_of(flop["next_state"], data, state)
     except DatasheetError as error:
         library.fail(f"ff next_state: {error}")
+    data = tuple(name for name in data if name != enable)
 
     force = active = forced = None
     if flop["clear"] and flop["preset"]:
@@ -332,11 +366,15 @@ def roles(library):
         library.fail(f"no output has the function {flop['state']}")
     inputs = tuple(name for name in names if library.direction(name) == "input")
     outputs = tuple(name for name in (q, q_n) if name)
-    return Roles(clock, flop["next_state"], data, force, active, forced, q, q_n, inputs, outputs)
+    return Roles(clock, flop["next_state"], data, force, active, forced, q, q_n, inputs, outputs, enable, keeps, state)
 
 
 def describe(cell, role):
-    words = f"{cell} is a flip-flop that stores {role.next_state} on the rising edge of {role.clock}"
+    if role.enable:
+        words = (f"{cell} is a flip-flop that stores {' and '.join(role.data)} on the rising edge of {role.clock} while "
+                 f"{role.enable} is {1 - role.keeps} and keeps its state while {role.enable} is {role.keeps}")
+    else:
+        words = f"{cell} is a flip-flop that stores {role.next_state} on the rising edge of {role.clock}"
     if role.force:
         kind = "preset" if role.forced else "clear"
         level = "low" if role.active == 0 else "high"
@@ -350,16 +388,21 @@ def describe(cell, role):
 
 def function_rows(role):
     """(header, rows) of the function table."""
-    header = [role.clock, *role.data] + ([role.force] if role.force else []) + list(role.outputs)
+    enables = [role.enable] if role.enable else []
+    header = [role.clock, *role.data, *enables] + ([role.force] if role.force else []) + list(role.outputs)
     idle = [str(1 - role.active)] if role.force else []
     rows = []
     if role.force:
-        rows.append(["x"] * (1 + len(role.data)) + [str(role.active)]
+        rows.append(["x"] * (1 + len(role.data) + len(enables)) + [str(role.active)]
                     + [str(role.forced)] + ([str(1 - role.forced)] if role.q_n else []))
+    if role.enable:
+        rows.append(["rise"] + ["x"] * len(role.data) + [str(role.keeps)] + idle + ["held"] * len(role.outputs))
+    taking = [str(1 - role.keeps)] if role.enable else []
     for levels in itertools.product((0, 1), repeat=len(role.data)):
-        value = evaluate(role.next_state, dict(zip(role.data, levels)) | ({role.force: 1 - role.active} if role.force else {}))
-        rows.append(["rise", *map(str, levels)] + idle + [str(value)] + ([str(1 - value)] if role.q_n else []))
-    rows.append(["no rise"] + ["x"] * len(role.data) + idle + ["held"] * len(role.outputs))
+        pins = dict(zip(role.data, levels)) | ({role.enable: 1 - role.keeps} if role.enable else {})
+        value = evaluate(role.next_state, pins | {role.state: 0})
+        rows.append(["rise", *map(str, levels)] + taking + idle + [str(value)] + ([str(1 - value)] if role.q_n else []))
+    rows.append(["no rise"] + ["x"] * (len(role.data) + len(enables)) + idle + ["held"] * len(role.outputs))
     return header, rows
 
 
@@ -416,29 +459,122 @@ def cycle_energies(library, role):
     return holds, changes
 
 
+def check_edges(library, role, pin, kind):
+    """{edge of pin: kind (setup or hold) against the clock's rise} at the compared point."""
+    point = (CHECK_SLEWS[0], CHECK_SLEWS[0])
+    return {edge: library.timing_value(pin, role.clock, f"{kind}_rising", f"{edge}_constraint", *point)
+            for edge in ("rise", "fall")}
+
+
 def compared(library, role):
     """The figures of the comparison with the kit flop."""
     data = data_pin(library, role)
-    point = (CHECK_SLEWS[0], CHECK_SLEWS[0])
-    checks = {}
-    for kind in ("setup", "hold"):
-        edges = {edge: library.timing_value(data, role.clock, f"{kind}_rising", f"{edge}_constraint", *point)
-                 for edge in ("rise", "fall")}
-        checks[kind] = greater(edges)
+    checks = {kind: greater(check_edges(library, role, data, kind)) for kind in ("setup", "hold")}
+    if role.enable:
+        checks |= {f"enable_{kind}": greater(check_edges(library, role, role.enable, kind)) for kind in ("setup", "hold")}
     states = library.leakage()
     holds, changes = cycle_energies(library, role)
     return {
         "area": library.area(),
         "clock_rise": library.timing_value(role.q, role.clock, "rising_edge", "cell_rise", COMPARED_SLEW, COMPARED_LOAD),
         "clock_fall": library.timing_value(role.q, role.clock, "rising_edge", "cell_fall", COMPARED_SLEW, COMPARED_LOAD),
-        "setup": checks["setup"],
-        "hold": checks["hold"],
+        **checks,
         "clock_capacitance": library.capacitance(role.clock),
         "cycle_holds": holds,
         "cycle_changes": changes,
         "leakage_mean": sum(value for _, value in states) / len(states),
         "leakage_worst": worst(states),
     }
+
+
+# The kit pair of an enable flop: the kit flop with the kit's mux in front of D
+
+PAIR_MUX = "sg13g2_mux2_1"
+# the mux input that each pin of the enable flop drives; the other data input takes the flop's Q
+PAIR_INPUTS = {"data": "A1", "enable": "S"}
+
+
+@dataclass(frozen=True)
+class Pair:
+    path: Path
+    corner: str
+    area: float
+    slew: float
+    load: float
+    delays: tuple
+    generated_by: str
+
+
+def read_pair(path, corner):
+    """The mux figures that python -m aptflopgen pair wrote for one corner."""
+    path = Path(path)
+    try:
+        found = json.loads(path.read_text())
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from error
+    except ValueError as error:
+        raise DatasheetError(f"{path}: not readable as JSON ({error})") from error
+
+    def fail(problem):
+        raise DatasheetError(f"{path}: {problem}")
+
+    def positive(value, entry):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            fail(f"{entry} is {value!r}, not a positive number")
+        return float(value)
+
+    if not isinstance(found, dict):
+        fail("not a JSON object")
+    if found.get("cell") != PAIR_MUX:
+        fail(f"cell is {found.get('cell')!r}, not {PAIR_MUX}")
+    if found.get("corner") != corner:
+        fail(f"corner is {found.get('corner')!r}, not {corner}")
+    if not isinstance(found.get("generated_by"), str):
+        fail("no generated_by")
+    delays = found.get("delays")
+    if not isinstance(delays, list) or not delays:
+        fail("no delays")
+    read = []
+    for number, entry in enumerate(delays):
+        if not isinstance(entry, dict):
+            fail(f"delay {number} is not an object")
+        if entry.get("pin") not in ("A0", "A1", "S"):
+            fail(f"delay {number} has pin {entry.get('pin')!r}")
+        for key in ("input_edge", "output_edge"):
+            if entry.get(key) not in ("rise", "fall"):
+                fail(f"delay {number} has {key} {entry.get(key)!r}")
+        read.append((entry["pin"], entry["input_edge"], entry["output_edge"],
+                     positive(entry.get("delay"), f"delay {number}")))
+    return Pair(path, corner, positive(found.get("area_um2"), "area_um2"), positive(found.get("slew_ns"), "slew_ns"),
+                positive(found.get("load_pf"), "load_pf"), tuple(read), found["generated_by"])
+
+
+def pair_check(flop_edges, pair, mux_pin, kind):
+    """(edge, value) of the greater setup or hold of the pair at mux_pin: for each edge of mux_pin, the worst
+    over the mux's side states of the flop's check for the edge it makes at X, plus (setup) or less (hold)
+    the mux's delay."""
+    edges = {}
+    for pin, input_edge, output_edge, delay in pair.delays:
+        if pin != mux_pin:
+            continue
+        value = flop_edges[output_edge] + (delay if kind == "setup" else -delay)
+        edges[input_edge] = max(edges.get(input_edge, value), value)
+    if set(edges) != {"rise", "fall"}:
+        raise DatasheetError(f"{pair.path}: {mux_pin} has delays for {', '.join(sorted(edges)) or 'no edge'}, "
+                             "and both edges are needed")
+    return greater(edges)
+
+
+def pair_figures(library, role, pair):
+    """The comparison figures of the kit flop with the mux in front of its D, for an enable flop."""
+    figures = compared(library, role)
+    data = data_pin(library, role)
+    figures["area"] += pair.area
+    for kind in ("setup", "hold"):
+        edges = check_edges(library, role, data, kind)
+        figures[kind] = pair_check(edges, pair, PAIR_INPUTS["data"], kind)
+        figures[f"enable_{kind}"] = pair_check(edges, pair, PAIR_INPUTS["enable"], kind)
+    return figures
 
 
 def delay_arcs(library, role):
@@ -495,6 +631,8 @@ class Inputs:
     gds: Path
     report: Path
     command: str
+    # corner: the mux figures of python -m aptflopgen pair, read for a cell with an enable
+    pairs: dict = None
 
 
 def read_report(path):
@@ -534,6 +672,13 @@ def page(inputs):
         if roles(library) != role:
             library.fail(f"the pins or ff group differ from those in {first.path}")
     kit_roles = {corner: roles(library) for corner, library in kit_libraries.items()}
+    pairs = {}
+    if role.enable:
+        given = inputs.pairs or {}
+        if set(given) != set(corners):
+            raise DatasheetError(f"{cell} has a data enable, and its comparison needs the figures of {PAIR_MUX} "
+                                 f"(--kit-pair) at {', '.join(corners)}")
+        pairs = {corner: read_pair(given[corner], corner) for corner in corners}
     for library in libraries.values():
         area = library.area()
         if abs(area - report["area_um2"]) > 1e-3:
@@ -543,6 +688,7 @@ def page(inputs):
              f"   Command: {inputs.command}",
              "   Inputs: " + ", ".join([str(path) for path in inputs.libraries.values()]
                                       + [str(path) for path in inputs.kit_libraries.values()]
+                                      + [str(pair.path) for pair in pairs.values()]
                                       + [str(inputs.gds), str(inputs.report)]),
              ""]
     lines += heading(cell, "=")
@@ -559,6 +705,8 @@ def page(inputs):
     lines += heading("Pins", "-")
     roles_of = {role.clock: "clock, rising edge", role.q: "stored value"}
     roles_of |= {pin: "data" for pin in role.data}
+    if role.enable:
+        roles_of[role.enable] = f"data enable, {'data taken' if role.keeps == 0 else 'state kept'} while high"
     if role.q_n:
         roles_of[role.q_n] = "complement of the stored value"
     if role.force:
@@ -659,7 +807,7 @@ def page(inputs):
     lines += grid(["Event (fJ)"] + corners, rows) + [""]
 
     # comparison
-    lines += comparison_lines(cell, kit, libraries, kit_libraries, figures, kit_roles)
+    lines += comparison_lines(cell, kit, libraries, kit_libraries, figures, kit_roles, pairs)
 
     # sources
     lines += heading("Sources", "-")
@@ -667,27 +815,50 @@ def page(inputs):
             for corner, library in libraries.items()]
     rows += [[f"Timing, power and area of {kit} at {corner}", source(library, kit, corner)]
              for corner, library in kit_libraries.items()]
+    rows += [[f"Delays and area of {PAIR_MUX} at {corner}", f"``{pair.generated_by}``"]
+             for corner, pair in pairs.items()]
     rows.append(["Layout picture and cell size", f"``python -m aptflopgen build {cell}``"])
     lines += grid(["Figures", "Made by"], rows) + [""]
     lines += ["This page was written by::", "", f"   {inputs.command}", ""]
     return "\n".join(lines), picture
 
 
-def comparison_lines(cell, kit, libraries, kit_libraries, figures, kit_roles):
+def comparison_lines(cell, kit, libraries, kit_libraries, figures, kit_roles, pairs=None):
     corners = list(libraries)
-    kit_figures = {corner: compared(kit_libraries[corner], kit_roles[corner]) for corner in corners}
+    role = roles(libraries[corners[0]])
+    flop_name = kit
+    if role.enable:
+        kit_figures = {corner: pair_figures(kit_libraries[corner], kit_roles[corner], pairs[corner]) for corner in corners}
+        kit = f"{kit} with {PAIR_MUX}"
+    else:
+        kit_figures = {corner: compared(kit_libraries[corner], kit_roles[corner]) for corner in corners}
     lines = heading(f"Comparison with {kit}", "-")
     lines += [f"Both cells are read at the same points. CLK to Q is at an input slew of {COMPARED_SLEW * 1e3:g} ps and "
               f"{figure_name(COMPARED_LOAD)} fF on each output, setup and hold are the greater of the two edges of the "
               f"data pin at {slew_name(CHECK_SLEWS[0])} on both pins, and the energies and leakage are defined as in "
               "section Power. Area is the Liberty's.", ""]
+    if role.enable:
+        data, first = role.data[0], pairs[corners[0]]
+        lines += [f"The pair is {flop_name} with {PAIR_MUX} in front of its D: {data} drives {PAIR_INPUTS['data']}, {role.enable} drives "
+                  f"{PAIR_INPUTS['enable']} and the flop's Q drives the other input. Its area adds the mux's. Its "
+                  f"setup of a pin is, for each edge of the pin, the worst over the mux's side states of the flop's "
+                  f"setup of the edge that reaches D plus the mux's delay to X, and its hold the flop's hold less that "
+                  f"delay. The mux's delays are those of ``python -m aptflopgen pair`` on the extracted mux, at an "
+                  f"input slew of {slew_name(first.slew)} with the flop's D pin ({femto(first.load)} fF at "
+                  f"{corners[0]}) as its load; the flop's checks are still read at {slew_name(CHECK_SLEWS[0])} on D, "
+                  "not at the slew the mux gives. The clock pin, energies and leakage are the flop's alone, without "
+                  "the mux's, which are not measured here.", ""]
 
     rows_of = (
         ("Area (um2)", "area", lambda value: f"{value:.2f}", True),
         ("CLK to Q rise (ps)", "clock_rise", ps, True),
         ("CLK to Q fall (ps)", "clock_fall", ps, True),
-        ("Setup (ps)", "setup", None, False),
-        ("Hold (ps)", "hold", None, False),
+        (f"Setup of {role.data[0]} (ps)" if role.enable else "Setup (ps)", "setup", None, False),
+        (f"Hold of {role.data[0]} (ps)" if role.enable else "Hold (ps)", "hold", None, False),
+    ) + ((
+        (f"Setup of {role.enable} (ps)", "enable_setup", None, False),
+        (f"Hold of {role.enable} (ps)", "enable_hold", None, False),
+    ) if role.enable else ()) + (
         ("Clock pin capacitance (fF)", "clock_capacitance", femto, True),
         ("Energy per clock cycle, Q holds (fJ)", "cycle_holds", femto, True),
         ("Energy per clock cycle, Q changes (fJ)", "cycle_changes", femto, True),
@@ -699,7 +870,7 @@ def comparison_lines(cell, kit, libraries, kit_libraries, figures, kit_roles):
         row = [label]
         for corner in corners:
             ours, theirs = figures[corner][key], kit_figures[corner][key]
-            if key in ("setup", "hold"):
+            if key in ("setup", "hold", "enable_setup", "enable_hold"):
                 row += [f"{ps(ours[1])} ({ours[0]})", f"{ps(theirs[1])} ({theirs[0]})", change(ours[1], theirs[1], False)]
             elif key == "leakage_worst":
                 row += [picowatts(ours[1]), picowatts(theirs[1]), change(ours[1], theirs[1], True)]
@@ -716,12 +887,27 @@ def comparison_lines(cell, kit, libraries, kit_libraries, figures, kit_roles):
               if figures[corner][key] > kit_figures[corner][key]]
     goal = "The design review (row 23) sets the goal that CLK to Q be no slower than the kit flop's. "
     if slower:
-        listed = ", ".join(slower[:-1]) + " and " + slower[-1] if len(slower) > 1 else slower[0]
-        goal += f"It is not met, since {cell} is slower on {listed}."
+        goal += f"It is not met, since {cell} is slower on {listed_words(slower)}."
     else:
         goal += f"It is met on both edges at {' and '.join(corners)}."
     lines += [goal, ""]
+    if role.enable:
+        longer = [f"the {kind} of {pin} at {corner} by {ps(figures[corner][key][1] - kit_figures[corner][key][1])} ps"
+                  for corner in corners for kind, pin, key in (("setup", role.data[0], "setup"),
+                                                               ("setup", role.enable, "enable_setup"))
+                  if figures[corner][key][1] > kit_figures[corner][key][1]]
+        goal = (f"The goal of an enable flop is that the setup of {role.data[0]} and of {role.enable} be no longer "
+                "than the pair's. ")
+        if longer:
+            goal += f"It is not met, since {cell} is longer on {listed_words(longer)}."
+        else:
+            goal += f"It is met for both pins at {' and '.join(corners)}."
+        lines += [goal, ""]
     return lines
+
+
+def listed_words(items):
+    return ", ".join(items[:-1]) + " and " + items[-1] if len(items) > 1 else items[0]
 
 
 # Picture
@@ -825,6 +1011,8 @@ def main(arguments):
     parser.add_argument("--kit", required=True, help="the kit flop to compare with")
     parser.add_argument("--kit-lib", action="append", required=True, metavar="CORNER=FILE",
                         help="the kit flop's Liberty at each corner of --lib")
+    parser.add_argument("--kit-pair", action="append", default=[], metavar="CORNER=FILE",
+                        help="the figures of python -m aptflopgen pair at each corner, for a cell with a data enable")
     parser.add_argument("--gds", type=Path, help="layout (default build/gds/CELL.gds)")
     parser.add_argument("--report", type=Path, help="build report (default build/report/CELL.json)")
     parser.add_argument("--out", type=Path, default=Path("doc/datasheets"))
@@ -833,6 +1021,7 @@ def main(arguments):
     cell = options.cell
     words = [COMMAND, cell] + [f"--lib {value}" for value in options.lib] + [f"--kit {options.kit}"]
     words += [f"--kit-lib {value}" for value in options.kit_lib]
+    words += [f"--kit-pair {value}" for value in options.kit_pair]
     words += [f"--{key} {getattr(options, key)}" for key in ("gds", "report") if getattr(options, key)]
     words.append(f"--out {options.out}")
     try:
@@ -841,9 +1030,10 @@ def main(arguments):
         if set(kit_libraries) != set(libraries):
             raise DatasheetError(f"--kit-lib gives corners {', '.join(kit_libraries)}, and --lib gives "
                                  f"{', '.join(libraries)}")
+        pairs = corner_paths(options.kit_pair, "--kit-pair")
         inputs = Inputs(cell, libraries, options.kit, {corner: kit_libraries[corner] for corner in libraries},
                         options.gds or Path("build/gds") / f"{cell}.gds",
-                        options.report or Path("build/report") / f"{cell}.json", " ".join(words))
+                        options.report or Path("build/report") / f"{cell}.json", " ".join(words), pairs)
         text, picture = page(inputs)
         options.out.mkdir(parents=True, exist_ok=True)
         (options.out / f"{cell}.rst").write_text(text)

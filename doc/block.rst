@@ -6,7 +6,7 @@ The central block places and routes every central cell in a small design on the 
 Design
 ------
 
-The Verilog top, block/central/central.v, is written by ``python -m aptflopgen block verilog signoff/central.toml`` (``make views``). Each cell listed under ``[library]`` in signoff/central.toml gets a bank of 32 flops. Flop i of a bank takes D from a kit XOR of Q of flop i-1 and Q_N of flop i+7 (around the bank), and flop 0 also takes the bank's data input. Its asynchronous pin comes from a kit NAND of ``arst`` and the select numbered i mod 4 (sel0 to sel3). Every Q and Q_N is therefore read, and Q of the last flop is the bank's output. A new central cell joins the block by being listed there, once the block generator knows its pin roles and its kit stand-in.
+The Verilog top, block/central/central.v, is written by ``python -m aptflopgen block verilog signoff/central.toml`` (``make views``). Each cell listed under ``[library]`` in signoff/central.toml gets a bank of 32 flops. Flop i of a bank takes D from a kit XOR of Q of flop i-1 and Q_N of flop i+7 (around the bank), and flop 0 also takes the bank's data input. Its asynchronous pin comes from a kit NAND of ``arst`` and the select numbered i mod 4 (sel0 to sel3), and a cell with a data enable takes it from the select numbered (i + 1) mod 4. Every Q and Q_N is therefore read, and Q of the last flop is the bank's output. A new central cell joins the block by being listed there, once the block generator knows its pin roles and its kit stand-in.
 
 +-------------------+-----------+----------------------------------------------+
 | Port              | Direction | Function                                     |
@@ -15,14 +15,15 @@ The Verilog top, block/central/central.v, is written by ``python -m aptflopgen b
 +-------------------+-----------+----------------------------------------------+
 | arst              | input     | asynchronous set or reset, with a select     |
 +-------------------+-----------+----------------------------------------------+
-| sel0 to sel3      | input     | which quarter of each bank ``arst`` reaches  |
+| sel0 to sel3      | input     | which quarter of each bank ``arst`` reaches, |
+|                   |           | and the data enable of another quarter       |
 +-------------------+-----------+----------------------------------------------+
 | CELL_din          | input     | data into flop 0 of the bank of CELL         |
 +-------------------+-----------+----------------------------------------------+
 | CELL_dout         | output    | Q of the last flop of the bank of CELL       |
 +-------------------+-----------+----------------------------------------------+
 
-With ``KIT_FLOPS`` defined, the nearest kit flop stands in for each cell (sg13g2_dfrbp_1 for apt_dfsbp_1, its RESET_B on the net of SET_B). ``make block-kit`` builds that variant into build/block-kit for the comparison below, and CI does not run it.
+With ``KIT_FLOPS`` defined, the nearest kit flop stands in for each cell: sg13g2_dfrbp_1 for apt_dfsbp_1, its RESET_B on the net of SET_B, and for apt_edfrbp_1 sg13g2_dfrbp_1 behind a mux (``sel ? d : q`` in the Verilog, which synthesis maps) that keeps its own Q while the enable is low. ``make block-kit`` builds that variant into build/block-kit for the comparison below, and CI does not run it.
 
 Flow
 ----
@@ -72,7 +73,9 @@ Neither block uses Metal1 or Metal5 for signal wires. Our cell leaves the block 
 
 Both blocks meet the 2.0 ns clock at the end of the flow, with a worst setup slack of 1.15 ns for ours and 1.11 ns for the kit flops (6_finish.rpt). The two are timed with different Liberty, ours from our characteriser and the kit's own, which is slower than the kit's extracted cell, so the slacks are not a comparison of the cells.
 
-The utilisation is low because apt_dfsbp_1 is the only central cell drawn so far, and the core cannot shrink below the 100 um that the power ring needs. The placer still packs the cells to its target density of 0.65 in part of the core. By the area goals of apt_edfrbp_1 (70.8 um2) and apt_srdfrtp_1 (84 um2), banks of 32 of all three cells with this much kit logic each would fill about 89 % of the core, so the bank size or the core will have to change when they join.
+With apt_dfsbp_1 alone the utilisation was low, since the core cannot shrink below the 100 um that the power ring needs. The placer still packs the cells to its target density of 0.65 in part of the core. By the area goals of apt_edfrbp_1 (70.8 um2) and apt_srdfrtp_1 (84 um2), banks of 32 of all three cells with this much kit logic each would fill about 89 % of the core, so the bank size or the core will have to change when they join.
+
+With apt_edfrbp_1 listed beside apt_dfsbp_1, ``make block`` on 8 cores of this machine (an AMD EPYC host, with a characterisation running beside it), in the commit that listed the cell, placed 168 cells in 5,334 um2 (55 % utilisation): the two banks of 32 flops, 62 sg13g2_xor2_1, 4 sg13g2_xnor2_1, 4 sg13g2_nand2_1, and 17 sg13g2_buf_1, one sg13g2_buf_4 and 16 sg13g2_buf_8 from buffering and the clock tree. The detailed router reached zero faults in its fourth iteration, with 1,229 vias, 5,414 um of wire (1,370 um on Metal2, 2,430 on Metal3 and 1,612 on Metal4) and a Metal2 capacity of 3,491 in global routing; the flow's steps took 217 s and ``make block`` 244 s of wall time. The first layout of apt_edfrbp_1 (route_seed 5) did not route there: the detailed router stayed at 23 to 29 Metal2 spacing faults beside its DE pin through nine iterations and was stopped in the tenth (README section Cells).
 
 The via count that the log gives is the count in the routed database: tests/test_block.py counts the vias of every signal wire in build/block/6_final.odb with ``openroad -python`` and compares the two.
 

@@ -17,7 +17,7 @@ BUILT = ROOT / "build" / "block"
 # the cell list
 
 def test_listed_cells_come_from_the_configuration():
-    assert block.listed_cells(ROOT / "signoff/central.toml") == ["apt_dfsbp_1"]
+    assert block.listed_cells(ROOT / "signoff/central.toml") == ["apt_dfsbp_1", "apt_edfrbp_1"]
 
 
 @pytest.mark.parametrize("name", ["block_garbled.toml", "block_no_cells.toml", "block_missing.toml"])
@@ -51,6 +51,30 @@ def test_every_cell_is_placed_a_bank_of_times_with_every_pin_used(kit):
         assert nets["Q"] in read and nets["Q_N"] in read
         assert re.fullmatch(r"~\(arst & sel\d\)", assigns[nets[force]])
         assert nets["D"] in assigns
+
+
+@pytest.mark.parametrize("kit", [False, True])
+def test_an_enable_flop_has_its_enable_and_the_kit_flop_a_mux_from_its_q(kit):
+    text = block.top_text(["apt_edfrbp_1"], "test")
+    chosen = re.sub(r"`ifdef KIT_FLOPS\n(.*?)`else\n(.*?)`endif\n", lambda m: m[1] if kit else m[2], text, flags=re.S)
+    master = "sg13g2_dfrbp_1" if kit else "apt_edfrbp_1"
+    instances = re.findall(rf"^    {master} (\w+) \((.*)\);$", chosen, re.M)
+    assert len(instances) == block.BANK
+    assigns = dict(re.findall(r"^    assign (\w+) = (.*);$", chosen, re.M))
+    muxes = dict(re.findall(r"^    wire (\w+) = (.*);$", chosen, re.M))
+    enables = set()
+    for _, pins in instances:
+        nets = dict(re.findall(r"\.(\w+)\((\w+)\)", pins))
+        assert set(nets) == ({"CLK", "D", "RESET_B", "Q", "Q_N"} | (set() if kit else {"DE"}))
+        assert re.fullmatch(r"~\(arst & sel\d\)", assigns[nets["RESET_B"]])
+        if kit:
+            enable, data, kept = re.fullmatch(r"(sel\d) \? (\w+) : (\w+)", muxes[nets["D"]]).groups()
+            assert data in assigns and kept == nets["Q"]
+            enables.add(enable)
+        else:
+            assert nets["D"] in assigns and re.fullmatch(r"sel\d", nets["DE"])
+            enables.add(nets["DE"])
+    assert len(enables) == block.GROUPS
 
 
 def test_a_cell_without_pin_roles_is_refused():

@@ -807,3 +807,21 @@ def test_enable_result_writes_liberty_and_verilog(monkeypatch, tmp_path):
     assert "wire next_state = (D & DE) | (IQ & ~DE);" in text
     assert "(posedge CLK => (Q +: D))" in text
     assert "$setuphold(posedge CLK, DE, 0.120, 0.120, notifier);" in text
+
+
+# set-up time of D and the enable before a clock edge
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_data_and_enable_wait_longer_than_a_clock_move(corner):
+    line = characterize.Timeline(ENABLE_FLOP, characterize.CORNERS[corner], characterize.LOADS[0])
+    waits = {}
+    for pin, level in (("CLK", 1), ("D", 1), ("DE", 0), ("RESET_B", 1)):
+        before = line.now
+        middle = line.move(pin, level)
+        waits[pin] = line.now - (middle + ramp(characterize.QUICK) / 2)
+        assert line.now > before
+    settled = characterize.settle(characterize.CORNERS[corner], 0.0)
+    assert waits["CLK"] == pytest.approx(characterize.GAP) and waits["RESET_B"] == pytest.approx(characterize.GAP)
+    assert settled > characterize.GAP
+    assert waits["D"] == pytest.approx(settled)
+    assert waits["DE"] == pytest.approx(waits["D"])

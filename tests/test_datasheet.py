@@ -427,6 +427,8 @@ def test_clock_to_q_against_transient(cell, path):
     for pin in role.inputs:
         if pin == role.force:
             holds[pin] = 1 - role.active
+        elif pin == role.enable:
+            holds[pin] = 1 - role.keeps
         elif pin not in (role.clock, *role.data):
             pytest.fail(f"{cell}: the bench has no level for {pin}")
 
@@ -462,10 +464,162 @@ def test_committed_page_is_the_writer_output(cell, monkeypatch):
     libraries = {corner: Path(f"lib/aptflop_{corner}.lib") for corner in ("tt", "ss")}
     kit = {corner: Path(f"build/lib/kitref_{corner}.lib") for corner in ("tt", "ss")}
     words = [datasheet.COMMAND, cell] + [f"--lib {corner}={path}" for corner, path in libraries.items()]
+    pairs = {corner: Path(f"build/lib/kitpair_{corner}.json") for corner in ("tt", "ss")}
     words += ["--kit sg13g2_dfrbp_1"] + [f"--kit-lib {corner}={path}" for corner, path in kit.items()]
+    words += [f"--kit-pair {corner}={path}" for corner, path in pairs.items()]
     words.append("--out doc/datasheets")
     inputs = datasheet.Inputs(cell, libraries, "sg13g2_dfrbp_1", kit, Path(f"build/gds/{cell}.gds"),
-                              Path(f"build/report/{cell}.json"), " ".join(words))
+                              Path(f"build/report/{cell}.json"), " ".join(words), pairs)
     text, picture = datasheet.page(inputs)
     assert text == (ROOT / "doc/datasheets" / f"{cell}.rst").read_text()
     assert picture == (ROOT / "doc/datasheets" / f"{cell}.svg").read_text()
+
+
+# an enable flop and its kit pair
+
+ENABLE_CELL = "apt_test_edfrbp_1"
+
+
+def with_enable(result):
+    """The made-up clear flop with a data enable DE, whose figures are D's, shifted."""
+    result["ff"]["next_state"] = "(D&DE) | (IQ&!DE)"
+    result["pins"]["DE"] = dict(result["pins"]["D"], capacitance=0.00201)
+    for entry in [entry for entry in result["constraints"] if entry["pin"] == "D"]:
+        shifted = {key: [[value + 0.02 for value in row] for row in table] if key.endswith("_constraint") else table
+                   for key, table in entry.items()}
+        result["constraints"].append(dict(shifted, pin="DE"))
+    result["power"].append({"pin": "DE", "rise_power": 0.00311, "fall_power": 0.00402})
+
+
+def write_pair(path, for_corner, table=None, **changes):
+    """Mux figures as python -m aptflopgen pair writes them, with table {(pin, input edge, X edge): ns}."""
+    table = table or {("A1", "rise", "rise"): 0.08, ("A1", "fall", "fall"): 0.1, ("A0", "rise", "rise"): 0.07,
+                        ("A0", "fall", "fall"): 0.09, ("S", "rise", "rise"): 0.076, ("S", "fall", "fall"): 0.1,
+                        ("S", "rise", "fall"): 0.142, ("S", "fall", "rise"): 0.118}
+    found = {"generated_by": f"python -m aptflopgen pair --corner {for_corner}", "cell": "sg13g2_mux2_1",
+             "corner": for_corner,
+             "slew_ns": 0.0186, "load_pf": 0.00155, "area_um2": 18.144,
+             "delays": [{"pin": pin, "input_edge": edge, "output_edge": out, "delay": value}
+                        for (pin, edge, out), value in table.items()]}
+    found.update(changes)
+    path.write_text(json.dumps(found))
+    return path
+
+
+@pytest.fixture()
+def enable_inputs(inputs, tmp_path):
+    for corner in ("tt", "ss"):
+        inputs[corner] = write_library(tmp_path / f"enable_{corner}.lib", ENABLE_CELL, corner,
+                                       flop=dict(force="RESET_B", forced=0, area=50.8032), edits=[with_enable])
+        inputs[f"pair_{corner}"] = write_pair(tmp_path / f"pair_{corner}.json", corner)
+    inputs["gds"] = write_gds(tmp_path / f"{ENABLE_CELL}.gds", ENABLE_CELL)
+    return inputs
+
+
+def enable_arguments(paths):
+    return arguments(paths, ENABLE_CELL) + ["--kit-pair", f"tt={paths['pair_tt']}", "--kit-pair",
+                                            f"ss={paths['pair_ss']}"]
+
+
+def test_enable_roles():
+    role = datasheet.roles(Library_of(with_enable))
+    assert (role.data, role.enable, role.keeps) == (("D",), "DE", 0)
+    header, rows = datasheet.function_rows(role)
+    assert header == ["CLK", "D", "DE", "RESET_B", "Q", "Q_N"]
+    assert rows == [["x", "x", "x", "0", "0", "1"], ["rise", "x", "0", "1", "held", "held"],
+                    ["rise", "0", "1", "1", "0", "1"], ["rise", "1", "1", "1", "1", "0"],
+                    ["no rise", "x", "x", "1", "held", "held"]]
+
+
+def Library_of(*edits, next_state=None):
+    import tempfile
+
+    folder = Path(tempfile.mkdtemp())
+    changes = [lambda result: result["ff"].update(next_state=next_state)] if next_state else []
+    path = write_library(folder / "enable.lib", ENABLE_CELL, "tt", flop=dict(force="RESET_B", forced=0),
+                         edits=list(edits) + changes)
+    return Library(path, ENABLE_CELL)
+
+
+@pytest.mark.parametrize("next_state", ["(D&DE) | (IQ&!DE)", "(IQ&!DE) | (DE&D)"])
+def test_enable_found_in_either_order(next_state):
+    assert datasheet.roles(Library_of(with_enable, next_state=next_state)).enable == "DE"
+
+
+def test_enable_kept_at_the_high_level():
+    role = datasheet.roles(Library_of(with_enable, next_state="(D&!DE) | (IQ&DE)"))
+    assert (role.enable, role.keeps) == ("DE", 1)
+
+
+def test_state_read_without_an_enable_fails():
+    with pytest.raises(DatasheetError, match="reads IQ without a pin"):
+        datasheet.roles(Library_of(with_enable, next_state="D ^ IQ"))
+
+
+def test_enable_page_compares_with_the_pair(enable_inputs):
+    assert datasheet.main(enable_arguments(enable_inputs)) == 0
+    text = (enable_inputs["out"] / f"{ENABLE_CELL}.rst").read_text()
+    assert f"Comparison with {KIT} with sg13g2_mux2_1" in text
+    area = table_rows(text, "Area (um2)")[0]
+    assert area[2] == f"{52.6176 + 18.144:.2f}"
+    # the kit flop's setup of a rise of D at tt, plus the mux's A1 delay, against the greater edge
+    kit = Library(enable_inputs["kit_tt"], KIT)
+    role = datasheet.roles(kit)
+    setups = datasheet.check_edges(kit, role, "D", "setup")
+    holds = datasheet.check_edges(kit, role, "D", "hold")
+    assert table_rows(text, "Setup of D (ps)")[0][2] == datasheet.ps(max(setups["rise"] + 0.08, setups["fall"] + 0.1)) \
+        + (" (rise)" if setups["rise"] + 0.08 > setups["fall"] + 0.1 else " (fall)")
+    de_rise = max(setups["rise"] + 0.076, setups["fall"] + 0.142)
+    de_fall = max(setups["fall"] + 0.1, setups["rise"] + 0.118)
+    assert table_rows(text, "Setup of DE (ps)")[0][2].startswith(datasheet.ps(max(de_rise, de_fall)))
+    hold_rise = max(holds["rise"] - 0.076, holds["fall"] - 0.142)
+    hold_fall = max(holds["fall"] - 0.1, holds["rise"] - 0.118)
+    assert table_rows(text, "Hold of DE (ps)")[0][2].startswith(datasheet.ps(max(hold_rise, hold_fall)))
+    assert "The goal of an enable flop" in text
+    assert "| DE " in text and "data enable, data taken while high" in text
+
+
+def test_enable_page_without_the_pair_fails(enable_inputs, capsys):
+    assert datasheet.main(arguments(enable_inputs, ENABLE_CELL)) == 1
+    assert "--kit-pair" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(corner="ss"), "corner is 'ss'"),
+    (dict(cell="sg13g2_mux2_2"), "cell is"),
+    (dict(area_um2=0), "area_um2 is 0"),
+    (dict(delays=[]), "no delays"),
+    (dict(delays=[{"pin": "B", "input_edge": "rise", "output_edge": "rise", "delay": 0.1}]), "pin 'B'"),
+    (dict(delays=[{"pin": "S", "input_edge": "up", "output_edge": "rise", "delay": 0.1}]), "input_edge 'up'"),
+    (dict(delays=[{"pin": "S", "input_edge": "rise", "output_edge": "rise", "delay": "fast"}]), "not a positive"),
+])
+def test_garbled_pair_fails(enable_inputs, capsys, change, message):
+    write_pair(enable_inputs["pair_tt"], "tt", **change)
+    assert datasheet.main(enable_arguments(enable_inputs)) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_missing_or_unreadable_pair_fails(enable_inputs, capsys):
+    enable_inputs["pair_tt"].write_text("{not json")
+    assert datasheet.main(enable_arguments(enable_inputs)) == 1
+    assert "not readable as JSON" in capsys.readouterr().err
+    enable_inputs["pair_tt"].unlink()
+    assert datasheet.main(enable_arguments(enable_inputs)) == 1
+    assert "No such file" in capsys.readouterr().err
+
+
+def test_pair_with_one_edge_of_a_pin_fails(tmp_path):
+    pair = datasheet.read_pair(write_pair(tmp_path / "pair.json", "tt", {("S", "rise", "rise"): 0.1}), "tt")
+    with pytest.raises(DatasheetError, match="S has delays for rise"):
+        datasheet.pair_check({"rise": 0.1, "fall": 0.2}, pair, "S", "setup")
+
+
+@pytest.mark.parametrize("first, second", [(0.08, 0.13), (0.13, 0.08)])
+def test_pair_check_takes_the_worst_side_state_in_either_order(tmp_path, first, second):
+    delays = {("S", "rise", "rise"): first, ("S", "rise", "fall"): second, ("S", "fall", "fall"): 0.05,
+              ("S", "fall", "rise"): 0.06}
+    pair = datasheet.read_pair(write_pair(tmp_path / "pair.json", "tt", delays), "tt")
+    flop = {"rise": 0.1, "fall": 0.1}
+    assert datasheet.pair_check(flop, pair, "S", "setup") == ("rise", pytest.approx(0.1 + max(first, second)))
+    # hold takes the least delay, and the fall of S is then the worse edge
+    assert datasheet.pair_check(flop, pair, "S", "hold") == ("fall", pytest.approx(0.1 - 0.05))

@@ -10,11 +10,13 @@ module central (
     sel2,
     sel3,
     apt_dfsbp_1_din,
-    apt_dfsbp_1_dout
+    apt_dfsbp_1_dout,
+    apt_edfrbp_1_din,
+    apt_edfrbp_1_dout
 );
     input clk, arst, sel0, sel1, sel2, sel3;
-    input apt_dfsbp_1_din;
-    output apt_dfsbp_1_dout;
+    input apt_dfsbp_1_din, apt_edfrbp_1_din;
+    output apt_dfsbp_1_dout, apt_edfrbp_1_dout;
 
     // apt_dfsbp_1: a ring of 32 through XOR gates
     wire apt_dfsbp_1_d0, apt_dfsbp_1_d1, apt_dfsbp_1_d2, apt_dfsbp_1_d3, apt_dfsbp_1_d4, apt_dfsbp_1_d5, apt_dfsbp_1_d6, apt_dfsbp_1_d7;
@@ -260,5 +262,282 @@ module central (
     assign apt_dfsbp_1_force30 = ~(arst & sel2);
     assign apt_dfsbp_1_force31 = ~(arst & sel3);
     assign apt_dfsbp_1_dout = apt_dfsbp_1_q31;
+
+    // apt_edfrbp_1: a ring of 32 through XOR gates
+    wire apt_edfrbp_1_d0, apt_edfrbp_1_d1, apt_edfrbp_1_d2, apt_edfrbp_1_d3, apt_edfrbp_1_d4, apt_edfrbp_1_d5, apt_edfrbp_1_d6, apt_edfrbp_1_d7;
+    wire apt_edfrbp_1_d8, apt_edfrbp_1_d9, apt_edfrbp_1_d10, apt_edfrbp_1_d11, apt_edfrbp_1_d12, apt_edfrbp_1_d13, apt_edfrbp_1_d14, apt_edfrbp_1_d15;
+    wire apt_edfrbp_1_d16, apt_edfrbp_1_d17, apt_edfrbp_1_d18, apt_edfrbp_1_d19, apt_edfrbp_1_d20, apt_edfrbp_1_d21, apt_edfrbp_1_d22, apt_edfrbp_1_d23;
+    wire apt_edfrbp_1_d24, apt_edfrbp_1_d25, apt_edfrbp_1_d26, apt_edfrbp_1_d27, apt_edfrbp_1_d28, apt_edfrbp_1_d29, apt_edfrbp_1_d30, apt_edfrbp_1_d31;
+    wire apt_edfrbp_1_q0, apt_edfrbp_1_q1, apt_edfrbp_1_q2, apt_edfrbp_1_q3, apt_edfrbp_1_q4, apt_edfrbp_1_q5, apt_edfrbp_1_q6, apt_edfrbp_1_q7;
+    wire apt_edfrbp_1_q8, apt_edfrbp_1_q9, apt_edfrbp_1_q10, apt_edfrbp_1_q11, apt_edfrbp_1_q12, apt_edfrbp_1_q13, apt_edfrbp_1_q14, apt_edfrbp_1_q15;
+    wire apt_edfrbp_1_q16, apt_edfrbp_1_q17, apt_edfrbp_1_q18, apt_edfrbp_1_q19, apt_edfrbp_1_q20, apt_edfrbp_1_q21, apt_edfrbp_1_q22, apt_edfrbp_1_q23;
+    wire apt_edfrbp_1_q24, apt_edfrbp_1_q25, apt_edfrbp_1_q26, apt_edfrbp_1_q27, apt_edfrbp_1_q28, apt_edfrbp_1_q29, apt_edfrbp_1_q30, apt_edfrbp_1_q31;
+    wire apt_edfrbp_1_qn0, apt_edfrbp_1_qn1, apt_edfrbp_1_qn2, apt_edfrbp_1_qn3, apt_edfrbp_1_qn4, apt_edfrbp_1_qn5, apt_edfrbp_1_qn6, apt_edfrbp_1_qn7;
+    wire apt_edfrbp_1_qn8, apt_edfrbp_1_qn9, apt_edfrbp_1_qn10, apt_edfrbp_1_qn11, apt_edfrbp_1_qn12, apt_edfrbp_1_qn13, apt_edfrbp_1_qn14, apt_edfrbp_1_qn15;
+    wire apt_edfrbp_1_qn16, apt_edfrbp_1_qn17, apt_edfrbp_1_qn18, apt_edfrbp_1_qn19, apt_edfrbp_1_qn20, apt_edfrbp_1_qn21, apt_edfrbp_1_qn22, apt_edfrbp_1_qn23;
+    wire apt_edfrbp_1_qn24, apt_edfrbp_1_qn25, apt_edfrbp_1_qn26, apt_edfrbp_1_qn27, apt_edfrbp_1_qn28, apt_edfrbp_1_qn29, apt_edfrbp_1_qn30, apt_edfrbp_1_qn31;
+    wire apt_edfrbp_1_force0, apt_edfrbp_1_force1, apt_edfrbp_1_force2, apt_edfrbp_1_force3, apt_edfrbp_1_force4, apt_edfrbp_1_force5, apt_edfrbp_1_force6, apt_edfrbp_1_force7;
+    wire apt_edfrbp_1_force8, apt_edfrbp_1_force9, apt_edfrbp_1_force10, apt_edfrbp_1_force11, apt_edfrbp_1_force12, apt_edfrbp_1_force13, apt_edfrbp_1_force14, apt_edfrbp_1_force15;
+    wire apt_edfrbp_1_force16, apt_edfrbp_1_force17, apt_edfrbp_1_force18, apt_edfrbp_1_force19, apt_edfrbp_1_force20, apt_edfrbp_1_force21, apt_edfrbp_1_force22, apt_edfrbp_1_force23;
+    wire apt_edfrbp_1_force24, apt_edfrbp_1_force25, apt_edfrbp_1_force26, apt_edfrbp_1_force27, apt_edfrbp_1_force28, apt_edfrbp_1_force29, apt_edfrbp_1_force30, apt_edfrbp_1_force31;
+
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m0 = sel1 ? apt_edfrbp_1_d0 : apt_edfrbp_1_q0;
+    sg13g2_dfrbp_1 apt_edfrbp_1_0 (.CLK(clk), .D(apt_edfrbp_1_m0), .RESET_B(apt_edfrbp_1_force0), .Q(apt_edfrbp_1_q0), .Q_N(apt_edfrbp_1_qn0));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_0 (.CLK(clk), .D(apt_edfrbp_1_d0), .RESET_B(apt_edfrbp_1_force0), .Q(apt_edfrbp_1_q0), .Q_N(apt_edfrbp_1_qn0), .DE(sel1));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m1 = sel2 ? apt_edfrbp_1_d1 : apt_edfrbp_1_q1;
+    sg13g2_dfrbp_1 apt_edfrbp_1_1 (.CLK(clk), .D(apt_edfrbp_1_m1), .RESET_B(apt_edfrbp_1_force1), .Q(apt_edfrbp_1_q1), .Q_N(apt_edfrbp_1_qn1));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_1 (.CLK(clk), .D(apt_edfrbp_1_d1), .RESET_B(apt_edfrbp_1_force1), .Q(apt_edfrbp_1_q1), .Q_N(apt_edfrbp_1_qn1), .DE(sel2));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m2 = sel3 ? apt_edfrbp_1_d2 : apt_edfrbp_1_q2;
+    sg13g2_dfrbp_1 apt_edfrbp_1_2 (.CLK(clk), .D(apt_edfrbp_1_m2), .RESET_B(apt_edfrbp_1_force2), .Q(apt_edfrbp_1_q2), .Q_N(apt_edfrbp_1_qn2));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_2 (.CLK(clk), .D(apt_edfrbp_1_d2), .RESET_B(apt_edfrbp_1_force2), .Q(apt_edfrbp_1_q2), .Q_N(apt_edfrbp_1_qn2), .DE(sel3));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m3 = sel0 ? apt_edfrbp_1_d3 : apt_edfrbp_1_q3;
+    sg13g2_dfrbp_1 apt_edfrbp_1_3 (.CLK(clk), .D(apt_edfrbp_1_m3), .RESET_B(apt_edfrbp_1_force3), .Q(apt_edfrbp_1_q3), .Q_N(apt_edfrbp_1_qn3));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_3 (.CLK(clk), .D(apt_edfrbp_1_d3), .RESET_B(apt_edfrbp_1_force3), .Q(apt_edfrbp_1_q3), .Q_N(apt_edfrbp_1_qn3), .DE(sel0));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m4 = sel1 ? apt_edfrbp_1_d4 : apt_edfrbp_1_q4;
+    sg13g2_dfrbp_1 apt_edfrbp_1_4 (.CLK(clk), .D(apt_edfrbp_1_m4), .RESET_B(apt_edfrbp_1_force4), .Q(apt_edfrbp_1_q4), .Q_N(apt_edfrbp_1_qn4));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_4 (.CLK(clk), .D(apt_edfrbp_1_d4), .RESET_B(apt_edfrbp_1_force4), .Q(apt_edfrbp_1_q4), .Q_N(apt_edfrbp_1_qn4), .DE(sel1));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m5 = sel2 ? apt_edfrbp_1_d5 : apt_edfrbp_1_q5;
+    sg13g2_dfrbp_1 apt_edfrbp_1_5 (.CLK(clk), .D(apt_edfrbp_1_m5), .RESET_B(apt_edfrbp_1_force5), .Q(apt_edfrbp_1_q5), .Q_N(apt_edfrbp_1_qn5));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_5 (.CLK(clk), .D(apt_edfrbp_1_d5), .RESET_B(apt_edfrbp_1_force5), .Q(apt_edfrbp_1_q5), .Q_N(apt_edfrbp_1_qn5), .DE(sel2));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m6 = sel3 ? apt_edfrbp_1_d6 : apt_edfrbp_1_q6;
+    sg13g2_dfrbp_1 apt_edfrbp_1_6 (.CLK(clk), .D(apt_edfrbp_1_m6), .RESET_B(apt_edfrbp_1_force6), .Q(apt_edfrbp_1_q6), .Q_N(apt_edfrbp_1_qn6));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_6 (.CLK(clk), .D(apt_edfrbp_1_d6), .RESET_B(apt_edfrbp_1_force6), .Q(apt_edfrbp_1_q6), .Q_N(apt_edfrbp_1_qn6), .DE(sel3));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m7 = sel0 ? apt_edfrbp_1_d7 : apt_edfrbp_1_q7;
+    sg13g2_dfrbp_1 apt_edfrbp_1_7 (.CLK(clk), .D(apt_edfrbp_1_m7), .RESET_B(apt_edfrbp_1_force7), .Q(apt_edfrbp_1_q7), .Q_N(apt_edfrbp_1_qn7));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_7 (.CLK(clk), .D(apt_edfrbp_1_d7), .RESET_B(apt_edfrbp_1_force7), .Q(apt_edfrbp_1_q7), .Q_N(apt_edfrbp_1_qn7), .DE(sel0));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m8 = sel1 ? apt_edfrbp_1_d8 : apt_edfrbp_1_q8;
+    sg13g2_dfrbp_1 apt_edfrbp_1_8 (.CLK(clk), .D(apt_edfrbp_1_m8), .RESET_B(apt_edfrbp_1_force8), .Q(apt_edfrbp_1_q8), .Q_N(apt_edfrbp_1_qn8));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_8 (.CLK(clk), .D(apt_edfrbp_1_d8), .RESET_B(apt_edfrbp_1_force8), .Q(apt_edfrbp_1_q8), .Q_N(apt_edfrbp_1_qn8), .DE(sel1));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m9 = sel2 ? apt_edfrbp_1_d9 : apt_edfrbp_1_q9;
+    sg13g2_dfrbp_1 apt_edfrbp_1_9 (.CLK(clk), .D(apt_edfrbp_1_m9), .RESET_B(apt_edfrbp_1_force9), .Q(apt_edfrbp_1_q9), .Q_N(apt_edfrbp_1_qn9));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_9 (.CLK(clk), .D(apt_edfrbp_1_d9), .RESET_B(apt_edfrbp_1_force9), .Q(apt_edfrbp_1_q9), .Q_N(apt_edfrbp_1_qn9), .DE(sel2));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m10 = sel3 ? apt_edfrbp_1_d10 : apt_edfrbp_1_q10;
+    sg13g2_dfrbp_1 apt_edfrbp_1_10 (.CLK(clk), .D(apt_edfrbp_1_m10), .RESET_B(apt_edfrbp_1_force10), .Q(apt_edfrbp_1_q10), .Q_N(apt_edfrbp_1_qn10));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_10 (.CLK(clk), .D(apt_edfrbp_1_d10), .RESET_B(apt_edfrbp_1_force10), .Q(apt_edfrbp_1_q10), .Q_N(apt_edfrbp_1_qn10), .DE(sel3));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m11 = sel0 ? apt_edfrbp_1_d11 : apt_edfrbp_1_q11;
+    sg13g2_dfrbp_1 apt_edfrbp_1_11 (.CLK(clk), .D(apt_edfrbp_1_m11), .RESET_B(apt_edfrbp_1_force11), .Q(apt_edfrbp_1_q11), .Q_N(apt_edfrbp_1_qn11));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_11 (.CLK(clk), .D(apt_edfrbp_1_d11), .RESET_B(apt_edfrbp_1_force11), .Q(apt_edfrbp_1_q11), .Q_N(apt_edfrbp_1_qn11), .DE(sel0));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m12 = sel1 ? apt_edfrbp_1_d12 : apt_edfrbp_1_q12;
+    sg13g2_dfrbp_1 apt_edfrbp_1_12 (.CLK(clk), .D(apt_edfrbp_1_m12), .RESET_B(apt_edfrbp_1_force12), .Q(apt_edfrbp_1_q12), .Q_N(apt_edfrbp_1_qn12));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_12 (.CLK(clk), .D(apt_edfrbp_1_d12), .RESET_B(apt_edfrbp_1_force12), .Q(apt_edfrbp_1_q12), .Q_N(apt_edfrbp_1_qn12), .DE(sel1));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m13 = sel2 ? apt_edfrbp_1_d13 : apt_edfrbp_1_q13;
+    sg13g2_dfrbp_1 apt_edfrbp_1_13 (.CLK(clk), .D(apt_edfrbp_1_m13), .RESET_B(apt_edfrbp_1_force13), .Q(apt_edfrbp_1_q13), .Q_N(apt_edfrbp_1_qn13));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_13 (.CLK(clk), .D(apt_edfrbp_1_d13), .RESET_B(apt_edfrbp_1_force13), .Q(apt_edfrbp_1_q13), .Q_N(apt_edfrbp_1_qn13), .DE(sel2));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m14 = sel3 ? apt_edfrbp_1_d14 : apt_edfrbp_1_q14;
+    sg13g2_dfrbp_1 apt_edfrbp_1_14 (.CLK(clk), .D(apt_edfrbp_1_m14), .RESET_B(apt_edfrbp_1_force14), .Q(apt_edfrbp_1_q14), .Q_N(apt_edfrbp_1_qn14));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_14 (.CLK(clk), .D(apt_edfrbp_1_d14), .RESET_B(apt_edfrbp_1_force14), .Q(apt_edfrbp_1_q14), .Q_N(apt_edfrbp_1_qn14), .DE(sel3));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m15 = sel0 ? apt_edfrbp_1_d15 : apt_edfrbp_1_q15;
+    sg13g2_dfrbp_1 apt_edfrbp_1_15 (.CLK(clk), .D(apt_edfrbp_1_m15), .RESET_B(apt_edfrbp_1_force15), .Q(apt_edfrbp_1_q15), .Q_N(apt_edfrbp_1_qn15));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_15 (.CLK(clk), .D(apt_edfrbp_1_d15), .RESET_B(apt_edfrbp_1_force15), .Q(apt_edfrbp_1_q15), .Q_N(apt_edfrbp_1_qn15), .DE(sel0));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m16 = sel1 ? apt_edfrbp_1_d16 : apt_edfrbp_1_q16;
+    sg13g2_dfrbp_1 apt_edfrbp_1_16 (.CLK(clk), .D(apt_edfrbp_1_m16), .RESET_B(apt_edfrbp_1_force16), .Q(apt_edfrbp_1_q16), .Q_N(apt_edfrbp_1_qn16));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_16 (.CLK(clk), .D(apt_edfrbp_1_d16), .RESET_B(apt_edfrbp_1_force16), .Q(apt_edfrbp_1_q16), .Q_N(apt_edfrbp_1_qn16), .DE(sel1));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m17 = sel2 ? apt_edfrbp_1_d17 : apt_edfrbp_1_q17;
+    sg13g2_dfrbp_1 apt_edfrbp_1_17 (.CLK(clk), .D(apt_edfrbp_1_m17), .RESET_B(apt_edfrbp_1_force17), .Q(apt_edfrbp_1_q17), .Q_N(apt_edfrbp_1_qn17));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_17 (.CLK(clk), .D(apt_edfrbp_1_d17), .RESET_B(apt_edfrbp_1_force17), .Q(apt_edfrbp_1_q17), .Q_N(apt_edfrbp_1_qn17), .DE(sel2));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m18 = sel3 ? apt_edfrbp_1_d18 : apt_edfrbp_1_q18;
+    sg13g2_dfrbp_1 apt_edfrbp_1_18 (.CLK(clk), .D(apt_edfrbp_1_m18), .RESET_B(apt_edfrbp_1_force18), .Q(apt_edfrbp_1_q18), .Q_N(apt_edfrbp_1_qn18));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_18 (.CLK(clk), .D(apt_edfrbp_1_d18), .RESET_B(apt_edfrbp_1_force18), .Q(apt_edfrbp_1_q18), .Q_N(apt_edfrbp_1_qn18), .DE(sel3));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m19 = sel0 ? apt_edfrbp_1_d19 : apt_edfrbp_1_q19;
+    sg13g2_dfrbp_1 apt_edfrbp_1_19 (.CLK(clk), .D(apt_edfrbp_1_m19), .RESET_B(apt_edfrbp_1_force19), .Q(apt_edfrbp_1_q19), .Q_N(apt_edfrbp_1_qn19));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_19 (.CLK(clk), .D(apt_edfrbp_1_d19), .RESET_B(apt_edfrbp_1_force19), .Q(apt_edfrbp_1_q19), .Q_N(apt_edfrbp_1_qn19), .DE(sel0));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m20 = sel1 ? apt_edfrbp_1_d20 : apt_edfrbp_1_q20;
+    sg13g2_dfrbp_1 apt_edfrbp_1_20 (.CLK(clk), .D(apt_edfrbp_1_m20), .RESET_B(apt_edfrbp_1_force20), .Q(apt_edfrbp_1_q20), .Q_N(apt_edfrbp_1_qn20));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_20 (.CLK(clk), .D(apt_edfrbp_1_d20), .RESET_B(apt_edfrbp_1_force20), .Q(apt_edfrbp_1_q20), .Q_N(apt_edfrbp_1_qn20), .DE(sel1));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m21 = sel2 ? apt_edfrbp_1_d21 : apt_edfrbp_1_q21;
+    sg13g2_dfrbp_1 apt_edfrbp_1_21 (.CLK(clk), .D(apt_edfrbp_1_m21), .RESET_B(apt_edfrbp_1_force21), .Q(apt_edfrbp_1_q21), .Q_N(apt_edfrbp_1_qn21));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_21 (.CLK(clk), .D(apt_edfrbp_1_d21), .RESET_B(apt_edfrbp_1_force21), .Q(apt_edfrbp_1_q21), .Q_N(apt_edfrbp_1_qn21), .DE(sel2));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m22 = sel3 ? apt_edfrbp_1_d22 : apt_edfrbp_1_q22;
+    sg13g2_dfrbp_1 apt_edfrbp_1_22 (.CLK(clk), .D(apt_edfrbp_1_m22), .RESET_B(apt_edfrbp_1_force22), .Q(apt_edfrbp_1_q22), .Q_N(apt_edfrbp_1_qn22));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_22 (.CLK(clk), .D(apt_edfrbp_1_d22), .RESET_B(apt_edfrbp_1_force22), .Q(apt_edfrbp_1_q22), .Q_N(apt_edfrbp_1_qn22), .DE(sel3));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m23 = sel0 ? apt_edfrbp_1_d23 : apt_edfrbp_1_q23;
+    sg13g2_dfrbp_1 apt_edfrbp_1_23 (.CLK(clk), .D(apt_edfrbp_1_m23), .RESET_B(apt_edfrbp_1_force23), .Q(apt_edfrbp_1_q23), .Q_N(apt_edfrbp_1_qn23));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_23 (.CLK(clk), .D(apt_edfrbp_1_d23), .RESET_B(apt_edfrbp_1_force23), .Q(apt_edfrbp_1_q23), .Q_N(apt_edfrbp_1_qn23), .DE(sel0));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m24 = sel1 ? apt_edfrbp_1_d24 : apt_edfrbp_1_q24;
+    sg13g2_dfrbp_1 apt_edfrbp_1_24 (.CLK(clk), .D(apt_edfrbp_1_m24), .RESET_B(apt_edfrbp_1_force24), .Q(apt_edfrbp_1_q24), .Q_N(apt_edfrbp_1_qn24));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_24 (.CLK(clk), .D(apt_edfrbp_1_d24), .RESET_B(apt_edfrbp_1_force24), .Q(apt_edfrbp_1_q24), .Q_N(apt_edfrbp_1_qn24), .DE(sel1));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m25 = sel2 ? apt_edfrbp_1_d25 : apt_edfrbp_1_q25;
+    sg13g2_dfrbp_1 apt_edfrbp_1_25 (.CLK(clk), .D(apt_edfrbp_1_m25), .RESET_B(apt_edfrbp_1_force25), .Q(apt_edfrbp_1_q25), .Q_N(apt_edfrbp_1_qn25));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_25 (.CLK(clk), .D(apt_edfrbp_1_d25), .RESET_B(apt_edfrbp_1_force25), .Q(apt_edfrbp_1_q25), .Q_N(apt_edfrbp_1_qn25), .DE(sel2));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m26 = sel3 ? apt_edfrbp_1_d26 : apt_edfrbp_1_q26;
+    sg13g2_dfrbp_1 apt_edfrbp_1_26 (.CLK(clk), .D(apt_edfrbp_1_m26), .RESET_B(apt_edfrbp_1_force26), .Q(apt_edfrbp_1_q26), .Q_N(apt_edfrbp_1_qn26));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_26 (.CLK(clk), .D(apt_edfrbp_1_d26), .RESET_B(apt_edfrbp_1_force26), .Q(apt_edfrbp_1_q26), .Q_N(apt_edfrbp_1_qn26), .DE(sel3));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m27 = sel0 ? apt_edfrbp_1_d27 : apt_edfrbp_1_q27;
+    sg13g2_dfrbp_1 apt_edfrbp_1_27 (.CLK(clk), .D(apt_edfrbp_1_m27), .RESET_B(apt_edfrbp_1_force27), .Q(apt_edfrbp_1_q27), .Q_N(apt_edfrbp_1_qn27));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_27 (.CLK(clk), .D(apt_edfrbp_1_d27), .RESET_B(apt_edfrbp_1_force27), .Q(apt_edfrbp_1_q27), .Q_N(apt_edfrbp_1_qn27), .DE(sel0));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m28 = sel1 ? apt_edfrbp_1_d28 : apt_edfrbp_1_q28;
+    sg13g2_dfrbp_1 apt_edfrbp_1_28 (.CLK(clk), .D(apt_edfrbp_1_m28), .RESET_B(apt_edfrbp_1_force28), .Q(apt_edfrbp_1_q28), .Q_N(apt_edfrbp_1_qn28));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_28 (.CLK(clk), .D(apt_edfrbp_1_d28), .RESET_B(apt_edfrbp_1_force28), .Q(apt_edfrbp_1_q28), .Q_N(apt_edfrbp_1_qn28), .DE(sel1));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m29 = sel2 ? apt_edfrbp_1_d29 : apt_edfrbp_1_q29;
+    sg13g2_dfrbp_1 apt_edfrbp_1_29 (.CLK(clk), .D(apt_edfrbp_1_m29), .RESET_B(apt_edfrbp_1_force29), .Q(apt_edfrbp_1_q29), .Q_N(apt_edfrbp_1_qn29));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_29 (.CLK(clk), .D(apt_edfrbp_1_d29), .RESET_B(apt_edfrbp_1_force29), .Q(apt_edfrbp_1_q29), .Q_N(apt_edfrbp_1_qn29), .DE(sel2));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m30 = sel3 ? apt_edfrbp_1_d30 : apt_edfrbp_1_q30;
+    sg13g2_dfrbp_1 apt_edfrbp_1_30 (.CLK(clk), .D(apt_edfrbp_1_m30), .RESET_B(apt_edfrbp_1_force30), .Q(apt_edfrbp_1_q30), .Q_N(apt_edfrbp_1_qn30));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_30 (.CLK(clk), .D(apt_edfrbp_1_d30), .RESET_B(apt_edfrbp_1_force30), .Q(apt_edfrbp_1_q30), .Q_N(apt_edfrbp_1_qn30), .DE(sel3));
+`endif
+`ifdef KIT_FLOPS
+    wire apt_edfrbp_1_m31 = sel0 ? apt_edfrbp_1_d31 : apt_edfrbp_1_q31;
+    sg13g2_dfrbp_1 apt_edfrbp_1_31 (.CLK(clk), .D(apt_edfrbp_1_m31), .RESET_B(apt_edfrbp_1_force31), .Q(apt_edfrbp_1_q31), .Q_N(apt_edfrbp_1_qn31));
+`else
+    apt_edfrbp_1 apt_edfrbp_1_31 (.CLK(clk), .D(apt_edfrbp_1_d31), .RESET_B(apt_edfrbp_1_force31), .Q(apt_edfrbp_1_q31), .Q_N(apt_edfrbp_1_qn31), .DE(sel0));
+`endif
+
+    assign apt_edfrbp_1_d0 = apt_edfrbp_1_din ^ apt_edfrbp_1_q31 ^ apt_edfrbp_1_qn7;
+    assign apt_edfrbp_1_d1 = apt_edfrbp_1_q0 ^ apt_edfrbp_1_qn8;
+    assign apt_edfrbp_1_d2 = apt_edfrbp_1_q1 ^ apt_edfrbp_1_qn9;
+    assign apt_edfrbp_1_d3 = apt_edfrbp_1_q2 ^ apt_edfrbp_1_qn10;
+    assign apt_edfrbp_1_d4 = apt_edfrbp_1_q3 ^ apt_edfrbp_1_qn11;
+    assign apt_edfrbp_1_d5 = apt_edfrbp_1_q4 ^ apt_edfrbp_1_qn12;
+    assign apt_edfrbp_1_d6 = apt_edfrbp_1_q5 ^ apt_edfrbp_1_qn13;
+    assign apt_edfrbp_1_d7 = apt_edfrbp_1_q6 ^ apt_edfrbp_1_qn14;
+    assign apt_edfrbp_1_d8 = apt_edfrbp_1_q7 ^ apt_edfrbp_1_qn15;
+    assign apt_edfrbp_1_d9 = apt_edfrbp_1_q8 ^ apt_edfrbp_1_qn16;
+    assign apt_edfrbp_1_d10 = apt_edfrbp_1_q9 ^ apt_edfrbp_1_qn17;
+    assign apt_edfrbp_1_d11 = apt_edfrbp_1_q10 ^ apt_edfrbp_1_qn18;
+    assign apt_edfrbp_1_d12 = apt_edfrbp_1_q11 ^ apt_edfrbp_1_qn19;
+    assign apt_edfrbp_1_d13 = apt_edfrbp_1_q12 ^ apt_edfrbp_1_qn20;
+    assign apt_edfrbp_1_d14 = apt_edfrbp_1_q13 ^ apt_edfrbp_1_qn21;
+    assign apt_edfrbp_1_d15 = apt_edfrbp_1_q14 ^ apt_edfrbp_1_qn22;
+    assign apt_edfrbp_1_d16 = apt_edfrbp_1_q15 ^ apt_edfrbp_1_qn23;
+    assign apt_edfrbp_1_d17 = apt_edfrbp_1_q16 ^ apt_edfrbp_1_qn24;
+    assign apt_edfrbp_1_d18 = apt_edfrbp_1_q17 ^ apt_edfrbp_1_qn25;
+    assign apt_edfrbp_1_d19 = apt_edfrbp_1_q18 ^ apt_edfrbp_1_qn26;
+    assign apt_edfrbp_1_d20 = apt_edfrbp_1_q19 ^ apt_edfrbp_1_qn27;
+    assign apt_edfrbp_1_d21 = apt_edfrbp_1_q20 ^ apt_edfrbp_1_qn28;
+    assign apt_edfrbp_1_d22 = apt_edfrbp_1_q21 ^ apt_edfrbp_1_qn29;
+    assign apt_edfrbp_1_d23 = apt_edfrbp_1_q22 ^ apt_edfrbp_1_qn30;
+    assign apt_edfrbp_1_d24 = apt_edfrbp_1_q23 ^ apt_edfrbp_1_qn31;
+    assign apt_edfrbp_1_d25 = apt_edfrbp_1_q24 ^ apt_edfrbp_1_qn0;
+    assign apt_edfrbp_1_d26 = apt_edfrbp_1_q25 ^ apt_edfrbp_1_qn1;
+    assign apt_edfrbp_1_d27 = apt_edfrbp_1_q26 ^ apt_edfrbp_1_qn2;
+    assign apt_edfrbp_1_d28 = apt_edfrbp_1_q27 ^ apt_edfrbp_1_qn3;
+    assign apt_edfrbp_1_d29 = apt_edfrbp_1_q28 ^ apt_edfrbp_1_qn4;
+    assign apt_edfrbp_1_d30 = apt_edfrbp_1_q29 ^ apt_edfrbp_1_qn5;
+    assign apt_edfrbp_1_d31 = apt_edfrbp_1_q30 ^ apt_edfrbp_1_qn6;
+    assign apt_edfrbp_1_force0 = ~(arst & sel0);
+    assign apt_edfrbp_1_force1 = ~(arst & sel1);
+    assign apt_edfrbp_1_force2 = ~(arst & sel2);
+    assign apt_edfrbp_1_force3 = ~(arst & sel3);
+    assign apt_edfrbp_1_force4 = ~(arst & sel0);
+    assign apt_edfrbp_1_force5 = ~(arst & sel1);
+    assign apt_edfrbp_1_force6 = ~(arst & sel2);
+    assign apt_edfrbp_1_force7 = ~(arst & sel3);
+    assign apt_edfrbp_1_force8 = ~(arst & sel0);
+    assign apt_edfrbp_1_force9 = ~(arst & sel1);
+    assign apt_edfrbp_1_force10 = ~(arst & sel2);
+    assign apt_edfrbp_1_force11 = ~(arst & sel3);
+    assign apt_edfrbp_1_force12 = ~(arst & sel0);
+    assign apt_edfrbp_1_force13 = ~(arst & sel1);
+    assign apt_edfrbp_1_force14 = ~(arst & sel2);
+    assign apt_edfrbp_1_force15 = ~(arst & sel3);
+    assign apt_edfrbp_1_force16 = ~(arst & sel0);
+    assign apt_edfrbp_1_force17 = ~(arst & sel1);
+    assign apt_edfrbp_1_force18 = ~(arst & sel2);
+    assign apt_edfrbp_1_force19 = ~(arst & sel3);
+    assign apt_edfrbp_1_force20 = ~(arst & sel0);
+    assign apt_edfrbp_1_force21 = ~(arst & sel1);
+    assign apt_edfrbp_1_force22 = ~(arst & sel2);
+    assign apt_edfrbp_1_force23 = ~(arst & sel3);
+    assign apt_edfrbp_1_force24 = ~(arst & sel0);
+    assign apt_edfrbp_1_force25 = ~(arst & sel1);
+    assign apt_edfrbp_1_force26 = ~(arst & sel2);
+    assign apt_edfrbp_1_force27 = ~(arst & sel3);
+    assign apt_edfrbp_1_force28 = ~(arst & sel0);
+    assign apt_edfrbp_1_force29 = ~(arst & sel1);
+    assign apt_edfrbp_1_force30 = ~(arst & sel2);
+    assign apt_edfrbp_1_force31 = ~(arst & sel3);
+    assign apt_edfrbp_1_dout = apt_edfrbp_1_q31;
 
 endmodule

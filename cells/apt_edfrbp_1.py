@@ -1,5 +1,4 @@
-"""The candidate apt_edfrbp_1, a D flop with data enable and asynchronous active-low reset, which the router
-does not close yet; it moves to cells/ once it does."""
+"""apt_edfrbp_1, a D flop with data enable and asynchronous active-low reset, Q and Q_N."""
 
 from aptflopgen.netlist import Cell, nmos, pmos
 
@@ -52,7 +51,10 @@ devices = [
 # The slave gate's halves are too wide to split one column, so P13 and N14
 # stand alone over continued diffusion. Of the orders tried, this one with
 # eleven spares (38 sites) is the first that closed, for route_seeds 4 and 5
-# of 0 to 5.
+# of 0 to 5. With seed 5 the central block's detailed router stalled at 23 to
+# 29 Metal2 spacing faults beside DE, whose Via1 landing sat 0.54 um from
+# CLK's; seed 4 lands DE 0.51 um higher (0.85 um from CLK's), and the block
+# routed with none.
 spare = (None, None)
 columns = [
     spare, ("P3", "N3"), spare, ("P5", "N5"), ("P4", "N4"), ("P6", "N6"), ("P7", "N7"), spare, ("P2", "N2"), spare,
@@ -72,5 +74,5 @@ cell = Cell(
     function="Q <= D on the rising edge of CLK while DE = 1, Q kept while DE = 0; Q = 0 while RESET_B = 0; "
              "Q_N = !Q",
     notes={"nearest_kit_cell": "sg13g2_dfrbp_1 with sg13g2_mux2_1"},
-    route_seed=5,
+    route_seed=4,
 )

@@ -37,10 +37,10 @@ Liberty files are built and read with liberty-parser (import name `liberty`, GPL
 | `make verilog` | writes verilog/CELL.v from the committed lib/aptflop_tt.lib |
 | `make datasheets` | characterises the kit's flop (`make kitref`) and writes doc/datasheets/CELL.rst and its layout picture |
 | `make views` | builds and characterises the cells, copies their CDL, LEF and Liberty over the committed ones in cdl/, lef/ and lib/, and then writes the Verilog, the datasheets and the central block's Verilog top from them |
-| `make kitref` | characterises the kit's sg13g2_dfrbp_1 at both corners |
+| `make kitref` | characterises the kit's sg13g2_dfrbp_1 at both corners, and measures the delays of the kit's sg13g2_mux2_1 with that flop's D pin as its load (`python -m aptflopgen pair`) into build/lib/kitpair_tt.json and build/lib/kitpair_ss.json |
 | `make benchmark` | measures what characterisation costs on two cores |
 | `make block` | places and routes the central block (described in the document Central block) into build/block and leaves 6_final.odb and 6_final.gds there |
-| `make block-kit` | the same block with sg13g2_dfrbp_1 in place of apt_dfsbp_1, into build/block-kit; CI does not run it |
+| `make block-kit` | the same block with sg13g2_dfrbp_1 in place of each of our cells (with a mux from its own Q in front of D in place of apt_edfrbp_1), into build/block-kit; CI does not run it |
 | `make clean` | removes build/ |
 
 The Makefile uses .venv when it exists.
@@ -121,7 +121,7 @@ The kit's Liberty is slower than the kit's own extracted netlist, so our cells a
 | tt | 56 (50.3 s) | 40 (101.8 s) | 2 (2.6 s) | 52 | 154.7 | 88.2 |
 | ss | 56 (52.4 s) | 40 (93.2 s) | 2 (3.0 s) | 52 | 148.6 | 85.4 |
 
-The same characterisation inside `.ci/run` on a clean clone of 2df8cc9, also on two cores of this machine, took 186.6 CPU s at tt and 160.5 CPU s at ss with the same counts of transients, so these CPU figures vary by up to a fifth from run to run. The budget is 150 CPU s a cell and corner. The projection scales the delay cost by the events of each cell's delay transient and the constraint cost by its count of searches (apt_edfrbp_1 has ten a table point, apt_sdfbp_1 twelve, the others six), and gives 3,043 CPU s for the nine cells at both corners, 25.4 minutes on two cores, against 2,700 CPU s (22.5 minutes). The budget is therefore still open in signoff/pending.
+The same characterisation inside `.ci/run` on a clean clone of 2df8cc9, also on two cores of this machine, took 186.6 CPU s at tt and 160.5 CPU s at ss with the same counts of transients, so these CPU figures vary by up to a fifth from run to run. The budget is 150 CPU s a cell and corner. The projection scales the delay cost by the events of each cell's delay transient and the constraint cost by its count of searches (apt_sdfbp_1 twelve a table point, the others six), and gave 3,043 CPU s for the nine cells at both corners, 25.4 minutes on two cores, against 2,700 CPU s (22.5 minutes). That run counted ten searches for apt_edfrbp_1 and apt_edfrbp_2; the characteriser now makes fourteen for them (the enable's setup and hold at both levels of D), and `make benchmark` has not been run again since, so the projection is higher than the figure above. The budget is therefore still open in signoff/pending.
 
 `python -m aptflopgen cycles CELL --slew NS` simulates eight clock cycles of a cell's extracted netlist at tt with a 10 ps step and prints the CPU seconds, as the architecture's own cost figures were measured. For the redrawn apt_dfsbp_1 at 0e5d981, four runs at once, each on its own core (`taskset -c N`, cores 2 to 5):
 
@@ -141,14 +141,14 @@ The first release contains the cells below.
 | Cell | Function | Status |
 |---|---|---|
 | apt_dfsbp_1 | D flop with asynchronous set (active low), Q and Q_N | drawn, characterised at tt and ss, Verilog and datasheet |
-| apt_edfrbp_1 | D flop with data enable and asynchronous reset | described and routed at 38 sites as a candidate in tests/cases, not yet in the library |
+| apt_edfrbp_1 | D flop with data enable and asynchronous reset, Q and Q_N | drawn, characterised at tt and ss, Verilog and datasheet; slower than its goals (signoff/pending) |
 | apt_srdfrtp_1 | balloon retention flop with reset | planned |
 | apt_srdfrtp_hv_1 | balloon retention flop with an sg13_hv balloon latch | planned |
 | apt_dfsbp_2, apt_edfrbp_2, apt_srdfrtp_2 | drive-2 versions of the drive-1 cells | planned |
 | apt_sdfbp_1 | scan flop without reset | planned |
 | apt_mrdfrtp_1 | master-side retention flop | planned |
 
-apt_dfsbp_1 stores the complement of Q on its slave node, so Q is one inverter after the slave and Q_N two, and its set acts through the input NAND, a master pull-up and the slave keeper's NAND, none of them in the path from CLK to Q. It is 28 sites wide (13.44 um, 50.80 um2, against 52.62 um2 for sg13g2_dfrbp_1) with 36 transistors, two split gate columns and three diffusion breaks. Its datasheet, doc/datasheets/apt_dfsbp_1.rst, compares it with sg13g2_dfrbp_1 as both are extracted and characterised here. At 20 fF and a 100 ps clock slew its CLK to Q is 227.1 ps rising and 220.6 ps falling at tt against 244.2 and 237.4 ps, and 340.6 and 332.0 ps at ss against 368.0 and 364.5 ps. The price is in the other figures. The setup of a falling D is 40 ps longer at tt (208.0 against 168.0 ps), since D passes an inverter and a NAND with two 0.42 um NMOS in series before the master. CLK to Q_N is slower than the kit's (259.2 and 274.2 ps against 239.6 and 241.1 ps at 0.0966 ns and 0.0234 pF, tt). The energy of a clock cycle is 8 to 16 % higher. A trial with the NAND's NMOS at 0.74 um did not route for any of seeds 0 to 4 and 6.
+apt_dfsbp_1 stores the complement of Q on its slave node, so Q is one inverter after the slave and Q_N two, and its set acts through the input NAND, a master pull-up and the slave keeper's NAND, none of them in the path from CLK to Q. It is 28 sites wide (13.44 um, 50.80 um2, against 52.62 um2 for sg13g2_dfrbp_1) with 36 transistors, two split gate columns and three diffusion breaks. Its datasheet, doc/datasheets/apt_dfsbp_1.rst, compares it with sg13g2_dfrbp_1 as both are extracted and characterised here. At 20 fF and a 100 ps clock slew its CLK to Q is 227.1 ps rising and 220.6 ps falling at tt against 244.2 and 237.4 ps, and 341.0 and 332.0 ps at ss against 368.0 and 364.0 ps. The price is in the other figures. The setup of a falling D is 40 ps longer at tt (208.0 against 168.0 ps), since D passes an inverter and a NAND with two 0.42 um NMOS in series before the master. CLK to Q_N is slower than the kit's (259.2 and 274.2 ps against 239.6 and 241.1 ps at 0.0966 ns and 0.0234 pF, tt). The energy of a clock cycle is 4 to 13 % higher. A trial with the NAND's NMOS at 0.74 um did not route for any of seeds 0 to 4 and 6.
 
 tests/test_datasheet.py compares the page's CLK to Q of both cells with a plain ngspice transient (100 ps clock ramp, 20 fF on each output, 1 ps step) and fails past 1 %. Run at 0e5d981, the transient gave 227.31 and 221.39 ps for apt_dfsbp_1 against the page's 227.05 and 220.59 ps (-0.11 % and -0.36 %), and 244.33 and 237.49 ps for sg13g2_dfrbp_1 against 244.24 and 237.41 ps (-0.04 %). It also fails when a committed page or picture differs from what the writer makes of the committed Liberty, the kit flop's Liberty from `make kitref` and the current build.
 
@@ -156,7 +156,13 @@ In `make cells` its router closed with route_seed 6 in 173 routing rounds (6 pad
 
 apt_edfrbp_1 takes D while DE is high and keeps its state while DE is low, through an AOI mux in front of the master whose second input is the slave node, so the clock is never gated. The slave node holds !Q as in apt_dfsbp_1. Reset acts through a NAND of the master and RESET_B that drives the slave gate, so master_n is high whatever the master holds, and through a 0.64 um PMOS that pulls the slave high while an NMOS in the slave keeper cuts it. The NAND's NMOS are 0.89 um, the widest the row allows, because they pull the slave low on the way from CLK to a rising Q. The cell has 40 transistors. On the schematic netlist (no parasitics) a plain ngspice transient run here, whose deck is not committed (125 ps clock ramp, 20 fF on each output, tt, 5 ps largest step), gave CLK to Q of 219.5 ps rising and 211.5 ps falling, against 252.6 and 227.3 ps for the kit's sg13g2_dfrbp_1 schematic in the same deck, and RESET_B to Q of about 110 ps with CLK high and 120 ps with CLK low. These are pre-layout figures and stand in for nothing that signoff judges.
 
-The description is tests/cases/edfrbp_candidate.py, and it moves to cells/ together with its characterisation and views. The router closed the first three column orders for none of the seeds tried:
+Its description is cells/apt_edfrbp_1.py. It is 38 sites wide (18.24 um, 68.95 um2, against 70.76 um2 for sg13g2_dfrbp_1 with sg13g2_mux2_1), over the 34 sites aimed for. Its datasheet, doc/datasheets/apt_edfrbp_1.rst, compares it with that pair: the kit flop as characterised here, with the mux's delays from `python -m aptflopgen pair` on the extracted mux added in front of D and DE. After extraction the cell misses both of its timing goals, which stand in signoff/pending. At 20 fF and a 100 ps clock slew its CLK to Q is 256.5 ps rising and 239.6 ps falling at tt against 244.2 and 237.4 ps for sg13g2_dfrbp_1, and 391.3 and 362.0 ps at ss against 368.0 and 364.0 ps, so only the fall at ss meets the goal. The schematic bench above (with a 125 ps ramp) gave 219.5 and 211.5 ps, so most of the gap is the wiring of the 38-site layout. The setup of D is 324.3 ps at tt against 269.9 ps for the pair (the kit flop's setup plus the mux's delay from A1), and that of DE 328.0 ps against 303.4 ps; at ss they are 510.0 and 546.5 ps against 433.7 and 491.3 ps. The first layout (route_seed 5, below) was slower still, with CLK to Q of 272.3 and 253.6 ps and a setup of D of 370.0 ps at tt. D passes an inverter, a stack of two 0.42 um devices in the AOI mux and a 0.42 um master gate, and the master carries the NAND's 1.12 um and 0.89 um gates. These figures are those of the committed lib/aptflop_tt.lib and lib/aptflop_ss.lib, which `make libs` wrote with this description.
+
+A width study on the netlists, whose script and decks are not committed and whose figures stand in for nothing that signoff judges, found the slow setup in the mux: the two-high stack of 0.42 um PMOS P4 and P5 pulls d_in up, and d_in carries 3.2 fF of wiring in the layout. It searched the setup as the characteriser defines it (Q pushed out by at most 10 %) at tt with 18.6 ps slews. With P4, P5 and P7 at 1.12 um and N4, N5 and N7 at 0.89 um, and P6 and N6 (whose gates are on the slave) left at 0.42 um, the schematic gave a setup of D of 175.0 ps rising and 157.5 ps falling against 272.5 and 182.5 ps, and of DE 182.5 and 150.0 ps, with CLK to Q within 1 ps of before. On the extracted netlist of the first layout (route_seed 5) with those widths put in and its wiring kept, the setup of D was 212.5 and 190.0 ps against 370.0 and 247.5 ps. Widening the master gate P8 and N8 or narrowing the NAND made the setup or CLK to Q worse. The widths are not drawn yet: the router has not been tried on them, and hold and the ss corner were not measured.
+
+The characteriser had set D up 0.3 ns before a clock edge in its delay, quiet and search transients, which is shorter than this cell's setup at ss: its first delay transient at ss stopped because a clock edge missed D. D and the enable now settle for the time an unloaded output takes (0.6 ns at tt, 1.02 ns at ss) before the next edge. Compared entry by entry with the libraries committed before, apt_dfsbp_1's delays and slews moved by less than 1 % or 0.5 ps at both corners, and at tt only two entries moved by more (a hold entry of 49.3 ps by 1.6 ps). At ss 133 entries moved by more, the most the energies: the rise of CLK with the outputs steady fell from 9.01 to 7.43 fJ and the rise of D from 7.06 to 4.89 fJ, since at ss D and its inverters had not settled 0.3 ns after an edge and part of their energy was booked to the next edge. The kit flop's ss figures moved the same way (its energy of a clock cycle in which Q holds from 18.89 to 18.08 fJ). The transients are longer: apt_dfsbp_1 took 259.0 CPU s at tt against 205.6 s before, in `make libs` on 8 cores of this machine with other work running.
+
+The router closed the first three column orders for none of the seeds tried:
 
 | Order | Sites | Seeds tried | Closed | Where the clashes stayed |
 |---|---|---|---|---|
@@ -166,7 +172,9 @@ The description is tests/cases/edfrbp_candidate.py, and it moves to cells/ toget
 | 40 transistors, AOI mux, eleven spares | 38 | 0 to 3 | 0 and 2, in 113 and 226 routing rounds (110 and 222 s of one core) | seeds 1 and 3: 30 and 94 places after the last pass; master_n, clk_n |
 | the same, after the poly strap fix below | 38 | 0 to 5 | 4 and 5, in 142 and 57 routing rounds (138 and 61 s of one core) | seeds 0 to 3: clk_n, d_in, master_n |
 
-Each failing build ran all 8 pad rounds of 30 routing rounds in 215 to 317 s of one core. The figures come from routing each description with `layout.build` at the seed given, one process a seed. At 38 sites the cell is 68.95 um2, under the 70.76 um2 of sg13g2_dfrbp_1 with sg13g2_mux2_1 but above the 34 sites (61.7 um2) aimed for. The layout of seed 0 passed signoff's lvs and lef checks through a configuration written for the trial alone (`signoff run build/trial.toml --only drc,lvs,abutment,lef`, not committed), and failed its drc check on two shapes. One was a GatPoly neck under Gat.a at (8.61, 1.105), where a poly pad one column to the left of a split gate's line was joined by a strap that stopped at the line's near edge, so pad and line met only over the 0.09 um by which the line end reached into the pad. The strap now spans the whole line on either side (tests/test_devices.py has the case), which leaves apt_dfsbp_1's GDS byte for byte as it was and changes the candidate's routing. The other was a Metal1 neck under M1.a (0.16 um) at (7.03, 1.157), where a poly contact's pad, a horizontal wire and a vertical wire met over the spare slot between N1 and N10; its cause was not found. The layout of seed 5 after the fix passed drc, lvs, abutment and lef in the same trial configuration. The cell joins the library, with its characterisation, views, datasheet and place in the central block, in the next step.
+Each failing build ran all 8 pad rounds of 30 routing rounds in 215 to 317 s of one core. The figures come from routing each description with `layout.build` at the seed given, one process a seed. At 38 sites the cell is 68.95 um2, under the 70.76 um2 of sg13g2_dfrbp_1 with sg13g2_mux2_1 but above the 34 sites (61.7 um2) aimed for. The layout of seed 0 passed signoff's lvs and lef checks through a configuration written for the trial alone (`signoff run build/trial.toml --only drc,lvs,abutment,lef`, not committed), and failed its drc check on two shapes. One was a GatPoly neck under Gat.a at (8.61, 1.105), where a poly pad one column to the left of a split gate's line was joined by a strap that stopped at the line's near edge, so pad and line met only over the 0.09 um by which the line end reached into the pad. The strap now spans the whole line on either side (tests/test_devices.py has the case), which leaves apt_dfsbp_1's GDS byte for byte as it was and changes the candidate's routing. The other was a Metal1 neck under M1.a (0.16 um) at (7.03, 1.157), where a poly contact's pad, a horizontal wire and a vertical wire met over the spare slot between N1 and N10; its cause was not found. The layout of seed 5 after the fix passed drc, lvs, abutment and lef in the same trial configuration. Listed in the central block, though, that layout stalled the block's detailed router: after 9 iterations it still had 23 to 29 faults, nearly all Metal2 spacing beside apt_edfrbp_1's DE pin against the cell's own Metal2, on the buffered select nets that drive DE, and the run was stopped in its tenth iteration after 18 minutes of detailed routing (8 threads). DE's Via1 landing there sat 0.54 um from CLK's, and both pins' access spans cover the same Metal2 tracks (4.495 to 5.715 um). The cell is therefore built with route_seed 4, which lands DE 0.51 um higher (0.85 um from CLK's), and with which a trial of the same block routed with no fault in the third detailed iteration. The build's pin access check measures each pin alone and does not see two pins that compete for the same tracks; that check is not written yet and stands in signoff/pending.
+
+In `make cells` the router closes the cell with seed 4 in 142 routing rounds (5 pad rounds) and about 135 s of one core, with no diffusion break, and leaves 1 of the 44 vertical Metal2 tracks over the cell clear (13.62 um2 of Metal2, 9.98 um2 horizontal and 3.64 um2 vertical). The access spans are 1.22 um for CLK (4.495 to 5.715 um), 0.965 um for DE (4.495 to 5.46 um), 1.38 um for D, 3.26 um for RESET_B, 1.505 um for Q and 3.77 um for Q_N.
 
 ## Listed misses
 
