@@ -18,11 +18,15 @@ devices = [
     pmos("P2", "de_n", "DE", "VDD", 420), nmos("N2", "de_n", "DE", "VSS", 420),
     pmos("P3", "d_n", "D", "VDD", 420), nmos("N3", "d_n", "D", "VSS", 420),
 
-    # d_in = !(DE ? d_n : slave)
-    pmos("P4", "d_in", "d_n", "mux_p1", 420), pmos("P5", "mux_p1", "de_n", "VDD", 420),
-    pmos("P6", "d_in", "slave", "mux_p2", 420), pmos("P7", "mux_p2", "DE", "VDD", 420),
-    nmos("N4", "d_in", "d_n", "mux_n1", 420), nmos("N5", "mux_n1", "DE", "VSS", 420),
-    nmos("N6", "d_in", "slave", "mux_n2", 420), nmos("N7", "mux_n2", "de_n", "VSS", 420),
+    # d_in = !(DE ? d_n : slave). The D and DE branches are wide, because
+    # their two-high stacks charge d_in and its wiring before the clock edge;
+    # P5/N5 and P7/N7 share split columns, whose pads leave room for 840 nm
+    # over 640 nm but not for 1120 over 640 or 840 over 890. P6 and N6 stay
+    # narrow to keep load off the slave.
+    pmos("P4", "d_in", "d_n", "mux_p1", 1120), pmos("P5", "mux_p1", "de_n", "VDD", 840),
+    pmos("P6", "d_in", "slave", "mux_p2", 420), pmos("P7", "mux_p2", "DE", "VDD", 840),
+    nmos("N4", "d_in", "d_n", "mux_n1", 890), nmos("N5", "mux_n1", "DE", "VSS", 640),
+    nmos("N6", "d_in", "slave", "mux_n2", 420), nmos("N7", "mux_n2", "de_n", "VSS", 640),
 
     # master gate, open while CLK is low
     pmos("P8", "master", "clk_p", "d_in", 420), nmos("N8", "master", "clk_n", "d_in", 420),
@@ -50,11 +54,11 @@ devices = [
 
 # The slave gate's halves are too wide to split one column, so P13 and N14
 # stand alone over continued diffusion. Of the orders tried, this one with
-# eleven spares (38 sites) is the first that closed, for route_seeds 4 and 5
-# of 0 to 5. With seed 5 the central block's detailed router stalled at 23 to
-# 29 Metal2 spacing faults beside DE, whose Via1 landing sat 0.54 um from
-# CLK's; seed 4 lands DE 0.51 um higher (0.85 um from CLK's), and the block
-# routed with none.
+# eleven spares (38 sites) is the first that closed. With the narrow mux it
+# closed for route_seeds 4 and 5 of 0 to 5, and seed 5 stalled the central
+# block's detailed router beside DE, whose Via1 landing sat 0.54 um from
+# CLK's. With the wide mux it closes for seeds 2 and 4 of 0 to 5; seed 2
+# leaves a Metal2 notch under M2.b, and seed 4 lands DE 1.03 um from CLK.
 spare = (None, None)
 columns = [
     spare, ("P3", "N3"), spare, ("P5", "N5"), ("P4", "N4"), ("P6", "N6"), ("P7", "N7"), spare, ("P2", "N2"), spare,

@@ -75,7 +75,7 @@ Both blocks meet the 2.0 ns clock at the end of the flow, with a worst setup sla
 
 With apt_dfsbp_1 alone the utilisation was low, since the core cannot shrink below the 100 um that the power ring needs. The placer still packs the cells to its target density of 0.65 in part of the core. By the area goals of apt_edfrbp_1 (70.8 um2) and apt_srdfrtp_1 (84 um2), banks of 32 of all three cells with this much kit logic each would fill about 89 % of the core, so the bank size or the core will have to change when they join.
 
-With apt_edfrbp_1 listed beside apt_dfsbp_1, ``make block`` on 8 cores of this machine (an AMD EPYC host, with a characterisation running beside it), in the commit that listed the cell, placed 168 cells in 5,334 um2 (55 % utilisation): the two banks of 32 flops, 62 sg13g2_xor2_1, 4 sg13g2_xnor2_1, 4 sg13g2_nand2_1, and 17 sg13g2_buf_1, one sg13g2_buf_4 and 16 sg13g2_buf_8 from buffering and the clock tree. The detailed router reached zero faults in its fourth iteration, with 1,229 vias, 5,414 um of wire (1,370 um on Metal2, 2,430 on Metal3 and 1,612 on Metal4) and a Metal2 capacity of 3,491 in global routing; the flow's steps took 217 s and ``make block`` 244 s of wall time. The first layout of apt_edfrbp_1 (route_seed 5) did not route there: the detailed router stayed at 23 to 29 Metal2 spacing faults beside its DE pin through nine iterations and was stopped in the tenth (README section Cells).
+With apt_edfrbp_1 listed beside apt_dfsbp_1, ``make block`` on 8 cores of this machine (an AMD EPYC host), in the commit that widened apt_edfrbp_1's mux, placed 168 cells in 5,334 um2 (55 % utilisation): the two banks of 32 flops, 62 sg13g2_xor2_1, 4 sg13g2_xnor2_1, 4 sg13g2_nand2_1, and 17 sg13g2_buf_1, one sg13g2_buf_4 and 16 sg13g2_buf_8 from buffering and the clock tree. The detailed router reached zero faults in its sixth iteration, with 1,229 vias, 5,196 um of wire (1,389 um on Metal2, 2,525 on Metal3, 1,254 on Metal4 and 27 on Metal5) and a Metal2 capacity of 3,552 in global routing; the flow's steps took 79 s and ``make block`` 108 s of wall time. The first layout of apt_edfrbp_1 (route_seed 5, with the narrow mux) did not route there: the detailed router stayed at 23 to 29 Metal2 spacing faults beside its DE pin through nine iterations and was stopped in the tenth (README section Cells).
 
 The via count that the log gives is the count in the routed database: tests/test_block.py counts the vias of every signal wire in build/block/6_final.odb with ``openroad -python`` and compares the two.
 

@@ -29,16 +29,16 @@ module apt_edfrbp_1 (Q, Q_N, CLK, D, DE, RESET_B);
 
   // timing at input slews of 0.0966 ns and loads of 0.0234 pF
   specify
-    (posedge CLK => (Q +: D)) = (0.266, 0.248);
-    (negedge RESET_B => (Q : 1'b0)) = 0.212;
-    (posedge CLK => (Q_N -: D)) = (0.303, 0.340);
-    (negedge RESET_B => (Q_N : 1'b1)) = 0.269;
+    (posedge CLK => (Q +: D)) = (0.274, 0.256);
+    (negedge RESET_B => (Q : 1'b0)) = 0.220;
+    (posedge CLK => (Q_N -: D)) = (0.308, 0.345);
+    (negedge RESET_B => (Q_N : 1'b1)) = 0.274;
     // Where Liberty has rise and fall constraints, the check takes the greater for either edge of data.
-    $setuphold(posedge CLK, D, 0.319, -0.118, notifier);
-    $setuphold(posedge CLK, DE, 0.327, -0.091, notifier);
-    $recrem(posedge RESET_B, posedge CLK, 0.001, 0.061, notifier);
-    $width(posedge CLK, 0.233, 0, notifier);
-    $width(negedge CLK, 0.366, 0, notifier);
+    $setuphold(posedge CLK, D, 0.208, -0.084, notifier);
+    $setuphold(posedge CLK, DE, 0.212, -0.097, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.010, 0.056, notifier);
+    $width(posedge CLK, 0.238, 0, notifier);
+    $width(negedge CLK, 0.299, 0, notifier);
     $width(negedge RESET_B, 0.244, 0, notifier);
   endspecify
 endmodule
