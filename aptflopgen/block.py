@@ -150,18 +150,20 @@ def wanted(cells, kit):
 
 
 def check_cells(counts, cells, kit=False, least=BANK):
-    """Every listed cell (or its stand-in) at least `least` times, else BlockError."""
-    masters = wanted(cells, kit)
-    short = [f"{master} {counts.get(master, 0)}" for master in masters.values() if counts.get(master, 0) < least]
+    """Every listed cell (or its stand-in) at least `least` times, else BlockError; a stand-in that
+    serves several cells is wanted `least` times for each of them."""
+    needed = Counter(wanted(cells, kit).values())
+    short = [f"{master} {counts.get(master, 0)} of {least * times}" for master, times in needed.items()
+             if counts.get(master, 0) < least * times]
     if short:
-        raise BlockError(f"fewer than {least} instances of " + ", ".join(short))
+        raise BlockError(f"fewer than {least} instances a listed cell: " + ", ".join(short))
 
 
 def cells_report(counts, cells, kit=False):
-    masters = wanted(cells, kit)
+    masters = list(dict.fromkeys(wanted(cells, kit).values()))
     lines = ["| Master | Instances |", "|---|---|"]
-    lines += [f"| {master} | {counts.get(master, 0)} |" for master in masters.values()]
-    others = {master: count for master, count in counts.items() if master not in masters.values()}
+    lines += [f"| {master} | {counts.get(master, 0)} |" for master in masters]
+    others = {master: count for master, count in counts.items() if master not in masters}
     lines += [f"| {master} | {count} |" for master, count in sorted(others.items())]
     lines.append(f"| all | {sum(counts.values())} |")
     return "\n".join(lines) + "\n"

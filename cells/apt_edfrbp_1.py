@@ -10,9 +10,11 @@ from aptflopgen.netlist import Cell, nmos, pmos
 # cut. The NAND's NMOS are the widest the row allows, because they pull the
 # slave low on the way from CLK to a rising Q.
 devices = [
-    # clock buffers
-    pmos("P0", "clk_n", "CLK", "VDD", 1120), nmos("N0", "clk_n", "CLK", "VSS", 740),
-    pmos("P1", "clk_p", "clk_n", "VDD", 1120), nmos("N1", "clk_p", "clk_n", "VSS", 740),
+    # clock buffers, skewed for the rising CLK: N0 and P1 make clk_n fall and
+    # clk_p rise, which open the slave gate, and P0 and N1 act only on the
+    # falling CLK
+    pmos("P0", "clk_n", "CLK", "VDD", 840), nmos("N0", "clk_n", "CLK", "VSS", 890),
+    pmos("P1", "clk_p", "clk_n", "VDD", 1120), nmos("N1", "clk_p", "clk_n", "VSS", 420),
 
     # enable and data inverters
     pmos("P2", "de_n", "DE", "VDD", 420), nmos("N2", "de_n", "DE", "VSS", 420),
@@ -38,13 +40,13 @@ devices = [
     # master_n = NAND(master, RESET_B) drives the slave gate, open while CLK is high
     pmos("P11", "master_n", "RESET_B", "VDD", 420), pmos("P12", "master_n", "master", "VDD", 1120),
     nmos("N11", "master_n", "master", "master_s", 890), nmos("N12", "master_s", "RESET_B", "VSS", 890),
-    pmos("P13", "slave", "clk_n", "master_n", 1120), nmos("N13", "slave", "clk_p", "master_n", 740),
+    pmos("P13", "slave", "clk_n", "master_n", 1120), nmos("N13", "slave", "clk_p", "master_n", 890),
 
     # slave keeper while CLK is low, cut by RESET_B, and the reset pull-up
     pmos("P14", "slave_fp", "slave_n", "VDD", 420), pmos("P15", "slave", "clk_p", "slave_fp", 420),
     nmos("N14", "slave", "clk_n", "slave_f1", 420), nmos("N15", "slave_f1", "slave_n", "slave_f2", 420),
     nmos("N16", "slave_f2", "RESET_B", "VSS", 420),
-    pmos("P16", "slave", "RESET_B", "VDD", 640),
+    pmos("P16", "slave", "RESET_B", "VDD", 420),
 
     # outputs
     pmos("P17", "slave_n", "slave", "VDD", 420), nmos("N17", "slave_n", "slave", "VSS", 420),
@@ -57,8 +59,9 @@ devices = [
 # eleven spares (38 sites) is the first that closed. With the narrow mux it
 # closed for route_seeds 4 and 5 of 0 to 5, and seed 5 stalled the central
 # block's detailed router beside DE, whose Via1 landing sat 0.54 um from
-# CLK's. With the wide mux it closes for seeds 2 and 4 of 0 to 5; seed 2
-# leaves a Metal2 notch under M2.b, and seed 4 lands DE 1.03 um from CLK.
+# CLK's. With the wide mux it closed for seeds 2 and 4 of 0 to 5, and seed 2
+# left a Metal2 notch under M2.b. With the skewed clock buffers, the wider
+# N13 and the narrower P16 it closes for seed 1 alone of 0 to 5.
 spare = (None, None)
 columns = [
     spare, ("P3", "N3"), spare, ("P5", "N5"), ("P4", "N4"), ("P6", "N6"), ("P7", "N7"), spare, ("P2", "N2"), spare,
@@ -78,5 +81,5 @@ cell = Cell(
     function="Q <= D on the rising edge of CLK while DE = 1, Q kept while DE = 0; Q = 0 while RESET_B = 0; "
              "Q_N = !Q",
     notes={"nearest_kit_cell": "sg13g2_dfrbp_1 with sg13g2_mux2_1"},
-    route_seed=4,
+    route_seed=1,
 )

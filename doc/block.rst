@@ -6,7 +6,7 @@ The central block places and routes every central cell in a small design on the 
 Design
 ------
 
-The Verilog top, block/central/central.v, is written by ``python -m aptflopgen block verilog signoff/central.toml`` (``make views``). Each cell listed under ``[library]`` in signoff/central.toml gets a bank of 32 flops. Flop i of a bank takes D from a kit XOR of Q of flop i-1 and Q_N of flop i+7 (around the bank), and flop 0 also takes the bank's data input. Its asynchronous pin comes from a kit NAND of ``arst`` and the select numbered i mod 4 (sel0 to sel3), and a cell with a data enable takes it from the select numbered (i + 1) mod 4. Every Q and Q_N is therefore read, and Q of the last flop is the bank's output. A new central cell joins the block by being listed there, once the block generator knows its pin roles and its kit stand-in.
+The Verilog top, block/central/central.v, is written by ``python -m aptflopgen block verilog signoff/central.toml`` (``make views``). Each cell listed under ``[library]`` in signoff/central.toml gets a bank of 32 flops. Flop i of a bank takes D from a kit XOR of Q of flop i-1 and Q_N of flop i+7 (around the bank), and flop 0 also takes the bank's data input. Its asynchronous pin comes from a kit NAND of ``arst`` and the select numbered i mod 4 (sel0 to sel3), and a cell with a data enable takes its enable from the select numbered (i + 1) mod 4. Every Q and Q_N is therefore read, and Q of the last flop is the bank's output. A new central cell joins the block by being listed there, once the block generator knows its pin roles and its kit stand-in.
 
 +-------------------+-----------+----------------------------------------------+
 | Port              | Direction | Function                                     |
@@ -23,7 +23,7 @@ The Verilog top, block/central/central.v, is written by ``python -m aptflopgen b
 | CELL_dout         | output    | Q of the last flop of the bank of CELL       |
 +-------------------+-----------+----------------------------------------------+
 
-With ``KIT_FLOPS`` defined, the nearest kit flop stands in for each cell: sg13g2_dfrbp_1 for apt_dfsbp_1, its RESET_B on the net of SET_B, and for apt_edfrbp_1 sg13g2_dfrbp_1 behind a mux (``sel ? d : q`` in the Verilog, which synthesis maps) that keeps its own Q while the enable is low. ``make block-kit`` builds that variant into build/block-kit for the comparison below, and CI does not run it.
+With ``KIT_FLOPS`` defined, the nearest kit flop stands in for each cell: sg13g2_dfrbp_1 for apt_dfsbp_1, its RESET_B on the net of SET_B, and for apt_edfrbp_1 sg13g2_dfrbp_1 behind a mux (``sel ? d : q`` in the Verilog) that keeps its own Q while the enable is low; synthesis maps the mux with the XOR in front of it, mostly into sg13g2_a21oi_1 and sg13g2_nor2_1. ``make block-kit`` builds that variant into build/block-kit for the comparison below, and CI does not run it.
 
 Flow
 ----
@@ -75,7 +75,7 @@ Both blocks meet the 2.0 ns clock at the end of the flow, with a worst setup sla
 
 With apt_dfsbp_1 alone the utilisation was low, since the core cannot shrink below the 100 um that the power ring needs. The placer still packs the cells to its target density of 0.65 in part of the core. By the area goals of apt_edfrbp_1 (70.8 um2) and apt_srdfrtp_1 (84 um2), banks of 32 of all three cells with this much kit logic each would fill about 89 % of the core, so the bank size or the core will have to change when they join.
 
-With apt_edfrbp_1 listed beside apt_dfsbp_1, ``make block`` on 8 cores of this machine (an AMD EPYC host), in the commit that widened apt_edfrbp_1's mux, placed 168 cells in 5,334 um2 (55 % utilisation): the two banks of 32 flops, 62 sg13g2_xor2_1, 4 sg13g2_xnor2_1, 4 sg13g2_nand2_1, and 17 sg13g2_buf_1, one sg13g2_buf_4 and 16 sg13g2_buf_8 from buffering and the clock tree. The detailed router reached zero faults in its sixth iteration, with 1,229 vias, 5,196 um of wire (1,389 um on Metal2, 2,525 on Metal3, 1,254 on Metal4 and 27 on Metal5) and a Metal2 capacity of 3,552 in global routing; the flow's steps took 79 s and ``make block`` 108 s of wall time. The first layout of apt_edfrbp_1 (route_seed 5, with the narrow mux) did not route there: the detailed router stayed at 23 to 29 Metal2 spacing faults beside its DE pin through nine iterations and was stopped in the tenth (README section Cells).
+With apt_edfrbp_1 listed beside apt_dfsbp_1, ``make block`` on 8 cores of this machine (an AMD EPYC host), in the commit that skewed apt_edfrbp_1's clock buffers, placed 168 cells in 5,334 um2 (55 % utilisation): the two banks of 32 flops, 62 sg13g2_xor2_1, 4 sg13g2_xnor2_1, 4 sg13g2_nand2_1, and 17 sg13g2_buf_1, one sg13g2_buf_4 and 16 sg13g2_buf_8 from buffering and the clock tree. The detailed router reached zero faults in its fifth iteration, with 1,223 vias, 5,393 um of wire (1,712 um on Metal2, 2,346 on Metal3 and 1,335 on Metal4) and a Metal2 capacity of 3,535 in global routing; the flow's steps took 86 s and ``make block`` 119 s of wall time. ``make block-kit`` at b46dcbe, on 3 cores (``taskset``), built the kit variant with 239 cells in 5,452 um2 (56 %): 64 sg13g2_dfrbp_1, 31 sg13g2_a21oi_1, 31 sg13g2_nor2_1, one sg13g2_mux2_1, 35 sg13g2_xnor2_1, 31 sg13g2_xor2_1, 4 sg13g2_nand2_1 and 42 buffers. It needed 1,457 vias and 6,187 um of wire (3,370 um on Metal2), with a Metal2 capacity of 5,169, four detailed iterations and 60 s of flow steps. Our block is 2 % smaller in cell area and uses 16 % fewer vias and 13 % less wire, and the kit variant routes in less time and leaves Metal4 almost empty. The first layout of apt_edfrbp_1 (route_seed 5, with the narrow mux) did not route there: the detailed router stayed at 23 to 29 Metal2 spacing faults beside its DE pin through nine iterations and was stopped in the tenth (README section Cells).
 
 The via count that the log gives is the count in the routed database: tests/test_block.py counts the vias of every signal wire in build/block/6_final.odb with ``openroad -python`` and compares the two.
 

@@ -119,7 +119,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - A flop clean in DRC and LVS is shut in a block: other Metal2 over CLK, a pin's own Metal2 written as OBS, and a Via1 pad near the edge against a decap.
      - high
      - A reserved Via1 landing on each signal pin with other Metal2 kept off its slide of half a track each way, pin Metal2 in the PIN, pin Metal1 0.18 um from the edges.
-     - The build's access report (``aptflopgen.lef.access``) and its tests; signoff abutment beside sg13g2_fill_1, sg13g2_fill_2, sg13g2_decap_4 and sg13g2_decap_8 (``library.abuts``); the routed block stays open (``central:routed``). A second way a pin is shut: with route_seed 5, apt_edfrbp_1's DE and CLK had Via1 landings 0.54 um apart over the same Metal2 tracks, and the central block's detailed router stalled at 23 to 29 faults beside DE; the cell is built with a seed whose landings are 1.03 um apart, and a check of pins that compete for tracks is open (``release:shared_pin_tracks``).
+     - The build's access report (``aptflopgen.lef.access``) and its tests; signoff abutment beside sg13g2_fill_1, sg13g2_fill_2, sg13g2_decap_4 and sg13g2_decap_8 (``library.abuts``); the routed block stays open (``central:routed``). A second way a pin is shut: with route_seed 5, apt_edfrbp_1's DE and CLK had Via1 landings 0.54 um apart over the same Metal2 tracks, and the central block's detailed router stalled at 23 to 29 faults beside DE; the cell is built with a seed whose landings are 1.14 um apart, and a check of pins that compete for tracks is open (``release:shared_pin_tracks``).
    * - 22
      - The internal net q_n and the port Q_N are one net in CDL, so LVS fails on device counts.
      - medium
@@ -129,7 +129,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - The extracted apt_dfsbp_1 is slower than the extracted sg13g2_dfrbp_1 in CLK to Q at tt and ss, 9 % rising and 14 to 15 % falling at 20 fF and a 100 ps clock slew, so a block that swaps the kit flop for ours loses timing.
      - high
      - CLK to Q no slower than the nearest kit cell is a goal of each cell, measured by our characteriser on both extracted netlists and shown in the datasheet, and a goal not met stays in ``signoff/pending`` with its cause. Node by node at tt, the old cell lost 4 to 7 ps in the clock inverters, 10 to 13 ps in the slave stage (the set NAND in the path) and 5 to 10 ps in the first output inverter. The cell was redrawn in the same 28 sites: the slave node holds the complement of Q, so Q is one inverter after it, and SET_B acts through the input NAND, the master pull-up and the slave keeper's NAND, out of the path from CLK to Q. Two split gate columns bring the diffusion breaks from seven to three.
-     - The comparison table of ``doc/datasheets/apt_dfsbp_1.rst``; ``tests/test_datasheet.py`` checks it against a plain transient of both cells. At 0.0966 ns and 0.0234 pF, from ``python -m aptflopgen characterize``: tt rise 236.0 ps against 252.4 ps, fall 229.0 ps against 243.8 ps; ss rise 355.2 ps against 381.2 ps, fall 346.2 ps against 375.6 ps. CLK to Q_N is now the slower output (259.2 and 274.2 ps at tt, against 239.6 and 241.1 ps for the kit's Q_N), and the setup of a falling D is 40 ps longer at tt (208.0 against 168.0 ps at 18.6 ps slews). apt_edfrbp_1 misses the goal: 264.0 and 247.1 ps against 244.2 and 237.4 ps at tt, 404.2 and 374.4 ps against 368.0 and 364.0 ps at ss, at 20 fF and a 100 ps clock slew (``doc/datasheets/apt_edfrbp_1.rst``, ``release:apt_edfrbp_1_clock_to_q``).
+     - The comparison table of ``doc/datasheets/apt_dfsbp_1.rst``; ``tests/test_datasheet.py`` checks it against a plain transient of both cells. At 0.0966 ns and 0.0234 pF, from ``python -m aptflopgen characterize``: tt rise 236.0 ps against 252.4 ps, fall 229.0 ps against 243.8 ps; ss rise 355.2 ps against 381.2 ps, fall 346.2 ps against 375.6 ps. CLK to Q_N is now the slower output (259.2 and 274.2 ps at tt, against 239.6 and 241.1 ps for the kit's Q_N), and the setup of a falling D is 40 ps longer at tt (208.0 against 168.0 ps at 18.6 ps slews). apt_edfrbp_1 misses the goal: 253.4 and 238.3 ps against 244.2 and 237.4 ps at tt, 386.9 and 361.1 ps against 368.0 and 364.0 ps at ss, at 20 fF and a 100 ps clock slew (``doc/datasheets/apt_edfrbp_1.rst``, ``release:apt_edfrbp_1_clock_to_q``).
    * - 24
      - A 64-flop block of apt_dfsbp_1 routes clean but takes 10.1 min on 2 cores against 4.9 min with sg13g2_dfrbp_1, with more vias, less Metal2 capacity and more detailed-route iterations, so the 5-minute block budget fails with the first cell.
      - medium

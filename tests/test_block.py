@@ -104,7 +104,7 @@ def test_a_bank_of_cells_passes_and_one_fewer_fails():
 @pytest.mark.parametrize("counts", [{"first": 16, "second": 15}, {"first": 15, "second": 16}])
 def test_the_short_cell_is_named_whichever_it_is(counts):
     short = min(counts, key=counts.get)
-    with pytest.raises(BlockError, match=rf"{short} 15$"):
+    with pytest.raises(BlockError, match=rf"{short} 15 of 16$"):
         block.check_cells(counts, ["first", "second"], least=16)
 
 
@@ -117,6 +117,15 @@ def test_the_kit_variant_counts_the_stand_in():
     block.check_cells({"sg13g2_dfrbp_1": block.BANK}, ["apt_dfsbp_1"], kit=True)
     with pytest.raises(BlockError, match="sg13g2_dfrbp_1 0"):
         block.check_cells({"apt_dfsbp_1": block.BANK}, ["apt_dfsbp_1"], kit=True)
+
+
+def test_a_stand_in_of_two_cells_is_wanted_a_bank_for_each_and_reported_once():
+    cells = ["apt_dfsbp_1", "apt_edfrbp_1"]
+    block.check_cells({"sg13g2_dfrbp_1": 2 * block.BANK}, cells, kit=True)
+    with pytest.raises(BlockError, match=f"sg13g2_dfrbp_1 {2 * block.BANK - 1} of {2 * block.BANK}"):
+        block.check_cells({"sg13g2_dfrbp_1": 2 * block.BANK - 1}, cells, kit=True)
+    report = block.cells_report({"sg13g2_dfrbp_1": 2 * block.BANK, "sg13g2_mux2_1": 1}, cells, kit=True)
+    assert report.count("sg13g2_dfrbp_1") == 1 and f"| all | {2 * block.BANK + 1} |" in report
 
 
 # figures of the flow logs

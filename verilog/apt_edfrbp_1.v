@@ -29,17 +29,17 @@ module apt_edfrbp_1 (Q, Q_N, CLK, D, DE, RESET_B);
 
   // timing at input slews of 0.0966 ns and loads of 0.0234 pF
   specify
-    (posedge CLK => (Q +: D)) = (0.274, 0.256);
-    (negedge RESET_B => (Q : 1'b0)) = 0.220;
-    (posedge CLK => (Q_N -: D)) = (0.308, 0.345);
-    (negedge RESET_B => (Q_N : 1'b1)) = 0.274;
+    (posedge CLK => (Q +: D)) = (0.263, 0.247);
+    (negedge RESET_B => (Q : 1'b0)) = 0.280;
+    (posedge CLK => (Q_N -: D)) = (0.301, 0.337);
+    (negedge RESET_B => (Q_N : 1'b1)) = 0.332;
     // Where Liberty has rise and fall constraints, the check takes the greater for either edge of data.
-    $setuphold(posedge CLK, D, 0.208, -0.084, notifier);
-    $setuphold(posedge CLK, DE, 0.212, -0.097, notifier);
-    $recrem(posedge RESET_B, posedge CLK, 0.010, 0.056, notifier);
-    $width(posedge CLK, 0.238, 0, notifier);
-    $width(negedge CLK, 0.299, 0, notifier);
-    $width(negedge RESET_B, 0.244, 0, notifier);
+    $setuphold(posedge CLK, D, 0.234, -0.088, notifier);
+    $setuphold(posedge CLK, DE, 0.239, -0.101, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.021, 0.052, notifier);
+    $width(posedge CLK, 0.227, 0, notifier);
+    $width(negedge CLK, 0.366, 0, notifier);
+    $width(negedge RESET_B, 0.277, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

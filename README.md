@@ -156,9 +156,11 @@ In `make cells` its router closed with route_seed 6 in 173 routing rounds (6 pad
 
 apt_edfrbp_1 takes D while DE is high and keeps its state while DE is low, through an AOI mux in front of the master whose second input is the slave node, so the clock is never gated. The slave node holds !Q as in apt_dfsbp_1. Reset acts through a NAND of the master and RESET_B that drives the slave gate, so master_n is high whatever the master holds, and through a 0.64 um PMOS that pulls the slave high while an NMOS in the slave keeper cuts it. The NAND's NMOS are 0.89 um, the widest the row allows, because they pull the slave low on the way from CLK to a rising Q. The cell has 40 transistors. On the schematic netlist (no parasitics) a plain ngspice transient run here, whose deck is not committed (125 ps clock ramp, 20 fF on each output, tt, 5 ps largest step), gave CLK to Q of 219.5 ps rising and 211.5 ps falling, against 252.6 and 227.3 ps for the kit's sg13g2_dfrbp_1 schematic in the same deck, and RESET_B to Q of about 110 ps with CLK high and 120 ps with CLK low. These are pre-layout figures and stand in for nothing that signoff judges.
 
-Its description is cells/apt_edfrbp_1.py. It is 38 sites wide (18.24 um, 68.95 um2, against 70.76 um2 for sg13g2_dfrbp_1 with sg13g2_mux2_1), over the 34 sites aimed for. Its datasheet, doc/datasheets/apt_edfrbp_1.rst, compares it with that pair: the kit flop as characterised here, with the mux's delays from `python -m aptflopgen pair` on the extracted mux added in front of D and DE. After extraction the cell meets its setup goal and misses its CLK to Q goal, which stands in signoff/pending. At 20 fF and a 100 ps clock slew its CLK to Q is 264.0 ps rising and 247.1 ps falling at tt against 244.2 and 237.4 ps for sg13g2_dfrbp_1, and 404.2 and 374.4 ps at ss against 368.0 and 364.0 ps. The schematic bench above (with a 125 ps ramp) gave 219.5 and 211.5 ps, so most of the gap is the wiring of the 38-site layout. The setup of D is 210.0 ps at tt against 269.9 ps for the pair (the kit flop's setup plus the mux's delay from A1), and that of DE 210.0 ps against 303.4 ps; at ss they are 336.0 and 361.2 ps against 433.7 and 491.3 ps. The hold of D is -84.0 ps at tt against the pair's -92.0 ps. Its leakage is 15 % above the kit flop's alone (584.0 against 507.8 pW, mean of the states, tt), and the energy of a clock cycle 24 to 25 % above it at tt; the pair's figures leave the mux's own energy and leakage out. These figures are those of the committed lib/aptflop_tt.lib and lib/aptflop_ss.lib, which `make libs` wrote with this description.
+Its description is cells/apt_edfrbp_1.py. It is 38 sites wide (18.24 um, 68.95 um2, against 70.76 um2 for sg13g2_dfrbp_1 with sg13g2_mux2_1), over the 34 sites aimed for. Its datasheet, doc/datasheets/apt_edfrbp_1.rst, compares it with that pair: the kit flop as characterised here, with the mux's delays from `python -m aptflopgen pair` on the extracted mux added in front of D and DE. After extraction the cell meets its setup goal and misses its CLK to Q goal, which stands in signoff/pending. At 20 fF and a 100 ps clock slew its CLK to Q is 253.4 ps rising and 238.3 ps falling at tt against 244.2 and 237.4 ps for sg13g2_dfrbp_1, and 386.9 and 361.1 ps at ss against 368.0 and 364.0 ps, so only the fall at ss meets the goal. The schematic bench above (with a 125 ps ramp) gave 219.5 and 211.5 ps, so most of the gap is the wiring of the 38-site layout. The setup of D is 233.8 ps at tt against 269.9 ps for the pair (the kit flop's setup plus the mux's delay from A1), and that of DE 236.0 ps against 303.4 ps; at ss they are 379.7 and 383.7 ps against 433.7 and 491.3 ps. The hold of D is -85.3 ps at tt against the pair's -92.0 ps. RESET_B to Q is 280.3 ps at 0.0966 ns and 0.0234 pF, tt, against 325.0 ps for sg13g2_dfrbp_1. Its leakage is 12 % above the kit flop's alone (566.6 against 507.8 pW, mean of the states, tt), and the energy of a clock cycle 23 to 25 % above it at tt; the pair's figures leave the mux's own energy and leakage out. These figures are those of the committed lib/aptflop_tt.lib and lib/aptflop_ss.lib, which `make libs` wrote with this description.
 
-The mux's D and DE branches are wide (P4 1.12 um, N4 0.89 um, P5 and P7 0.84 um, N5 and N7 0.64 um), and P6 and N6, whose gates are on the slave, are 0.42 um. With all eight at 0.42 um the cell (then built with route_seed 4) had a setup of D of 324.3 ps and of DE 328.0 ps at tt, over the pair's, and CLK to Q of 256.5 and 239.6 ps; before that, with route_seed 5, 370.0 ps and 272.3 and 253.6 ps. A width study on the netlists, whose script and decks are not committed and whose figures stand in for nothing that signoff judges, found the slow setup in the mux: the two-high stack of 0.42 um PMOS P4 and P5 pulls d_in up, and d_in carries 3.2 fF of wiring in the layout. It searched the setup as the characteriser defines it (Q pushed out by at most 10 %) at tt with 18.6 ps slews. Its best case, with P4, P5 and P7 at 1.12 um and N4, N5 and N7 at 0.89 um, cannot be drawn: the split columns that P5 and N5, and P7 and N7, share leave room for their gate pads with 0.84 um over 0.64 um, 1.12 over 0.42 or 0.64 over 0.89, and not with 1.12 over 0.64 or 0.84 over 0.89 (tried by placing each pair of widths). The widths drawn gave 192.5 and 170.0 ps for D in the study's schematic bench and 197.5 and 177.5 ps on the extracted netlist of the narrow layout with the widths put in and its wiring kept, with CLK to Q within 1 ps of before in both. Widening the master gate P8 and N8 or narrowing the NAND made the setup or CLK to Q worse there. The wider layout routes its wires otherwise, and its CLK to Q came out 7.5 ps slower at tt than the narrow layout's.
+The mux's D and DE branches are wide (P4 1.12 um, N4 0.89 um, P5 and P7 0.84 um, N5 and N7 0.64 um), and P6 and N6, whose gates are on the slave, are 0.42 um. With all eight at 0.42 um the cell (then built with route_seed 4) had a setup of D of 324.3 ps and of DE 328.0 ps at tt, over the pair's, and CLK to Q of 256.5 and 239.6 ps; before that, with route_seed 5, 370.0 ps and 272.3 and 253.6 ps. A width study on the netlists, whose script and decks are not committed and whose figures stand in for nothing that signoff judges, found the slow setup in the mux: the two-high stack of 0.42 um PMOS P4 and P5 pulls d_in up, and d_in carries 3.2 fF of wiring in the layout. It searched the setup as the characteriser defines it (Q pushed out by at most 10 %) at tt with 18.6 ps slews. Its best case, with P4, P5 and P7 at 1.12 um and N4, N5 and N7 at 0.89 um, cannot be drawn: the split columns that P5 and N5, and P7 and N7, share leave room for their gate pads with 0.84 um over 0.64 um, 1.12 over 0.42 or 0.64 over 0.89, and not with 1.12 over 0.64 or 0.84 over 0.89 (tried by placing each pair of widths). The widths drawn gave 192.5 and 170.0 ps for D in the study's schematic bench and 197.5 and 177.5 ps on the extracted netlist of the narrow layout with the widths put in and its wiring kept, with CLK to Q within 1 ps of before in both. Widening the master gate P8 and N8 or narrowing the NAND made the setup or CLK to Q worse there. The wider layout (route_seed 4) routed its wires otherwise, and its CLK to Q came out at 264.0 and 247.1 ps at tt, 7.5 ps slower than the narrow layout's, with a setup of D of 210.0 ps.
+
+A second study, on the extracted netlist of that layout with the same bench and its script also not committed, found where CLK to Q is lost: taking the extracted wiring off clk_n and clk_p (3.75 and 3.26 fF) gained 36 ps of the rising edge, and off the slave (4.88 fF) 35 ps; the NAND and the slave gate's P13 are at the row's limit already. Skewing the clock buffers for the rising CLK (N0 0.89 um, P0 0.84 um, N1 0.42 um, since P0 and N1 act only on the falling CLK), with N13 at 0.89 um and the reset pull-up P16 at 0.42 um, gave 249.6 and 235.5 ps there against 265.0 and 247.9 ps; four devices at 0.30 um, which the generator has never drawn, would have won 5 ps more. The cell is drawn with that skew. Its own routing (route_seed 1) gave 253.4 and 238.3 ps, short of the study's figure by 4 ps, and made RESET_B to Q slower (280.3 ps against 220.1 ps for the wide mux's layout). CLK to Q_N is slower still, since slave_n comes from a 0.42 um inverter.
 
 The characteriser had set D up 0.3 ns before a clock edge in its delay, quiet and search transients, which is shorter than this cell's setup at ss: its first delay transient at ss stopped because a clock edge missed D. D and the enable now settle for the time an unloaded output takes (0.6 ns at tt, 1.02 ns at ss) before the next edge. Compared entry by entry with the libraries committed before, apt_dfsbp_1's delays and slews moved by less than 1 % or 0.5 ps at both corners, and at tt only two entries moved by more (a hold entry of 49.3 ps by 1.6 ps). At ss 133 entries moved by more, the most the energies: the rise of CLK with the outputs steady fell from 9.01 to 7.43 fJ and the rise of D from 7.06 to 4.89 fJ, since at ss D and its inverters had not settled 0.3 ns after an edge and part of their energy was booked to the next edge. The kit flop's ss figures moved the same way (its energy of a clock cycle in which Q holds from 18.89 to 18.08 fJ). The transients are longer: apt_dfsbp_1 took 259.0 CPU s at tt against 205.6 s before, in `make libs` on 8 cores of this machine with other work running.
 
@@ -172,10 +174,13 @@ The router closed the first three column orders for none of the seeds tried:
 | 40 transistors, AOI mux, eleven spares | 38 | 0 to 3 | 0 and 2, in 113 and 226 routing rounds (110 and 222 s of one core) | seeds 1 and 3: 30 and 94 places after the last pass; master_n, clk_n |
 | the same, after the poly strap fix below | 38 | 0 to 5 | 4 and 5, in 142 and 57 routing rounds (138 and 61 s of one core) | seeds 0 to 3: clk_n, d_in, master_n |
 | the same with the wide mux (P4 1.12, N4 0.89, P5 and P7 0.84, N5 and N7 0.64 um) | 38 | 0 to 5 | 2 and 4, in 134 and 85 routing rounds (126 and 93 s of one core) | seeds 0, 1, 3 and 5: master_n, clk_p, d_in, slave_n |
+| the same with the skewed clock buffers (N0 0.89, P0 0.84, N1 0.42, N13 0.89, P16 0.42 um) | 38 | 0 to 5 | 1, in 205 routing rounds (182 s of one core) | seeds 0 and 2 to 5: clk_n, master, d_in, clk_p |
 
 Each failing build ran all 8 pad rounds of 30 routing rounds in 215 to 317 s of one core. The figures come from routing each description with `layout.build` at the seed given, one process a seed. At 38 sites the cell is 68.95 um2, under the 70.76 um2 of sg13g2_dfrbp_1 with sg13g2_mux2_1 but above the 34 sites (61.7 um2) aimed for. The layout of seed 0 passed signoff's lvs and lef checks through a configuration written for the trial alone (`signoff run build/trial.toml --only drc,lvs,abutment,lef`, not committed), and failed its drc check on two shapes. One was a GatPoly neck under Gat.a at (8.61, 1.105), where a poly pad one column to the left of a split gate's line was joined by a strap that stopped at the line's near edge, so pad and line met only over the 0.09 um by which the line end reached into the pad. The strap now spans the whole line on either side (tests/test_devices.py has the case), which leaves apt_dfsbp_1's GDS byte for byte as it was and changes the candidate's routing. The other was a Metal1 neck under M1.a (0.16 um) at (7.03, 1.157), where a poly contact's pad, a horizontal wire and a vertical wire met over the spare slot between N1 and N10; its cause was not found. The layout of seed 5 after the fix passed drc, lvs, abutment and lef in the same trial configuration. Listed in the central block, though, that layout stalled the block's detailed router: after 9 iterations it still had 23 to 29 faults, nearly all Metal2 spacing beside apt_edfrbp_1's DE pin against the cell's own Metal2, on the buffered select nets that drive DE, and the run was stopped in its tenth iteration after 18 minutes of detailed routing (8 threads). DE's Via1 landing there sat 0.54 um from CLK's, and both pins' access spans cover the same Metal2 tracks (4.495 to 5.715 um). Seed 4 of the same description landed DE 0.85 um from CLK, and the block routed with it. The build's pin access check measures each pin alone and does not see two pins that compete for the same tracks; that check is not written yet and stands in signoff/pending.
 
-With the wide mux the router closed seeds 2 and 4 of 0 to 5, in 134 and 85 routing rounds (126 and 93 s of one core); seeds 0, 1, 3 and 5 ran all 8 pad rounds in 243 to 289 s and still clashed on master_n, clk_p, d_in and slave_n. The layout of seed 2 failed signoff's drc and abutment checks on one Metal2 notch under M2.b (0.21 um) at (16.197, 2.082), where the corners of two nets' Metal2 jogs came within 0.11 um diagonally; its cause in the router is not found yet and stands in signoff/pending. The layout of seed 4 passed drc, lvs, abutment, lef, original and pex, and lands DE 1.03 um from CLK; the cell is built with it. In `make cells` its router closes in 85 routing rounds (3 pad rounds) and about 100 s of one core, with no diffusion break, and leaves 4 of the 44 vertical Metal2 tracks over the cell clear (13.52 um2 of Metal2, 10.74 um2 horizontal and 2.78 um2 vertical). The access spans are 1.73 um for CLK (3.985 to 5.715 um), 1.22 um for DE (0.67 to 1.89 um), 1.38 um for D, 1.22 um for RESET_B, 1.76 um for Q and 1.475 um for Q_N.
+With the wide mux the router closed seeds 2 and 4 of 0 to 5, in 134 and 85 routing rounds (126 and 93 s of one core); seeds 0, 1, 3 and 5 ran all 8 pad rounds in 243 to 289 s and still clashed on master_n, clk_p, d_in and slave_n. The layout of seed 2 (as described at b46dcbe) failed signoff's drc and abutment checks on one Metal2 notch under M2.b (0.21 um) at (16.197, 2.082), where the corners of two nets' Metal2 jogs came within 0.11 um diagonally; its cause in the router is not found yet and stands in signoff/pending. The layout of seed 4 passed drc, lvs, abutment, lef, original and pex, landed DE 1.03 um from CLK, and routed in the central block.
+
+With the skewed clock buffers the router closed seed 1 alone of 0 to 5; seeds 0 and 2 to 5 ran all 8 pad rounds and still clashed on clk_n, master, d_in and clk_p. The layout of seed 1 passed drc, lvs, abutment, lef, original and pex in a trial, and the cell is built with it. In `make cells` its router closes in 205 routing rounds (7 pad rounds) and about 180 s of one core, with no diffusion break, and leaves 2 of the 44 vertical Metal2 tracks over the cell clear (14.32 um2 of Metal2, 10.58 um2 horizontal and 3.74 um2 vertical). The access spans are 1.73 um for CLK and DE (both from 3.985 to 5.715 um, with their Via1 landings 1.14 um apart), 1.125 um for D, 1.475 um for RESET_B, 1.76 um for Q and 2.495 um for Q_N.
 
 ## Listed misses
 
