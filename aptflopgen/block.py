@@ -156,7 +156,7 @@ def check_cells(counts, cells, kit=False, least=BANK):
     short = [f"{master} {counts.get(master, 0)} of {least * times}" for master, times in needed.items()
              if counts.get(master, 0) < least * times]
     if short:
-        raise BlockError(f"fewer than {least} instances a listed cell: " + ", ".join(short))
+        raise BlockError(f"fewer than {least} instances for each listed cell: " + ", ".join(short))
 
 
 def cells_report(counts, cells, kit=False):

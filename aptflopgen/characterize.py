@@ -135,7 +135,8 @@ class Timeline:
 
     def move(self, pin, level, slew=QUICK, switches=False):
         """An edge at the cursor, then the cursor past its settling time. D and the enable are given the
-        settling time of an unloaded output, longer than any setup, since a clock edge may follow."""
+        settling time of an unloaded output (0.6 ns at tt), longer than the setups of the cells characterised so far,
+        since a clock edge may follow."""
         if self.level(pin) == level:
             return None
         middle = self.now + ramp(slew) / 2

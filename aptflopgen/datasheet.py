@@ -807,7 +807,7 @@ def page(inputs):
     lines += grid(["Event (fJ)"] + corners, rows) + [""]
 
     # comparison
-    lines += comparison_lines(cell, kit, libraries, kit_libraries, figures, kit_roles, pairs)
+    lines += comparison_lines(cell, kit, role, libraries, kit_libraries, figures, kit_roles, pairs)
 
     # sources
     lines += heading("Sources", "-")
@@ -823,9 +823,8 @@ def page(inputs):
     return "\n".join(lines), picture
 
 
-def comparison_lines(cell, kit, libraries, kit_libraries, figures, kit_roles, pairs=None):
+def comparison_lines(cell, kit, role, libraries, kit_libraries, figures, kit_roles, pairs=None):
     corners = list(libraries)
-    role = roles(libraries[corners[0]])
     flop_name = kit
     if role.enable:
         kit_figures = {corner: pair_figures(kit_libraries[corner], kit_roles[corner], pairs[corner]) for corner in corners}
@@ -839,8 +838,9 @@ def comparison_lines(cell, kit, libraries, kit_libraries, figures, kit_roles, pa
               "section Power. Area is the Liberty's.", ""]
     if role.enable:
         data, first = role.data[0], pairs[corners[0]]
-        lines += [f"The pair is {flop_name} with {PAIR_MUX} in front of its D: {data} drives {PAIR_INPUTS['data']}, {role.enable} drives "
-                  f"{PAIR_INPUTS['enable']} and the flop's Q drives the other input. Its area adds the mux's. Its "
+        lines += [f"The pair is {flop_name} with {PAIR_MUX} in front of its D: {data} drives {PAIR_INPUTS['data']}, "
+                  f"{role.enable} drives {PAIR_INPUTS['enable']} and the flop's Q drives the other input. Its area adds "
+                  "the mux's. Its "
                   f"setup of a pin is, for each edge of the pin, the worst over the mux's side states of the flop's "
                   f"setup of the edge that reaches D plus the mux's delay to X, and its hold the flop's hold less that "
                   f"delay. The mux's delays are those of ``python -m aptflopgen pair`` on the extracted mux, at an "

@@ -122,14 +122,6 @@ def measure(netlist, corner, load, folder):
     return found
 
 
-def extremes(delays, pin, output_edge):
-    """(least, greatest) delay in ns of pin to X ending in output_edge, over side states and input edges."""
-    chosen = [entry["delay"] for entry in delays if entry["pin"] == pin and entry["output_edge"] == output_edge]
-    if not chosen:
-        raise PairError(f"no delay from {pin} to a {output_edge} of {OUTPUT}")
-    return min(chosen), max(chosen)
-
-
 def main(arguments):
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.add_argument("--corner", required=True, choices=sorted(CORNERS))

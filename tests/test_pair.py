@@ -71,15 +71,6 @@ def test_flop_load_from_a_bad_library_fails(name):
         pair.flop_load(CASES / name)
 
 
-@pytest.mark.parametrize("first, second", [(0.08, 0.11), (0.11, 0.08)])
-def test_extremes_in_either_order(first, second):
-    delays = [{"pin": "S", "output_edge": "rise", "delay": first}, {"pin": "S", "output_edge": "rise", "delay": second},
-              {"pin": "S", "output_edge": "fall", "delay": 0.5}, {"pin": "A0", "output_edge": "rise", "delay": 0.01}]
-    assert pair.extremes(delays, "S", "rise") == (0.08, 0.11)
-    with pytest.raises(PairError, match="A1"):
-        pair.extremes(delays, "A1", "rise")
-
-
 # the measurement beside the kit's own Liberty
 
 def kit_delay(corner, pin, when, table, slew, load):
