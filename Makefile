@@ -3,7 +3,7 @@ PYTHON := $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.py))))
 CORNERS := tt ss
 
-.PHONY: all cells extracted libs verilog datasheets views kitref benchmark block block-kit test clean
+.PHONY: all cells extracted libs verilog datasheets views kitref kit-extracted benchmark block block-kit test clean
 
 all: cells libs block
 	signoff run signoff/central.toml
@@ -23,11 +23,11 @@ libs: extracted
 verilog:
 	$(PYTHON) -m aptflopgen verilog $(CELLS) --lib lib/aptflop_tt.lib --out verilog
 
-datasheets: kitref
+datasheets:
 	for cell in $(CELLS); do \
 		$(PYTHON) -m aptflopgen datasheet $$cell --lib tt=lib/aptflop_tt.lib --lib ss=lib/aptflop_ss.lib \
-			--kit $(KITREF) --kit-lib tt=build/lib/kitref_tt.lib --kit-lib ss=build/lib/kitref_ss.lib \
-			--kit-pair tt=build/lib/kitpair_tt.json --kit-pair ss=build/lib/kitpair_ss.json \
+			--kit $(KITFLOP) --kit-lib tt=lib/kitref_tt.lib --kit-lib ss=lib/kitref_ss.lib \
+			--kit-pair tt=lib/kitpair_tt.json --kit-pair ss=lib/kitpair_ss.json \
 			--out doc/datasheets || exit 1; \
 	done
 
@@ -40,24 +40,29 @@ views: cells libs
 	$(MAKE) verilog datasheets
 	$(PYTHON) -m aptflopgen block verilog signoff/central.toml --out block/central/central.v
 
-# the kit's flop, characterised, for signoff/kitref.toml, and the delays of the kit's mux in
-# front of it, which an enable flop's datasheet compares with
-KITREF := sg13g2_dfrbp_1
+# The kit's flops, characterised, and the delays of the kit's mux in front of sg13g2_dfrbp_1, which an
+# enable flop's datasheet compares with. The files are committed: run this after a change to the
+# characteriser or its index grid. signoff/kitref.toml judges them in every CI run.
+KITREF := sg13g2_dfrbp_1 sg13g2_dfrbpq_1
+KITFLOP := sg13g2_dfrbp_1
 KITMUX := sg13g2_mux2_1
 
-kitref: build/extracted/$(KITREF).spice build/extracted/$(KITMUX).spice
+kitref: kit-extracted
 	for corner in $(CORNERS); do \
-		$(PYTHON) -m aptflopgen characterize $(KITREF) --corner $$corner --lib build/lib/kitref_$$corner.lib || exit 1; \
-		$(PYTHON) -m aptflopgen pair --corner $$corner --flop-lib build/lib/kitref_$$corner.lib \
-			--out build/lib/kitpair_$$corner.json || exit 1; \
+		$(PYTHON) -m aptflopgen characterize $(KITREF) --corner $$corner --lib lib/kitref_$$corner.lib \
+			--written-by "make kitref" || exit 1; \
+		$(PYTHON) -m aptflopgen pair --corner $$corner --flop-lib lib/kitref_$$corner.lib \
+			--out lib/kitpair_$$corner.json || exit 1; \
 	done
+
+kit-extracted: $(foreach cell,$(KITREF) $(KITMUX),build/extracted/$(cell).spice)
 
 build/extracted/%.spice:
 	signoff extract signoff/kitref.toml $*
 
 # characterisation cost on two cores, not part of the tests
-benchmark: build/extracted/$(KITREF).spice
-	taskset -c 0,1 $(PYTHON) -m aptflopgen benchmark $(KITREF)
+benchmark: build/extracted/$(KITFLOP).spice
+	taskset -c 0,1 $(PYTHON) -m aptflopgen benchmark $(KITFLOP)
 
 # the central block, and the same block with kit flops in place of ours
 CENTRAL = $(shell $(PYTHON) -m aptflopgen block list signoff/central.toml)

@@ -88,6 +88,7 @@ class Flop:
 
 FLOPS = {
     "sg13g2_dfrbp_1": Flop(force="RESET_B", forced=0),
+    "sg13g2_dfrbpq_1": Flop(force="RESET_B", forced=0, q_n=None),
     "apt_dfsbp_1": Flop(force="SET_B", forced=1),
     "apt_edfrbp_1": Flop(force="RESET_B", forced=0, enable="DE"),
 }
@@ -749,63 +750,129 @@ def pulse_groups(flop):
     return groups
 
 
-# Quiet edges: pin capacitance and the energy of inputs that switch no output
+# Quiet edges: pin capacitance, and the energy of each input edge from every state it can start in.
+# An input's energy is booked by state, as the kit books its flops: a Liberty `when` names the levels
+# of the other inputs and of Q before the edge. An edge that moves Q is booked 0 on the input pin,
+# because the output arcs carry the whole event.
+
+def walk_states(flop):
+    """Every steady state, as the levels of flop.inputs and then Q; Q is the forced level while forced."""
+    states = []
+    for number in range(2 ** len(flop.inputs)):
+        levels = tuple((number >> (len(flop.inputs) - 1 - at)) & 1 for at in range(len(flop.inputs)))
+        for q in (0, 1):
+            if flop.force and levels[flop.inputs.index(flop.force)] == 0 and q != flop.forced:
+                continue
+            states.append(levels + (q,))
+    return states
+
+
+def toggled(flop, state, pin):
+    """(the state after pin's edge, whether Q moved)."""
+    levels = dict(zip(flop.inputs, state[:-1]))
+    q = state[-1]
+    levels[pin] = 1 - levels[pin]
+    after = q
+    if flop.force and levels[flop.force] == 0:
+        after = flop.forced
+    elif pin == flop.clock and levels[pin] == 1:
+        enabled = levels[flop.enable] if flop.enable else 1
+        after = levels[flop.data] if enabled else q
+    return tuple(levels[name] for name in flop.inputs) + (after,), after != q
+
+
+def others(flop, state, pin):
+    """The levels a `when` of pin's energy names: the other inputs, and Q unless a forcing pin holds it."""
+    levels = dict(zip(flop.inputs, state[:-1]))
+    names = [(name, levels[name]) for name in flop.inputs if name != pin]
+    if not (flop.force and pin != flop.force and levels[flop.force] == 0):
+        names.append((flop.q, state[-1]))
+    return tuple(names)
+
+
+def state_walk(flop, start):
+    """Edges [(state, pin)] from start that take every input's edge from every steady state at least once,
+    the shortest way round each time no edge is left from where the walk stands."""
+    states = walk_states(flop)
+    if start not in states:
+        raise CharacterisationError(f"the walk starts in {start}, which is no steady state")
+    left = {(state, pin) for state in states for pin in flop.inputs}
+    walk, here = [], start
+    while left:
+        pins = [pin for pin in flop.inputs if (here, pin) in left]
+        if pins:
+            path = [pins[0]]
+        else:
+            path = nearest(flop, here, {state for state, _ in left})
+        for pin in path:
+            walk.append((here, pin))
+            left.discard((here, pin))
+            here, _ = toggled(flop, here, pin)
+    return walk
+
+
+def nearest(flop, here, wanted):
+    """The fewest edges from here to a state in wanted."""
+    seen, frontier = {here: []}, [here]
+    while frontier:
+        following = []
+        for state in frontier:
+            for pin in flop.inputs:
+                after, _ = toggled(flop, state, pin)
+                if after not in seen:
+                    seen[after] = seen[state] + [pin]
+                    if after in wanted:
+                        return seen[after]
+                    following.append(after)
+        frontier = following
+    raise CharacterisationError(f"no edge leads from {here} to a state with an edge left")
+
 
 def quiet_timeline(flop, corner):
+    """The walk as one transient: [(pin, level, state before, Q moved, middle, end of its window)]."""
     line = Timeline(flop, corner, LOADS[0])
-    clock, data, force, forced, enable = flop.clock, flop.data, flop.force, flop.forced, flop.enable
-    marks = []
-
-    def quiet(pin, level):
-        middle = line.move(pin, level)
-        marks.append((pin, level, middle))
-
-    value = forced if force else 0
-    line.move(data, value)
-    if force:
-        line.move(force, 1)
+    start = tuple(line.level(pin) for pin in flop.inputs)
+    if flop.force:
+        state = start + (flop.forced,)
     else:
-        line.clock_in(value)
-        line.move(clock, 0)
-    quiet(clock, 1)
-    quiet(clock, 0)
-    quiet(data, 1 - value)
-    quiet(data, value)
-    if enable:
-        quiet(enable, 0)
-        quiet(enable, 1)
-    quiet(clock, 1)
-    quiet(data, 1 - value)
-    quiet(data, value)
-    if enable:
-        quiet(enable, 0)
-        quiet(enable, 1)
-    quiet(clock, 0)
-    if force:
-        # Q already holds the forced level
-        quiet(force, 0)
-        quiet(force, 1)
-        line.move(clock, 1)
-        quiet(force, 0)
-        quiet(force, 1)
+        line.clock_in(0)
+        state = tuple(line.level(pin) for pin in flop.inputs) + (0,)
+    rest = max(GAP, settle(corner, 0.0))
+    marks = []
+    for before, pin in state_walk(flop, state):
+        after, moved = toggled(flop, before, pin)
+        level = after[flop.inputs.index(pin)]
+        middle = line.move(pin, level, switches=moved)
+        if not moved:
+            line.now = max(line.now, middle + ramp(QUICK) / 2 + rest)
+        line.expect(line.now - 0.01, line.output_levels(after[-1]))
+        marks.append((pin, level, before, moved, middle, line.now - 0.02))
     line.now += GAP
     return line, marks
 
 
 def quiet_figures(job):
+    """({(pin, level): [input charge over swing]}, {(pin, others, level): [energy]}) of every edge that
+    leaves Q; an edge that moves Q has an empty list."""
     corner, flop = job.corner, job.flop
     line, marks = quiet_timeline(flop, corner)
     found = job.transient("quiet", "edges", line, loads_of(flop, LOADS[0]))
-    for pin in flop.outputs:
-        low, high = found.span(pin, 0.1, found.time[-1])
-        if high - low >= SETTLED * corner.vdd:
-            raise CharacterisationError(f"{pin} moved by {high - low:.3f} V during the edges that switch no output")
+    check_levels(found, line, corner.vdd, "quiet edges")
 
     charges, energies = {}, {}
-    for pin, level, middle in marks:
-        begin, end = middle - ramp(QUICK) / 2 - 0.02, middle + ramp(QUICK) / 2 + GAP - 0.02
+    for pin, level, before, moved, middle, end in marks:
+        key = (pin, others(flop, before, pin), level)
+        energies.setdefault(key, [])
+        if moved:
+            continue
+        begin = middle - ramp(QUICK) / 2 - 0.02
+        for output in flop.outputs:
+            low, high = found.span(output, begin, end)
+            if high - low >= SETTLED * corner.vdd:
+                raise CharacterisationError(f"{output} moved by {high - low:.3f} V after the {pin} edge "
+                                            f"at {middle:.3f} ns, which leaves it")
         charges.setdefault((pin, level), []).append(abs(found.charge(f"v{pin.lower()}", begin, end)) / corner.vdd)
-        energies.setdefault((pin, level), []).append(supply_energy(found, corner, begin, end))
+        energies[key].append(supply_energy(found, corner, begin, end))
     return charges, energies
 
 
@@ -1034,6 +1101,25 @@ def mean(values):
     return float(sum(values) / len(values))
 
 
+def input_power(flop, pin, energies):
+    """One internal_power entry of pin for each level of the others, in the order the walk met them.
+    A side the walk never took (a state the forcing pin rules out) or that moves Q is 0."""
+    groups = []
+    for (name, levels, _) in energies:
+        if name == pin and levels not in groups:
+            groups.append(levels)
+    if not groups:
+        raise CharacterisationError(f"no quiet edge of {pin}")
+    entries = []
+    for levels in groups:
+        entry = {"pin": pin, "when": "&".join(("" if level else "!") + name for name, level in levels)}
+        for level, kind in ((1, "rise_power"), (0, "fall_power")):
+            values = energies.get((pin, levels, level))
+            entry[kind] = mean(values) if values else 0.0
+        entries.append(entry)
+    return entries
+
+
 def result(job, figures, chosen, tables, widths, charges, energies, leakage):
     corner, flop = job.corner, job.flop
     rows, columns, count = len(SLEWS), len(LOADS), len(CONSTRAINT_SLEWS)
@@ -1117,7 +1203,7 @@ def result(job, figures, chosen, tables, widths, charges, energies, leakage):
             pins[pin] = {"direction": "input", "capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall}
             if pin == clock:
                 pins[pin]["clock"] = True
-            power.append({"pin": pin, "rise_power": mean(energies[pin, 1]), "fall_power": mean(energies[pin, 0])})
+            power += input_power(flop, pin, energies)
         elif pin in flop.outputs:
             pins[pin] = {"direction": "output", "function": "IQ" if pin == q else "IQN",
                          "max_capacitance": LOADS[-1], "min_capacitance": LOADS[0]}
@@ -1209,6 +1295,7 @@ def main(arguments):
     parser.add_argument("--out", type=Path, default=Path("build/characterize"))
     parser.add_argument("--lib", type=Path, help="Liberty file to write")
     parser.add_argument("--library", help="library name (default: the file's stem)")
+    parser.add_argument("--written-by", help="the command that writes the library, for its first line")
     parser.add_argument("--jobs", type=int, default=workers())
     options = parser.parse_args(arguments)
 
@@ -1231,7 +1318,7 @@ def main(arguments):
     if options.lib:
         name = options.library or options.lib.stem
         try:
-            text = liberty.library(results, name, CORNERS[options.corner])
+            text = liberty.library(results, name, CORNERS[options.corner], options.written_by)
         except liberty.LibertyError as error:
             print(f"aptflopgen: {error}", file=sys.stderr)
             return 1

@@ -222,14 +222,29 @@ class Library:
                               if timing.get_groups(kind)]
         return found
 
-    def energy(self, pin, related, kind, x=None, y=None):
-        """Internal energy in pJ of one pin's group, from related or, with related None, of the pin alone."""
+    def energy(self, pin, related, kind, x=None, y=None, state=None):
+        """Internal energy in pJ that a power tool books for one edge of pin, from related or, with related None,
+        of the pin alone: the sum over its groups of those with no `when` and those whose `when` holds in state,
+        a dictionary of pin levels."""
         found = [group for group in self.pin(pin).get_groups("internal_power")
                  if (group.get("related_pin") is None and related is None) or plain(group.get("related_pin")) == related]
         entry = f"internal power of {pin}" + (f" from {related}" if related else "")
-        if len(found) != 1:
-            self.fail(f"{len(found)} groups of {entry}, and one is needed")
-        return self.lookup(self.table(found[0], kind, entry), f"{entry} {kind}", x, y)
+        if not found:
+            self.fail(f"no group of {entry}")
+        total = 0.0
+        for group in found:
+            when = group.get("when")
+            if when is not None:
+                if state is None:
+                    self.fail(f"{entry} has a when, and no state was given")
+                try:
+                    if not evaluate(plain(when), state):
+                        continue
+                except DatasheetError as error:
+                    self.fail(f"{entry} when {plain(when)}: {error}")
+            named = entry + (f" when {plain(when)}" if when is not None else "")
+            total += self.lookup(self.table(group, kind, named), f"{named} {kind}", x, y)
+        return total
 
     def capacitance(self, pin):
         value = self.number(self.pin(pin), "capacitance", f"pin {pin}")
@@ -434,12 +449,12 @@ def check_order(check):
     return kind_at, pin, related, kind != "rise_constraint"
 
 
-def output_events(library, role, related, kind_of_q):
+def output_events(library, role, related, kind_of_q, slew=COMPARED_SLEW, load=COMPARED_LOAD):
     """Energy in pJ of one event on both outputs from related, by the edge of Q, at the compared point."""
     total = 0.0
     for pin in role.outputs:
         rises = (kind_of_q == "rise") == (pin == role.q)
-        total += library.energy(pin, related, "rise_power" if rises else "fall_power", COMPARED_SLEW, COMPARED_LOAD)
+        total += library.energy(pin, related, "rise_power" if rises else "fall_power", slew, load)
     return total
 
 
@@ -449,14 +464,76 @@ def data_pin(library, role):
     return role.data[0]
 
 
-def cycle_energies(library, role):
-    """(energy of a clock cycle in which Q holds, of one in which Q changes), in pJ."""
+def steady(role, q, **levels):
+    """Levels of every pin with the forcing pin idle, the enable taking and Q at q; levels gives the rest."""
+    state = {pin: 0 for pin in role.inputs}
+    if role.force:
+        state[role.force] = 1 - role.active
+    if role.enable:
+        state[role.enable] = 1 - role.keeps
+    state |= levels
+    state[role.q] = q
+    if role.q_n:
+        state[role.q_n] = 1 - q
+    return state
+
+
+def edge_energy(library, pin, edge, state, slew=COMPARED_SLEW):
+    """Booked energy of pin's edge (rise or fall) starting in state, at slew where the table has an index."""
+    return library.energy(pin, None, f"{edge}_power", slew, state=state)
+
+
+def cycle_energies(library, role, slew=COMPARED_SLEW, load=COMPARED_LOAD):
+    """(energy of a clock cycle in which Q holds, of one in which Q changes), in pJ, each the mean of Q's two
+    levels or directions. A cycle starts just after a rising edge of the clock. Where Q holds, the clock falls
+    and rises with D at Q's level. Where Q changes, D moves while the clock is high, the clock falls, and its
+    rise moves the outputs: that rise is booked by the state before it and by the output arcs."""
     clock, data = role.clock, data_pin(library, role)
-    holds = library.energy(clock, None, "rise_power") + library.energy(clock, None, "fall_power")
-    data_edge = (library.energy(data, None, "rise_power") + library.energy(data, None, "fall_power")) / 2
-    event = (output_events(library, role, clock, "rise") + output_events(library, role, clock, "fall")) / 2
-    changes = data_edge + event + library.energy(clock, None, "fall_power")
-    return holds, changes
+    holds, changes = 0.0, 0.0
+    for q in (0, 1):
+        quiet = steady(role, q, **{clock: 1, data: q})
+        holds += edge_energy(library, clock, "fall", quiet, slew)
+        holds += edge_energy(library, clock, "rise", quiet | {clock: 0}, slew)
+        value = 1 - q
+        changes += edge_energy(library, data, "rise" if value else "fall", quiet, slew)
+        moved = quiet | {data: value}
+        changes += edge_energy(library, clock, "fall", moved, slew)
+        changes += edge_energy(library, clock, "rise", moved | {clock: 0}, slew)
+        changes += output_events(library, role, clock, "rise" if value else "fall", slew, load)
+    return holds / 2, changes / 2
+
+
+def quiet_edges(library, role):
+    """[(label, pin, edge, [states])] of the input edges that leave the outputs steady, each energy the mean over
+    its states: the clock with D at Q's level, D at either clock level, and the forcing pin and the enable with
+    the clock low and D at Q's level."""
+    clock, data = role.clock, data_pin(library, role)
+    rows = []
+    for edge in ("rise", "fall"):
+        level = 0 if edge == "rise" else 1
+        rows.append((f"{clock} {edge}, {data} at {role.q}'s level", clock, edge,
+                     [steady(role, q, **{clock: level, data: q}) for q in (0, 1)]))
+    for clock_level, name in ((0, "low"), (1, "high")):
+        for edge in ("rise", "fall"):
+            level = 0 if edge == "rise" else 1
+            rows.append((f"{data} {edge}, {clock} {name}", data, edge,
+                         [steady(role, q, **{clock: clock_level, data: level}) for q in (0, 1)]))
+    if role.force:
+        # Q already at the forced level, so neither edge moves it
+        for edge in ("rise", "fall"):
+            level = 0 if edge == "rise" else 1
+            rows.append((f"{role.force} {edge}, {role.q} at {role.forced}", role.force, edge,
+                         [steady(role, role.forced, **{clock: 0, data: role.forced, role.force: level})]))
+    if role.enable:
+        for edge in ("rise", "fall"):
+            level = 0 if edge == "rise" else 1
+            rows.append((f"{role.enable} {edge}, {data} at {role.q}'s level", role.enable, edge,
+                         [steady(role, q, **{clock: 0, data: q, role.enable: level}) for q in (0, 1)]))
+    return rows
+
+
+def quiet_energy(library, pin, edge, states):
+    return sum(edge_energy(library, pin, edge, state) for state in states) / len(states)
 
 
 def check_edges(library, role, pin, kind):
@@ -782,18 +859,18 @@ def page(inputs):
 
     point = f"{COMPARED_SLEW * 1e3:g} ps"
     lines += [f"Energies are internal, in fJ, with every output event at an input slew of {point} and "
-              f"{figure_name(COMPARED_LOAD)} fF on each output. The energy of an event that moves the outputs is the "
-              "whole cell's, the input edge included, and the load's own charge is left out. A clock cycle in which "
-              f"{role.q} holds is the rise and fall of {role.clock} with the outputs steady. A cycle in which "
-              f"{role.q} changes is one edge of {data_pin(first, role)} (the mean of its rise and fall), the rising "
-              f"edge of {role.clock} that moves the outputs (the mean of its two directions) and the fall of "
-              f"{role.clock}. The rise of {role.clock} is not added again there, because the event that moves the "
-              "outputs already holds it.", ""]
+              f"{figure_name(COMPARED_LOAD)} fF on each output. Each is what the Liberty books for the edge in the "
+              "state before it, summed over the internal power groups whose when holds there. The energy of an event "
+              "that moves the outputs is the whole cell's, the input edge included, and the load's own charge is left "
+              f"out. A clock cycle starts just after a rise of {role.clock}. In a cycle in which {role.q} holds, "
+              f"{role.clock} falls and rises with {data_pin(first, role)} at {role.q}'s level. In a cycle in which "
+              f"{role.q} changes, {data_pin(first, role)} moves while {role.clock} is high, {role.clock} falls, and "
+              f"its rise moves the outputs; that rise is the event on the outputs plus what {role.clock}'s own groups "
+              "book in the state before it, which in this project's libraries is 0. Each cycle is the mean of both "
+              f"levels of {role.q} or both directions.", ""]
     rows = []
-    for pin in role.inputs:
-        for edge in ("rise", "fall"):
-            rows.append([f"{pin} {edge}, outputs steady"]
-                        + [femto(library.energy(pin, None, f"{edge}_power")) for library in libraries.values()])
+    for label, pin, edge, states in quiet_edges(first, role):
+        rows.append([label] + [femto(quiet_energy(library, pin, edge, states)) for library in libraries.values()])
     for edge in ("rise", "fall"):
         rows.append([f"{role.clock} rise, {role.q} {edge}s"]
                     + [femto(output_events(library, role, role.clock, edge)) for library in libraries.values()])

@@ -135,3 +135,28 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - medium
      - The central block reports these figures beside the same block with the kit flop, and clearing Metal2 tracks is the next routing goal once the central cells are drawn.
      - The central block (Central block, section Figures), built by ``make block`` in CI and judged by signoff's routed check. With 32 apt_dfsbp_1 at 24 % utilisation, on 2 cores at 32965b3, against the same block with sg13g2_dfrbp_1: 4 detailed-route iterations against 3, 601 vias against 487 (+23 %), 2,529 um of wire against 2,386, 538 um of Metal4 against none, Metal2 capacity 4,460 against 5,169 (-14 %), pin access 60 s against 20 s, and 188 s of flow wall time against 85 s, within the 5-minute budget. Clearing Metal2 tracks over the cell is still to do.
+   * - 25
+     - With ``legal`` forbidding only SAVE and RESTORE together, signoff's logic check may save, clock Q to the other value and restore with CLK low, and fail against Liberty's ff; with a ``vectors`` sequence instead, signoff simulates no constraint, and a cut restore path passes.
+     - high
+     - ``legal = "!SAVE & !RESTORE"`` and no vectors; the datasheet says that signoff's logic check never sees a save or restore; the power_sequence row judges the retention function; our own check compares the Liberty capacitance and energy of SAVE and RESTORE with a second simulation, and a test runs the sequence on the Verilog model.
+     - Open: apt_srdfrtp_1 is not drawn (``release:apt_srdfrtp_1``, ``release:power_sequence_bench``).
+   * - 26
+     - apt_dfsbp_1 draws Metal2 0.43 um from its VSS edge, so a VDDR strip wide enough for a Via1 clear of the VSS rail shorts VDDR to Q when a retention cell is stacked across the rail from it; kit cells alone would pass the trial.
+     - high
+     - A strip at most 0.39 um wide with Metal2 tabs up to Via1 landings clear of the rail, and a band along the VSS edge, held in the rule table, that every cell keeps its other Metal2 out of; the island trial stacks the cell against apt_dfsbp_1 and apt_edfrbp_1 too.
+     - Open: the strip, the band and the trial wait for apt_srdfrtp_1 (``release:apt_srdfrtp_1``, ``release:island_abutment_trial``).
+   * - 27
+     - The budget omitted the kit reference cells, scaled signoff, layouts and tests too low, and was not measured on a slow host: a clean clone with one cell took 41.5 min on 2 cores of a 2.0 GHz host, and each further cell adds about 9 min there.
+     - high
+     - The kit reference libraries lib/kitref_tt.lib and lib/kitref_ss.lib (sg13g2_dfrbp_1 and sg13g2_dfrbpq_1) and the mux delays lib/kitpair_tt.json and lib/kitpair_ss.json are committed, written by ``make kitref``, and CI judges them with ``signoff run signoff/kitref.toml`` on every run without characterising them. The determinism test builds apt_dfsbp_1 once more and compares it with the GDS that ``make cells`` wrote. ``.ci/run`` prints the wall time of every stage on lines that start with ``ci:``. The router and the characteriser have targets of their own, not met yet.
+     - ``.ci/run`` stage lines; README section Building and sign-off gives the stage times of the run that landed this. Open: ``release:characterisation_budget``; the router's seed count (the strict expected failure of seed 4 still routes in every run).
+   * - 28
+     - A balloon added to the kit's dfrbpq_1 at ss saved a stored 1 in 106 ps but needed a 112 ps SAVE pulse, and a stored 0 in 118 ps with an 83 ps pulse, so a pulse found on one value alone loses the other.
+     - medium
+     - save_pulse and restore_pulse bisected for both values at every corner, the larger reported, and given as minimum widths; the power-sequence bench pulses at exactly those widths.
+     - Open: the benches wait for apt_srdfrtp_1 (``release:save_time_bench``, ``release:restore_time_bench``).
+   * - 29
+     - signoff extracts only a layout that matches its schematic, so the restore-cut fault changes the cell's description and the faulted copy is routed again; with a router that closes one seed of eight, its build most likely crashes, which signoff counts as no catch.
+     - medium
+     - The patch names a route seed for which the faulted description closes, a test builds the faulted copy, and the robustness count is reported for it too.
+     - Open: ``release:balloon_restore_fault`` waits for apt_srdfrtp_1.

@@ -352,6 +352,18 @@ def test_predicted_first_step_by_slope(table, point, axes, expected):
     assert characterize.predicted(table, *point, (0.15, -0.06), axes) == pytest.approx(expected, abs=1e-12)
 
 
+def made_energies(flop):
+    """0.002 pJ for every edge of the walk that leaves Q, and no figure for one that moves it."""
+    energies = {}
+    for state, pin in characterize.state_walk(flop, characterize.walk_states(flop)[0]):
+        after, moved = characterize.toggled(flop, state, pin)
+        key = (pin, characterize.others(flop, state, pin), after[flop.inputs.index(pin)])
+        energies.setdefault(key, [])
+        if not moved:
+            energies[key].append(0.002)
+    return energies
+
+
 # pulse width entry
 
 def hand_result(widths, monkeypatch):
@@ -365,7 +377,7 @@ def hand_result(widths, monkeypatch):
     tables = {(kind, edge): square for kind in ("setup", "hold") for edge in (1, 0)}
     charges = {(pin, level): [0.002] for pin in ("CLK", "D") for level in (1, 0)}
     leakage = [{"when": "CLK", "value": 1.0}]
-    return characterize.result(job, figures, None, tables, widths, charges, charges, leakage)
+    return characterize.result(job, figures, None, tables, widths, charges, made_energies(job.flop), leakage)
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -398,7 +410,7 @@ def hand_forced_result(flop, ports, widths, monkeypatch, extra=None):
     tables |= extra or {}
     charges = {(pin, level): [0.002] for pin in flop.inputs for level in (1, 0)}
     leakage = [{"when": "CLK", "value": 1.0}]
-    return characterize.result(job, figures, None, tables, widths, charges, charges, leakage)
+    return characterize.result(job, figures, None, tables, widths, charges, made_energies(flop), leakage)
 
 
 def hand_set_result(widths, monkeypatch):
@@ -661,14 +673,23 @@ def test_setup_search_matches_sweep(extracted, tmp_path):
 # quiet edges
 
 def quiet_job(monkeypatch, moves):
-    """A set flop whose outputs stand still in the quiet transient but for a step of moves[pin] volts."""
+    """A set flop whose outputs follow the walk, with a 50 ps bump of moves[pin] volts within the window of the
+    first edge that leaves Q."""
     job = Job("char_set", Path("char_set.spice"), ["Q", "Q_N", "CLK", "D", "SET_B", "VDD", "VSS"], CORNERS["tt"],
               Path("unused"), SET_FLOP)
 
     def transient(kind, name, line, loads, **options):
-        time = np.linspace(0.0, line.now + 0.5, 2001)
-        step = (time > line.now / 2).astype(float)
-        volts = {"q": 1.2 - moves.get("Q", 0.0) * step, "q_n": moves.get("Q_N", 0.0) * step}
+        time = np.linspace(0.0, line.now + 0.5, 20001)
+        q = np.zeros_like(time)
+        # each expected level holds from just after the expectation before it, within the next edge's window
+        previous = -1.0
+        for moment, levels in line.expected:
+            q[time > previous + 0.005] = levels["Q"]
+            previous = moment
+        _, marks = characterize.quiet_timeline(SET_FLOP, CORNERS["tt"])
+        middle = next(mark[4] for mark in marks if not mark[3])
+        bump = ((time > middle) & (time < middle + 0.05)).astype(float)
+        volts = {"q": 1.2 * q + moves.get("Q", 0.0) * bump, "q_n": 1.2 * (1 - q) + moves.get("Q_N", 0.0) * bump}
         amps = {f"v{pin}": np.zeros_like(time) for pin in ("clk", "d", "set_b", "vdd", "vss")}
         return Waves(time, volts, amps)
 
@@ -679,15 +700,94 @@ def quiet_job(monkeypatch, moves):
 @pytest.mark.parametrize("pin", ["Q", "Q_N"])
 def test_quiet_edges_fail_at_five_percent(pin, monkeypatch):
     other = "Q_N" if pin == "Q" else "Q"
-    with pytest.raises(CharacterisationError, match=f"{pin} moved by 0.060 V"):
+    with pytest.raises(CharacterisationError, match=f"{pin} moved by 0.060 V after the"):
         characterize.quiet_figures(quiet_job(monkeypatch, {pin: 0.06, other: 0.01}))
-    with pytest.raises(CharacterisationError, match=f"{pin} moved by 1.200 V"):
+    with pytest.raises(CharacterisationError, match=f"{pin} moved by 1.200 V after the"):
         characterize.quiet_figures(quiet_job(monkeypatch, {pin: 1.2}))
 
 
 def test_quiet_edges_pass_just_under_five_percent(monkeypatch):
     charges, energies = characterize.quiet_figures(quiet_job(monkeypatch, {"Q": 0.0599, "Q_N": 0.0599}))
-    assert ("CLK", 1) in charges and ("SET_B", 0) in energies
+    assert ("CLK", 1) in charges
+    assert energies["SET_B", (("CLK", 0), ("D", 0), ("Q", 1)), 0] == [0.0]
+    # the rise of CLK with D high and Q low moves Q, so it has no figure of its own
+    assert energies["CLK", (("D", 1), ("SET_B", 1), ("Q", 0)), 1] == []
+
+
+def test_quiet_output_at_the_wrong_level_fails(monkeypatch):
+    job = quiet_job(monkeypatch, {})
+    made = job.transient
+
+    def flipped(kind, name, line, loads, **options):
+        found = made(kind, name, line, loads)
+        return Waves(found.time, {"q": found.volts["q_n"], "q_n": found.volts["q"]}, found.amps)
+
+    monkeypatch.setattr(job, "transient", flipped)
+    with pytest.raises(CharacterisationError, match="quiet edges: Q at"):
+        characterize.quiet_figures(job)
+
+
+@pytest.mark.parametrize("flop", [RESET_FLOP, SET_FLOP, Flop(force="RESET_B", forced=0, enable="DE"),
+                                  Flop(force="RESET_B", forced=0, q_n=None)], ids=["reset", "set", "enable", "q_only"])
+def test_walk_takes_every_edge_from_every_steady_state(flop):
+    states = characterize.walk_states(flop)
+    walk = characterize.state_walk(flop, states[0])
+    assert {(state, pin) for state, pin in walk} == {(state, pin) for state in states for pin in flop.inputs}
+    # each edge starts where the one before it ended
+    for (state, pin), (following, _) in zip(walk, walk[1:]):
+        assert characterize.toggled(flop, state, pin)[0] == following
+
+
+def test_walk_states_keep_q_at_the_forced_level():
+    states = characterize.walk_states(SET_FLOP)
+    assert len(states) == 12
+    force = SET_FLOP.inputs.index("SET_B")
+    assert all(state[-1] == 1 for state in states if state[force] == 0)
+
+
+@pytest.mark.parametrize("state, pin, expected", [
+    # CLK, D, SET_B, Q
+    ((0, 1, 1, 0), "CLK", ((1, 1, 1, 1), True)),
+    ((0, 0, 1, 1), "CLK", ((1, 0, 1, 0), True)),
+    ((0, 1, 1, 1), "CLK", ((1, 1, 1, 1), False)),
+    ((1, 0, 1, 1), "CLK", ((0, 0, 1, 1), False)),
+    ((1, 0, 1, 0), "SET_B", ((1, 0, 0, 1), True)),
+    ((1, 0, 0, 1), "SET_B", ((1, 0, 1, 1), False)),
+    ((0, 0, 0, 1), "CLK", ((1, 0, 0, 1), False)),
+])
+def test_toggled(state, pin, expected):
+    assert characterize.toggled(SET_FLOP, state, pin) == expected
+
+
+def test_enable_low_keeps_q_at_the_clock():
+    flop = Flop(force="RESET_B", forced=0, enable="DE")
+    # CLK, D, DE, RESET_B, Q
+    assert characterize.toggled(flop, (0, 1, 0, 1, 0), "CLK") == ((1, 1, 0, 1, 0), False)
+    assert characterize.toggled(flop, (0, 1, 1, 1, 0), "CLK") == ((1, 1, 1, 1, 1), True)
+
+
+def test_others_leave_out_q_while_forced():
+    assert characterize.others(SET_FLOP, (0, 1, 0, 1), "CLK") == (("D", 1), ("SET_B", 0))
+    assert characterize.others(SET_FLOP, (0, 1, 1, 0), "CLK") == (("D", 1), ("SET_B", 1), ("Q", 0))
+    assert characterize.others(SET_FLOP, (0, 1, 0, 1), "SET_B") == (("CLK", 0), ("D", 1), ("Q", 1))
+
+
+def test_walk_from_a_state_the_force_rules_out_fails():
+    with pytest.raises(CharacterisationError, match="no steady state"):
+        characterize.state_walk(SET_FLOP, (0, 0, 0, 0))
+
+
+def test_input_power_books_an_edge_that_moves_q_as_zero():
+    energies = {("CLK", (("D", 1), ("Q", 0)), 1): [], ("CLK", (("D", 1), ("Q", 0)), 0): [0.02, 0.03],
+                ("CLK", (("D", 1), ("Q", 1)), 1): [0.01]}
+    entries = characterize.input_power(Flop(), "CLK", energies)
+    assert entries == [{"pin": "CLK", "when": "D&!Q", "rise_power": 0.0, "fall_power": pytest.approx(0.025)},
+                       {"pin": "CLK", "when": "D&Q", "rise_power": 0.01, "fall_power": 0.0}]
+
+
+def test_input_power_of_a_pin_never_moved_fails():
+    with pytest.raises(CharacterisationError, match="no quiet edge of D"):
+        characterize.input_power(Flop(), "D", {("CLK", (("D", 1),), 1): [0.01]})
 
 
 # data enable

@@ -9,6 +9,7 @@ import pytest
 from aptflopgen import datasheet, liberty, ngspice, rules
 from aptflopgen.datasheet import DatasheetError, Library
 from cases import datasheet_flops
+from test_energy import netlist_of
 from cases.datasheet_flops import CORNERS
 
 from conftest import ROOT
@@ -164,10 +165,47 @@ def test_cycle_energy(inputs):
     library = Library(inputs["tt"], CELL)
     role = datasheet.roles(library)
     holds, changes = datasheet.cycle_energies(library, role)
-    assert holds == pytest.approx(0.00999 + 0.01456)
+    # the clock's fall and rise with D at Q's level, Q low and high
+    assert holds == pytest.approx((0.01456 + 0.00999 + 0.01402 + 0.01011) / 2)
     rising = (library.energy("Q", "CLK", "rise_power", 0.1, 0.02) + library.energy("Q_N", "CLK", "fall_power", 0.1, 0.02))
     falling = (library.energy("Q", "CLK", "fall_power", 0.1, 0.02) + library.energy("Q_N", "CLK", "rise_power", 0.1, 0.02))
-    assert changes == pytest.approx((0.00515 + 0.00864) / 2 + (rising + falling) / 2 + 0.01456)
+    # D moves with CLK high, CLK falls with D away from Q, and CLK's rise is booked 0 and on the outputs
+    assert changes == pytest.approx((0.00305 + 0.0261 + 0.00552 + 0.0255) / 2 + (rising + falling) / 2)
+
+
+@pytest.mark.parametrize("state, expected", [
+    ({"CLK": 0, "D": 1, "SET_B": 1, "Q": 1, "Q_N": 0}, 0.00999),
+    ({"CLK": 0, "D": 1, "SET_B": 1, "Q": 0, "Q_N": 1}, 0.0),
+    ({"CLK": 0, "D": 0, "SET_B": 0, "Q": 1, "Q_N": 0}, 0.0094),
+])
+def test_energy_takes_the_group_whose_when_holds(inputs, state, expected):
+    assert Library(inputs["tt"], CELL).energy("CLK", None, "rise_power", state=state) == pytest.approx(expected)
+
+
+def test_energy_adds_a_group_without_when(tmp_path):
+    """A power tool adds a group with no when in every state, beside the one whose when holds."""
+    def default(result):
+        result["power"].append({"pin": "CLK", "rise_power": 0.002, "fall_power": 0.003})
+    path = write_library(tmp_path / "cell_tt.lib", CELL, "tt", edits=[default])
+    state = {"CLK": 0, "D": 1, "SET_B": 1, "Q": 1, "Q_N": 0}
+    assert Library(path, CELL).energy("CLK", None, "rise_power", state=state) == pytest.approx(0.01199)
+
+
+@pytest.mark.parametrize("state, message", [
+    (None, "has a when, and no state was given"),
+    ({"CLK": 0, "D": 1, "Q": 1, "Q_N": 0}, "names SET_B, which is not a pin"),
+])
+def test_energy_by_state_needs_every_level(inputs, state, message):
+    with pytest.raises(DatasheetError, match=message):
+        Library(inputs["tt"], CELL).energy("CLK", None, "rise_power", state=state)
+
+
+def test_energy_of_a_pin_without_groups_fails(tmp_path):
+    def strip(result):
+        result["power"] = [entry for entry in result["power"] if entry["pin"] != "D"]
+    path = write_library(tmp_path / "cell_tt.lib", CELL, "tt", edits=[strip])
+    with pytest.raises(DatasheetError, match="no group of internal power of D"):
+        Library(path, CELL).energy("D", None, "rise_power", state={})
 
 
 def test_picture(inputs):
@@ -377,7 +415,7 @@ def test_function_rows_of_a_clear():
 
 def characterised_cells():
     """The kit flop and every cell of the typical library; a missing netlist fails the test."""
-    cells = [(KIT_FLOP, ROOT / "build" / "lib" / "kitref_tt.lib")]
+    cells = [(KIT_FLOP, ROOT / "lib" / "kitref_tt.lib")]
     library = ROOT / "lib" / "aptflop_tt.lib"
     if library.is_file():
         text = library.read_text()
@@ -415,10 +453,9 @@ def transient(cell, netlist, holds):
 
 @pytest.mark.parametrize("cell, path", characterised_cells(), ids=lambda value: getattr(value, "name", value))
 def test_clock_to_q_against_transient(cell, path):
-    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
-    for needed in (path, netlist):
-        if not needed.is_file():
-            pytest.fail(f"{needed} is missing; make kitref writes the kit flop's")
+    if not path.is_file():
+        pytest.fail(f"{path} is missing")
+    netlist = netlist_of(cell)
     library = Library(path, cell)
     role = datasheet.roles(library)
     if (role.clock, role.data, role.q, role.q_n) != ("CLK", ("D",), "Q", "Q_N"):
@@ -462,9 +499,9 @@ def test_committed_page_is_the_writer_output(cell, monkeypatch):
     """The page and picture as make datasheets writes them from the committed Liberty and this build."""
     monkeypatch.chdir(ROOT)
     libraries = {corner: Path(f"lib/aptflop_{corner}.lib") for corner in ("tt", "ss")}
-    kit = {corner: Path(f"build/lib/kitref_{corner}.lib") for corner in ("tt", "ss")}
+    kit = {corner: Path(f"lib/kitref_{corner}.lib") for corner in ("tt", "ss")}
     words = [datasheet.COMMAND, cell] + [f"--lib {corner}={path}" for corner, path in libraries.items()]
-    pairs = {corner: Path(f"build/lib/kitpair_{corner}.json") for corner in ("tt", "ss")}
+    pairs = {corner: Path(f"lib/kitpair_{corner}.json") for corner in ("tt", "ss")}
     words += ["--kit sg13g2_dfrbp_1"] + [f"--kit-lib {corner}={path}" for corner, path in kit.items()]
     words += [f"--kit-pair {corner}={path}" for corner, path in pairs.items()]
     words.append("--out doc/datasheets")

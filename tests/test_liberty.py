@@ -48,9 +48,10 @@ def timing(pin, related, timing_type):
     return found[0]
 
 
-def power(pin, related):
-    found = [group for group in pin.get_groups("internal_power") if attribute_text(group, "related_pin") == related]
-    assert len(found) == 1, f"{len(found)} internal_power groups from {related}"
+def power(pin, related, when=None):
+    found = [group for group in pin.get_groups("internal_power") if attribute_text(group, "related_pin") == related
+             and attribute_text(group, "when") == when]
+    assert len(found) == 1, f"{len(found)} internal_power groups from {related} when {when}"
     return found[0]
 
 
@@ -150,7 +151,7 @@ def test_tables_read_back(written):
             same(table.get_array("index_1")[0], CONSTRAINT)
 
     for entry in result["power"]:
-        group = power(select_pin(cell, entry["pin"]), entry.get("related"))
+        group = power(select_pin(cell, entry["pin"]), entry.get("related"), entry.get("when"))
         kinds = [kind for kind in liberty.POWER_TABLES if kind in entry]
         assert [table.group_name for table in group.groups] == kinds
         for kind in kinds:
@@ -196,7 +197,7 @@ def test_group_order(written):
     cell = select_cell(parse_liberty(written.read_text()), CELL)
     assert [group.args[0] for group in cell.get_groups("pin")] == ["Q", "Q_N", "CLK", "D", "RESET_B"]
     assert [group.group_name for group in cell.groups][-1] == "ff"
-    for name, timings, powers in (("Q", 2, 2), ("Q_N", 2, 1), ("CLK", 1, 1), ("D", 2, 1), ("RESET_B", 3, 1)):
+    for name, timings, powers in (("Q", 2, 2), ("Q_N", 2, 1), ("CLK", 1, 2), ("D", 2, 1), ("RESET_B", 3, 1)):
         kinds = [group.group_name for group in select_pin(cell, name).groups]
         assert kinds == ["timing"] * timings + ["internal_power"] * powers, name
 
@@ -309,7 +310,7 @@ FAULTS = {
     "power rows short": (set_table(POWER, "rise_power", table_rows(6, 7)),
                          r"power\[0\] Q from CLK rise_power: the table needs 7 rows of 7"),
     "input power a table": (set_table(entry_of("power", 3), "rise_power", table_rows(7, 7)),
-                            r"power\[3\] CLK rise_power: .* is not a number"),
+                            r"power\[3\] CLK when D&RESET_B&!Q rise_power: .* is not a number"),
     "no delay table": (top_key("delays", [{"pin": "Q", "related": "CLK", "timing_type": "rising_edge"}]),
                        r"delays\[0\] Q from CLK: no table"),
 
@@ -364,6 +365,7 @@ FAULTS = {
     "power pin": (entry_key("power", 4, "pin", "DATA"), r"power\[4\]: DATA is not a pin"),
     "power related": (entry_key("power", 1, "related", "CLR"), r"power\[1\] Q: CLR is not a pin"),
     "leakage when": (entry_key("leakage", 2, "when", "!CLK&D&RST&!Q&Q_N"), r"leakage\[2\] when: RST is not a pin"),
+    "power when": (entry_key("power", 3, "when", "D&RST&!Q"), r"power\[3\] CLK when: RST is not a pin"),
     "function": (pin_key("Q", "function", "IQX"), r"pin Q function: IQX is not a pin"),
     "ff clear": (lambda result: result["ff"].update(clear="!CLR"), r"ff clear: CLR is not a pin"),
 

@@ -9,7 +9,7 @@ from aptflopgen.pair import PairError
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"
-BUILT = ROOT / "build" / "lib"
+COMMITTED = ROOT / "lib"
 
 # In a run of the measurement with the kit Liberty's own D capacitance as the load, our mux delays and the
 # kit's Liberty agreed within 10.0 % at tt and 11.8 % at ss on every arc and side state (the widest is a fall
@@ -95,7 +95,7 @@ KIT_GROUPS = {("A0", None): None, ("A1", None): None, ("S", (0, 1)): "(!A0 * A1)
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_mux_delays_agree_with_the_kit_liberty(corner):
-    path = BUILT / f"kitpair_{corner}.json"
+    path = COMMITTED / f"kitpair_{corner}.json"
     if not path.is_file():
         pytest.fail(f"{path} is missing; make kitref writes it")
     found = json.loads(path.read_text())

@@ -86,18 +86,16 @@ layout.write_gds(layout.build(load("cells/apt_dfsbp_1.py"), r), r, sys.argv[1])
 """
 
 
-def test_builds_in_two_processes_are_equal(tmp_path):
-    runs = []
-    for seed in ("1", "2"):
-        path = tmp_path / f"build_{seed}.gds"
-        environment = dict(os.environ, PYTHONHASHSEED=seed)
-        runs.append((path, subprocess.Popen([sys.executable, "-c", SCRIPT, str(path)], cwd=ROOT,
-                                            env=environment)))
-    digests = []
-    for path, process in runs:
-        assert process.wait() == 0
-        digests.append(hashlib.sha256(path.read_bytes()).hexdigest())
-    assert digests[0] == digests[1]
+def test_build_in_another_process_equals_the_built_gds(tmp_path):
+    """make cells wrote build/gds/apt_dfsbp_1.gds under its own hash seed; one more build in another process,
+    with another hash seed, must write the same bytes."""
+    built = ROOT / "build" / "gds" / "apt_dfsbp_1.gds"
+    if not built.is_file():
+        pytest.fail(f"{built} is missing; make cells writes it")
+    path = tmp_path / "again.gds"
+    environment = dict(os.environ, PYTHONHASHSEED="2")
+    subprocess.run([sys.executable, "-c", SCRIPT, str(path)], cwd=ROOT, env=environment, check=True, timeout=1200)
+    assert hashlib.sha256(path.read_bytes()).hexdigest() == hashlib.sha256(built.read_bytes()).hexdigest()
 
 
 def test_poly_pad_beside_other_net_is_hard(kit_rules):

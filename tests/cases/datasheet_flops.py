@@ -30,6 +30,22 @@ def when(force, clock, data, level, q):
     return "&".join(words)
 
 
+# made-up energies of the input edges by state, as the characteriser books them: an edge that moves Q is 0
+CLOCK_POWER = (("D&{f}&Q", 0.00999, 0.01456), ("!D&{f}&!Q", 0.01011, 0.01402), ("D&{f}&!Q", 0.0, 0.0261),
+               ("!D&{f}&Q", 0.0, 0.0255), ("D&!{f}", 0.0095, 0.013), ("!D&!{f}", 0.0094, 0.0131))
+DATA_POWER = (("CLK&{f}&Q", 0.00301, 0.00552), ("CLK&{f}&!Q", 0.00305, 0.0056), ("!CLK&{f}&Q", 0.014, 0.0156),
+              ("!CLK&{f}&!Q", 0.0142, 0.0155), ("CLK&!{f}", 0.0012, 0.0029), ("!CLK&!{f}", 0.0014, 0.0028))
+
+
+def input_power(force, forced):
+    entries = [{"pin": pin, "when": when.format(f=force), "rise_power": rise, "fall_power": fall}
+               for pin, table in (("CLK", CLOCK_POWER), ("D", DATA_POWER)) for when, rise, fall in table]
+    held, other = ("Q", "!Q") if forced else ("!Q", "Q")
+    entries += [{"pin": force, "when": held, "rise_power": -0.00192, "fall_power": 0.00193},
+                {"pin": force, "when": other, "rise_power": 0.0, "fall_power": 0.0}]
+    return entries
+
+
 def result(cell, corner, force="SET_B", forced=1, area=50.8032, speed=1.0):
     """A flop whose force pin, active low, sets Q to forced; speed scales the base of each delay table."""
     scale = SLOWER[corner] * speed
@@ -93,8 +109,6 @@ def result(cell, corner, force="SET_B", forced=1, area=50.8032, speed=1.0):
             {"pin": "Q_N", "related": "CLK", "rise_power": grid(0.0142, 0.001, 0.0005),
              "fall_power": grid(0.0138, 0.0013, -0.0002)},
             {"pin": "Q_N", "related": force, f"{q_n_edge}_power": grid(0.0105, 0.001, 0.0003)},
-            {"pin": "CLK", "rise_power": 0.00999, "fall_power": 0.01456},
-            {"pin": "D", "rise_power": 0.00515, "fall_power": 0.00864},
-            {"pin": force, "rise_power": -0.00192, "fall_power": 0.00193},
+            *input_power(force, forced),
         ],
     }

@@ -28,16 +28,16 @@ Liberty files are built and read with liberty-parser (import name `liberty`, GPL
 
 ## Building and sign-off
 
-`make` builds every cell, extracts and characterises it, routes the central block, and then runs `signoff run signoff/central.toml`, which takes a few minutes. `make test` runs the unit tests, some of which read what `make libs`, `make kitref` and `make block` have built, so they run after those, as in CI. The other targets are these:
+`make` builds every cell, extracts and characterises it, routes the central block, and then runs `signoff run signoff/central.toml`, which takes a few minutes. `make test` runs the unit tests, some of which read what `make cells`, `make libs` and `make block` have built, so they run after those, as in CI. No test builds, extracts or characterises again a cell that those targets made: the determinism test builds apt_dfsbp_1 once more and compares it with build/gds/apt_dfsbp_1.gds, and the listed miss of route seed 4 (section Listed misses) is the one other build. The other targets are these:
 
 | Target | Does |
 |---|---|
 | `make cells` | builds the cells alone |
 | `make libs` | extracts every cell with `signoff extract` and characterises it at tt and ss into build/lib/aptflop_tt.lib and build/lib/aptflop_ss.lib |
 | `make verilog` | writes verilog/CELL.v from the committed lib/aptflop_tt.lib |
-| `make datasheets` | characterises the kit's flop (`make kitref`) and writes doc/datasheets/CELL.rst and its layout picture |
+| `make datasheets` | writes doc/datasheets/CELL.rst and its layout picture from the committed libraries, ours and the kit reference |
 | `make views` | builds and characterises the cells, copies their CDL, LEF and Liberty over the committed ones in cdl/, lef/ and lib/, and then writes the Verilog, the datasheets and the central block's Verilog top from them |
-| `make kitref` | characterises the kit's sg13g2_dfrbp_1 at both corners, and measures the delays of the kit's sg13g2_mux2_1 with that flop's D pin as its load (`python -m aptflopgen pair`) into build/lib/kitpair_tt.json and build/lib/kitpair_ss.json |
+| `make kitref` | characterises the kit's sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 at both corners into the committed lib/kitref_tt.lib and lib/kitref_ss.lib, and measures the delays of the kit's sg13g2_mux2_1 with sg13g2_dfrbp_1's D pin as its load (`python -m aptflopgen pair`) into the committed lib/kitpair_tt.json and lib/kitpair_ss.json; CI does not run it |
 | `make benchmark` | measures what characterisation costs on two cores |
 | `make block` | places and routes the central block (described in the document Central block) into build/block and leaves 6_final.odb and 6_final.gds there |
 | `make block-kit` | the same block with sg13g2_dfrbp_1 in place of each of our cells (with a mux from its own Q in front of D in place of apt_edfrbp_1), into build/block-kit; CI does not run it |
@@ -60,7 +60,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 signoff's abutment check lays each cell beside the kit cells that `library.abuts` in signoff/central.toml names: signoff's three default neighbours (sg13g2_nand2_1, sg13g2_dfrbpq_1, sg13g2_fill_1), the kit cells whose NWell reaches furthest past a side edge as the rule table measures them (0.30 um, sg13g2_slgcp_1 on the left, sg13g2_dlhq_1 and sg13g2_slgcp_1 on the right), and the fillers and decaps that a block places after routing (sg13g2_fill_2, sg13g2_decap_4, sg13g2_decap_8). tests/test_rules.py fails when the widest cells of the kit are missing from the list.
 
-CI runs `.ci/run`. It installs the package, builds the cells, extracts and characterises them at both corners (`make libs`, which prints the CPU seconds of each cell and corner), places and routes the central block (`make block`, which prints the block's figures, and CI then prints the flow's wall time), runs signoff on signoff/central.toml and fails on SIGNOFF FAIL or SIGNOFF ERROR, prints signoff/pending, characterises the kit's sg13g2_dfrbp_1 (`make kitref`), runs signoff on signoff/kitref.toml with the same verdict rule, runs the unit tests and prints its wall time from the cell build on.
+CI runs `.ci/run`. It installs the package, builds the cells, extracts and characterises them at both corners (`make libs`, which prints the CPU seconds of each cell and corner), places and routes the central block (`make block`, which prints the block's figures), runs signoff on signoff/central.toml and fails on SIGNOFF FAIL or SIGNOFF ERROR, prints signoff/pending, runs signoff on signoff/kitref.toml with the same verdict rule on the committed kit libraries, and runs the unit tests. It prints the wall time of each of these stages, and the total, on lines that start with `ci:`.
 
 ## Characterisation
 
@@ -73,7 +73,7 @@ CI runs `.ci/run`. It installs the package, builds the cells, extracts and chara
 
 Every input edge is a straight ramp, and delays are taken at 50 % and slews from 20 % to 80 %, as in the kit's Liberty. Both outputs carry the same load.
 
-A flop with a data enable (DE) is characterised with DE high except in the enable's own searches. Those run with D at the level Q does not hold, for both levels of D, and the table keeps the greater of the two at each point. A DE edge that makes the flop take D (rising before the clock, falling after it) is judged as a setup of D is. A DE edge that makes it keep Q (falling before the clock, rising after it) is judged as removal is, by Q moving at most 10 % of the swing. The quiet edges toggle DE with CLK low and high, and the leakage states include both levels of DE. The Liberty ff group of such a cell has `next_state : "(D&DE) | (IQ&!DE)"` and D carries `nextstate_type : data`, which the Verilog writer reads to name D as the data of each clock path.
+A flop with a data enable (DE) is characterised with DE high except in the enable's own searches. Those run with D at the level Q does not hold, for both levels of D, and the table keeps the greater of the two at each point. A DE edge that makes the flop take D (rising before the clock, falling after it) is judged as a setup of D is. A DE edge that makes it keep Q (falling before the clock, rising after it) is judged as removal is, by Q moving at most 10 % of the swing. The walk of input edges (below) takes DE from every steady state, and the leakage states include both levels of DE. The Liberty ff group of such a cell has `next_state : "(D&DE) | (IQ&!DE)"` and D carries `nextstate_type : data`, which the Verilog writer reads to name D as the data of each clock path.
 
 | Figure | Grid | Definition |
 |---|---|---|
@@ -82,7 +82,11 @@ A flop with a data enable (DE) is characterised with DE high except in the enabl
 | Minimum pulse width | CLK high, CLK low, asynchronous pin low, over the same 3 slews | least width by the same 10 % rule, never narrower than the edge itself; for CLK the wider of the two stored levels, for the asynchronous pin the wider of CLK held low and CLK held high |
 | Pin capacitance | 50 ps edges | charge from the pin's source over the swing, on edges that switch no output; the run fails when an output moves by 5 % of the swing during them |
 | Leakage | every state of CLK, D, the asynchronous pin and Q | DC operating point from all sources, started from the node voltages of a transient that reached the state, gmin 1e-15 |
-| Internal energy | as the delay tables | energy from VDD over the event, less the load's CV2 on the output that rises, shared equally between Q and Q_N; inputs from edges that switch no output |
+| Internal energy | outputs as the delay tables; inputs at 50 ps edges | energy from VDD over the event, less the load's CV2 on the output that rises, shared equally between Q and Q_N; each input edge in every steady state, booked by a `when` group, 0 where the edge moves Q |
+
+An input's energy is booked as the kit books the clock of its flops, by the state before the edge. One transient walks every input edge from every steady state, the levels of the inputs and of Q with Q at the forced level while the asynchronous pin acts, at 50 ps and 1 fF on each output. The walk takes the first edge left from where it stands and, where none is left, the fewest edges to a state that has one: 56 edges for a flop with reset or set (12 states, 3 inputs, 36 edges to take) and 145 for apt_edfrbp_1 (24 states, 4 inputs). Each input pin then gets one internal_power group for each level of the other inputs and of Q, whose `when` names them (Q is left out while the asynchronous pin acts, and Q_N is never named, since it is the complement of Q), so the groups of a pin cover every state once. An edge that moves Q is booked 0 on its pin, because the output arcs carry that whole event; the rise of CLK that takes a new D, or the edge of the asynchronous pin that forces Q, is counted once. A power tool that weights each group by the time its `when` holds, as OpenSTA does, adds a group with no `when` in every state beside the one whose `when` holds, so our libraries write none.
+
+The falling clock edge with D away from Q costs about twice a quiet one (25.7 fJ against 12.8 to 13.4 fJ for sg13g2_dfrbp_1 in lib/kitref_tt.lib), because the master takes the new D there; a library that books the clock's fall from quiet states alone leaves that out. tests/test_energy.py simulates four clock cycles of each extracted cell in one plain ngspice transient (Q holds at 0, changes to 1, holds at 1, changes to 0, D moving while the clock is high, 50 ps edges, 20 fF on each output), integrates the VDD current with ngspice's own .meas, and compares each cycle with what datasheet.cycle_energies reads from the Liberty by state; the bound is 5 %.
 
 The extra load point is there because signoff's arcs check compares each table between grid points too, and with the kit's seven loads the Q_N fall slew from CLK at 1.885 ns and 12.2 fF read 71.06 ps in the table against 75.87 ps in ngspice (-6.3 %, 5 % allowed). A light output's slew bends too much between 1 fF and 23.4 fF for interpolation.
 
@@ -97,18 +101,24 @@ Two transient settings are used, and `make benchmark` compares each with a 1 ps 
 | Delay, slew, energy | gear, reltol 1e-3, trtol 0.2 | 50 ps plus 500 ps a pF of load | 0.56 % at 0.0186 ns and 1 fF, 0.59 % at 2.5074 ns and 0.3 pF (both slews of Q) |
 | Constraints, the leakage walk | gear, reltol 2e-3, trtol 1 | 300 ps | 0.56 % on CLK to Q in the trials about every constraint of the first table point, no verdict changed |
 
-### The kit's flop as a reference
+### The kit's flops as a reference
 
-signoff/kitref.toml (kind models) judges our Liberty of the kit's sg13g2_dfrbp_1 at tt and ss, characterised on the kit's own layout extracted with capacitance and no resistance (`parasitics = "c"`). `make kitref` extracts it and writes build/lib/kitref_tt.lib and build/lib/kitref_ss.lib, and CI runs `signoff run signoff/kitref.toml` after signoff/central.toml. It ended SIGNOFF PASS after `make kitref` at ec93932: liberty, logic, arcs (89 of 89 items, among them every delay and slew table at one grid point and between grid points, a constraint point of each table, pin capacitance, leakage and energy) and reference (the median error of our delays and slews against the kit's tables is within 10 %). signoff notes that the constraints lie 21 % (tt) and 26 % (ss) from the kit's at the median, which it does not judge, since definitions vary.
+signoff/kitref.toml (kind models) judges our Liberty of the kit's sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 (the nearest kit cell of apt_srdfrtp_1) at tt and ss, characterised on the kit's own layout extracted with capacitance and no resistance (`parasitics = "c"`). `make kitref` extracts them and writes lib/kitref_tt.lib and lib/kitref_ss.lib, whose first line says so, and the mux delays lib/kitpair_tt.json and lib/kitpair_ss.json that an enable flop's datasheet adds to sg13g2_dfrbp_1. These four files are committed, and the datasheets and the tests read them. Run `make kitref` again after any change to the characteriser or its index grid, and commit what it writes. CI does not characterise the kit cells: it runs `signoff run signoff/kitref.toml` on the committed files in every run, and signoff simulates their arcs again, so a committed kit library that the characteriser would no longer write within signoff's limits fails CI there. That check does not see a change of the characteriser that stays within its limits.
 
-CLK to Q of sg13g2_dfrbp_1 at 0.0966 ns and 0.0234 pF, from the same run:
+`signoff run signoff/kitref.toml` ended SIGNOFF PASS on the libraries that `make kitref` wrote for this commit: liberty, logic, arcs (152 of 152 items, among them every delay and slew table at one grid point and between grid points, a constraint point of each table, pin capacitance, leakage, and the energy of each input in one state of its `when` groups) and reference (the median error of our delays and slews against the kit's tables is 1.26 % at tt and 0.93 % at ss, within 10 %). signoff notes that the constraints lie 21 % (tt) and 26 % (ss) from the kit's at the median, which it does not judge, since definitions vary.
 
-| Corner | Edge | Ours | Kit's Liberty | Difference |
-|---|---|---|---|---|
-| tt | rise | 252.4 ps | 286.6 ps | -11.9 % |
-| tt | fall | 243.8 ps | 261.6 ps | -6.8 % |
-| ss | rise | 381.2 ps | 429.1 ps | -11.2 % |
-| ss | fall | 375.6 ps | 398.3 ps | -5.7 % |
+CLK to Q at 0.0966 ns and 0.0234 pF, from the same `make kitref`:
+
+| Cell | Corner | Edge | Ours | Kit's Liberty | Difference |
+|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | tt | rise | 252.4 ps | 286.6 ps | -11.9 % |
+| sg13g2_dfrbp_1 | tt | fall | 243.8 ps | 261.6 ps | -6.8 % |
+| sg13g2_dfrbp_1 | ss | rise | 381.2 ps | 429.1 ps | -11.2 % |
+| sg13g2_dfrbp_1 | ss | fall | 375.1 ps | 398.3 ps | -5.8 % |
+| sg13g2_dfrbpq_1 | tt | rise | 232.0 ps | 259.6 ps | -10.6 % |
+| sg13g2_dfrbpq_1 | tt | fall | 232.7 ps | 246.8 ps | -5.7 % |
+| sg13g2_dfrbpq_1 | ss | rise | 349.5 ps | 387.9 ps | -9.9 % |
+| sg13g2_dfrbpq_1 | ss | fall | 357.1 ps | 374.9 ps | -4.7 % |
 
 The kit's Liberty is slower than the kit's own extracted netlist, so our cells are to be compared with the kit's cells characterised here, not with the kit's Liberty.
 
