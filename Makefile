@@ -88,7 +88,7 @@ define route_block
 endef
 
 test:
-	$(PYTHON) -m pytest
+	$(PYTHON) -m pytest --durations=10
 
 clean:
 	rm -rf build

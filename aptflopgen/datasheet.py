@@ -76,7 +76,10 @@ class Library:
         try:
             self.top = liberty.read(path, cell)
             with open(path) as file:
-                self.generated = file.read(len(liberty.BANNER)) == liberty.BANNER
+                first = file.readline().rstrip("\n")
+            # None, or the command that wrote the file with our characteriser
+            self.writer = liberty.writer_of(first)
+            self.generated = self.writer is not None
         except LibertyError as error:
             raise DatasheetError(str(error)) from error
         try:
@@ -729,6 +732,8 @@ def read_report(path):
 
 
 def source(library, cell, corner):
+    if library.writer and library.writer != liberty.CHARACTERISER:
+        return f"``{library.writer}``, which runs ``python -m aptflopgen characterize`` into {library.path}"
     if library.generated:
         return f"``python -m aptflopgen characterize {cell} --corner {corner} --lib {library.path}``"
     return f"read from {library.path}, which our characteriser did not write"

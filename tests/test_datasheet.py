@@ -660,3 +660,11 @@ def test_pair_check_takes_the_worst_side_state_in_either_order(tmp_path, first, 
     assert datasheet.pair_check(flop, pair, "S", "setup") == ("rise", pytest.approx(0.1 + max(first, second)))
     # hold takes the least delay, and the fall of S is then the worse edge
     assert datasheet.pair_check(flop, pair, "S", "hold") == ("fall", pytest.approx(0.1 - 0.05))
+
+
+def test_source_names_the_command_that_wrote_a_kit_library(tmp_path):
+    result = datasheet_flops.result(KIT, "tt", force="RESET_B", forced=0)
+    path = tmp_path / "kitref_tt.lib"
+    path.write_text(liberty.library([result], path.stem, CORNERS["tt"], "make kitref"))
+    assert datasheet.source(Library(path, KIT), KIT, "tt") == (
+        f"``make kitref``, which runs ``python -m aptflopgen characterize`` into {path}")

@@ -25,24 +25,23 @@ PERIOD = 4.0
 FIRST = 2.0
 KIT_FLOP = "sg13g2_dfrbp_1"
 
-# Booked against simulated, on the 4 cells at their first run: holds within 2.7 %, changes within 3.1 % (README
-# section Power). The double count of the clock's own rise adds 14 to 20 % to a changing cycle, so 6 % still
-# tells the two apart; a swapped edge or a missing event is larger still.
-AGREEMENT = 0.06
+# Booked against simulated, for the four cells of the libraries characterised at 91f3fc1: holds within 0.9 % and
+# changes within 0.4 %. The clock's quiet rise added again, the double count of a library with one clock group, is
+# 15.6 to 18.5 % of a changing cycle, so 5 % tells the two apart; a swapped edge or a missing event is larger still.
+AGREEMENT = 0.05
 
 
 def characterised():
-    """(cell, library) of every cell of the typical library, and the kit flop of the committed kit library."""
-    cells = [(KIT_FLOP, ROOT / "lib" / "kitref_tt.lib")]
-    library = ROOT / "lib" / "aptflop_tt.lib"
-    text = library.read_text()
-    cells += [(name, library) for name in re.findall(r"^\s*cell \((\w+)\)", text, re.M)]
+    """(cell, library) of every cell of the typical library and of the committed kit library."""
+    cells = []
+    for library in (ROOT / "lib" / "kitref_tt.lib", ROOT / "lib" / "aptflop_tt.lib"):
+        cells += [(name, library) for name in re.findall(r"^\s*cell \((\w+)\)", library.read_text(), re.M)]
     return cells
 
 
 def netlist_of(cell):
     netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
-    if not netlist.is_file() and cell == KIT_FLOP:
+    if not netlist.is_file() and cell.startswith("sg13g2_"):
         done = subprocess.run(["signoff", "extract", "signoff/kitref.toml", cell], cwd=ROOT, capture_output=True,
                               text=True, timeout=600)
         if done.returncode != 0:
