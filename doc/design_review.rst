@@ -19,7 +19,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - Characterisation at about 1,000 transients a cell and corner takes CI past 60 minutes on 2 cores.
      - high
      - Several trials in each transient, a budget per cell and corner, constraints resolved to 10 %.
-     - Open: ``release:characterisation_budget``. ``make benchmark`` at ec93932 characterised the extracted sg13g2_dfrbp_1 on 2 cores in 98 transients (56 delay, 40 constraint, 2 others) and 154.7 CPU s at tt, 148.6 CPU s at ss, against 150 (README section Characterisation). In ``.ci/run`` on 2 cores the redrawn apt_dfsbp_1 took 165.5 to 198.3 CPU s at tt and 152.1 to 204.6 CPU s at ss over three runs (2d74cd7, 0c1baa7, 0e5d981). Eight clock cycles of it take 0.95 to 1.48 CPU s at the fastest index slew and 4.22 to 5.23 s at the slowest (``python -m aptflopgen cycles``, one thread, four runs at once at 0e5d981).
+     - Open: ``release:characterisation_budget``. ``make benchmark`` at ec93932 characterised the extracted sg13g2_dfrbp_1 on 2 cores in 98 transients (56 delay, 40 constraint, 2 others) and 154.7 CPU s at tt, 148.6 CPU s at ss, against 150 (README section Characterisation). In ``.ci/run`` on 2 cores the redrawn apt_dfsbp_1 took 165.5 to 198.3 CPU s at tt and 152.1 to 204.6 CPU s at ss over three runs (2d74cd7, 0c1baa7, 0e5d981). Eight clock cycles of it take 0.95 to 1.48 CPU s at the fastest index slew and 4.22 to 5.23 s at the slowest (``python -m aptflopgen cycles``, one thread, four runs at once at 0e5d981). In ``.ci/run`` on 2 cores at 7a8a82f apt_dfsbp_1 took 199.2 and 164.6 CPU s (tt, ss) and apt_edfrbp_1 398.5 and 362.7, of which its constraint searches took 308.6 and 284.2.
    * - 2
      - An sg13_hv PMOS needs 0.62 um of NWell enclosure, so the hv balloon island does not fit the row.
      - high
@@ -149,7 +149,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - The budget omitted the kit reference cells, scaled signoff, layouts and tests too low, and was not measured on a slow host: a clean clone with one cell took 41.5 min on 2 cores of a 2.0 GHz host, and each further cell adds about 9 min there.
      - high
      - The kit reference libraries lib/kitref_tt.lib and lib/kitref_ss.lib (sg13g2_dfrbp_1 and sg13g2_dfrbpq_1) and the mux delays lib/kitpair_tt.json and lib/kitpair_ss.json are committed, written by ``make kitref``, and CI judges them with ``signoff run signoff/kitref.toml`` on every run without characterising them. The determinism test builds apt_dfsbp_1 once more and compares it with the GDS that ``make cells`` wrote. ``.ci/run`` prints the wall time of every stage on lines that start with ``ci:``. The router and the characteriser have targets of their own, not met yet.
-     - ``.ci/run`` stage lines; README section Building and sign-off gives the stage times of the run that landed this. Open: ``release:characterisation_budget``; the router's seed count (the strict expected failure of seed 4 still routes in every run).
+     - ``.ci/run`` stage lines. A clean clone of 7a8a82f took 1,700 s on 2 cores (README section Building and sign-off): install 17 s, cells 303 s, characterisation 650 s, block 269 s, signoff central 80 s, signoff kitref 37 s, tests 344 s. Open: ``release:characterisation_budget``; the router's seed count (the strict expected failure of seed 4 still routes in every run, 153 s).
    * - 28
      - A balloon added to the kit's dfrbpq_1 at ss saved a stored 1 in 106 ps but needed a 112 ps SAVE pulse, and a stored 0 in 118 ps with an 83 ps pulse, so a pulse found on one value alone loses the other.
      - medium

@@ -62,6 +62,18 @@ signoff's abutment check lays each cell beside the kit cells that `library.abuts
 
 CI runs `.ci/run`. It installs the package, builds the cells, extracts and characterises them at both corners (`make libs`, which prints the CPU seconds of each cell and corner), places and routes the central block (`make block`, which prints the block's figures), runs signoff on signoff/central.toml and fails on SIGNOFF FAIL or SIGNOFF ERROR, prints signoff/pending, runs signoff on signoff/kitref.toml with the same verdict rule on the committed kit libraries, and runs the unit tests. It prints the wall time of each of these stages, and the total, on lines that start with `ci:`.
 
+A clean clone of 7a8a82f took 1,700 s (28 min 20 s) in `.ci/run` with an empty HOME on 2 cores (`taskset -c 0,1`) of this AMD EPYC host, with two cells in the library:
+
+| Stage | Wall time |
+|---|---|
+| install | 17 s |
+| `make cells` | 303 s |
+| `make libs` | 650 s (CPU s at tt and ss: apt_dfsbp_1 199.2 and 164.6, apt_edfrbp_1 398.5 and 362.7) |
+| `make block` | 269 s |
+| signoff central | 80 s |
+| signoff kitref | 37 s |
+| `make test` | 344 s, of which the listed miss of route seed 4 took 153 s and the determinism test 102 s |
+
 ## Characterisation
 
 `python -m aptflopgen characterize CELL --corner tt|ss [--lib FILE]` characterises the netlist that `signoff extract` writes (build/extracted/CELL.spice) with the kit's ngspice models, writes the result to build/characterize/CORNER/CELL.json and, with `--lib`, a Liberty library. A kit cell is also printed beside the kit's own Liberty.
@@ -86,7 +98,9 @@ A flop with a data enable (DE) is characterised with DE high except in the enabl
 
 An input's energy is booked as the kit books the clock of its flops, by the state before the edge. One transient walks every input edge from every steady state, the levels of the inputs and of Q with Q at the forced level while the asynchronous pin acts, at 50 ps and 1 fF on each output. The walk takes the first edge left from where it stands and, where none is left, the fewest edges to a state that has one: 56 edges for a flop with reset or set (12 states, 3 inputs, 36 edges to take) and 145 for apt_edfrbp_1 (24 states, 4 inputs). Each input pin then gets one internal_power group for each level of the other inputs and of Q, whose `when` names them (Q is left out while the asynchronous pin acts, and Q_N is never named, since it is the complement of Q), so the groups of a pin cover every state once. An edge that moves Q is booked 0 on its pin, because the output arcs carry that whole event; the rise of CLK that takes a new D, or the edge of the asynchronous pin that forces Q, is counted once. A power tool that weights each group by the time its `when` holds, as OpenSTA does, adds a group with no `when` in every state beside the one whose `when` holds, so our libraries write none.
 
-The falling clock edge with D away from Q costs about twice a quiet one (25.7 fJ against 12.8 to 13.4 fJ for sg13g2_dfrbp_1 in lib/kitref_tt.lib), because the master takes the new D there; a library that books the clock's fall from quiet states alone leaves that out. tests/test_energy.py simulates four clock cycles of each extracted cell in one plain ngspice transient (Q holds at 0, changes to 1, holds at 1, changes to 0, D moving while the clock is high, 50 ps edges, 20 fF on each output), integrates the VDD current with ngspice's own .meas, and compares each cycle with what datasheet.cycle_energies reads from the Liberty by state; the bound is 5 %.
+The falling clock edge with D away from Q costs about twice a quiet one (25.7 fJ against 12.8 to 13.4 fJ for sg13g2_dfrbp_1 in lib/kitref_tt.lib), because the master takes the new D there; a library that books the clock's fall from quiet states alone leaves that out. tests/test_energy.py simulates four clock cycles of each extracted cell in one plain ngspice transient (Q holds at 0, changes to 1, holds at 1, changes to 0, D moving while the clock is high, 50 ps edges, 20 fF on each output), integrates the VDD current with ngspice's own .meas, and compares each cycle with what datasheet.cycle_energies reads from the Liberty by state; the bound is 5 %. On the libraries of 7a8a82f the four cells were within 0.9 % for a cycle in which Q holds and 0.4 % for one in which it changes (sg13g2_dfrbp_1: 21.85 fJ booked against 22.05 fJ simulated, and 54.95 against 54.75 fJ). Libraries with one group a pin, as the characteriser wrote them before 91f3fc1, booked 57.58 fJ for the changing cycle of sg13g2_dfrbp_1 and 71.41 fJ for that of apt_edfrbp_1 (lib/aptflop_tt.lib of 5992a73; 66.30 fJ simulated), the clock's own rise counted twice.
+
+Read the same way at the same point, the kit's own typical Liberty books 57.82 fJ for a cycle of sg13g2_dfrbp_1 in which Q holds and 153.46 fJ for one in which it changes, against the 22.05 and 54.75 fJ of the transient. Each of its input pins has a group with no `when` beside its `when` groups, which a tool that adds groups by their `when` counts in every state; with those left out it books 26.37 and 120.71 fJ, and for sg13g2_dfrbpq_1, which has no Q_N, 26.54 and 54.89 fJ against 22.04 and 51.14 fJ simulated.
 
 The extra load point is there because signoff's arcs check compares each table between grid points too, and with the kit's seven loads the Q_N fall slew from CLK at 1.885 ns and 12.2 fF read 71.06 ps in the table against 75.87 ps in ngspice (-6.3 %, 5 % allowed). A light output's slew bends too much between 1 fF and 23.4 fF for interpolation.
 
@@ -105,9 +119,9 @@ Two transient settings are used, and `make benchmark` compares each with a 1 ps 
 
 signoff/kitref.toml (kind models) judges our Liberty of the kit's sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 (the nearest kit cell of apt_srdfrtp_1) at tt and ss, characterised on the kit's own layout extracted with capacitance and no resistance (`parasitics = "c"`). `make kitref` extracts them and writes lib/kitref_tt.lib and lib/kitref_ss.lib, whose first line says so, and the mux delays lib/kitpair_tt.json and lib/kitpair_ss.json that an enable flop's datasheet adds to sg13g2_dfrbp_1. These four files are committed, and the datasheets and the tests read them. Run `make kitref` again after any change to the characteriser or its index grid, and commit what it writes. CI does not characterise the kit cells: it runs `signoff run signoff/kitref.toml` on the committed files in every run, and signoff simulates their arcs again, so a committed kit library that the characteriser would no longer write within signoff's limits fails CI there. That check does not see a change of the characteriser that stays within its limits.
 
-`signoff run signoff/kitref.toml` ended SIGNOFF PASS on the libraries that `make kitref` wrote for this commit: liberty, logic, arcs (152 of 152 items, among them every delay and slew table at one grid point and between grid points, a constraint point of each table, pin capacitance, leakage, and the energy of each input in one state of its `when` groups) and reference (the median error of our delays and slews against the kit's tables is 1.26 % at tt and 0.93 % at ss, within 10 %). signoff notes that the constraints lie 21 % (tt) and 26 % (ss) from the kit's at the median, which it does not judge, since definitions vary.
+`signoff run signoff/kitref.toml` ended SIGNOFF PASS on the libraries that `make kitref` wrote and 91f3fc1 committed: liberty, logic, arcs (152 of 152 items, among them every delay and slew table at one grid point and between grid points, a constraint point of each table, pin capacitance, leakage, and the energy of each input in one state of its `when` groups) and reference (the median error of our delays and slews against the kit's tables is 1.26 % at tt and 0.93 % at ss, within 10 %). signoff notes that the constraints lie 21 % (tt) and 26 % (ss) from the kit's at the median, which it does not judge, since definitions vary.
 
-CLK to Q at 0.0966 ns and 0.0234 pF, from the same `make kitref`:
+CLK to Q at 0.0966 ns and 0.0234 pF, as that `make kitref` printed it:
 
 | Cell | Corner | Edge | Ours | Kit's Liberty | Difference |
 |---|---|---|---|---|---|
@@ -132,6 +146,8 @@ The kit's Liberty is slower than the kit's own extracted netlist, so our cells a
 | ss | 56 (52.4 s) | 40 (93.2 s) | 2 (3.0 s) | 52 | 148.6 | 85.4 |
 
 The same characterisation inside `.ci/run` on a clean clone of 2df8cc9, also on two cores of this machine, took 186.6 CPU s at tt and 160.5 CPU s at ss with the same counts of transients, so these CPU figures vary by up to a fifth from run to run. The budget is 150 CPU s a cell and corner. The projection scales the delay cost by the events of each cell's delay transient and the constraint cost by its count of searches (apt_sdfbp_1 twelve a table point, the others six), and gave 3,043 CPU s for the nine cells at both corners, 25.4 minutes on two cores, against 2,700 CPU s (22.5 minutes). That run counted ten searches for apt_edfrbp_1 and apt_edfrbp_2; the characteriser now makes fourteen for them (the enable's setup and hold at both levels of D), and `make benchmark` has not been run again since, so the projection is higher than the figure above. The budget is therefore still open in signoff/pending.
+
+The walk of input edges that books the energies by state is one transient a cell and corner. In `.ci/run` on 2 cores at 7a8a82f it took 4.8 and 3.6 CPU s for apt_dfsbp_1 at tt and ss and 10.7 and 9.7 CPU s for apt_edfrbp_1 (145 edges), where the leakage and the quiet edges it replaced took 2.6 s together in the benchmark above.
 
 `python -m aptflopgen cycles CELL --slew NS` simulates eight clock cycles of a cell's extracted netlist at tt with a 10 ps step and prints the CPU seconds, as the architecture's own cost figures were measured. For the redrawn apt_dfsbp_1 at 0e5d981, four runs at once, each on its own core (`taskset -c N`, cores 2 to 5):
 
@@ -158,15 +174,15 @@ The first release contains the cells below.
 | apt_sdfbp_1 | scan flop without reset | planned |
 | apt_mrdfrtp_1 | master-side retention flop | planned |
 
-apt_dfsbp_1 stores the complement of Q on its slave node, so Q is one inverter after the slave and Q_N two, and its set acts through the input NAND, a master pull-up and the slave keeper's NAND, none of them in the path from CLK to Q. It is 28 sites wide (13.44 um, 50.80 um2, against 52.62 um2 for sg13g2_dfrbp_1) with 36 transistors, two split gate columns and three diffusion breaks. Its datasheet, doc/datasheets/apt_dfsbp_1.rst, compares it with sg13g2_dfrbp_1 as both are extracted and characterised here. At 20 fF and a 100 ps clock slew its CLK to Q is 227.1 ps rising and 220.6 ps falling at tt against 244.2 and 237.4 ps, and 341.0 and 332.0 ps at ss against 368.0 and 364.0 ps. The price is in the other figures. The setup of a falling D is 40 ps longer at tt (208.0 against 168.0 ps), since D passes an inverter and a NAND with two 0.42 um NMOS in series before the master. CLK to Q_N is slower than the kit's (259.2 and 274.2 ps against 239.6 and 241.1 ps at 0.0966 ns and 0.0234 pF, tt). The energy of a clock cycle is 4 to 13 % higher. A trial with the NAND's NMOS at 0.74 um did not route for any of seeds 0 to 4 and 6.
+apt_dfsbp_1 stores the complement of Q on its slave node, so Q is one inverter after the slave and Q_N two, and its set acts through the input NAND, a master pull-up and the slave keeper's NAND, none of them in the path from CLK to Q. It is 28 sites wide (13.44 um, 50.80 um2, against 52.62 um2 for sg13g2_dfrbp_1) with 36 transistors, two split gate columns and three diffusion breaks. Its datasheet, doc/datasheets/apt_dfsbp_1.rst, compares it with sg13g2_dfrbp_1 as both are extracted and characterised here. At 20 fF and a 100 ps clock slew its CLK to Q is 227.1 ps rising and 220.6 ps falling at tt against 244.2 and 237.4 ps, and 341.0 and 332.0 ps at ss against 368.0 and 364.0 ps. The price is in the other figures. The setup of a falling D is 40 ps longer at tt (208.0 against 168.0 ps), since D passes an inverter and a NAND with two 0.42 um NMOS in series before the master. CLK to Q_N is slower than the kit's (259.2 and 274.2 ps against 239.6 and 241.1 ps at 0.0966 ns and 0.0234 pF, tt). The energy of a clock cycle is 3 to 16 % higher, as the libraries of 7a8a82f book it by state (section Characterisation). A trial with the NAND's NMOS at 0.74 um did not route for any of seeds 0 to 4 and 6.
 
-tests/test_datasheet.py compares the page's CLK to Q of both cells with a plain ngspice transient (100 ps clock ramp, 20 fF on each output, 1 ps step) and fails past 1 %. Run at 0e5d981, the transient gave 227.31 and 221.39 ps for apt_dfsbp_1 against the page's 227.05 and 220.59 ps (-0.11 % and -0.36 %), and 244.33 and 237.49 ps for sg13g2_dfrbp_1 against 244.24 and 237.41 ps (-0.04 %). It also fails when a committed page or picture differs from what the writer makes of the committed Liberty, the kit flop's Liberty from `make kitref` and the current build.
+tests/test_datasheet.py compares the page's CLK to Q of both cells with a plain ngspice transient (100 ps clock ramp, 20 fF on each output, 1 ps step) and fails past 1 %. Run at 0e5d981, the transient gave 227.31 and 221.39 ps for apt_dfsbp_1 against the page's 227.05 and 220.59 ps (-0.11 % and -0.36 %), and 244.33 and 237.49 ps for sg13g2_dfrbp_1 against 244.24 and 237.41 ps (-0.04 %). It also fails when a committed page or picture differs from what the writer makes of the committed Liberty, the committed kit library and the current build.
 
 In `make cells` its router closed with route_seed 6 in 173 routing rounds (6 pad rounds) and about 100 s of one core, and left 2 of the 32 vertical Metal2 tracks over the cell clear (10.62 um2 of Metal2, 7.81 um2 horizontal and 2.80 um2 vertical). The router does not close this cell for every seed. Of seeds 0 to 7 of the net order at 28 sites only seed 6 closed; seeds 0 of two column orders still failed with 60 routing rounds in place of 30; with one more spare slot before P5 the cell is 29 sites wide and closed for both seeds tried (0 and 1). tests/test_route.py routes it with seed 4, which fails, and stays as a listed miss below. `signoff run signoff/central.toml` passes its drc, lvs, abutment, lef, original, pex, rebuilt, logic, liberty and arcs checks.
 
 apt_edfrbp_1 takes D while DE is high and keeps its state while DE is low, through an AOI mux in front of the master whose second input is the slave node, so the clock is never gated. The slave node holds !Q as in apt_dfsbp_1. Reset acts through a NAND of the master and RESET_B that drives the slave gate, so master_n is high whatever the master holds, and through a 0.64 um PMOS that pulls the slave high while an NMOS in the slave keeper cuts it. The NAND's NMOS are 0.89 um, the widest the row allows, because they pull the slave low on the way from CLK to a rising Q. The cell has 40 transistors. On the schematic netlist (no parasitics) a plain ngspice transient run here, whose deck is not committed (125 ps clock ramp, 20 fF on each output, tt, 5 ps largest step), gave CLK to Q of 219.5 ps rising and 211.5 ps falling, against 252.6 and 227.3 ps for the kit's sg13g2_dfrbp_1 schematic in the same deck, and RESET_B to Q of about 110 ps with CLK high and 120 ps with CLK low. These are pre-layout figures and stand in for nothing that signoff judges.
 
-Its description is cells/apt_edfrbp_1.py. It is 38 sites wide (18.24 um, 68.95 um2, against 70.76 um2 for sg13g2_dfrbp_1 with sg13g2_mux2_1), over the 34 sites aimed for. Its datasheet, doc/datasheets/apt_edfrbp_1.rst, compares it with that pair: the kit flop as characterised here, with the mux's delays from `python -m aptflopgen pair` on the extracted mux added in front of D and DE. After extraction the cell meets its setup goal and misses its CLK to Q goal, which stands in signoff/pending. At 20 fF and a 100 ps clock slew its CLK to Q is 253.4 ps rising and 238.3 ps falling at tt against 244.2 and 237.4 ps for sg13g2_dfrbp_1, and 386.9 and 361.1 ps at ss against 368.0 and 364.0 ps, so only the fall at ss meets the goal. The schematic bench above (with a 125 ps ramp) gave 219.5 and 211.5 ps, so most of the gap is the wiring of the 38-site layout. The setup of D is 233.8 ps at tt against 269.9 ps for the pair (the kit flop's setup plus the mux's delay from A1), and that of DE 236.0 ps against 303.4 ps; at ss they are 379.7 and 383.7 ps against 433.7 and 491.3 ps. The hold of D is -85.3 ps at tt against the pair's -92.0 ps. RESET_B to Q is 280.3 ps at 0.0966 ns and 0.0234 pF, tt, against 325.0 ps for sg13g2_dfrbp_1. Its leakage is 12 % above the kit flop's alone (566.6 against 507.8 pW, mean of the states, tt), and the energy of a clock cycle 23 to 25 % above it at tt; the pair's figures leave the mux's own energy and leakage out. These figures are those of the committed lib/aptflop_tt.lib and lib/aptflop_ss.lib, which `make libs` wrote with this description.
+Its description is cells/apt_edfrbp_1.py. It is 38 sites wide (18.24 um, 68.95 um2, against 70.76 um2 for sg13g2_dfrbp_1 with sg13g2_mux2_1), over the 34 sites aimed for. Its datasheet, doc/datasheets/apt_edfrbp_1.rst, compares it with that pair: the kit flop as characterised here, with the mux's delays from `python -m aptflopgen pair` on the extracted mux added in front of D and DE. After extraction the cell meets its setup goal and misses its CLK to Q goal, which stands in signoff/pending. At 20 fF and a 100 ps clock slew its CLK to Q is 253.4 ps rising and 238.3 ps falling at tt against 244.2 and 237.4 ps for sg13g2_dfrbp_1, and 386.9 and 361.1 ps at ss against 368.0 and 364.0 ps, so only the fall at ss meets the goal. The schematic bench above (with a 125 ps ramp) gave 219.5 and 211.5 ps, so most of the gap is the wiring of the 38-site layout. The setup of D is 233.8 ps at tt against 268.7 ps for the pair (the kit flop's setup plus the mux's delay from A1), and that of DE 236.0 ps against 302.2 ps; at ss they are 379.7 and 383.7 ps against 432.1 and 489.9 ps. The hold of D is -85.3 ps at tt against the pair's -90.8 ps. RESET_B to Q is 280.3 ps at 0.0966 ns and 0.0234 pF, tt, against 325.0 ps for sg13g2_dfrbp_1. Its leakage is 12 % above the kit flop's alone (566.6 against 507.8 pW, mean of the states, tt), and the energy of a clock cycle 21 to 25 % above it at tt; the pair's figures leave the mux's own energy and leakage out. These figures are those of the committed lib/aptflop_tt.lib and lib/aptflop_ss.lib, which `make libs` wrote with this description, and of the kit libraries that 91f3fc1 committed.
 
 The mux's D and DE branches are wide (P4 1.12 um, N4 0.89 um, P5 and P7 0.84 um, N5 and N7 0.64 um), and P6 and N6, whose gates are on the slave, are 0.42 um. With all eight at 0.42 um the cell (then built with route_seed 4) had a setup of D of 324.3 ps and of DE 328.0 ps at tt, over the pair's, and CLK to Q of 256.5 and 239.6 ps; before that, with route_seed 5, 370.0 ps and 272.3 and 253.6 ps. A width study on the netlists, whose script and decks are not committed and whose figures stand in for nothing that signoff judges, found the slow setup in the mux: the two-high stack of 0.42 um PMOS P4 and P5 pulls d_in up, and d_in carries 3.2 fF of wiring in the layout. It searched the setup as the characteriser defines it (Q pushed out by at most 10 %) at tt with 18.6 ps slews. Its best case, with P4, P5 and P7 at 1.12 um and N4, N5 and N7 at 0.89 um, cannot be drawn: the split columns that P5 and N5, and P7 and N7, share leave room for their gate pads with 0.84 um over 0.64 um, 1.12 over 0.42 or 0.64 over 0.89, and not with 1.12 over 0.64 or 0.84 over 0.89 (tried by placing each pair of widths). The widths drawn gave 192.5 and 170.0 ps for D in the study's schematic bench and 197.5 and 177.5 ps on the extracted netlist of the narrow layout with the widths put in and its wiring kept, with CLK to Q within 1 ps of before in both. Widening the master gate P8 and N8 or narrowing the NAND made the setup or CLK to Q worse there. The wider layout (route_seed 4) routed its wires otherwise, and its CLK to Q came out at 264.0 and 247.1 ps at tt, 7.5 ps slower than the narrow layout's, with a setup of D of 210.0 ps.
 
