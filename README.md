@@ -117,7 +117,7 @@ Two transient settings are used, and `make benchmark` compares each with a 1 ps 
 
 ### The kit's flops as a reference
 
-signoff/kitref.toml (kind models) judges our Liberty of the kit's sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 (the nearest kit cell of apt_srdfrtp_1) at tt and ss, characterised on the kit's own layout extracted with capacitance and no resistance (`parasitics = "c"`). `make kitref` extracts them and writes lib/kitref_tt.lib and lib/kitref_ss.lib, whose first line says so, and the mux delays lib/kitpair_tt.json and lib/kitpair_ss.json that an enable flop's datasheet adds to sg13g2_dfrbp_1. These four files are committed, and the datasheets and the tests read them. Run `make kitref` again after any change to the characteriser or its index grid, and commit what it writes. CI does not characterise the kit cells: it runs `signoff run signoff/kitref.toml` on the committed files in every run, and signoff simulates their arcs again, so a committed kit library that the characteriser would no longer write within signoff's limits fails CI there. That check does not see a change of the characteriser that stays within its limits.
+signoff/kitref.toml (kind models) judges our Liberty of the kit's sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 (the nearest kit cell of apt_srdfrtp_1) at tt and ss, characterised on the kit's own layout extracted with capacitance and no resistance (`parasitics = "c"`). `make kitref` extracts them and writes lib/kitref_tt.lib and lib/kitref_ss.lib, whose first line says so, and the mux delays lib/kitpair_tt.json and lib/kitpair_ss.json that an enable flop's datasheet adds to sg13g2_dfrbp_1. These four files are committed, and the datasheets and the tests read them. Run `make kitref` again after any change to the characteriser or its index grid, and commit what it writes. CI does not characterise the kit cells: it runs `signoff run signoff/kitref.toml` on the committed files in every run, and signoff simulates their arcs again on the kit's extracted cells, so a committed kit library that no longer agrees with them within signoff's limits fails CI there. A change of the characteriser alone is not seen by that check, since the committed files stay as they were until `make kitref` runs again.
 
 `signoff run signoff/kitref.toml` ended SIGNOFF PASS on the libraries that `make kitref` wrote and 91f3fc1 committed: liberty, logic, arcs (152 of 152 items, among them every delay and slew table at one grid point and between grid points, a constraint point of each table, pin capacitance, leakage, and the energy of each input in one state of its `when` groups) and reference (the median error of our delays and slews against the kit's tables is 1.26 % at tt and 0.93 % at ss, within 10 %). signoff notes that the constraints lie 21 % (tt) and 26 % (ss) from the kit's at the median, which it does not judge, since definitions vary.
 
