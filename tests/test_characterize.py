@@ -1,5 +1,4 @@
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +10,7 @@ from aptflopgen.characterize import (CONSTRAINT_SLEWS, CORNERS, LOADS, SLEWS, Ch
 from aptflopgen.ngspice import SimulationError
 from aptflopgen.waves import Stimulus, WaveError, Waves, ramp
 
-from conftest import ROOT
+from conftest import ROOT, extracted_netlist
 
 CASES = ROOT / "tests" / "cases"
 STUCK = CASES / "char_stuck.spice"
@@ -21,13 +20,7 @@ VDD = 1.2
 
 @pytest.fixture(scope="session")
 def extracted():
-    netlist = ROOT / "build" / "extracted" / "sg13g2_dfrbp_1.spice"
-    if not netlist.is_file():
-        done = subprocess.run(["signoff", "extract", "signoff/kitref.toml", "sg13g2_dfrbp_1"],
-                              cwd=ROOT, capture_output=True, text=True)
-        if done.returncode != 0 or not netlist.is_file():
-            pytest.fail(f"signoff extract of sg13g2_dfrbp_1 failed: {done.stdout}{done.stderr}")
-    return netlist
+    return extracted_netlist("sg13g2_dfrbp_1")
 
 
 def job_of(netlist, cell, folder, program="ngspice"):

@@ -9,10 +9,9 @@ import pytest
 from aptflopgen import datasheet, liberty, ngspice, rules
 from aptflopgen.datasheet import DatasheetError, Library
 from cases import datasheet_flops
-from test_energy import netlist_of
 from cases.datasheet_flops import CORNERS
 
-from conftest import ROOT
+from conftest import ROOT, extracted_netlist
 
 CASES = ROOT / "tests" / "cases"
 CELL = "apt_test_dfsbp_1"
@@ -455,7 +454,7 @@ def transient(cell, netlist, holds):
 def test_clock_to_q_against_transient(cell, path):
     if not path.is_file():
         pytest.fail(f"{path} is missing")
-    netlist = netlist_of(cell)
+    netlist = extracted_netlist(cell)
     library = Library(path, cell)
     role = datasheet.roles(library)
     if (role.clock, role.data, role.q, role.q_n) != ("CLK", ("D",), "Q", "Q_N"):

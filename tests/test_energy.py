@@ -5,7 +5,6 @@ ngspice integrates the VDD current over each cycle itself (.meas INTEG), so neit
 its windows are used. The booked figure is what datasheet.cycle_energies reads from the Liberty by state."""
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -13,7 +12,7 @@ import pytest
 from aptflopgen import datasheet, ngspice
 from aptflopgen.datasheet import Library
 
-from conftest import ROOT
+from conftest import ROOT, extracted_netlist
 
 VDD = 1.2
 # the characteriser's quiet input edges are 50 ps, so the bench's are too, and the output arcs are read there
@@ -37,18 +36,6 @@ def characterised():
     for library in (ROOT / "lib" / "kitref_tt.lib", ROOT / "lib" / "aptflop_tt.lib"):
         cells += [(name, library) for name in re.findall(r"^\s*cell \((\w+)\)", library.read_text(), re.M)]
     return cells
-
-
-def netlist_of(cell):
-    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
-    if not netlist.is_file() and cell.startswith("sg13g2_"):
-        done = subprocess.run(["signoff", "extract", "signoff/kitref.toml", cell], cwd=ROOT, capture_output=True,
-                              text=True, timeout=600)
-        if done.returncode != 0:
-            pytest.fail(f"signoff extract of {cell} failed: {done.stdout}{done.stderr}")
-    if not netlist.is_file():
-        pytest.fail(f"{netlist} is missing; make libs extracts it")
-    return netlist
 
 
 def pwl(edges, start):
@@ -83,11 +70,7 @@ def cycles(role):
 def bench(cell, netlist, role):
     ports, _ = ngspice.subcircuit(netlist, cell)
     edges, windows = cycles(role)
-    levels = {pin: 0 for pin in role.inputs}
-    if role.force:
-        levels[role.force] = 1 - role.active
-    if role.enable:
-        levels[role.enable] = 1 - role.keeps
+    levels = datasheet.steady(role, 0)
     lines = [f"* {cell} supply energy of four clock cycles at tt, {SLEW * 1e3:g} ps edges, {LOAD_FF:g} fF on each output",
              ".lib cornerMOSlv.lib mos_tt", f".include {Path(netlist).resolve()}", ".temp 25", "",
              f"Vvdd vdd 0 {VDD}", "Vvss vss 0 0"]
@@ -133,16 +116,14 @@ def test_cycle_energy_against_a_second_simulation(cell, path):
         pytest.fail(f"{path} is missing")
     library = Library(path, cell)
     role = datasheet.roles(library)
-    netlist = netlist_of(cell)
+    netlist = extracted_netlist(cell)
     holds, changes = simulated(cell, netlist, role, ROOT / "build" / "energy_check" / cell)
     booked_holds, booked_changes = datasheet.cycle_energies(library, role, SLEW, LOAD_FF * 1e-3)
     assert booked_holds == pytest.approx(holds, rel=AGREEMENT), f"{cell}: a cycle in which Q holds"
     assert booked_changes == pytest.approx(changes, rel=AGREEMENT), f"{cell}: a cycle in which Q changes"
 
     # the clock's quiet rise added again, as a library with one clock group books it, is told apart
-    quiet = {role.clock: 0, role.data[0]: 1} | {pin: 1 - role.active for pin in [role.force] if pin}
-    quiet |= {pin: 1 - role.keeps for pin in [role.enable] if pin}
-    quiet |= {role.q: 1} | ({role.q_n: 0} if role.q_n else {})
+    quiet = datasheet.steady(role, 1, **{role.clock: 0, role.data[0]: 1})
     again = library.energy(role.clock, None, "rise_power", state=quiet)
     assert abs(booked_changes + again - changes) > AGREEMENT * changes, f"{cell}: the double count is within the bound"
 

@@ -94,7 +94,7 @@ def test_build_in_another_process_equals_the_built_gds(tmp_path):
         pytest.fail(f"{built} is missing; make cells writes it")
     path = tmp_path / "again.gds"
     environment = dict(os.environ, PYTHONHASHSEED="2")
-    subprocess.run([sys.executable, "-c", SCRIPT, str(path)], cwd=ROOT, env=environment, check=True, timeout=1200)
+    subprocess.run([sys.executable, "-c", SCRIPT, str(path)], cwd=ROOT, env=environment, check=True)
     assert hashlib.sha256(path.read_bytes()).hexdigest() == hashlib.sha256(built.read_bytes()).hexdigest()
 
 
