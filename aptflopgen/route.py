@@ -14,6 +14,9 @@ import random
 from collections import defaultdict
 from dataclasses import dataclass, field
 
+import numpy as np
+
+from .conflicts import CUT, ConflictTable
 from .devices import Feature, STATIC, metal_checks, via1_features, wire_feature
 from .geometry import Plane, centred, too_close
 
@@ -26,6 +29,9 @@ MOVE_COST = 600
 PRESENT_START = 0.5
 PRESENT_GROWTH = 1.4
 SELF = -2
+NEUTRAL = -3               # owner of the shapes a table entry stands for
+LAYERS = ("m1", "m2")
+VIA_LOOKBACK = 4
 ACCESS_SWEEP = 210          # half a Metal2 track pitch of the platform (0.42 um)
 
 
@@ -40,6 +46,16 @@ class Candidate:
     node: tuple                 # (layer, column, row)
     features: list
     cost: int = 0
+
+
+@dataclass
+class Choice:
+    """A candidate as the search sees it: its conflict-table target, node, whether
+    fixed shapes shut it, and the Metal1 places whose history it pays."""
+    target: int
+    node: int
+    shut: bool
+    pads: list
 
 
 @dataclass
@@ -96,24 +112,103 @@ class Router:
         self.planes = {name: Plane(name) for name in
                        ("m1", "m2", "via1", "cont", "poly", "activ", "rail", "keep")}
         self.wires = {name: Plane(name) for name in ("m1", "m2", "via1", "cont", "poly", "keep")}
-        self.fixed_cache = {}
-        self.move_cache = {}
         self.cut_ids = itertools.count(1_000_000)
-        self.history = defaultdict(int)
         self.state = {name: NetState() for name in self.net_names}
         self.present = PRESENT_START
         self.chosen = {}                    # (net, terminal index) -> Candidate
         self.landings = {}                  # pin -> (x, y)
         self.statistics = Statistics()
         self.pin_margin = 2 * rules.margin_metal1
+        self.via_pitch = rules.via1_size + rules.via1_space
+        self.number_nodes()
+        self.history = [0] * self.node_count
+
+    @property
+    def terminals(self):
+        return self._terminals
+
+    @terminals.setter
+    def terminals(self, terminals):
+        self._terminals = terminals
+        self.table = None
+
+    # nodes and edges
+
+    def number_nodes(self):
+        """Nodes are integers, layer by layer, column by column; each node lists its steps
+        as (neighbour, edge, base cost), and a step onto a rail only serves the rail's net."""
+        xs, ys, rails = self.grid.xs, self.grid.ys, self.grid.rails
+        columns, rows = len(xs), len(ys)
+        self.places = columns * rows
+        self.node_count = len(LAYERS) * self.places
+        self.nodes = [(layer, column, row) for layer in LAYERS for column in range(columns) for row in range(rows)]
+        self.node_x = [xs[column] for _, column, _ in self.nodes]
+        self.node_y = [ys[row] for _, _, row in self.nodes]
+        self.edge_keys = []
+        self.via_nodes = []                 # edge -> (Metal1 node, Metal2 node), None for a wire
+        edges = {}
+
+        def edge_of(key, ends=None):
+            found = edges.get(key)
+            if found is None:
+                found = edges[key] = len(self.edge_keys)
+                self.edge_keys.append(key)
+                self.via_nodes.append(ends)
+            return found
+
+        self.steps = []
+        for node, (layer, column, row) in enumerate(self.nodes):
+            found = []
+            for step_column, step_row in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                next_column, next_row = column + step_column, row + step_row
+                if not (0 <= next_column < columns and 0 <= next_row < rows):
+                    continue
+                if row in rails and (step_column or next_row in rails):
+                    continue
+                owner = None
+                if next_row in rails:
+                    if layer != "m1":
+                        continue
+                    owner = rails[next_row]
+                neighbour = (layer, next_column, next_row)
+                length = abs(xs[column] - xs[next_column]) + abs(ys[row] - ys[next_row])
+                if layer == "m2":
+                    length *= COST_M2_HORIZONTAL if step_column else COST_M2_VERTICAL
+                edge = edge_of(("wire", layer, min(self.nodes[node], neighbour), max(self.nodes[node], neighbour)))
+                found.append((self.node_of(neighbour), edge, length, owner))
+            if row not in rails:
+                other = "m2" if layer == "m1" else "m1"
+                ends = (self.node_of(("m1", column, row)), self.node_of(("m2", column, row)))
+                found.append((self.node_of((other, column, row)), edge_of(("via", column, row), ends), COST_VIA, None))
+            self.steps.append(found)
+
+    def node_of(self, node):
+        layer, column, row = node
+        return (LAYERS.index(layer) * len(self.grid.xs) + column) * len(self.grid.ys) + row
+
+    def moves_for(self, net):
+        """Each node's steps that fixed shapes leave open to net, found once a net."""
+        found = self.move_lists.get(net)
+        if found is None:
+            net_id = self.net_id[net]
+            pin = net_id in self.pin_ids
+            open_edges = [not (shut or (margin and pin) or any(owner != net_id for owner in rails))
+                          for shut, rails, margin in self.profiles]
+            found = self.move_lists[net] = [
+                [(neighbour, edge, length) for neighbour, edge, length, rail in steps
+                 if (rail is None or rail == net) and open_edges[edge]]
+                for steps in self.steps]
+        return found
 
     # fixed shapes
 
     def add_fixed(self, plane, box, group):
         self.planes[plane].add(box, group, STATIC)
+        self.table = None
 
     def add_rail(self, net, box):
         self.planes["rail"].add(box, self.net_id[net], self.net_id[net])
+        self.table = None
 
     # legality
 
@@ -164,6 +259,24 @@ class Router:
                     return True
         return False
 
+    def edge_profile(self, edge):
+        """What fixed shapes make of an edge for any net: whether it is shut, the rails it
+        comes too near, and whether its Metal1 comes within the pin margin of a side edge."""
+        features = self.edge_features(self.edge_keys[edge], NEUTRAL)
+        shut, rails, margin = False, set(), False
+        for feature in features:
+            if feature.plane == "m1" and (feature.box[0] < self.pin_margin
+                                          or feature.box[2] > self.width - self.pin_margin):
+                margin = True
+            group = -100 if feature.plane in ("via1", "cont") else feature.owner
+            for plane, space in feature.checks:
+                for owner in self.planes[plane].clashes(feature.box, space, group):
+                    if plane == "rail":
+                        rails.add(owner)
+                    else:
+                        shut = True
+        return shut, rails, margin
+
     def boxes(self, plane, net_id):
         return self.wires[plane].boxes_of(net_id) if plane in self.wires else []
 
@@ -172,6 +285,35 @@ class Router:
         if plane in self.wires:
             found += self.wires[plane].entries()
         return found
+
+    # the conflict table
+
+    def ready(self):
+        """The conflict table of every edge and contact choice, with what is drawn so far."""
+        if self.table is not None:
+            return self.table
+        table = ConflictTable()
+        for key in self.edge_keys:
+            table.add_target(self.edge_features(key, NEUTRAL))
+        self.profiles = [self.edge_profile(edge) for edge in range(len(self.edge_keys))]
+        self.move_lists = {}
+        self.choices = {}
+        for net in sorted(self.terminals):
+            net_id = self.net_id[net]
+            for index, terminal in enumerate(self.terminals[net]):
+                found = []
+                for candidate in terminal.candidates:
+                    shut = bool(self.blocked_fixed(candidate.features, net_id) & {STATIC, SELF})
+                    # a place under both the contact's pad and a landing pays twice
+                    pads = [self.node_of(("m1",) + place) for feature in candidate.features
+                            if feature.plane == "m1" for place in self.places_near(feature.box, self.rules.m1_space)]
+                    found.append(Choice(table.add_target(candidate.features), self.node_of(candidate.node), shut,
+                                        pads))
+                self.choices[net, index] = found
+        for net in self.net_names:
+            table.draw(self.net_id[net], self.state[net].features)
+        self.table = table
+        return table
 
     # contacts
 
@@ -202,6 +344,7 @@ class Router:
             index, kept = best
             terminal = self.terminals[pin][index]
             self.terminals[pin][index] = Terminal(terminal.net, terminal.name, kept, terminal.slot, True)
+        self.table = None
 
     def places_near(self, box, space):
         grown = sweep_box(box, space)
@@ -211,49 +354,26 @@ class Router:
     # wires
 
     def commit(self, net, features, node=None):
+        """Draw features for net; node is the place that pays when they clash."""
         net_id = self.net_id[net]
-        place = node
+        place = None if node is None else self.node_of(node) if isinstance(node, tuple) else node
+        drawn = []
         for feature in features:
             group = next(self.cut_ids) if feature.plane in ("via1", "cont") else feature.owner
             self.wires[feature.plane].add(feature.box, group, net_id)
-            self.state[net].features.append(Feature(feature.plane, feature.box, group, feature.checks))
+            drawn.append(Feature(feature.plane, feature.box, group, feature.checks))
             self.state[net].places.append(place)
+        self.state[net].features += drawn
+        if self.table is not None:
+            self.table.draw(net_id, drawn)
 
     def rip_up(self, net):
         net_id = self.net_id[net]
         for plane in self.wires.values():
             plane.remove_owner(net_id)
+        if self.table is not None:
+            self.table.clear(net_id)
         self.state[net] = NetState()
-
-    def moves(self, node, net):
-        """Steps from node as (neighbour, edge key, base cost), the same every round."""
-        found = self.move_cache.get((node, net))
-        if found is None:
-            found = list(self.steps(node, net))
-            self.move_cache[node, net] = found
-        return found
-
-    def steps(self, node, net):
-        layer, column, row = node
-        rails = self.grid.rails
-        xa, ya = self.grid.position(node)
-        for step_column, step_row in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-            next_column, next_row = column + step_column, row + step_row
-            if not (0 <= next_column < len(self.grid.xs) and 0 <= next_row < len(self.grid.ys)):
-                continue
-            if row in rails and (step_column or next_row in rails):
-                continue
-            if next_row in rails and (rails[next_row] != net or layer != "m1"):
-                continue
-            neighbour = (layer, next_column, next_row)
-            xb, yb = self.grid.position(neighbour)
-            length = abs(xa - xb) + abs(ya - yb)
-            if layer == "m2":
-                length *= COST_M2_HORIZONTAL if step_column else COST_M2_VERTICAL
-            yield neighbour, ("wire", layer, min(node, neighbour), max(node, neighbour)), length
-        if row not in rails:
-            other = "m2" if layer == "m1" else "m1"
-            yield (other, column, row), ("via", column, row), COST_VIA
 
     def edge_features(self, key, net_id):
         if key[0] == "wire":
@@ -269,159 +389,149 @@ class Router:
         return [Feature(f.plane, f.box, f.owner, f.checks + (("keep", self.rules.m2_space),))
                 if f.plane == "m2" else f for f in features]
 
-    def price(self, base, place, blockers):
-        """A place other nets fought over costs more every round, and sharing one now
-        costs more as the rounds of a pass go on."""
-        return (base + WIRE_HISTORY * self.history[place]) * (1 + self.present * len(blockers))
+    def estimates(self, targets):
+        """Distance from every node to the nearest target place, both layers alike."""
+        points = np.array(sorted({(self.node_x[node], self.node_y[node]) for node in targets}), dtype=np.int64)
+        xs = np.array(self.node_x[:self.places], dtype=np.int64)
+        ys = np.array(self.node_y[:self.places], dtype=np.int64)
+        found = np.abs(xs[:, None] - points[None, :, 0]) + np.abs(ys[:, None] - points[None, :, 1])
+        return found.min(axis=1).tolist() * len(LAYERS)
 
     def search(self, net, sources, targets):
         """Cheapest path from the net's tree to a contact of a pending terminal (A*);
-        targets maps a node to its (terminal key, candidate index) pairs."""
+        targets maps a node to its (terminal key, candidate index) pairs. A place other
+        nets fought over costs more every round, and sharing one now costs more as the
+        rounds of a pass go on."""
         net_id = self.net_id[net]
         self.statistics.searches += 1
-        order = itertools.count()
-        points = sorted({self.grid.position(node) for node in targets})
-
-        near = {}
-
-        def estimate(node):
-            place = node[1:]
-            found = near.get(place)
-            if found is None:
-                x, y = self.grid.position(node)
-                found = near[place] = min(abs(x - tx) + abs(y - ty) for tx, ty in points)
-            return found
-
-        heap = []
-        best = {}
+        table = self.ready()
+        occupied = table.occupied
+        history = self.history
+        present = self.present
+        estimate = self.estimates(targets)
+        moves = self.moves_for(net)
+        own_vias = self.state[net].vias
+        via_nodes = self.via_nodes
+        node_x, node_y = self.node_x, self.node_y
+        least = self.via_pitch
+        infinite = float("inf")
+        best = [infinite] * self.node_count
+        done = bytearray(self.node_count)
         back = {}
+        # the last via within VIA_LOOKBACK steps on the way to each node, which the table cannot see yet
+        recent = {}
+        ends = []
+        heap = []
+        order = 0
         for node in sorted(sources):
             best[node] = 0
-            heapq.heappush(heap, (estimate(node), next(order), node))
-        done = set()
+            heap.append((estimate[node], order, node))
+            order += 1
+        heapq.heapify(heap)
         while heap:
-            finish, _, node = heapq.heappop(heap)
-            if node[0] == "end":
-                _, key, index, reached = node
+            _, _, node = heapq.heappop(heap)
+            if node < 0:
+                key, index, reached = ends[-1 - node]
                 return self.trace(back, reached), key, index
-            if node in done:
+            if done[node]:
                 continue
-            done.add(node)
+            done[node] = 1
             cost = best[node]
             for key, index in targets.get(node, ()):
                 price = self.candidate_price(net, key, index)
                 if price is not None:
-                    heapq.heappush(heap, (cost + price, next(order), ("end", key, index, node)))
-            for neighbour, edge, step in self.moves(node, net):
-                if neighbour in done:
+                    ends.append((key, index, node))
+                    heapq.heappush(heap, (cost + price, order, -len(ends)))
+                    order += 1
+            last = recent.get(node)
+            for neighbour, edge, step in moves[node]:
+                if done[neighbour]:
                     continue
-                if edge[0] == "via" and self.via_too_near(back, node, edge):
+                is_via = via_nodes[edge] is not None
+                if is_via and last is not None and max(abs(node_x[last[0]] - node_x[node]),
+                                                       abs(node_y[last[0]] - node_y[node])) < least:
                     continue
-                blockers = self.edge_blockers(edge, net, net_id)
-                if blockers & {STATIC, SELF}:
-                    continue
-                total = cost + self.price(step, neighbour, blockers)
-                if total < best.get(neighbour, float("inf")):
+                others = 0
+                if edge not in own_vias:
+                    counts = occupied[edge]
+                    if counts:
+                        shut = False
+                        for owner, count in counts.items():
+                            if owner == net_id:
+                                shut = count >= CUT
+                            else:
+                                others += 1
+                            if shut:
+                                break
+                        if shut:
+                            continue
+                total = cost + (step + WIRE_HISTORY * history[neighbour]) * (1 + present * others)
+                if total < best[neighbour]:
                     best[neighbour] = total
                     back[neighbour] = (node, edge)
-                    heapq.heappush(heap, (total + estimate(neighbour), next(order), neighbour))
+                    if is_via:
+                        recent[neighbour] = (node, 1)
+                    elif last is not None and last[1] < VIA_LOOKBACK:
+                        recent[neighbour] = (last[0], last[1] + 1)
+                    else:
+                        recent.pop(neighbour, None)
+                    heapq.heappush(heap, (total + estimate[neighbour], order, neighbour))
+                    order += 1
         return None
 
     def candidate_price(self, net, key, index):
         """Price of standing a contact here now, or None where it cannot stand."""
-        net_id = self.net_id[net]
+        table = self.ready()
+        choice = self.choices[key][index]
+        if choice.shut:
+            return None
+        others, shut = table.blockers(choice.target, self.net_id[net])
+        if shut:
+            return None
         candidate = self.terminals[net][key[1]].candidates[index]
-        cached = self.fixed_cache.get(("pad", key, index))
-        if cached is None:
-            cached = self.blocked_fixed(candidate.features, net_id)
-            self.fixed_cache[("pad", key, index)] = cached
-        if cached & {STATIC, SELF}:
-            return None
-        blockers = cached | self.blocked_wires(candidate.features, net_id)
-        if blockers & {STATIC, SELF}:
-            return None
-        if self.cut_or_poly_clash(candidate.features, net_id):
-            return None
         previous = self.chosen.get(key)
         moved = previous is not None and previous.node != candidate.node
-        extra = sum(self.history[("m1", column, row)] for column, row in self.pad_places(key, index))
-        return (candidate.cost + 1 + MOVE_COST * moved + PAD_HISTORY * extra) * (1 + self.present * len(blockers))
-
-    def pad_places(self, key, index):
-        found = self.fixed_cache.get(("places", key, index))
-        if found is None:
-            candidate = self.terminals[key[0]][key[1]].candidates[index]
-            found = []
-            for feature in candidate.features:
-                if feature.plane == "m1":
-                    found += self.places_near(feature.box, self.rules.m1_space)
-            self.fixed_cache[("places", key, index)] = found
-        return found
-
-    def edge_blockers(self, key, net, net_id):
-        if key[0] == "via" and (key[1], key[2]) in self.state[net].vias:
-            return set()
-        cached = self.fixed_cache.get((key, net_id))
-        if cached is None:
-            features = self.edge_features(key, net_id)
-            cached = (features, self.blocked_fixed(features, net_id))
-            self.fixed_cache[(key, net_id)] = cached
-        features, fixed = cached
-        if fixed & {STATIC, SELF}:
-            return fixed
-        return fixed | self.blocked_wires(features, net_id)
-
-    def via_too_near(self, back, node, key):
-        """A new via too close to the last via on the way here, which the planes cannot see yet."""
-        x, y = self.grid.xs[key[1]], self.grid.ys[key[2]]
-        least = self.rules.via1_size + self.rules.via1_space
-        for _ in range(4):
-            if node not in back:
-                return False
-            node, previous_key = back[node]
-            if previous_key[0] == "via":
-                px, py = self.grid.xs[previous_key[1]], self.grid.ys[previous_key[2]]
-                return max(abs(px - x), abs(py - y)) < least
-        return False
+        extra = sum(self.history[place] for place in choice.pads)
+        return (candidate.cost + 1 + MOVE_COST * moved + PAD_HISTORY * extra) * (1 + self.present * others)
 
     def trace(self, back, node):
         path = []
         while node in back:
-            previous, key = back[node]
-            path.append((previous, node, key))
+            previous, edge = back[node]
+            path.append((previous, node, edge))
             node = previous
         path.reverse()
         return path
 
     def route_net(self, net):
         """Join one contact of every terminal of net; the terminal left unreached, or None."""
+        self.ready()
         state = self.state[net]
         keys = [(net, index) for index in range(len(self.terminals.get(net, [])))]
         keys.sort(key=lambda key: (not self.terminals[net][key[1]].landing, key))
-        rail_nodes = [("m1", column, row) for row, owner in sorted(self.grid.rails.items()) if owner == net
-                      for column in range(len(self.grid.xs))]
+        rail_nodes = [self.node_of(("m1", column, row)) for row, owner in sorted(self.grid.rails.items())
+                      if owner == net for column in range(len(self.grid.xs))]
         pending = list(keys)
         if rail_nodes:
             state.nodes.update(rail_nodes)
         else:
             key = pending.pop(0)
             options = []
-            for index, candidate in enumerate(self.terminals[net][key[1]].candidates):
+            for index, choice in enumerate(self.choices[key]):
                 price = self.candidate_price(net, key, index)
                 if price is not None:
-                    options.append((price, candidate.node, index))
+                    options.append((price, choice.node, index))
             if not options:
                 return key
             self.stand(net, key, min(options)[2])
         while pending:
             targets = defaultdict(list)
             for key in pending:
-                for index, candidate in enumerate(self.terminals[net][key[1]].candidates):
-                    targets[candidate.node].append((key, index))
+                for index, choice in enumerate(self.choices[key]):
+                    targets[choice.node].append((key, index))
             sources = set(state.nodes)
-            for column, row in state.vias:
-                sources.add(("m1", column, row))
-                sources.add(("m2", column, row))
+            for edge in state.vias:
+                sources.update(self.via_nodes[edge])
             result = self.search(net, sources, targets)
             if result is None:
                 return pending[0]
@@ -436,37 +546,38 @@ class Router:
         rules = self.rules
         terminal = self.terminals[net][key[1]]
         candidate = terminal.candidates[index]
-        self.commit(net, candidate.features, candidate.node)
+        node = self.node_of(candidate.node)
+        self.commit(net, candidate.features, node)
         self.chosen[key] = candidate
-        self.state[net].nodes.add(candidate.node)
+        self.state[net].nodes.add(node)
         if terminal.landing:
             x, y = self.grid.position(candidate.node)
             keep = centred(x, y, rules.via1_m2_short + 2 * ACCESS_SWEEP, rules.via1_m2_long)
-            self.commit(net, [Feature("keep", keep, self.net_id[net], ())], candidate.node)
+            self.commit(net, [Feature("keep", keep, self.net_id[net], ())], node)
             self.landings[net] = (x, y)
 
     def lay_path(self, net, path):
         state = self.state[net]
         net_id = self.net_id[net]
-        for previous, node, key in path:
-            features = self.edge_features(key, net_id)
-            if key[0] == "via":
-                if (key[1], key[2]) in state.vias:
+        for previous, node, edge in path:
+            if self.via_nodes[edge] is not None:
+                if edge in state.vias:
                     continue
-                state.vias.add((key[1], key[2]))
-            self.commit(net, features, node)
+                state.vias.add(edge)
+            self.commit(net, self.edge_features(self.edge_keys[edge], net_id), node)
             state.nodes.add(previous)
             state.nodes.add(node)
 
     def conflicts(self):
-        """Places where wires of two nets lie too close, by net."""
+        """Places where wires of two nets lie too close, by net; read from the planes,
+        so a wrong conflict table shows here as a clash that does not go away."""
         found = defaultdict(set)
         for net in self.net_names:
             net_id = self.net_id[net]
-            for feature, node in zip(self.state[net].features, self.state[net].places):
-                for other in sorted(self.blocked([feature], net_id) - {SELF, STATIC}):
-                    found[net].add(node)
-                    found[self.net_names[other]].add(node)
+            for feature, place in zip(self.state[net].features, self.state[net].places):
+                for other in sorted(self.blocked_wires([feature], net_id) - {SELF, STATIC}):
+                    found[net].add(place)
+                    found[self.net_names[other]].add(place)
         return found
 
     def congest(self, clashing, weight):
@@ -492,7 +603,7 @@ class Router:
                 self.rip_up(net)
                 missed = self.route_net(net)
                 if missed is not None:
-                    shut[net].update(candidate.node for candidate in self.terminals[net][missed[1]].candidates)
+                    shut[net].update(choice.node for choice in self.choices[missed])
             clashing = self.conflicts()
             for net, places in shut.items():
                 clashing[net] |= places
@@ -512,13 +623,17 @@ class Router:
         for _ in range(pad_rounds):
             self.statistics.pad_rounds += 1
             clashing = self.route_pass(order, rounds, seed)
-            self.statistics.clashes.append(sorted((net, sorted(places)) for net, places in clashing.items()))
+            self.statistics.clashes.append(sorted((net, sorted(self.shown(places)))
+                                                  for net, places in clashing.items()))
             if not clashing:
                 return
             self.congest(clashing, 2)
         worst = max(sorted(clashing), key=lambda net: len(clashing[net]))
         raise RouteError(worst, f"still clashes after {pad_rounds} pad rounds of {rounds} routing rounds "
-                                f"at {sorted(clashing[worst])}")
+                                f"at {sorted(self.shown(clashing[worst]))}")
+
+    def shown(self, places):
+        return [self.nodes[place] for place in places if place is not None]
 
 
 # Split gates
