@@ -1,8 +1,9 @@
 import sys
 
-from . import benchmark, block, build, characterize, cycles, datasheet, pair, verilog
+from . import benchmark, block, build, characterize, cycles, datasheet, pair, seeds, verilog
 
-USAGE = """usage: python -m aptflopgen build [CELL ...]
+USAGE = """usage: python -m aptflopgen build [CELL ...] [--seed N --out DIR]
+       python -m aptflopgen seeds [CELL ...] [--seeds N ...] [--jobs N]
        python -m aptflopgen cycles CELL --slew NS
        python -m aptflopgen characterize CELL ... --corner tt|ss [--lib FILE]
        python -m aptflopgen benchmark [CELL]
@@ -13,7 +14,7 @@ USAGE = """usage: python -m aptflopgen build [CELL ...]
 
 commands = {"build": build.main, "cycles": cycles.main, "characterize": characterize.main, "benchmark": benchmark.main,
             "verilog": verilog.main, "datasheet": datasheet.main, "block": block.main,
-            "pair": pair.main}
+            "pair": pair.main, "seeds": seeds.main}
 if len(sys.argv) < 2 or sys.argv[1] not in commands:
     print(USAGE, file=sys.stderr)
     sys.exit(2)

@@ -1,5 +1,6 @@
 """Cell layouts, CDL and LEF with their build report."""
 
+import argparse
 import importlib.util
 import json
 import sys
@@ -38,12 +39,13 @@ def describe(root, name):
     return cell
 
 
-def build_cell(root, cell, rules):
+def build_cell(root, cell, rules, seed=None, out=None):
     name = cell.name
-    gds_path = root / "build" / "gds" / f"{name}.gds"
-    cdl_path = root / "build" / "cdl" / f"{name}.cdl"
-    lef_path = root / "build" / "lef" / f"{name}.lef"
-    report_path = root / "build" / "report" / f"{name}.json"
+    out = root / "build" if out is None else out
+    gds_path = out / "gds" / f"{name}.gds"
+    cdl_path = out / "cdl" / f"{name}.cdl"
+    lef_path = out / "lef" / f"{name}.lef"
+    report_path = out / "report" / f"{name}.json"
 
     # a failed build leaves no stale built views; the committed ones are
     # left alone for signoff's rebuilt check to compare
@@ -53,7 +55,7 @@ def build_cell(root, cell, rules):
 
     cdl_path.write_text(netlist.cdl(cell))
 
-    drawn_layout = layout.build(cell, rules)
+    drawn_layout = layout.build(cell, rules, seed=seed)
     layout.write_gds(drawn_layout, rules, gds_path)
 
     # the abstract comes from the GDS as written, never from the router
@@ -97,12 +99,22 @@ def table(name, layout_report, measured):
     return "\n".join([name] + [f"  {key:<{size}}  {value}" for key, value in rows])
 
 
-def main(names):
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="python -m aptflopgen build",
+                                     description="Draw each cell and write its GDS, CDL, LEF and build report.")
+    parser.add_argument("cells", nargs="*", metavar="CELL", help="cells/CELL.py; every cell when none is given")
+    parser.add_argument("--seed", type=int, help="route seed in place of the description's; needs --out")
+    parser.add_argument("--out", type=Path, help="folder for gds/, cdl/, lef/ and report/ in place of build/")
+    options = parser.parse_args(arguments)
+    # a build with another seed never overwrites the views that signoff compares
+    if options.seed is not None and options.out is None:
+        parser.error("--seed needs --out, so that build/ keeps the description's own seed")
     root = Path.cwd()
     if not (root / "cells").is_dir():
         print("aptflopgen: run the build from the project's root, which holds cells/", file=sys.stderr)
         return 1
-    names = names or sorted(path.stem for path in (root / "cells").glob("*.py"))
+    names = options.cells or sorted(path.stem for path in (root / "cells").glob("*.py"))
+    out = None if options.out is None else options.out.resolve()
     failed = []
     try:
         rules = rule_table.load()
@@ -112,7 +124,7 @@ def main(names):
     for name in names:
         try:
             cell = describe(root, name)
-            figures = build_cell(root, cell, rules)
+            figures = build_cell(root, cell, rules, options.seed, out)
         except FAILURES as error:
             message = str(error)
             print(f"aptflopgen: {message if message.startswith(name) else f'{name}: {message}'}", file=sys.stderr)

@@ -28,6 +28,9 @@ PAD_HISTORY = 400
 MOVE_COST = 600
 PRESENT_START = 0.5
 PRESENT_GROWTH = 1.4
+PRESENT_LIMIT = float("inf")
+ROUND_HISTORY = 1
+PASS_HISTORY = 2
 SELF = -2
 NEUTRAL = -3               # owner of the shapes a table entry stands for
 LAYERS = ("m1", "m2")
@@ -610,8 +613,8 @@ class Router:
             self.statistics.trace.append(sum(len(places) for places in clashing.values()))
             if not clashing:
                 return {}
-            self.congest(clashing, 1)
-            self.present *= PRESENT_GROWTH
+            self.congest(clashing, ROUND_HISTORY)
+            self.present = min(self.present * PRESENT_GROWTH, PRESENT_LIMIT)
         return clashing
 
     def run(self, order, pad_rounds, rounds, seed=0):
@@ -627,7 +630,7 @@ class Router:
                                                   for net, places in clashing.items()))
             if not clashing:
                 return
-            self.congest(clashing, 2)
+            self.congest(clashing, PASS_HISTORY)
         worst = max(sorted(clashing), key=lambda net: len(clashing[net]))
         raise RouteError(worst, f"still clashes after {pad_rounds} pad rounds of {rounds} routing rounds "
                                 f"at {sorted(self.shown(clashing[worst]))}")

@@ -71,3 +71,56 @@ def test_broken_description_fails_in_one_line(tmp_path, name, message):
     assert len(lines) == 1, run.stderr
     assert re.search(message, lines[0])
     assert not (tmp_path / "build/gds" / f"{name}.gds").exists()
+
+
+def run_command(folder, *arguments):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", "aptflopgen", *arguments], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=300)
+
+
+def test_build_help_prints_the_usage(tmp_path):
+    run = run_command(tmp_path, "build", "--help")
+    assert run.returncode == 0
+    assert run.stdout.startswith("usage: python -m aptflopgen build")
+    assert "--seed" in run.stdout and "--out" in run.stdout
+
+
+def test_seed_without_out_is_refused(tmp_path):
+    run = run_command(tmp_path, "build", "latch_master", "--seed", "3")
+    assert run.returncode == 2
+    assert "--seed needs --out" in run.stderr
+
+
+def test_build_with_another_seed_leaves_build_alone(tmp_path):
+    (tmp_path / "cells").mkdir()
+    shutil.copy(ROOT / "tests/cases/latch_master.py", tmp_path / "cells")
+    built = tmp_path / "build/gds/latch_master.gds"
+    built.parent.mkdir(parents=True)
+    built.write_text("built before")
+    run = run_command(tmp_path, "build", "latch_master", "--seed", "3", "--out", "trial")
+    assert run.returncode == 0, run.stderr
+    report = json.loads((tmp_path / "trial/report/latch_master.json").read_text())
+    assert report["route_seed"] == 3
+    assert (tmp_path / "trial/lef/latch_master.lef").is_file()
+    assert built.read_text() == "built before"
+    assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["gds"]
+
+
+def test_seed_table_counts_closed_and_failed_seeds(tmp_path):
+    (tmp_path / "cells").mkdir()
+    for name in ("latch_master", "split_no_pair"):
+        shutil.copy(ROOT / "tests/cases" / f"{name}.py", tmp_path / "cells")
+    run = run_command(tmp_path, "seeds", "latch_master", "split_no_pair", "--seeds", "0", "1", "--jobs", "2")
+    assert run.returncode == 0, run.stderr
+    assert "latch_master: 2 of 2 seeds closed" in run.stdout
+    assert "split_no_pair: 0 of 2 seeds closed" in run.stdout
+    assert "has no legal pad pair" in run.stdout
+    assert "closed for fewer than 4 seeds: split_no_pair" in run.stdout
+
+
+def test_seed_table_fails_on_a_missing_description(tmp_path):
+    (tmp_path / "cells").mkdir()
+    run = run_command(tmp_path, "seeds", "nocell")
+    assert run.returncode == 1
+    assert "no description cells/nocell.py" in run.stderr

@@ -1,0 +1,76 @@
+"""How many route seeds close each cell, and what a closed build costs."""
+
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import build, layout, rules as rule_table
+from .place import PlaceError
+from .route import RouteError
+
+SEEDS = range(8)
+ENOUGH = 4
+
+
+def route_once(job):
+    """One build in its own process; a route that does not close is a result, any other failure is not."""
+    root, name, seed = job
+    rules = rule_table.load()
+    cell = build.describe(Path(root), name)
+    started = time.process_time()
+    try:
+        drawn = layout.build(cell, rules, seed=seed)
+    except (RouteError, PlaceError) as error:
+        return {"cell": name, "seed": seed, "closed": False, "cpu_s": time.process_time() - started,
+                "reason": str(error)}
+    report = drawn.report
+    return {"cell": name, "seed": seed, "closed": True, "cpu_s": time.process_time() - started,
+            "routing_rounds": report["routing_rounds"], "pad_rounds": report["pad_rounds"]}
+
+
+def table(name, results):
+    lines = [f"{name}: {sum(result['closed'] for result in results)} of {len(results)} seeds closed",
+             "  seed  closed  routing rounds  pad rounds   CPU s"]
+    for result in results:
+        if result["closed"]:
+            lines.append(f"  {result['seed']:>4}  yes     {result['routing_rounds']:>14}  {result['pad_rounds']:>10}"
+                         f"  {result['cpu_s']:>6.1f}")
+        else:
+            lines.append(f"  {result['seed']:>4}  no      {'':>14}  {'':>10}  {result['cpu_s']:>6.1f}  "
+                         f"{result['reason']}")
+    return "\n".join(lines)
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="python -m aptflopgen seeds",
+                                     description="Route each cell with several seeds, one process a build.")
+    parser.add_argument("cells", nargs="*", metavar="CELL", help="cells/CELL.py; every cell when none is given")
+    parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS), metavar="N")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    options = parser.parse_args(arguments)
+    root = Path.cwd()
+    if not (root / "cells").is_dir():
+        print("aptflopgen: run from the project's root, which holds cells/", file=sys.stderr)
+        return 1
+    names = options.cells or sorted(path.stem for path in (root / "cells").glob("*.py"))
+    for name in names:
+        try:
+            build.describe(root, name)
+        except build.DescriptionError as error:
+            print(f"aptflopgen: {error}", file=sys.stderr)
+            return 1
+    jobs = [(str(root), name, seed) for name in names for seed in options.seeds]
+    with ProcessPoolExecutor(max(1, options.jobs)) as pool:
+        results = list(pool.map(route_once, jobs))
+    short = []
+    for name in names:
+        found = [result for result in results if result["cell"] == name]
+        print(table(name, found))
+        if sum(result["closed"] for result in found) < min(ENOUGH, len(found)):
+            short.append(name)
+    if short:
+        print(f"closed for fewer than {ENOUGH} seeds: {' '.join(short)}")
+    return 0
