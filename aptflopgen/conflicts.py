@@ -61,7 +61,7 @@ class ConflictTable:
         self.members = []                   # target -> items
         self.occupied = []                  # target -> {net: packed count}
         self.affected = {}                  # drawn item key -> [(target, kind)]
-        self.held = defaultdict(list)       # net -> affected lists of its drawn shapes
+        self.held = defaultdict(dict)       # net -> {target: what its drawn shapes add there}
 
     def add_target(self, features):
         target = len(self.members)
@@ -123,24 +123,27 @@ class ConflictTable:
         return found
 
     def draw(self, net, features):
+        self.draw_found(net, [self.affects(item_key(feature)) for feature in features])
+
+    def draw_found(self, net, lists):
+        """Draw shapes whose affected targets are known already."""
         occupied = self.occupied
-        for feature in features:
-            found = self.affects(item_key(feature))
-            self.held[net].append(found)
+        held = self.held[net]
+        for found in lists:
             for target, kind in found:
                 counts = occupied[target]
                 counts[net] = counts.get(net, 0) + kind
+                held[target] = held.get(target, 0) + kind
 
     def clear(self, net):
         occupied = self.occupied
-        for found in self.held.pop(net, ()):
-            for target, kind in found:
-                counts = occupied[target]
-                left = counts[net] - kind
-                if left:
-                    counts[net] = left
-                else:
-                    del counts[net]
+        for target, kind in self.held.pop(net, {}).items():
+            counts = occupied[target]
+            left = counts[net] - kind
+            if left:
+                counts[net] = left
+            else:
+                del counts[net]
 
     def blockers(self, target, net):
         """Other nets too close to a target, and whether the target cannot stand at all:

@@ -17,8 +17,8 @@ from .route import Candidate, Grid, RouteError, Router, SELF, Terminal, can_stan
 POLY_GROUP = 10_000
 FIXED_TIME = datetime.datetime(2000, 1, 1)
 OFFSET_PAD_COST = 300
-PAD_ROUNDS = 8
-ROUTING_ROUNDS = 30
+PAD_ROUNDS = 1
+ROUTING_ROUNDS = 480
 
 
 @dataclass

@@ -16,7 +16,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .conflicts import CUT, ConflictTable
+from .conflicts import CUT, ConflictTable, item_key
 from .devices import Feature, STATIC, metal_checks, via1_features, wire_feature
 from .geometry import Plane, centred, too_close
 
@@ -27,8 +27,10 @@ WIRE_HISTORY = 500
 PAD_HISTORY = 400
 MOVE_COST = 600
 PRESENT_START = 0.5
-PRESENT_GROWTH = 1.4
-PRESENT_LIMIT = float("inf")
+PRESENT_GROWTH = 1.1
+# The present cost stops growing here, so that the history, which keeps growing, decides the late rounds;
+# without the cap the flops closed for fewer seeds in the same number of rounds.
+PRESENT_LIMIT = 200
 ROUND_HISTORY = 1
 PASS_HISTORY = 2
 SELF = -2
@@ -198,7 +200,7 @@ class Router:
             open_edges = [not (shut or (margin and pin) or any(owner != net_id for owner in rails))
                           for shut, rails, margin in self.profiles]
             found = self.move_lists[net] = [
-                [(neighbour, edge, length) for neighbour, edge, length, rail in steps
+                [(neighbour, edge, length, self.via_nodes[edge] is not None) for neighbour, edge, length, rail in steps
                  if (rail is None or rail == net) and open_edges[edge]]
                 for steps in self.steps]
         return found
@@ -300,6 +302,8 @@ class Router:
             table.add_target(self.edge_features(key, NEUTRAL))
         self.profiles = [self.edge_profile(edge) for edge in range(len(self.edge_keys))]
         self.move_lists = {}
+        self.edge_found = [None] * len(self.edge_keys)
+        self.estimated = {}
         self.choices = {}
         for net in sorted(self.terminals):
             net_id = self.net_id[net]
@@ -356,8 +360,9 @@ class Router:
 
     # wires
 
-    def commit(self, net, features, node=None):
-        """Draw features for net; node is the place that pays when they clash."""
+    def commit(self, net, features, node=None, found=None):
+        """Draw features for net; node is the place that pays when they clash, and found
+        the table's affected targets of each feature where they are known."""
         net_id = self.net_id[net]
         place = None if node is None else self.node_of(node) if isinstance(node, tuple) else node
         drawn = []
@@ -367,8 +372,12 @@ class Router:
             drawn.append(Feature(feature.plane, feature.box, group, feature.checks))
             self.state[net].places.append(place)
         self.state[net].features += drawn
-        if self.table is not None:
+        if self.table is None:
+            return
+        if found is None:
             self.table.draw(net_id, drawn)
+        else:
+            self.table.draw_found(net_id, found)
 
     def rip_up(self, net):
         net_id = self.net_id[net]
@@ -393,7 +402,15 @@ class Router:
                 if f.plane == "m2" else f for f in features]
 
     def estimates(self, targets):
-        """Distance from every node to the nearest target place, both layers alike."""
+        """Distance from every node to the nearest target place, both layers alike; a net
+        looks for the same targets every round, so the distances are kept."""
+        key = tuple(sorted(targets))
+        found = self.estimated.get(key)
+        if found is None:
+            found = self.estimated[key] = self.distances(targets)
+        return found
+
+    def distances(self, targets):
         points = np.array(sorted({(self.node_x[node], self.node_y[node]) for node in targets}), dtype=np.int64)
         xs = np.array(self.node_x[:self.places], dtype=np.int64)
         ys = np.array(self.node_y[:self.places], dtype=np.int64)
@@ -414,15 +431,15 @@ class Router:
         estimate = self.estimates(targets)
         moves = self.moves_for(net)
         own_vias = self.state[net].vias
-        via_nodes = self.via_nodes
         node_x, node_y = self.node_x, self.node_y
         least = self.via_pitch
+        weight = WIRE_HISTORY
         infinite = float("inf")
         best = [infinite] * self.node_count
         done = bytearray(self.node_count)
-        back = {}
+        back = [None] * self.node_count
         # the last via within VIA_LOOKBACK steps on the way to each node, which the table cannot see yet
-        recent = {}
+        recent = [None] * self.node_count
         ends = []
         heap = []
         order = 0
@@ -446,16 +463,15 @@ class Router:
                     ends.append((key, index, node))
                     heapq.heappush(heap, (cost + price, order, -len(ends)))
                     order += 1
-            last = recent.get(node)
-            for neighbour, edge, step in moves[node]:
+            last = recent[node]
+            for neighbour, edge, step, is_via in moves[node]:
                 if done[neighbour]:
                     continue
-                is_via = via_nodes[edge] is not None
                 if is_via and last is not None and max(abs(node_x[last[0]] - node_x[node]),
                                                        abs(node_y[last[0]] - node_y[node])) < least:
                     continue
                 others = 0
-                if edge not in own_vias:
+                if not (is_via and edge in own_vias):
                     counts = occupied[edge]
                     if counts:
                         shut = False
@@ -468,7 +484,7 @@ class Router:
                                 break
                         if shut:
                             continue
-                total = cost + (step + WIRE_HISTORY * history[neighbour]) * (1 + present * others)
+                total = cost + (step + weight * history[neighbour]) * (1 + present * others)
                 if total < best[neighbour]:
                     best[neighbour] = total
                     back[neighbour] = (node, edge)
@@ -477,7 +493,7 @@ class Router:
                     elif last is not None and last[1] < VIA_LOOKBACK:
                         recent[neighbour] = (last[0], last[1] + 1)
                     else:
-                        recent.pop(neighbour, None)
+                        recent[neighbour] = None
                     heapq.heappush(heap, (total + estimate[neighbour], order, neighbour))
                     order += 1
         return None
@@ -499,7 +515,7 @@ class Router:
 
     def trace(self, back, node):
         path = []
-        while node in back:
+        while back[node] is not None:
             previous, edge = back[node]
             path.append((previous, node, edge))
             node = previous
@@ -562,12 +578,17 @@ class Router:
     def lay_path(self, net, path):
         state = self.state[net]
         net_id = self.net_id[net]
+        table = self.ready()
         for previous, node, edge in path:
             if self.via_nodes[edge] is not None:
                 if edge in state.vias:
                     continue
                 state.vias.add(edge)
-            self.commit(net, self.edge_features(self.edge_keys[edge], net_id), node)
+            features = self.edge_features(self.edge_keys[edge], net_id)
+            found = self.edge_found[edge]
+            if found is None:
+                found = self.edge_found[edge] = [table.affects(item_key(feature)) for feature in features]
+            self.commit(net, features, node, found)
             state.nodes.add(previous)
             state.nodes.add(node)
 
@@ -618,9 +639,10 @@ class Router:
         return clashing
 
     def run(self, order, pad_rounds, rounds, seed=0):
-        """Pad rounds: negotiation from a fresh start of the present cost, keeping the
-        history of every earlier round, so contacts and wires both move off the places
-        that stay congested."""
+        """Passes of negotiation, each from a fresh start of the present cost and keeping
+        the history of every earlier round, so contacts and wires both move off the places
+        that stay congested. Cells are built in one long pass, since restarts closed fewer
+        seeds in the same number of rounds."""
         self.prepare_landings()
         clashing = {}
         for _ in range(pad_rounds):

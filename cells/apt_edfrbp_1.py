@@ -61,7 +61,9 @@ devices = [
 # block's detailed router beside DE, whose Via1 landing sat 0.54 um from
 # CLK's. With the wide mux it closed for seeds 2 and 4 of 0 to 5, and seed 2
 # left a Metal2 notch under M2.b. With the skewed clock buffers, the wider
-# N13 and the narrower P16 it closes for seed 1 alone of 0 to 5.
+# N13 and the narrower P16 the first router closed it for seed 1 alone of 0 to
+# 5; the conflict-table router closes it for most seeds (README section
+# Routing seeds), and route_seed 5 lands DE 1.02 um from CLK.
 spare = (None, None)
 columns = [
     spare, ("P3", "N3"), spare, ("P5", "N5"), ("P4", "N4"), ("P6", "N6"), ("P7", "N7"), spare, ("P2", "N2"), spare,
@@ -81,5 +83,5 @@ cell = Cell(
     function="Q <= D on the rising edge of CLK while DE = 1, Q kept while DE = 0; Q = 0 while RESET_B = 0; "
              "Q_N = !Q",
     notes={"nearest_kit_cell": "sg13g2_dfrbp_1 with sg13g2_mux2_1"},
-    route_seed=1,
+    route_seed=5,
 )

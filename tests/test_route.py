@@ -67,11 +67,11 @@ def test_latch_alone_routes(kit_rules, name):
     assert drawn.report["sites"] * kit_rules.site_width == drawn.width
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the flop closes for route_seed 6 alone of seeds 0 to 7")
 def test_flop_closes_with_another_series_of_turns(kit_rules):
     """The net order of each round comes from a seed; the flop must not depend on the
-    one series the build uses."""
+    one series the build uses. Seed 4 was a listed miss until the conflict-table router."""
     cell = load(ROOT / "cells/apt_dfsbp_1.py")
+    assert cell.route_seed != 4
     drawn = layout.build(cell, kit_rules, seed=4)
     assert drawn.report["sites"] == 28
 
