@@ -44,7 +44,9 @@ devices = [
 # The two gates that pass the master's state (P5 over N5, P7 over N6) are split
 # columns, so d_in, master and master_fp share diffusion in both rows and the
 # cell needs three breaks. The router closes this order for most seeds (README
-# section Routing seeds); route_seed 0 closes in the fewest rounds of 0 to 7.
+# section Routing seeds). route_seed 0 closed in fewer rounds than 1, but it
+# put SET_B's pin access over CLK's and D's, and the central block's detailed
+# router stalled on Metal2 spacing beside CLK.
 spare = (None, None)
 columns = [
     spare, ("P2", "N2"), ("P0", "N0"), ("P4", "N4"), ("P3", "N3"), ("P5", "N5"), ("P7", "N6"), ("P6", "N7"),
@@ -61,5 +63,5 @@ cell = Cell(
     columns=columns,
     function="Q <= D on the rising edge of CLK; Q = 1 while SET_B = 0; Q_N = !Q",
     notes={"nearest_kit_cell": "sg13g2_dfrbp_1"},
-    route_seed=0,
+    route_seed=1,
 )
