@@ -3,7 +3,7 @@ PYTHON := $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.py))))
 CORNERS := tt ss
 
-.PHONY: all cells extracted libs verilog datasheets views kitref kit-extracted benchmark block block-kit test clean
+.PHONY: all cells extracted libs verilog datasheets views kitref kit-extracted benchmark seeds block block-kit test clean
 
 all: cells libs block
 	signoff run signoff/central.toml
@@ -63,6 +63,10 @@ build/extracted/%.spice:
 # characterisation cost on two cores, not part of the tests
 benchmark: build/extracted/$(KITFLOP).spice
 	taskset -c 0,1 $(PYTHON) -m aptflopgen benchmark $(KITFLOP)
+
+# how many route seeds close each cell, not part of the tests
+seeds:
+	$(PYTHON) -m aptflopgen seeds $(CELLS)
 
 # the central block, and the same block with kit flops in place of ours
 CENTRAL = $(shell $(PYTHON) -m aptflopgen block list signoff/central.toml)

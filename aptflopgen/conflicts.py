@@ -38,9 +38,14 @@ def clash_kind(first, second):
     """SHARED, CUT or HARD for two items that come too close in either direction, else 0."""
     plane_a, box_a, checks_a, group_a = first
     plane_b, box_b, checks_b, group_b = second
-    near = (any(plane == plane_b and too_close(box_a, box_b, space) for plane, space in checks_a)
-            or any(plane == plane_a and too_close(box_a, box_b, space) for plane, space in checks_b))
-    if not near:
+    space = -1
+    for plane, value in checks_a:
+        if plane == plane_b and value > space:
+            space = value
+    for plane, value in checks_b:
+        if plane == plane_a and value > space:
+            space = value
+    if space < 0 or not too_close(box_a, box_b, space):
         return 0
     if plane_a in NET_PLANES and plane_b in NET_PLANES:
         return SHARED
@@ -61,7 +66,7 @@ class ConflictTable:
         self.members = []                   # target -> items
         self.occupied = []                  # target -> {net: packed count}
         self.affected = {}                  # drawn item key -> [(target, kind)]
-        self.held = defaultdict(dict)       # net -> {target: what its drawn shapes add there}
+        self.held = defaultdict(list)       # net -> affected lists of its drawn shapes
 
     def add_target(self, features):
         target = len(self.members)
@@ -130,20 +135,29 @@ class ConflictTable:
         occupied = self.occupied
         held = self.held[net]
         for found in lists:
+            held.append(found)
             for target, kind in found:
                 counts = occupied[target]
                 counts[net] = counts.get(net, 0) + kind
-                held[target] = held.get(target, 0) + kind
 
     def clear(self, net):
         occupied = self.occupied
-        for target, kind in self.held.pop(net, {}).items():
-            counts = occupied[target]
-            left = counts[net] - kind
-            if left:
-                counts[net] = left
-            else:
-                del counts[net]
+        for found in self.held.pop(net, ()):
+            for target, kind in found:
+                counts = occupied[target]
+                left = counts[net] - kind
+                if left:
+                    counts[net] = left
+                else:
+                    del counts[net]
+
+    def merged(self, features):
+        """The affected targets of several shapes drawn together, as one list."""
+        total = {}
+        for feature in features:
+            for target, kind in self.affects(item_key(feature)):
+                total[target] = total.get(target, 0) + kind
+        return [sorted(total.items())]
 
     def blockers(self, target, net):
         """Other nets too close to a target, and whether the target cannot stand at all:

@@ -16,7 +16,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .conflicts import CUT, ConflictTable, item_key
+from .conflicts import CUT, ConflictTable
 from .devices import Feature, STATIC, metal_checks, via1_features, wire_feature
 from .geometry import Plane, centred, too_close
 
@@ -303,6 +303,7 @@ class Router:
         self.profiles = [self.edge_profile(edge) for edge in range(len(self.edge_keys))]
         self.move_lists = {}
         self.edge_found = [None] * len(self.edge_keys)
+        self.drawn_edges = {}
         self.estimated = {}
         self.choices = {}
         for net in sorted(self.terminals):
@@ -584,10 +585,12 @@ class Router:
                 if edge in state.vias:
                     continue
                 state.vias.add(edge)
-            features = self.edge_features(self.edge_keys[edge], net_id)
+            features = self.drawn_edges.get((edge, net_id))
+            if features is None:
+                features = self.drawn_edges[edge, net_id] = self.edge_features(self.edge_keys[edge], net_id)
             found = self.edge_found[edge]
             if found is None:
-                found = self.edge_found[edge] = [table.affects(item_key(feature)) for feature in features]
+                found = self.edge_found[edge] = table.merged(features)
             self.commit(net, features, node, found)
             state.nodes.add(previous)
             state.nodes.add(node)

@@ -28,7 +28,7 @@ Liberty files are built and read with liberty-parser (import name `liberty`, GPL
 
 ## Building and sign-off
 
-`make` builds every cell, extracts and characterises it, routes the central block, and then runs `signoff run signoff/central.toml`, which takes a few minutes. `make test` runs the unit tests, some of which read what `make cells`, `make libs` and `make block` have built, so they run after those, as in CI. No test builds, extracts or characterises again a cell that those targets made: the determinism test builds apt_dfsbp_1 once more and compares it with build/gds/apt_dfsbp_1.gds, and the listed miss of route seed 4 (section Listed misses) is the one other build. The other targets are these:
+`make` builds every cell, extracts and characterises it, routes the central block, and then runs `signoff run signoff/central.toml`, which takes a few minutes. `make test` runs the unit tests, some of which read what `make cells`, `make libs` and `make block` have built, so they run after those, as in CI. No test builds, extracts or characterises again a cell that those targets made: the determinism test builds apt_dfsbp_1 once more and compares it with build/gds/apt_dfsbp_1.gds, and the test that routes apt_dfsbp_1 with route seed 4 (section Router) is the one other build. The other targets are these:
 
 | Target | Does |
 |---|---|
@@ -39,13 +39,14 @@ Liberty files are built and read with liberty-parser (import name `liberty`, GPL
 | `make views` | builds and characterises the cells, copies their CDL, LEF and Liberty over the committed ones in cdl/, lef/ and lib/, and then writes the Verilog, the datasheets and the central block's Verilog top from them |
 | `make kitref` | characterises the kit's sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 at both corners into the committed lib/kitref_tt.lib and lib/kitref_ss.lib, and measures the delays of the kit's sg13g2_mux2_1 with sg13g2_dfrbp_1's D pin as its load (`python -m aptflopgen pair`) into the committed lib/kitpair_tt.json and lib/kitpair_ss.json; CI does not run it |
 | `make benchmark` | measures what characterisation costs on two cores |
+| `make seeds` | routes every cell with route seeds 0 to 7, one process a build, and prints which closed with their rounds and CPU seconds (`python -m aptflopgen seeds`); CI does not run it |
 | `make block` | places and routes the central block (described in the document Central block) into build/block and leaves 6_final.odb and 6_final.gds there |
 | `make block-kit` | the same block with sg13g2_dfrbp_1 in place of each of our cells (with a mux from its own Q in front of D in place of apt_edfrbp_1), into build/block-kit; CI does not run it |
 | `make clean` | removes build/ |
 
 The Makefile uses .venv when it exists.
 
-A description that is not valid Python, or that fails when it runs, stops its cell's build with one line that names the file. The build (`python -m aptflopgen build [CELL ...]`) writes these files for each cell and prints its width in sites, area, Metal2 area (horizontal and vertical apart), clear Metal2 tracks, pin access spans and router figures:
+A description that is not valid Python, or that fails when it runs, stops its cell's build with one line that names the file. The build (`python -m aptflopgen build [CELL ...]`) routes each cell with the route_seed of its description. `python -m aptflopgen build CELL --seed N --out DIR` routes it with seed N and writes the same files under DIR in place of build/, so the views that signoff compares are left alone; --seed without --out is refused. The build writes these files for each cell and prints its width in sites, area, Metal2 area (horizontal and vertical apart), clear Metal2 tracks, pin access spans and router figures:
 
 | File | Committed |
 |---|---|
