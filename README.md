@@ -175,15 +175,15 @@ The first release contains the cells below.
 | apt_sdfbp_1 | scan flop without reset | planned |
 | apt_mrdfrtp_1 | master-side retention flop | planned |
 
-apt_dfsbp_1 stores the complement of Q on its slave node, so Q is one inverter after the slave and Q_N two, and its set acts through the input NAND, a master pull-up and the slave keeper's NAND, none of them in the path from CLK to Q. It is 28 sites wide (13.44 um, 50.80 um2, against 52.62 um2 for sg13g2_dfrbp_1) with 36 transistors, two split gate columns and three diffusion breaks. Its datasheet, doc/datasheets/apt_dfsbp_1.rst, compares it with sg13g2_dfrbp_1 as both are extracted and characterised here. At 20 fF and a 100 ps clock slew its CLK to Q is 227.1 ps rising and 220.6 ps falling at tt against 244.2 and 237.4 ps, and 341.0 and 332.0 ps at ss against 368.0 and 364.0 ps. The price is in the other figures. The setup of a falling D is 40 ps longer at tt (208.0 against 168.0 ps), since D passes an inverter and a NAND with two 0.42 um NMOS in series before the master. CLK to Q_N is slower than the kit's (259.2 and 274.2 ps against 239.6 and 241.1 ps at 0.0966 ns and 0.0234 pF, tt). The energy of a clock cycle is 3 to 16 % higher, as the libraries of 7a8a82f book it by state (section Characterisation). A trial with the NAND's NMOS at 0.74 um did not route for any of seeds 0 to 4 and 6.
+apt_dfsbp_1 stores the complement of Q on its slave node, so Q is one inverter after the slave and Q_N two, and its set acts through the input NAND, a master pull-up and the slave keeper's NAND, none of them in the path from CLK to Q. It is 28 sites wide (13.44 um, 50.80 um2, against 52.62 um2 for sg13g2_dfrbp_1) with 36 transistors, two split gate columns and three diffusion breaks. Its datasheet, doc/datasheets/apt_dfsbp_1.rst, compares it with sg13g2_dfrbp_1 as both are extracted and characterised here. At 20 fF and a 100 ps clock slew its CLK to Q is 225.6 ps rising and 218.1 ps falling at tt against 244.2 and 237.4 ps, and 338.9 and 327.5 ps at ss against 368.0 and 364.0 ps. The price is in the other figures. The setup of a falling D is 40 ps longer at tt (208.0 against 168.0 ps), since D passes an inverter and a NAND with two 0.42 um NMOS in series before the master. CLK to Q_N is slower than the kit's (260.8 and 277.7 ps against 239.6 and 241.1 ps at 0.0966 ns and 0.0234 pF, tt). The energy of a clock cycle is 2 to 15 % higher, as the libraries book it by state (section Characterisation). These are the figures of the layout that the conflict-table router draws (section Router); the first router's layout (route_seed 6) gave 227.1 and 220.6 ps at tt and 341.0 and 332.0 ps at ss. A trial with the NAND's NMOS at 0.74 um did not route for any of seeds 0 to 4 and 6.
 
 tests/test_datasheet.py compares the page's CLK to Q of both cells with a plain ngspice transient (100 ps clock ramp, 20 fF on each output, 1 ps step) and fails past 1 %. Run at 0e5d981, the transient gave 227.31 and 221.39 ps for apt_dfsbp_1 against the page's 227.05 and 220.59 ps (-0.11 % and -0.36 %), and 244.33 and 237.49 ps for sg13g2_dfrbp_1 against 244.24 and 237.41 ps (-0.04 %). It also fails when a committed page or picture differs from what the writer makes of the committed Liberty, the committed kit library and the current build.
 
-In `make cells` its router closed with route_seed 6 in 173 routing rounds (6 pad rounds) and about 100 s of one core, and left 2 of the 32 vertical Metal2 tracks over the cell clear (10.62 um2 of Metal2, 7.81 um2 horizontal and 2.80 um2 vertical). The router does not close this cell for every seed. Of seeds 0 to 7 of the net order at 28 sites only seed 6 closed; seeds 0 of two column orders still failed with 60 routing rounds in place of 30; with one more spare slot before P5 the cell is 29 sites wide and closed for both seeds tried (0 and 1). tests/test_route.py routes it with seed 4, which fails, and stays as a listed miss below. `signoff run signoff/central.toml` passes its drc, lvs, abutment, lef, original, pex, rebuilt, logic, liberty and arcs checks.
+The cell is built with route_seed 1, which closes in 155 routing rounds (section Router) and leaves none of the 32 vertical Metal2 tracks over the cell clear (11.57 um2 of Metal2, 8.30 um2 horizontal and 3.27 um2 vertical). The first router closed it with route_seed 6 alone of seeds 0 to 7, in 173 routing rounds, and left 2 of the 32 tracks clear (10.62 um2 of Metal2). Route seed 0 closes in fewer rounds than seed 1 and passed drc, lvs, abutment, lef and original in a trial configuration, but its SET_B pin access (0.67 to 2.91 um) lay over those of CLK (0.67 to 1.89 um) and D (0.67 to 1.38 um). In the central block the detailed router then stayed at 35 Metal2 faults from its fifth iteration on, all of them Metal2 spacing and shorts between the clock nets, the D nets and the cell's own Metal2 beside apt_dfsbp_1's CLK, and the run was stopped after six minutes. With route_seed 1 SET_B's access lies from 4.495 to 9.795 um, CLK's and D's from 0.67 to 2.145 um, as the first router's layout had them, and the block routes. A check of pins that compete for the same tracks stands in signoff/pending. `signoff run signoff/central.toml` ended SIGNOFF PASS on these views: drc, lvs, abutment, lef, original, pex, rebuilt, routed, logic, liberty (30 items) and arcs (143 items).
 
 apt_edfrbp_1 takes D while DE is high and keeps its state while DE is low, through an AOI mux in front of the master whose second input is the slave node, so the clock is never gated. The slave node holds !Q as in apt_dfsbp_1. Reset acts through a NAND of the master and RESET_B that drives the slave gate, so master_n is high whatever the master holds, and through a 0.64 um PMOS that pulls the slave high while an NMOS in the slave keeper cuts it. The NAND's NMOS are 0.89 um, the widest the row allows, because they pull the slave low on the way from CLK to a rising Q. The cell has 40 transistors. On the schematic netlist (no parasitics) a plain ngspice transient run here, whose deck is not committed (125 ps clock ramp, 20 fF on each output, tt, 5 ps largest step), gave CLK to Q of 219.5 ps rising and 211.5 ps falling, against 252.6 and 227.3 ps for the kit's sg13g2_dfrbp_1 schematic in the same deck, and RESET_B to Q of about 110 ps with CLK high and 120 ps with CLK low. These are pre-layout figures and stand in for nothing that signoff judges.
 
-Its description is cells/apt_edfrbp_1.py. It is 38 sites wide (18.24 um, 68.95 um2, against 70.76 um2 for sg13g2_dfrbp_1 with sg13g2_mux2_1), over the 34 sites aimed for. Its datasheet, doc/datasheets/apt_edfrbp_1.rst, compares it with that pair: the kit flop as characterised here, with the mux's delays from `python -m aptflopgen pair` on the extracted mux added in front of D and DE. After extraction the cell meets its setup goal and misses its CLK to Q goal, which stands in signoff/pending. At 20 fF and a 100 ps clock slew its CLK to Q is 253.4 ps rising and 238.3 ps falling at tt against 244.2 and 237.4 ps for sg13g2_dfrbp_1, and 386.9 and 361.1 ps at ss against 368.0 and 364.0 ps, so only the fall at ss meets the goal. The schematic bench above (with a 125 ps ramp) gave 219.5 and 211.5 ps, so most of the gap is the wiring of the 38-site layout. The setup of D is 233.8 ps at tt against 268.7 ps for the pair (the kit flop's setup plus the mux's delay from A1), and that of DE 236.0 ps against 302.2 ps; at ss they are 379.7 and 383.7 ps against 432.1 and 489.9 ps. The hold of D is -85.3 ps at tt against the pair's -90.8 ps. RESET_B to Q is 280.3 ps at 0.0966 ns and 0.0234 pF, tt, against 325.0 ps for sg13g2_dfrbp_1. Its leakage is 12 % above the kit flop's alone (566.6 against 507.8 pW, mean of the states, tt), and the energy of a clock cycle 21 to 25 % above it at tt; the pair's figures leave the mux's own energy and leakage out. These figures are those of the committed lib/aptflop_tt.lib and lib/aptflop_ss.lib, which `make libs` wrote with this description, and of the kit libraries that 91f3fc1 committed.
+Its description is cells/apt_edfrbp_1.py. It is 38 sites wide (18.24 um, 68.95 um2, against 70.76 um2 for sg13g2_dfrbp_1 with sg13g2_mux2_1), over the 34 sites aimed for. Its datasheet, doc/datasheets/apt_edfrbp_1.rst, compares it with that pair: the kit flop as characterised here, with the mux's delays from `python -m aptflopgen pair` on the extracted mux added in front of D and DE. After extraction the cell meets its setup goal and misses its CLK to Q goal, which stands in signoff/pending. At 20 fF and a 100 ps clock slew its CLK to Q is 251.1 ps rising and 234.9 ps falling at tt against 244.2 and 237.4 ps for sg13g2_dfrbp_1, and 383.4 and 355.5 ps at ss against 368.0 and 364.0 ps, so the fall meets the goal at both corners and the rise at neither. The schematic bench above (with a 125 ps ramp) gave 219.5 and 211.5 ps, so most of the gap is the wiring of the 38-site layout. The setup of D is 230.7 ps at tt against 268.7 ps for the pair (the kit flop's setup plus the mux's delay from A1), and that of DE 231.3 ps against 302.2 ps; at ss they are 378.8 and 373.9 ps against 432.1 and 489.9 ps. The hold of D is -98.0 ps at tt against the pair's -90.8 ps. RESET_B to Q is 276.3 ps at 0.0966 ns and 0.0234 pF, tt, against 325.0 ps for sg13g2_dfrbp_1. Its leakage is 12 % above the kit flop's alone (566.6 against 507.8 pW, mean of the states, tt), and the energy of a clock cycle 23 to 27 % above it at tt; the pair's figures leave the mux's own energy and leakage out. These figures are those of the committed lib/aptflop_tt.lib and lib/aptflop_ss.lib, which `make views` wrote with this description and the conflict-table router's layout (route_seed 5), and of the kit libraries that 91f3fc1 committed. The first router's layout (route_seed 1) gave 253.4 and 238.3 ps at tt and 386.9 and 361.1 ps at ss.
 
 The mux's D and DE branches are wide (P4 1.12 um, N4 0.89 um, P5 and P7 0.84 um, N5 and N7 0.64 um), and P6 and N6, whose gates are on the slave, are 0.42 um. With all eight at 0.42 um the cell (then built with route_seed 4) had a setup of D of 324.3 ps and of DE 328.0 ps at tt, over the pair's, and CLK to Q of 256.5 and 239.6 ps; before that, with route_seed 5, 370.0 ps and 272.3 and 253.6 ps. A width study on the netlists, whose script and decks are not committed and whose figures stand in for nothing that signoff judges, found the slow setup in the mux: the two-high stack of 0.42 um PMOS P4 and P5 pulls d_in up, and d_in carries 3.2 fF of wiring in the layout. It searched the setup as the characteriser defines it (Q pushed out by at most 10 %) at tt with 18.6 ps slews. Its best case, with P4, P5 and P7 at 1.12 um and N4, N5 and N7 at 0.89 um, cannot be drawn: the split columns that P5 and N5, and P7 and N7, share leave room for their gate pads with 0.84 um over 0.64 um, 1.12 over 0.42 or 0.64 over 0.89, and not with 1.12 over 0.64 or 0.84 over 0.89 (tried by placing each pair of widths). The widths drawn gave 192.5 and 170.0 ps for D in the study's schematic bench and 197.5 and 177.5 ps on the extracted netlist of the narrow layout with the widths put in and its wiring kept, with CLK to Q within 1 ps of before in both. Widening the master gate P8 and N8 or narrowing the NAND made the setup or CLK to Q worse there. The wider layout (route_seed 4) routed its wires otherwise, and its CLK to Q came out at 264.0 and 247.1 ps at tt, 7.5 ps slower than the narrow layout's, with a setup of D of 210.0 ps.
 
@@ -207,12 +207,8 @@ Each failing build ran all 8 pad rounds of 30 routing rounds in 215 to 317 s of 
 
 With the wide mux the router closed seeds 2 and 4 of 0 to 5, in 134 and 85 routing rounds (126 and 93 s of one core); seeds 0, 1, 3 and 5 ran all 8 pad rounds in 243 to 289 s and still clashed on master_n, clk_p, d_in and slave_n. The layout of seed 2 (as described at b46dcbe) failed signoff's drc and abutment checks on one Metal2 notch under M2.b (0.21 um) at (16.197, 2.082), where the corners of two nets' Metal2 jogs came within 0.11 um diagonally; its cause in the router is not found yet and stands in signoff/pending. The layout of seed 4 passed drc, lvs, abutment, lef, original and pex, landed DE 1.03 um from CLK, and routed in the central block.
 
-With the skewed clock buffers the router closed seed 1 alone of 0 to 5; seeds 0 and 2 to 5 ran all 8 pad rounds and still clashed on clk_n, master, d_in and clk_p. The layout of seed 1 passed drc, lvs, abutment, lef, original and pex in a trial, and the cell is built with it. In `make cells` its router closes in 205 routing rounds (7 pad rounds) and about 180 s of one core, with no diffusion break, and leaves 2 of the 44 vertical Metal2 tracks over the cell clear (14.32 um2 of Metal2, 10.58 um2 horizontal and 3.74 um2 vertical). The access spans are 1.73 um for CLK and DE (both from 3.985 to 5.715 um, with their Via1 landings 1.14 um apart), 1.125 um for D, 1.475 um for RESET_B, 1.76 um for Q and 2.495 um for Q_N.
+With the skewed clock buffers the first router closed seed 1 alone of 0 to 5; seeds 0 and 2 to 5 ran all 8 pad rounds and still clashed on clk_n, master, d_in and clk_p. Its layout of seed 1 closed in 205 routing rounds and about 180 s of one core and left 2 of the 44 vertical Metal2 tracks over the cell clear (14.32 um2 of Metal2). The conflict-table router closes this description for every seed of 0 to 7 (section Router), and the cell is built with route_seed 5, which closes in 134 routing rounds, with no diffusion break, and leaves none of the 44 tracks clear (15.76 um2 of Metal2, 12.43 um2 horizontal and 3.32 um2 vertical). Its layouts of seeds 1, 2 and 5 passed drc, lvs, abutment, lef and original in a trial configuration, and gave CLK to Q of 258.6 and 240.1 ps, 257.7 and 236.0 ps, and 251.6 and 235.7 ps in the plain transient of tests/test_datasheet.py, against 253.9 and 239.2 ps for the first router's layout. The access spans of seed 5 are 1.73 um for DE (3.985 to 5.715 um) and 0.965 um for CLK (4.75 to 5.715 um), with their Via1 landings 1.02 um apart, 1.38 um for D, 0.965 um for RESET_B, 1.505 um for Q and 1.73 um for Q_N.
 
 ## Listed misses
 
-These tests of ours fail and stay in, marked as expected failures, so that CI shows them without failing.
-
-| Test | What fails |
-|---|---|
-| tests/test_route.py::test_flop_closes_with_another_series_of_turns | apt_dfsbp_1 routes for route_seed 6 alone of seeds 0 to 7, so seed 4 fails |
+A test of ours that fails stays in, marked as an expected failure, so that CI shows it without failing. None is listed at present. tests/test_route.py::test_flop_closes_with_another_series_of_turns, which routes apt_dfsbp_1 with route seed 4, was one until the conflict-table router closed that seed, and it is now an ordinary test.
