@@ -1,12 +1,4 @@
-"""The router's conflict table.
-
-Every shape the router may draw (a wire edge, a via, a contact choice, a landing
-keep-out) is an item, and every edge or contact the search can take is a target
-made of items. The items that come too close to a drawn shape are found once from
-the same spacing rules as the planes, and each target keeps a count of the nets
-whose drawn shapes come too close to it, so the search reads a count instead of
-querying geometry.
-"""
+"""The router's conflict table: which edges and contact choices each drawn shape comes too close to."""
 
 from collections import defaultdict
 
@@ -57,6 +49,10 @@ def clash_kind(first, second):
 
 
 class ConflictTable:
+    """Every edge or contact choice the search can take is a target made of items (shapes).
+    A drawn shape adds its kind of clash to the count of its net at each target it comes
+    too close to, so the search reads a count instead of querying geometry."""
+
     def __init__(self):
         self.items = {}                     # item key -> item
         self.keys = []                      # item -> key

@@ -1,12 +1,4 @@
-"""Channel router for the inside of a cell.
-
-Each net is joined by A* on a grid of tracks, and each of its terminals takes
-one of its legal contacts on the way, so contacts move with the wires. Nets
-negotiate for space as in PathFinder: sharing costs more every round, and the
-places that stay congested keep a history that every later round pays.
-Only metal is negotiated: a contact whose cut or poly comes too near another
-net's cut or poly never stands.
-"""
+"""Channel router for the inside of a cell: A* for each net, nets negotiating as in PathFinder."""
 
 import heapq
 import itertools

@@ -77,6 +77,8 @@ With apt_dfsbp_1 alone the utilisation was low, since the core cannot shrink bel
 
 With apt_edfrbp_1 listed beside apt_dfsbp_1, ``make block`` on 8 cores of this machine (an AMD EPYC host), in the commit that skewed apt_edfrbp_1's clock buffers, placed 168 cells in 5,334 um2 (55 % utilisation): the two banks of 32 flops, 62 sg13g2_xor2_1, 4 sg13g2_xnor2_1, 4 sg13g2_nand2_1, and 17 sg13g2_buf_1, one sg13g2_buf_4 and 16 sg13g2_buf_8 from buffering and the clock tree. The detailed router reached zero faults in its fifth iteration, with 1,223 vias, 5,393 um of wire (1,712 um on Metal2, 2,346 on Metal3 and 1,335 on Metal4) and a Metal2 capacity of 3,535 in global routing; the flow's steps took 86 s and ``make block`` 119 s of wall time. ``make block-kit`` at b46dcbe, on 3 cores (``taskset``), built the kit variant with 239 cells in 5,452 um2 (56 %): 64 sg13g2_dfrbp_1, 31 sg13g2_a21oi_1, 31 sg13g2_nor2_1, one sg13g2_mux2_1, 35 sg13g2_xnor2_1, 31 sg13g2_xor2_1, 4 sg13g2_nand2_1 and 42 buffers. It needed 1,457 vias and 6,187 um of wire (3,370 um on Metal2), with a Metal2 capacity of 5,169, four detailed iterations and 60 s of flow steps. Our block is 2 % smaller in cell area and uses 16 % fewer vias and 13 % less wire, and the kit variant routes in less time and leaves Metal4 almost empty. The first layout of apt_edfrbp_1 (route_seed 5, with the narrow mux) did not route there: the detailed router stayed at 23 to 29 Metal2 spacing faults beside its DE pin through nine iterations and was stopped in the tenth (README section Cells).
 
+The conflict-table router draws both cells anew (README section Router). With its layouts (apt_dfsbp_1 route_seed 1, apt_edfrbp_1 route_seed 5), ``make block`` on 8 cores of this machine at afbf508 placed the same 168 cells in 5,334 um2 (55 %). The detailed router reached zero faults in its fourth iteration, with 1,242 vias, 5,298 um of wire (1,077 um on Metal2, 2,519 on Metal3 and 1,686 on Metal4) and a Metal2 capacity of 3,503 in global routing, and the flow's steps took 87 s. Its layout of apt_dfsbp_1 with route_seed 0 did not route there. SET_B's pin access lay over CLK's and D's, and the detailed router stayed at 35 Metal2 spacing faults and shorts beside the cell's CLK from its fifth iteration until the run was stopped after six minutes.
+
 The via count that the log gives is the count in the routed database: tests/test_block.py counts the vias of every signal wire in build/block/6_final.odb with ``openroad -python`` and compares the two.
 
 Sign-off

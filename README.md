@@ -161,6 +161,68 @@ The walk of input edges that books the energies by state is one transient a cell
 
 `make block` places and routes 32 of each cell listed in signoff/central.toml, with kit logic around them, through OpenROAD-flow-scripts on ihp-sg13g2, and signoff's routed check judges its final GDS in DRC and LVS. The document Central block describes the design and compares it with the same block built with sg13g2_dfrbp_1 (`make block-kit`). On 2 cores at 32965b3 the flow took 188 s against 85 s, with 601 vias against 487 and a Metal2 capacity of 4,460 against 5,169 in global routing. `python -m aptflopgen block figures RUN ...` prints these figures from the logs of flow runs.
 
+## Router
+
+The router joins the nets of one cell on a grid of contact columns and Metal1 tracks, on Metal1 and Metal2. Each net is routed by A* from its tree to the nearest pending terminal, and each terminal takes one of its legal contacts on the way. Nets negotiate for space as in PathFinder: every round rips up and routes each net again, in an order that the route seed shuffles, sharing a place with another net costs more as the rounds go on, and the places that stayed congested keep a history cost that every later round pays. Contact cuts and poly are never shared.
+
+Before the first round the router lists every shape it may draw (each wire edge, via, contact choice and pin landing keep-out) and, the first time such a shape is drawn, the edges and contact choices that it comes too close to, from the same spacing rules that the router's planes apply (aptflopgen/conflicts.py). Each edge and contact choice keeps a count of the nets whose drawn shapes come too close to it, updated at every commit and rip-up, so the search reads a count where it used to query geometry. The clashes that decide whether a round closed are still read from the planes at the end of every round, so a wrong table would show as a clash that never goes away, not as a bad layout. tests/test_conflicts.py compares the table with the planes for every edge and contact choice of every net of a routed latch, and checks each spacing at and one nanometre under its rule in both orders. With the first router's schedule the table routed apt_dfsbp_1 and apt_edfrbp_1 byte for byte as that router did, at about a sixth of its CPU time.
+
+The schedule was then chosen by how many route seeds closed. Each row below routed seeds 0 to 7 (0 to 15 in the last) of both cells with a sweep script that is not committed, eight builds at once on 8 cores of this machine, so only the counts were used from it. With eight seeds a count is coarse, since a schedule that closes half the seeds gives 4 of 8 give or take 1.4, so the choice rests on the trends. A present cost capped at 200 closed more seeds than one that kept growing or was capped lower, one long pass closed more than the same rounds split into passes, and twice the rounds closed more seeds again.
+
+| Schedule (present cost from 0.5 unless given) | Rounds | apt_dfsbp_1 | apt_edfrbp_1 |
+|---|---|---|---|
+| 8 passes of 30 rounds, growth 1.4 a round with no cap (the first router's) | 240 | 1 of 8 | 1 of 8 |
+| the same, history 1,500 a clash in place of 500 | 240 | 0 of 8 | |
+| the same, history 200 a clash, and 200 for pads | 240 | 1 of 8 | |
+| the same, history steps of 2 a round and 4 a pass | 240 | 0 of 8 | |
+| the same, present cost from 0.1, growth 1.3 | 240 | 0 of 8 | |
+| the same, no cost for moving a contact, or 2,000 in place of 600 | 240 | 1 and 0 of 8 | |
+| 4 passes of 60, growth 1.2 | 240 | 1 of 8 | |
+| 4 passes of 60, growth 1.15, cap 100 | 240 | 2 of 8 | |
+| 2 passes of 120, growth 1.1, cap 200 | 240 | 1 of 8 | 2 of 8 |
+| one pass, growth 1.05, no cap | 240 | 2 of 8 | |
+| one pass, growth 1.1, cap 20, 100 or 1,000 | 240 | 0, 0 and 0 of 8 | 0 of 8 at cap 100, 2 at 1,000 |
+| one pass, growth 1.1, cap 200 | 240 | 4 of 8 | 5 of 8 |
+| the same, growth 1.15 or 1.2 | 240 | 2 and 2 of 8 | 4 and 3 of 8 |
+| the same as growth 1.1, cap 200, with history 250 | 240 | 1 of 8 | 6 of 8 |
+| the same, with the clashing nets routed first in each round | 240 | 3 of 8 | 4 of 8 |
+| the same, routing again only the clashing nets | 240 | 3 of 8 | 2 of 8 |
+| the same, rerouting each clashing net with sharing forbidden after a round with at most 4 (8) clashing nets | 240 | 2 (2) of 8 | 3 (6) of 8 |
+| one pass, growth 1.1, cap 200 (the schedule built) | 480 | 10 of 16 | 15 of 16 |
+
+Routing again only the clashing nets took between half and two thirds of the CPU time of a round. That is a lever for later cells, measured here over too few seeds to choose it.
+
+### Routing seeds
+
+`python -m aptflopgen seeds --jobs 2` (`make seeds` uses every core) routed each cell with route seeds 0 to 7 at 04a71e1, two builds at once on 2 cores of this AMD EPYC host with other work on the other cores. The plan asks for at least four of eight; both cells meet it.
+
+| Seed | apt_dfsbp_1 | CPU s | apt_edfrbp_1 | CPU s |
+|---|---|---|---|---|
+| 0 | closed in 129 rounds | 10.5 | closed in 328 rounds | 35.1 |
+| 1 (apt_dfsbp_1's route_seed) | closed in 155 rounds | 14.9 | closed in 160 rounds | 19.9 |
+| 2 | not closed after 480 rounds; master still clashing | 33.6 | closed in 176 rounds | 22.4 |
+| 3 | not closed; SET_B | 37.1 | closed in 230 rounds | 31.0 |
+| 4 | closed in 446 rounds | 34.1 | closed in 209 rounds | 34.0 |
+| 5 (apt_edfrbp_1's route_seed) | closed in 152 rounds | 12.7 | closed in 134 rounds | 19.0 |
+| 6 | not closed; clk_p | 31.3 | closed in 342 rounds | 41.4 |
+| 7 | closed in 213 rounds | 15.5 | closed in 264 rounds | 37.1 |
+| Closed | 5 of 8 | | 8 of 8 | |
+
+The seeds that do not close end with one or two pairs of nets still clashing in Metal1 or Metal2, and the pairs change from round to round, so they fail by running out of rounds rather than on one spot that cannot be routed. Which seed a cell is built with is chosen by its layout, not only by its rounds: route seed 0 of apt_dfsbp_1 closes in fewer rounds than seed 1 but shuts CLK in the central block (section Cells).
+
+### Cost of a build
+
+One build of each cell, the first router's and the conflict-table router's, ran at once on four cores of this host, one core each (`taskset`), with the seeds run above on two more:
+
+| Build | Routing rounds | CPU s | Ratio |
+|---|---|---|---|
+| apt_dfsbp_1 at 7003a56 (first router, route_seed 6) | 173 | 107.2 | |
+| apt_dfsbp_1 at 04a71e1 (route_seed 1) | 155 | 12.3 | 0.115 |
+| apt_edfrbp_1 at 8a5b455 (first router, route_seed 1) | 205 | 188.9 | |
+| apt_edfrbp_1 at 04a71e1 (route_seed 5) | 134 | 18.1 | 0.096 |
+
+A round costs about a seventh of what it did (0.079 against 0.62 s for apt_dfsbp_1), and the rest of the gain is the rounds. Under cProfile, on apt_dfsbp_1 at 04a71e1, the search takes 58 % of the routing (46 % in its own loop, the rest in the heap and the contact prices), drawing and clearing the table's counts 16 %, the first listing of each drawn shape's neighbours 7 %, the end-of-round check on the planes 7 %, and the distance estimates under 1 %, since a net looks for the same targets every round and they are kept.
+
 ## Cells
 
 The first release contains the cells below.
