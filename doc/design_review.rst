@@ -149,7 +149,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - The budget omitted the kit reference cells, scaled signoff, layouts and tests too low, and was not measured on a slow host: a clean clone with one cell took 41.5 min on 2 cores of a 2.0 GHz host, and each further cell adds about 9 min there.
      - high
      - The kit reference libraries lib/kitref_tt.lib and lib/kitref_ss.lib (sg13g2_dfrbp_1 and sg13g2_dfrbpq_1) and the mux delays lib/kitpair_tt.json and lib/kitpair_ss.json are committed, written by ``make kitref``, and CI judges them with ``signoff run signoff/kitref.toml`` on every run without characterising them. The determinism test builds apt_dfsbp_1 once more and compares it with the GDS that ``make cells`` wrote. ``.ci/run`` prints the wall time of every stage on lines that start with ``ci:``. The router and the characteriser have targets of their own. The router's is met: the conflict-table router builds apt_dfsbp_1 in 0.115 of the CPU time of 7003a56's router and apt_edfrbp_1 in 0.096 of 8a5b455's, and closes 5 and 8 of route seeds 0 to 7 (README section Router). The characteriser's is not met yet.
-     - ``.ci/run`` stage lines. A clean clone of 7a8a82f took 1,700 s on 2 cores (README section Building and sign-off): install 17 s, cells 303 s, characterisation 650 s, block 269 s, signoff central 80 s, signoff kitref 37 s, tests 344 s. Open: ``release:characterisation_budget``; the router's seed count (the strict expected failure of seed 4 still routes in every run, 153 s).
+     - ``.ci/run`` stage lines. A clean clone of 7a8a82f took 1,700 s on 2 cores (README section Building and sign-off): install 17 s, cells 303 s, characterisation 650 s, block 269 s, signoff central 80 s, signoff kitref 37 s, tests 344 s. A clean clone of a21f31e, with the conflict-table router, took 1,282 s on the same cores: cells 30 s, characterisation 724 s, block 252 s, signoff central 76 s, signoff kitref 37 s, tests 140 s, of which the test of route seed 4, now an ordinary test, took 36 s. Open: ``release:characterisation_budget``.
    * - 28
      - A balloon added to the kit's dfrbpq_1 at ss saved a stored 1 in 106 ps but needed a 112 ps SAVE pulse, and a stored 0 in 118 ps with an 83 ps pulse, so a pulse found on one value alone loses the other.
      - medium

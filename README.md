@@ -63,17 +63,17 @@ signoff's abutment check lays each cell beside the kit cells that `library.abuts
 
 CI runs `.ci/run`. It installs the package, builds the cells, extracts and characterises them at both corners (`make libs`, which prints the CPU seconds of each cell and corner), places and routes the central block (`make block`, which prints the block's figures), runs signoff on signoff/central.toml and fails on SIGNOFF FAIL or SIGNOFF ERROR, prints signoff/pending, runs signoff on signoff/kitref.toml with the same verdict rule on the committed kit libraries, and runs the unit tests. It prints the wall time of each of these stages, and the total, on lines that start with `ci:`.
 
-A clean clone of 7a8a82f took 1,700 s (28 min 20 s) in `.ci/run` with an empty HOME on 2 cores (`taskset -c 0,1`) of this AMD EPYC host, with two cells in the library:
+A clean clone of a21f31e took 1,282 s (21 min 22 s) in `.ci/run` with an empty HOME on 2 cores (`taskset -c 0,1`) of this AMD EPYC host, with two cells in the library and the conflict-table router. The column beside it is a clean clone of 7a8a82f, with the first router, on the same cores of the same host in an earlier run:
 
-| Stage | Wall time |
-|---|---|
-| install | 17 s |
-| `make cells` | 303 s |
-| `make libs` | 650 s (CPU s at tt and ss: apt_dfsbp_1 199.2 and 164.6, apt_edfrbp_1 398.5 and 362.7) |
-| `make block` | 269 s |
-| signoff central | 80 s |
-| signoff kitref | 37 s |
-| `make test` | 344 s, of which the listed miss of route seed 4 took 153 s and the determinism test 102 s |
+| Stage | a21f31e | 7a8a82f |
+|---|---|---|
+| install | 23 s | 17 s |
+| `make cells` | 30 s | 303 s |
+| `make libs` | 724 s (CPU s at tt and ss: apt_dfsbp_1 194.8 and 215.5, apt_edfrbp_1 441.3 and 402.1) | 650 s (apt_dfsbp_1 199.2 and 164.6, apt_edfrbp_1 398.5 and 362.7) |
+| `make block` | 252 s | 269 s |
+| signoff central | 76 s | 80 s |
+| signoff kitref | 37 s | 37 s |
+| `make test` | 140 s, of which the test of route seed 4 took 36 s and the determinism test 14 s | 344 s, of which the listed miss of route seed 4 took 153 s and the determinism test 102 s |
 
 ## Characterisation
 
