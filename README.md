@@ -269,7 +269,7 @@ Each failing build ran all 8 pad rounds of 30 routing rounds in 215 to 317 s of 
 
 With the wide mux the router closed seeds 2 and 4 of 0 to 5, in 134 and 85 routing rounds (126 and 93 s of one core); seeds 0, 1, 3 and 5 ran all 8 pad rounds in 243 to 289 s and still clashed on master_n, clk_p, d_in and slave_n. The layout of seed 2 (as described at b46dcbe) failed signoff's drc and abutment checks on one Metal2 notch under M2.b (0.21 um) at (16.197, 2.082), where the corners of two nets' Metal2 jogs came within 0.11 um diagonally; its cause in the router is not found yet and stands in signoff/pending. The layout of seed 4 passed drc, lvs, abutment, lef, original and pex, landed DE 1.03 um from CLK, and routed in the central block.
 
-With the skewed clock buffers the first router closed seed 1 alone of 0 to 5; seeds 0 and 2 to 5 ran all 8 pad rounds and still clashed on clk_n, master, d_in and clk_p. Its layout of seed 1 closed in 205 routing rounds and about 180 s of one core and left 2 of the 44 vertical Metal2 tracks over the cell clear (14.32 um2 of Metal2). The conflict-table router closes this description for every seed of 0 to 7 (section Router), and the cell is built with route_seed 5, which closes in 134 routing rounds, with no diffusion break, and leaves none of the 44 tracks clear (15.76 um2 of Metal2, 12.43 um2 horizontal and 3.32 um2 vertical). Its layouts of seeds 1, 2 and 5 passed drc, lvs, abutment, lef and original in a trial configuration, and gave CLK to Q of 258.6 and 240.1 ps, 257.7 and 236.0 ps, and 251.6 and 235.7 ps in the plain transient of tests/test_datasheet.py, against 253.9 and 239.2 ps for the first router's layout. The access spans of seed 5 are 1.73 um for DE (3.985 to 5.715 um) and 0.965 um for CLK (4.75 to 5.715 um), with their Via1 landings 1.02 um apart, 1.38 um for D, 0.965 um for RESET_B, 1.505 um for Q and 1.73 um for Q_N.
+With the skewed clock buffers the first router closed seed 1 alone of 0 to 5; seeds 0 and 2 to 5 ran all 8 pad rounds and still clashed on clk_n, master, d_in and clk_p. Its layout of seed 1 closed in 205 routing rounds and about 180 s of one core and left 2 of the 44 vertical Metal2 tracks over the cell clear (14.32 um2 of Metal2). The conflict-table router closes this description for every seed of 0 to 7 (section Router), and the cell is built with route_seed 5, which closes in 134 routing rounds, with no diffusion break, and leaves none of the 44 tracks clear (15.76 um2 of Metal2, 12.43 um2 horizontal and 3.32 um2 vertical). Its layouts of seeds 1, 2 and 5 passed drc, lvs, abutment, lef and original in a trial configuration (`signoff run` on a configuration under build/ that is not committed). A script that is not committed extracted each with `signoff extract` and ran the plain transient of tests/test_datasheet.py on it, which gave CLK to Q of 258.6 and 240.1 ps, 257.7 and 236.0 ps, and 251.6 and 235.7 ps, against 253.9 and 239.2 ps for the first router's layout. The access spans of seed 5 are 1.73 um for DE (3.985 to 5.715 um) and 0.965 um for CLK (4.75 to 5.715 um), with their Via1 landings 1.02 um apart, 1.38 um for D, 0.965 um for RESET_B, 1.505 um for Q and 1.73 um for Q_N.
 
 ## Listed misses
 
