@@ -214,21 +214,30 @@ class Router:
         own cuts or separate poly."""
         return self.blocked_fixed(features, net_id) | self.blocked_wires(features, net_id)
 
-    def blocked_fixed(self, features, net_id):
-        found = set()
+    def fixed_clashes(self, features):
+        """(plane, owner) of each fixed shape too close to features, and whether their
+        Metal1 comes within the pin margin of a side edge."""
+        found = []
+        margin = False
         for feature in features:
-            if feature.plane == "m1" and net_id in self.pin_ids:
-                if feature.box[0] < self.pin_margin or feature.box[2] > self.width - self.pin_margin:
-                    found.add(STATIC)
+            if feature.plane == "m1" and (feature.box[0] < self.pin_margin
+                                          or feature.box[2] > self.width - self.pin_margin):
+                margin = True
             group = -100 if feature.plane in ("via1", "cont") else feature.owner
             for plane, space in feature.checks:
-                for owner in self.planes[plane].clashes(feature.box, space, group):
-                    if plane == "rail":
-                        found.add(SELF if owner == net_id else STATIC)
-                    elif owner == net_id:
-                        found.add(SELF)
-                    else:
-                        found.add(owner)
+                found += [(plane, owner) for owner in self.planes[plane].clashes(feature.box, space, group)]
+        return found, margin
+
+    def blocked_fixed(self, features, net_id):
+        clashes, margin = self.fixed_clashes(features)
+        found = {STATIC} if margin and net_id in self.pin_ids else set()
+        for plane, owner in clashes:
+            if plane == "rail":
+                found.add(SELF if owner == net_id else STATIC)
+            elif owner == net_id:
+                found.add(SELF)
+            else:
+                found.add(owner)
         return found
 
     def blocked_wires(self, features, net_id):
@@ -259,19 +268,9 @@ class Router:
     def edge_profile(self, edge):
         """What fixed shapes make of an edge for any net: whether it is shut, the rails it
         comes too near, and whether its Metal1 comes within the pin margin of a side edge."""
-        features = self.edge_features(self.edge_keys[edge], NEUTRAL)
-        shut, rails, margin = False, set(), False
-        for feature in features:
-            if feature.plane == "m1" and (feature.box[0] < self.pin_margin
-                                          or feature.box[2] > self.width - self.pin_margin):
-                margin = True
-            group = -100 if feature.plane in ("via1", "cont") else feature.owner
-            for plane, space in feature.checks:
-                for owner in self.planes[plane].clashes(feature.box, space, group):
-                    if plane == "rail":
-                        rails.add(owner)
-                    else:
-                        shut = True
+        clashes, margin = self.fixed_clashes(self.edge_features(self.edge_keys[edge], NEUTRAL))
+        rails = {owner for plane, owner in clashes if plane == "rail"}
+        shut = any(plane != "rail" for plane, _ in clashes)
         return shut, rails, margin
 
     def boxes(self, plane, net_id):
