@@ -59,14 +59,12 @@ class ConflictTable:
         self.targets_of = []                # item -> targets holding it
         self.bins = defaultdict(list)       # (plane, column, row) -> items
         self.reach = defaultdict(int)       # (item plane, checked plane) -> largest space
-        self.members = []                   # target -> items
         self.occupied = []                  # target -> {net: packed count}
         self.affected = {}                  # drawn item key -> [(target, kind)]
         self.held = defaultdict(list)       # net -> affected lists of its drawn shapes
 
     def add_target(self, features):
-        target = len(self.members)
-        members = []
+        target = len(self.occupied)
         for feature in features:
             key = item_key(feature)
             item = self.items.get(key)
@@ -74,8 +72,6 @@ class ConflictTable:
                 item = self.add_item(key)
             if not self.targets_of[item] or self.targets_of[item][-1] != target:
                 self.targets_of[item].append(target)
-            members.append(item)
-        self.members.append(members)
         self.occupied.append({})
         return target
 

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .conflicts import CUT, ConflictTable
+from .conflicts import ConflictTable
 from .devices import Feature, STATIC, metal_checks, via1_features, wire_feature
 from .geometry import Plane, centred, too_close
 
@@ -418,6 +418,7 @@ class Router:
         self.statistics.searches += 1
         table = self.ready()
         occupied = table.occupied
+        blockers = table.blockers
         history = self.history
         present = self.present
         estimate = self.estimates(targets)
@@ -463,19 +464,10 @@ class Router:
                                                        abs(node_y[last[0]] - node_y[node])) < least:
                     continue
                 others = 0
-                if not (is_via and edge in own_vias):
-                    counts = occupied[edge]
-                    if counts:
-                        shut = False
-                        for owner, count in counts.items():
-                            if owner == net_id:
-                                shut = count >= CUT
-                            else:
-                                others += 1
-                            if shut:
-                                break
-                        if shut:
-                            continue
+                if not (is_via and edge in own_vias) and occupied[edge]:
+                    others, shut = blockers(edge, net_id)
+                    if shut:
+                        continue
                 total = cost + (step + weight * history[neighbour]) * (1 + present * others)
                 if total < best[neighbour]:
                     best[neighbour] = total
