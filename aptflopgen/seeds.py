@@ -16,7 +16,9 @@ ENOUGH = 4
 
 
 def route_once(job):
-    """One build in its own process; a route that does not close is a result, any other failure is not."""
+    """One build in its own process. A route that does not close is a result, and so is a
+    PlaceError (no columns, or a split gate with no legal pad pair), which comes before routing,
+    fails every seed alike and is printed with its reason; any other failure is not."""
     root, name, seed = job
     rules = rule_table.load()
     cell = build.describe(Path(root), name)

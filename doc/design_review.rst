@@ -119,7 +119,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - A flop clean in DRC and LVS is shut in a block: other Metal2 over CLK, a pin's own Metal2 written as OBS, and a Via1 pad near the edge against a decap.
      - high
      - A reserved Via1 landing on each signal pin with other Metal2 kept off its slide of half a track each way, pin Metal2 in the PIN, pin Metal1 0.18 um from the edges.
-     - The build's access report (``aptflopgen.lef.access``) and its tests; signoff abutment beside sg13g2_fill_1, sg13g2_fill_2, sg13g2_decap_4 and sg13g2_decap_8 (``library.abuts``); the routed block stays open (``central:routed``). A second way a pin is shut: with route_seed 5, apt_edfrbp_1's DE and CLK had Via1 landings 0.54 um apart over the same Metal2 tracks, and the central block's detailed router stalled at 23 to 29 faults beside DE; the cell is built with a seed whose landings are 1.14 um apart, and a check of pins that compete for tracks is open (``release:shared_pin_tracks``). A third: the conflict-table router's layout of apt_dfsbp_1 with route_seed 0 put SET_B's access span over those of CLK and D, and the central block's detailed router stayed at 35 Metal2 faults beside CLK; the cell is built with route_seed 1, whose SET_B access lies from 4.495 to 9.795 um.
+     - The build's access report (``aptflopgen.lef.access``) and its tests; signoff abutment beside sg13g2_fill_1, sg13g2_fill_2, sg13g2_decap_4 and sg13g2_decap_8 (``library.abuts``); the routed block stays open (``central:routed``). A second way a pin is shut: with route_seed 5 under the first router, apt_edfrbp_1's DE and CLK had Via1 landings 0.54 um apart over the same Metal2 tracks, and the central block's detailed router stalled at 23 to 29 faults beside DE; the cell was then built with a seed whose landings were 1.14 um apart, and the conflict-table router's route_seed 5, with which it is built now, lands them 1.02 um apart, and a check of pins that compete for tracks is open (``release:shared_pin_tracks``). A third: the conflict-table router's layout of apt_dfsbp_1 with route_seed 0 put SET_B's access span over those of CLK and D, and the central block's detailed router stayed at 35 Metal2 faults beside CLK; the cell is built with route_seed 1, whose SET_B access lies from 4.495 to 9.795 um.
    * - 22
      - The internal net q_n and the port Q_N are one net in CDL, so LVS fails on device counts.
      - medium
