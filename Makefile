@@ -80,8 +80,21 @@ block:
 block-kit:
 	$(call route_block,build/block-kit,--kit,VERILOG_DEFINES=-DKIT_FLOPS)
 
+# The flow and the listed cells are checked while make expands the recipe, before the last block is removed.
+# A failed $(shell) prints nothing here, so its message is taken from stderr and given to $(error).
+BLOCK_FAULT = $(shell $(PYTHON) -m aptflopgen block list signoff/central.toml 2>&1 >/dev/null)
+
+define check_block
+	$(if $(FLOW_HOME),,$(error FLOW_HOME is not set; it must name the flow folder of OpenROAD-flow-scripts))
+	$(if $(wildcard $(FLOW_HOME)/Makefile),,$(error FLOW_HOME is $(FLOW_HOME), which holds no Makefile of OpenROAD-flow-scripts))
+	$(if $(BLOCK_FAULT),$(error $(BLOCK_FAULT)))
+	$(foreach file,$(CENTRAL:%=lef/%.lef) $(CENTRAL:%=build/gds/%.gds) lib/aptflop_tt.lib,\
+		$(if $(wildcard $(file)),,$(error $(file) is missing; make cells builds the GDS and make views the LEF and Liberty)))
+endef
+
 # synthesis, the count of listed cells, the rest of the flow, the final counts and figures
 define route_block
+	$(check_block)
 	rm -rf $(1)
 	$(FLOW) WORK_HOME=$(CURDIR)/$(1) $(3) synth
 	$(PYTHON) -m aptflopgen block cells signoff/central.toml $(1)/$(RESULTS)/1_2_yosys.v $(2)

@@ -128,12 +128,20 @@ def unit_costs(job, cell):
     }
 
 
+def parser():
+    found = argparse.ArgumentParser(prog="python -m aptflopgen benchmark",
+                                    description="Characterise one cell at every corner and project the library's cost.")
+    found.add_argument("cell", nargs="?", default="sg13g2_dfrbp_1", metavar="CELL",
+                       help="cell to characterise (default sg13g2_dfrbp_1)")
+    found.add_argument("--extracted", type=Path, default=Path("build/extracted"), metavar="DIR",
+                       help="folder of the extracted CELL.spice (default build/extracted)")
+    found.add_argument("--out", type=Path, default=Path("build/benchmark"), metavar="DIR",
+                       help="folder for the results and decks (default build/benchmark)")
+    return found
+
+
 def main(arguments):
-    parser = argparse.ArgumentParser(prog="python -m aptflopgen benchmark")
-    parser.add_argument("cell", nargs="?", default="sg13g2_dfrbp_1")
-    parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
-    parser.add_argument("--out", type=Path, default=Path("build/benchmark"))
-    options = parser.parse_args(arguments)
+    options = parser().parse_args(arguments)
     width = characterize.workers()
     netlist = options.extracted / f"{options.cell}.spice"
 

@@ -34,8 +34,9 @@ class BlockError(Exception):
     pass
 
 
-def listed_cells(config):
-    """The cells of a signoff configuration's library, in its order."""
+def listed_cells(config, root=Path(".")):
+    """The cells of a signoff configuration's library, in its order, each with its description
+    under root and its pin roles."""
     path = Path(config)
     try:
         table = tomllib.loads(path.read_text())
@@ -46,14 +47,21 @@ def listed_cells(config):
     cells = table.get("library", {}).get("cells")
     if not cells or not all(isinstance(cell, str) for cell in cells):
         raise BlockError(f"{path} lists no cells under [library]")
+
+    # every command stops here, before synthesis or a file is written
+    for cell in cells:
+        description = Path("cells") / f"{cell}.py"
+        if not (root / description).is_file():
+            raise BlockError(f"{path} lists {cell}, and there is no description {description}")
+        flop(cell)
     return cells
 
 
 def flop(cell):
     if cell not in FLOPS:
-        raise BlockError(f"{cell} has no pin roles in characterize.FLOPS")
+        raise BlockError(f"{cell} has no pin roles in characterize.FLOPS, which the block generator reads")
     if cell not in STAND_INS:
-        raise BlockError(f"{cell} has no kit stand-in for KIT_FLOPS")
+        raise BlockError(f"{cell} has no kit stand-in in block.STAND_INS for KIT_FLOPS")
     return FLOPS[cell]
 
 
@@ -295,22 +303,30 @@ def table(runs):
     return "\n".join(lines + [rule]) + "\n"
 
 
-def main(arguments):
-    parser = argparse.ArgumentParser(prog="python -m aptflopgen block")
-    commands = parser.add_subparsers(dest="command", required=True)
+def parser():
+    found = argparse.ArgumentParser(prog="python -m aptflopgen block",
+                                    description="The central block's cells, Verilog top, cell counts and figures.")
+    commands = found.add_subparsers(dest="command", required=True, metavar="COMMAND",
+                                    help="list, verilog, cells or figures")
+    config = "signoff configuration whose [library] lists the cells"
     listing = commands.add_parser("list", help="print the configuration's cells")
-    listing.add_argument("config", type=Path)
+    listing.add_argument("config", type=Path, metavar="CONFIG", help=config)
     writing = commands.add_parser("verilog", help="write the block's Verilog top")
-    writing.add_argument("config", type=Path)
-    writing.add_argument("--out", type=Path, required=True)
+    writing.add_argument("config", type=Path, metavar="CONFIG", help=config)
+    writing.add_argument("--out", type=Path, required=True, metavar="FILE", help="Verilog file to write")
     counting = commands.add_parser("cells", help="count the listed cells in a netlist")
-    counting.add_argument("config", type=Path)
-    counting.add_argument("netlist", type=Path)
+    counting.add_argument("config", type=Path, metavar="CONFIG", help=config)
+    counting.add_argument("netlist", type=Path, metavar="NETLIST", help="the flow's Verilog netlist")
     counting.add_argument("--kit", action="store_true", help="count the kit stand-ins")
-    counting.add_argument("--report", type=Path)
+    counting.add_argument("--report", type=Path, metavar="FILE", help="file for the counts as well")
     reading = commands.add_parser("figures", help="print the figures of flow runs")
-    reading.add_argument("runs", nargs="+", type=Path)
-    options = parser.parse_args(arguments)
+    reading.add_argument("runs", nargs="+", type=Path, metavar="RUN",
+                         help="WORK_HOME of a flow run, such as build/block")
+    return found
+
+
+def main(arguments):
+    options = parser().parse_args(arguments)
 
     try:
         if options.command == "figures":

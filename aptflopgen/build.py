@@ -6,7 +6,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import layout, lef, netlist, rules as rule_table
+from . import cli, layout, lef, netlist, rules as rule_table
 from .lef import LefError
 from .netlist import DescriptionError
 from .place import PlaceError
@@ -17,7 +17,8 @@ FAILURES = (RuleError, DescriptionError, PlaceError, RouteError, LefError, OSErr
 SHOWN = {"width_um", "area_um2", "metal2_um2"}
 
 
-def describe(root, name):
+def describe(root, name, rules=None):
+    """The cell of cells/NAME.py; with rules, its device sizes are checked against them as well."""
     path = root / "cells" / f"{name}.py"
     if not path.is_file():
         raise DescriptionError(f"no description {path.relative_to(root)}")
@@ -29,17 +30,22 @@ def describe(root, name):
     except SyntaxError as error:
         raise DescriptionError(f"{shown} is not valid Python: line {error.lineno}: {error.msg}") from error
     except DescriptionError as error:
-        raise DescriptionError(f"{shown}: {error}") from error
+        raise DescriptionError(f"{shown}: {str(error).removeprefix(f'{name}: ')}") from error
     except Exception as error:
         # a description is run as it stands, so any error in it is the description's
         raise DescriptionError(f"{shown} fails to run: {type(error).__name__}: {error}") from error
     cell = getattr(module, "cell", None)
     if not isinstance(cell, netlist.Cell) or cell.name != name:
         raise DescriptionError(f"{shown} defines no cell named {name}")
+    if rules is not None:
+        try:
+            layout.check_sizes(rules, cell)
+        except DescriptionError as error:
+            raise DescriptionError(f"{shown}: {error}") from error
     return cell
 
 
-def build_cell(root, cell, rules, seed=None, out=None):
+def build_cell(root, cell, rules, seed=None, out=None, progress=None):
     name = cell.name
     out = root / "build" if out is None else out
     gds_path = out / "gds" / f"{name}.gds"
@@ -55,7 +61,7 @@ def build_cell(root, cell, rules, seed=None, out=None):
 
     cdl_path.write_text(netlist.cdl(cell))
 
-    drawn_layout = layout.build(cell, rules, seed=seed)
+    drawn_layout = layout.build(cell, rules, seed=seed, progress=progress)
     layout.write_gds(drawn_layout, rules, gds_path)
 
     # the abstract comes from the GDS as written, never from the router
@@ -99,16 +105,28 @@ def table(name, layout_report, measured):
     return "\n".join([name] + [f"  {key:<{size}}  {value}" for key, value in rows])
 
 
+def parser():
+    found = argparse.ArgumentParser(prog="python -m aptflopgen build",
+                                    description="Draw each cell and write its GDS, CDL, LEF and build report.")
+    found.add_argument("cells", nargs="*", metavar="CELL", help="cells/CELL.py; every cell when none is given")
+    found.add_argument("--seed", type=cli.whole, metavar="N", help="route seed in place of the description's; needs --out")
+    found.add_argument("--out", type=Path, metavar="DIR", help="folder for gds/, cdl/, lef/ and report/ in place of build/")
+    return found
+
+
+def progress_line(name):
+    """Routing progress on stderr, so that stdout and the written files are those of a quiet build."""
+    def show(round_number, nets):
+        print(f"{name}: routing round {round_number}, {nets} nets in conflict", file=sys.stderr, flush=True)
+    return show
+
+
 def main(arguments):
-    parser = argparse.ArgumentParser(prog="python -m aptflopgen build",
-                                     description="Draw each cell and write its GDS, CDL, LEF and build report.")
-    parser.add_argument("cells", nargs="*", metavar="CELL", help="cells/CELL.py; every cell when none is given")
-    parser.add_argument("--seed", type=int, help="route seed in place of the description's; needs --out")
-    parser.add_argument("--out", type=Path, help="folder for gds/, cdl/, lef/ and report/ in place of build/")
-    options = parser.parse_args(arguments)
+    command = parser()
+    options = command.parse_args(arguments)
     # a build with another seed never overwrites the views that signoff compares
     if options.seed is not None and options.out is None:
-        parser.error("--seed needs --out, so that build/ keeps the description's own seed")
+        command.error("--seed needs --out, so that build/ keeps the description's own seed")
     root = Path.cwd()
     if not (root / "cells").is_dir():
         print("aptflopgen: run the build from the project's root, which holds cells/", file=sys.stderr)
@@ -123,11 +141,12 @@ def main(arguments):
         return 1
     for name in names:
         try:
-            cell = describe(root, name)
-            figures = build_cell(root, cell, rules, options.seed, out)
+            cell = describe(root, name, rules)
+            figures = build_cell(root, cell, rules, options.seed, out, progress_line(name))
         except FAILURES as error:
             message = str(error)
-            print(f"aptflopgen: {message if message.startswith(name) else f'{name}: {message}'}", file=sys.stderr)
+            named = message.startswith((name, f"cells/{name}.py"))
+            print(f"aptflopgen: {message if named else f'{name}: {message}'}", file=sys.stderr)
             failed.append(name)
             continue
         print(table(name, *figures))

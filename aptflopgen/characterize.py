@@ -1281,23 +1281,45 @@ def summary(job, seconds):
     return "\n".join(lines)
 
 
-def main(arguments):
+def parser():
     import argparse
+
+    from . import cli
+
+    found = argparse.ArgumentParser(prog="python -m aptflopgen characterize",
+                                    description="Characterise extracted cells at one corner into JSON and Liberty.")
+    found.add_argument("cells", nargs="+", metavar="CELL", help="a cell of characterize.FLOPS, ours or the kit's")
+    found.add_argument("--corner", choices=sorted(CORNERS), required=True, help="process corner of the models")
+    found.add_argument("--extracted", type=Path, default=Path("build/extracted"), metavar="DIR",
+                       help="folder of the CELL.spice netlists that signoff extract writes (default build/extracted)")
+    found.add_argument("--out", type=Path, default=Path("build/characterize"), metavar="DIR",
+                       help="folder for CORNER/CELL.json and the decks (default build/characterize)")
+    found.add_argument("--lib", type=Path, metavar="FILE", help="Liberty file to write")
+    found.add_argument("--library", metavar="NAME", help="library name (default: the file's stem)")
+    found.add_argument("--written-by", metavar="COMMAND",
+                       help="the command that writes the library, for its first line")
+    found.add_argument("--jobs", type=cli.positive, default=workers(), metavar="N",
+                       help="ngspice runs at once (default one a core)")
+    return found
+
+
+def main(arguments):
     import sys
     import time
 
     from . import liberty
 
-    parser = argparse.ArgumentParser(prog="python -m aptflopgen characterize")
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--corner", choices=sorted(CORNERS), required=True)
-    parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
-    parser.add_argument("--out", type=Path, default=Path("build/characterize"))
-    parser.add_argument("--lib", type=Path, help="Liberty file to write")
-    parser.add_argument("--library", help="library name (default: the file's stem)")
-    parser.add_argument("--written-by", help="the command that writes the library, for its first line")
-    parser.add_argument("--jobs", type=int, default=workers())
-    options = parser.parse_args(arguments)
+    options = parser().parse_args(arguments)
+
+    # every netlist before the first transient, so that a missing one costs no run
+    for cell in options.cells:
+        try:
+            if cell not in FLOPS:
+                raise CharacterisationError(f"no description of {cell} for the characteriser")
+            ngspice.subcircuit(options.extracted / f"{cell}.spice", cell)
+        except (CharacterisationError, SimulationError, OSError) as error:
+            print(f"aptflopgen: {cell} at {options.corner}: {error}", file=sys.stderr)
+            return 1
 
     results = []
     for cell in options.cells:

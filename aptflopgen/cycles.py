@@ -176,12 +176,19 @@ def table(cell, slew, result):
                      for line in (head, row))
 
 
+def parser():
+    found = argparse.ArgumentParser(prog="python -m aptflopgen cycles",
+                                    description="Clock an extracted flop through eight cycles at tt "
+                                                "and check Q after each edge.")
+    found.add_argument("cell", metavar="CELL", help="an extracted flop with CLK, D and Q")
+    found.add_argument("--slew", type=float, required=True, metavar="NS", help="CLK slew from 20 to 80 percent in ns")
+    found.add_argument("--netlist", type=Path, metavar="FILE",
+                       help="extracted netlist (default build/extracted/CELL.spice)")
+    return found
+
+
 def main(arguments):
-    parser = argparse.ArgumentParser(prog="python -m aptflopgen cycles")
-    parser.add_argument("cell")
-    parser.add_argument("--slew", type=float, required=True, help="CLK slew from 20 to 80 percent in ns")
-    parser.add_argument("--netlist", type=Path, help="default build/extracted/CELL.spice")
-    options = parser.parse_args(arguments)
+    options = parser().parse_args(arguments)
 
     netlist = options.netlist or Path("build") / "extracted" / f"{options.cell}.spice"
     folder = Path("build") / "cycles" / f"{options.cell}-{options.slew:g}"

@@ -14,6 +14,7 @@ import gdstk
 from liberty.types import select_cell
 
 from . import liberty, rules
+from .characterize import CORNERS
 from .liberty import LibertyError
 from .rules import RuleError
 
@@ -71,7 +72,7 @@ class Table:
 class Library:
     """One cell of one Liberty file; every failure names the file."""
 
-    def __init__(self, path, cell):
+    def __init__(self, path, cell, corner=None):
         self.path, self.cell = Path(path), cell
         try:
             self.top = liberty.read(path, cell)
@@ -97,6 +98,10 @@ class Library:
             unit = None
         if unit != LOAD_UNIT:
             self.fail(f"capacitive_load_unit is {load_unit}, not (1, pf)", whole=True)
+        conditions = plain(self.top.get("default_operating_conditions"))
+        if corner is not None and conditions != corner:
+            self.fail(f"default_operating_conditions is {conditions}, and the file is given as corner {corner}",
+                      whole=True)
 
     def fail(self, problem, whole=False):
         where = f"{self.path}" if whole else f"{self.path}: {self.cell}"
@@ -742,8 +747,8 @@ def source(library, cell, corner):
 def page(inputs):
     """(RST text, SVG text) of one cell."""
     cell, kit = inputs.cell, inputs.kit
-    libraries = {corner: Library(path, cell) for corner, path in inputs.libraries.items()}
-    kit_libraries = {corner: Library(path, kit) for corner, path in inputs.kit_libraries.items()}
+    libraries = {corner: Library(path, cell, corner) for corner, path in inputs.libraries.items()}
+    kit_libraries = {corner: Library(path, kit, corner) for corner, path in inputs.kit_libraries.items()}
     corners = list(libraries)
     report = read_report(inputs.report)
     picture = drawing(inputs.gds, cell)
@@ -1079,26 +1084,33 @@ def corner_paths(values, option):
         corner, equals, path = value.partition("=")
         if not equals or not corner or not path:
             raise DatasheetError(f"{option} {value}: give it as CORNER=FILE")
+        if corner not in CORNERS:
+            raise DatasheetError(f"{option} {value}: no corner {corner}; the corners are {', '.join(sorted(CORNERS))}")
         if corner in paths:
             raise DatasheetError(f"{option} names corner {corner} twice")
         paths[corner] = Path(path)
     return paths
 
 
+def parser():
+    found = argparse.ArgumentParser(prog=COMMAND, description="Write a cell's datasheet page and layout picture.")
+    found.add_argument("cell", metavar="CELL", help="one of our cells, built and characterised")
+    found.add_argument("--lib", action="append", required=True, metavar="CORNER=FILE",
+                       help="the cell's Liberty at one corner, in the order of the page's columns")
+    found.add_argument("--kit", required=True, metavar="CELL", help="the kit flop to compare with")
+    found.add_argument("--kit-lib", action="append", required=True, metavar="CORNER=FILE",
+                       help="the kit flop's Liberty at each corner of --lib")
+    found.add_argument("--kit-pair", action="append", default=[], metavar="CORNER=FILE",
+                       help="the figures of python -m aptflopgen pair at each corner, for a cell with a data enable")
+    found.add_argument("--gds", type=Path, metavar="FILE", help="layout (default build/gds/CELL.gds)")
+    found.add_argument("--report", type=Path, metavar="FILE", help="build report (default build/report/CELL.json)")
+    found.add_argument("--out", type=Path, default=Path("doc/datasheets"), metavar="DIR",
+                       help="folder for CELL.rst and CELL.svg (default doc/datasheets)")
+    return found
+
+
 def main(arguments):
-    parser = argparse.ArgumentParser(prog=COMMAND)
-    parser.add_argument("cell")
-    parser.add_argument("--lib", action="append", required=True, metavar="CORNER=FILE",
-                        help="the cell's Liberty at one corner, in the order of the page's columns")
-    parser.add_argument("--kit", required=True, help="the kit flop to compare with")
-    parser.add_argument("--kit-lib", action="append", required=True, metavar="CORNER=FILE",
-                        help="the kit flop's Liberty at each corner of --lib")
-    parser.add_argument("--kit-pair", action="append", default=[], metavar="CORNER=FILE",
-                        help="the figures of python -m aptflopgen pair at each corner, for a cell with a data enable")
-    parser.add_argument("--gds", type=Path, help="layout (default build/gds/CELL.gds)")
-    parser.add_argument("--report", type=Path, help="build report (default build/report/CELL.json)")
-    parser.add_argument("--out", type=Path, default=Path("doc/datasheets"))
-    options = parser.parse_args(arguments)
+    options = parser().parse_args(arguments)
 
     cell = options.cell
     words = [COMMAND, cell] + [f"--lib {value}" for value in options.lib] + [f"--kit {options.kit}"]
@@ -1113,6 +1125,9 @@ def main(arguments):
             raise DatasheetError(f"--kit-lib gives corners {', '.join(kit_libraries)}, and --lib gives "
                                  f"{', '.join(libraries)}")
         pairs = corner_paths(options.kit_pair, "--kit-pair")
+        if set(pairs) - set(libraries):
+            raise DatasheetError(f"--kit-pair gives corner {', '.join(sorted(set(pairs) - set(libraries)))}, "
+                                 f"which --lib does not")
         inputs = Inputs(cell, libraries, options.kit, {corner: kit_libraries[corner] for corner in libraries},
                         options.gds or Path("build/gds") / f"{cell}.gds",
                         options.report or Path("build/report") / f"{cell}.json", " ".join(words), pairs)

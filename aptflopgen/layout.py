@@ -10,7 +10,7 @@ import gdstk
 from . import devices as primitives
 from .devices import ACTIV_OWNER, Feature, contact_features, metal_checks, poly_contact_features, wire_feature
 from .geometry import close_gaps, merge_boxes, polygons_to_boxes, rect, to_polygon
-from .netlist import SUPPLIES
+from .netlist import SUPPLIES, DescriptionError
 from .place import PlaceError, place
 from .route import Candidate, Grid, RouteError, Router, SELF, Terminal, can_stand_together
 
@@ -79,12 +79,17 @@ def device_top(rules, device):
 
 
 def check_sizes(rules, cell):
+    """Device sizes that the row can draw, checked before placing."""
     for device in cell.devices:
         limit = rules.nmos_width_limit if device.kind == "nmos" else rules.pmos_width_limit
         if device.width > limit:
-            raise RouteError(device.name, f"width {device.width} nm is over the row's {limit} nm")
+            article = "an" if device.kind == "nmos" else "a"
+            raise DescriptionError(f"{device.name} is {device.width} nm wide, over the {limit} nm "
+                                   f"that the row leaves {article} {device.kind.upper()}")
         if device.width < rules.activ_width:
-            raise RouteError(device.name, f"width {device.width} nm is under Act.a")
+            raise DescriptionError(f"{device.name} is {device.width} nm wide, under Act.a ({rules.activ_width} nm)")
+        if device.length < rules.gate_length:
+            raise DescriptionError(f"{device.name} is {device.length} nm long, under Gat.a ({rules.gate_length} nm)")
 
 
 def gate_objects(rules, placement):
@@ -136,7 +141,7 @@ def diffusion_pieces(placement, kind):
     return pieces
 
 
-def build(cell, rules, pad_rounds=PAD_ROUNDS, rounds=ROUTING_ROUNDS, seed=None):
+def build(cell, rules, pad_rounds=PAD_ROUNDS, rounds=ROUTING_ROUNDS, seed=None, progress=None):
     started = time.process_time()
     seed = cell.route_seed if seed is None else seed
     check_sizes(rules, cell)
@@ -164,6 +169,7 @@ def build(cell, rules, pad_rounds=PAD_ROUNDS, rounds=ROUTING_ROUNDS, seed=None):
     taps = primitives.tap_shapes(rules, width)
     rails = primitives.rail_boxes(rules, width)
     router = Router(rules, grid, nets, {}, width, pins)
+    router.progress = progress
     for boxes in activ.values():
         for box in boxes:
             router.add_fixed("activ", box, ACTIV_OWNER)

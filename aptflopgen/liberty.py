@@ -6,7 +6,8 @@ import math
 import os
 import re
 
-from liberty.parser import LibertyParser, LibertyParserError
+from liberty.parser import ExceptionWithLineNum, LibertyParser, LibertyParserError, ParseFloatError, ParseIntError
+from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
 from liberty.types import Attribute, EscapedString, Group, select_cell, select_pin
 
 # The package writes no comments, so this line is put before the library group by hand.
@@ -376,12 +377,42 @@ def parsed(path, cell, stamp):
         parser.set_cell_name_filter(lambda name: name == cell)
     try:
         with open(path) as file:
-            top = parser.parse_liberty(file.read())
-    except (LibertyParserError, OSError, UnicodeDecodeError, ValueError) as error:
+            text = file.read()
+    except (OSError, UnicodeDecodeError) as error:
         raise LibertyError(f"{path}: not readable as Liberty ({error})") from error
+    if not text.strip():
+        raise LibertyError(f"{path} is empty")
+    try:
+        top = parser.parse_liberty(text)
+    except (LibertyParserError, ValueError) as error:
+        raise LibertyError(f"{path}: not readable as Liberty {parse_fault(error, len(text.splitlines()))}") from error
     if getattr(top, "group_name", None) != "library":
         raise LibertyError(f"{path}: the top group is not a library")
     return top
+
+
+def tokens(value):
+    if isinstance(value, (list, tuple)):
+        return " or ".join(f"'{token}'" for token in value)
+    return str(value).replace(" | ", " or ")
+
+
+def parse_fault(error, lines):
+    """Where and why the parser stopped, in words. The parser counts lines from 0, and at the
+    end of a file it stands on the line after the last."""
+    inner = error.e if isinstance(error, ExceptionWithLineNum) else error
+    if isinstance(inner, UnexpectedToken):
+        found = "the end of the file" if inner.actual in (None, [], "") else tokens(inner.actual)
+        words = f"expected {tokens(inner.expected)} and found {found}"
+    elif isinstance(inner, UnexpectedEndOfFile):
+        words = "the file ends inside a group"
+    elif isinstance(inner, (ParseIntError, ParseFloatError)):
+        words = f"a number cannot be read ({inner})"
+    else:
+        words = str(inner) or type(inner).__name__
+    if isinstance(error, ExceptionWithLineNum):
+        return f"at line {min(error.line_num + 1, lines)}: {words}"
+    return f"({words})"
 
 
 def read(path, cell=None):

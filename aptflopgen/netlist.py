@@ -75,8 +75,14 @@ class Cell:
         for device in self.devices:
             if device.kind not in ("nmos", "pmos") or (device.kind, device.flavour) not in MODELS:
                 raise DescriptionError(f"{self.name}: {device.name} is no known device")
-            if device.width <= 0 or device.length <= 0:
-                raise DescriptionError(f"{self.name}: {device.name} has no size")
+            for size in ("width", "length"):
+                value = getattr(device, size)
+                if not isinstance(value, int) or isinstance(value, bool):
+                    raise DescriptionError(f"{self.name}: {device.name} has a {size} of {value!r}, "
+                                           f"and sizes are whole nanometres")
+                if value <= 0:
+                    raise DescriptionError(f"{self.name}: {device.name} has a {size} of {value} nm, "
+                                           f"and a {size} must be positive")
         if not isinstance(self.route_seed, int) or isinstance(self.route_seed, bool) or self.route_seed < 0:
             raise DescriptionError(f"{self.name}: route_seed must be a whole number, 0 or more")
         for port in self.ports:

@@ -46,7 +46,8 @@ def subcircuit(netlist, cell):
     """(ports, body lines) of one subcircuit of a netlist, with continuation lines joined."""
     path = Path(netlist)
     if not path.is_file():
-        raise SimulationError(f"netlist {netlist} is missing")
+        raise SimulationError(f"netlist {netlist} is missing; signoff extract writes it "
+                              f"(make extracted for our cells, make kit-extracted for the kit's)")
     lines = re.sub(r"\n\+", " ", path.read_text()).splitlines()
     for at, line in enumerate(lines):
         words = line.split()

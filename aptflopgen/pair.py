@@ -122,13 +122,19 @@ def measure(netlist, corner, load, folder):
     return found
 
 
+def parser():
+    found = argparse.ArgumentParser(prog=COMMAND, description=f"Measure the delays of {MUX} in front of {FLOP}.")
+    found.add_argument("--corner", required=True, choices=sorted(CORNERS), help="process corner of the models")
+    found.add_argument("--flop-lib", required=True, type=Path, metavar="FILE",
+                       help=f"our Liberty of {FLOP} at the corner")
+    found.add_argument("--netlist", type=Path, default=Path("build/extracted") / f"{MUX}.spice", metavar="FILE",
+                       help=f"extracted {MUX} (default build/extracted/{MUX}.spice)")
+    found.add_argument("--out", required=True, type=Path, metavar="FILE", help="JSON file to write")
+    return found
+
+
 def main(arguments):
-    parser = argparse.ArgumentParser(prog=COMMAND)
-    parser.add_argument("--corner", required=True, choices=sorted(CORNERS))
-    parser.add_argument("--flop-lib", required=True, type=Path, help=f"our Liberty of {FLOP} at the corner")
-    parser.add_argument("--netlist", type=Path, default=Path("build/extracted") / f"{MUX}.spice")
-    parser.add_argument("--out", required=True, type=Path)
-    options = parser.parse_args(arguments)
+    options = parser().parse_args(arguments)
     corner = CORNERS[options.corner]
     try:
         if not options.netlist.is_file():

@@ -30,6 +30,7 @@ NEUTRAL = -3               # owner of the shapes a table entry stands for
 LAYERS = ("m1", "m2")
 VIA_LOOKBACK = 4
 ACCESS_SWEEP = 210          # half a Metal2 track pitch of the platform (0.42 um)
+PROGRESS_ROUNDS = 10
 
 
 class RouteError(Exception):
@@ -115,6 +116,7 @@ class Router:
         self.chosen = {}                    # (net, terminal index) -> Candidate
         self.landings = {}                  # pin -> (x, y)
         self.statistics = Statistics()
+        self.progress = None                # called as progress(round, nets in conflict) every PROGRESS_ROUNDS
         self.pin_margin = 2 * rules.margin_metal1
         self.via_pitch = rules.via1_size + rules.via1_space
         self.number_nodes()
@@ -620,6 +622,8 @@ class Router:
             self.statistics.trace.append(sum(len(places) for places in clashing.values()))
             if not clashing:
                 return {}
+            if self.progress and self.statistics.routing_rounds % PROGRESS_ROUNDS == 0:
+                self.progress(self.statistics.routing_rounds, len(clashing))
             self.congest(clashing, ROUND_HISTORY)
             self.present = min(self.present * PRESENT_GROWTH, PRESENT_LIMIT)
         return clashing

@@ -4,10 +4,10 @@ import argparse
 import os
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import build, layout, rules as rule_table
+from . import build, cli, layout, rules as rule_table
 from .place import PlaceError
 from .route import RouteError
 
@@ -46,27 +46,43 @@ def table(name, results):
     return "\n".join(lines)
 
 
+def parser():
+    found = argparse.ArgumentParser(prog="python -m aptflopgen seeds",
+                                    description="Route each cell with several seeds, one process a build.")
+    found.add_argument("cells", nargs="*", metavar="CELL", help="cells/CELL.py; every cell when none is given")
+    found.add_argument("--seeds", type=cli.whole, nargs="+", default=list(SEEDS), metavar="N",
+                       help=f"route seeds to try (default {SEEDS.start} to {SEEDS.stop - 1})")
+    found.add_argument("--jobs", type=cli.positive, default=len(os.sched_getaffinity(0)), metavar="N",
+                       help="builds at once (default one a core)")
+    return found
+
+
 def main(arguments):
-    parser = argparse.ArgumentParser(prog="python -m aptflopgen seeds",
-                                     description="Route each cell with several seeds, one process a build.")
-    parser.add_argument("cells", nargs="*", metavar="CELL", help="cells/CELL.py; every cell when none is given")
-    parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS), metavar="N")
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
-    options = parser.parse_args(arguments)
+    options = parser().parse_args(arguments)
     root = Path.cwd()
     if not (root / "cells").is_dir():
         print("aptflopgen: run from the project's root, which holds cells/", file=sys.stderr)
         return 1
     names = options.cells or sorted(path.stem for path in (root / "cells").glob("*.py"))
+    try:
+        rules = rule_table.load()
+    except rule_table.RuleError as error:
+        print(f"aptflopgen: {error}", file=sys.stderr)
+        return 1
     for name in names:
         try:
-            build.describe(root, name)
+            build.describe(root, name, rules)
         except build.DescriptionError as error:
             print(f"aptflopgen: {error}", file=sys.stderr)
             return 1
     jobs = [(str(root), name, seed) for name in names for seed in options.seeds]
-    with ProcessPoolExecutor(max(1, options.jobs)) as pool:
-        results = list(pool.map(route_once, jobs))
+    with ProcessPoolExecutor(options.jobs) as pool:
+        running = [pool.submit(route_once, job) for job in jobs]
+        for done, result in enumerate(future.result() for future in as_completed(running)):
+            verdict = "closed" if result["closed"] else "not closed"
+            print(f"{result['cell']} seed {result['seed']}: {verdict}, {done + 1} of {len(jobs)} builds done",
+                  file=sys.stderr, flush=True)
+        results = [future.result() for future in running]
     short = []
     for name in names:
         found = [result for result in results if result["cell"] == name]

@@ -392,12 +392,18 @@ def module_text(library_path, cell):
     return Cell(library_path, cell).text(f"python -m aptflopgen verilog {cell} --lib {library_path}")
 
 
+def parser():
+    found = argparse.ArgumentParser(prog="python -m aptflopgen verilog",
+                                    description="Write a Verilog model with a specify block for each cell.")
+    found.add_argument("cells", nargs="+", metavar="CELL", help="a cell of the library")
+    found.add_argument("--lib", type=Path, required=True, metavar="FILE", help="Liberty file to read")
+    found.add_argument("--out", type=Path, default=Path("verilog"), metavar="DIR",
+                       help="folder for CELL.v (default verilog)")
+    return found
+
+
 def main(arguments):
-    parser = argparse.ArgumentParser(prog="python -m aptflopgen verilog")
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--lib", type=Path, required=True, help="Liberty file to read")
-    parser.add_argument("--out", type=Path, default=Path("verilog"))
-    options = parser.parse_args(arguments)
+    options = parser().parse_args(arguments)
 
     try:
         texts = {cell: module_text(options.lib, cell) for cell in options.cells}

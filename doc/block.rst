@@ -30,58 +30,59 @@ Flow
 
 block/central/config.mk gives the flow our committed LEF, the GDS that ``make cells`` has built and the committed typical Liberty (ADDITIONAL_LEFS, ADDITIONAL_GDS and ADDITIONAL_TYP_LIBS). The die is 135 um square with a core of about 100 um, which the platform's power ring needs, PLACE_DENSITY is the platform's 0.65, OR_SEED is 1 and the clock period is 2.0 ns (block/central/central.sdc). The platform places its own fillers and decaps after routing.
 
-``make block`` runs synthesis first and stops when the synthesised netlist holds fewer than 32 of a listed cell. A probe at 9386a34 with ADDITIONAL_TYP_LIBS left empty stopped even earlier, in Yosys's hierarchy check, since an instantiated cell without Liberty is not part of the design there. The count is there for cells that synthesis removes: in a Yosys run with the flow's reading of our Liberty, of two apt_dfsbp_1 instances the one with both outputs open was removed, and tests/test_block.py repeats that run and checks that the count fails on it. Then the rest of the flow runs, 6_final.odb and 6_final.gds are copied to build/block, the cell counts of the final netlist go to build/block/cells.rpt and the figures below are printed. ``python -m aptflopgen block figures RUN ...`` reads them from the flow's logs of one or more runs.
+Before it removes the last block, ``make block`` checks that FLOW_HOME holds the flow's Makefile, that every listed cell has its description in cells/, pin roles for the block generator, a committed LEF and a GDS from ``make cells``, and that lib/aptflop_tt.lib is there, and it stops with one line naming what is missing. It then runs synthesis and stops when the synthesised netlist holds fewer than 32 of a listed cell. A probe at 9386a34 with ADDITIONAL_TYP_LIBS left empty stopped even earlier, in Yosys's hierarchy check, since an instantiated cell without Liberty is not part of the design there. The count is there for cells that synthesis removes: in a Yosys run with the flow's reading of our Liberty, of two apt_dfsbp_1 instances the one with both outputs open was removed, and tests/test_block.py repeats that run and checks that the count fails on it. Then the rest of the flow runs, 6_final.odb and 6_final.gds are copied to build/block, the cell counts of the final netlist go to build/block/cells.rpt and the figures below are printed. ``python -m aptflopgen block figures RUN ...`` reads them from the flow's logs of one or more runs.
 
 Figures
 -------
 
-``make block`` and ``make block-kit`` were run on a clean clone of 32965b3, each on 2 cores (``taskset``), and the table was printed by ``python -m aptflopgen block figures build/block build/block-kit`` at c8a8b91. Both final netlists hold 85 cells: the 32 flops, 31 sg13g2_xor2_1, 2 sg13g2_xnor2_1, 4 sg13g2_nand2_1, and 7 sg13g2_buf_1 and 9 sg13g2_buf_4 from buffering and the clock tree.
+``make block`` and ``make block-kit`` were run at once on a clean clone of 8c8559a, each on 2 cores of this AMD EPYC host (``taskset -c 0,1`` and ``taskset -c 2,3``), and the table was printed by ``python -m aptflopgen block figures build/block build/block-kit``. Our block holds 168 cells: the two banks of 32 flops, 62 sg13g2_xor2_1, 4 sg13g2_xnor2_1, 4 sg13g2_nand2_1, and 17 sg13g2_buf_1, one sg13g2_buf_4 and 16 sg13g2_buf_8 from buffering and the clock tree. The kit variant holds 239: 64 sg13g2_dfrbp_1, 31 sg13g2_a21oi_1, 31 sg13g2_nor2_1, one sg13g2_mux2_1, 35 sg13g2_xnor2_1, 31 sg13g2_xor2_1, 4 sg13g2_nand2_1 and 42 buffers.
 
-+-----------------------------------------------+-------------+----------------+
-| Figure                                        | apt_dfsbp_1 | sg13g2_dfrbp_1 |
-+===============================================+=============+================+
-| cell area (um2)                               | 2,315       | 2,373          |
-+-----------------------------------------------+-------------+----------------+
-| utilisation                                   | 24 %        | 24 %           |
-+-----------------------------------------------+-------------+----------------+
-| detailed route iterations to zero violations  | 4           | 3              |
-+-----------------------------------------------+-------------+----------------+
-| vias                                          | 601         | 487            |
-+-----------------------------------------------+-------------+----------------+
-| wire length (um)                              | 2,529       | 2,386          |
-+-----------------------------------------------+-------------+----------------+
-| Metal2 wire (um)                              | 779         | 1,194          |
-+-----------------------------------------------+-------------+----------------+
-| Metal3 wire (um)                              | 1,211       | 1,192          |
-+-----------------------------------------------+-------------+----------------+
-| Metal4 wire (um)                              | 538         | 0              |
-+-----------------------------------------------+-------------+----------------+
-| Metal2 capacity in global routing             | 4,460       | 5,169          |
-+-----------------------------------------------+-------------+----------------+
-| pin access in global routing, elapsed (s)     | 60          | 20             |
-+-----------------------------------------------+-------------+----------------+
-| global route step, elapsed (s)                | 61.0        | 20.9           |
-+-----------------------------------------------+-------------+----------------+
-| detailed route step, elapsed (s)              | 78.3        | 20.1           |
-+-----------------------------------------------+-------------+----------------+
-| every flow step, elapsed (s)                  | 153.9       | 52.7           |
-+-----------------------------------------------+-------------+----------------+
-| ``make`` wall time (s)                        | 188         | 85             |
-+-----------------------------------------------+-------------+----------------+
++-----------------------------------------------+-------------------------+----------------+
+| Figure                                        | apt_dfsbp_1 and         | sg13g2_dfrbp_1 |
+|                                               | apt_edfrbp_1            | and logic      |
++===============================================+=========================+================+
+| cell area (um2)                               | 5,334                   | 5,452          |
++-----------------------------------------------+-------------------------+----------------+
+| utilisation                                   | 55 %                    | 56 %           |
++-----------------------------------------------+-------------------------+----------------+
+| detailed route iterations to zero violations  | 4                       | 4              |
++-----------------------------------------------+-------------------------+----------------+
+| vias                                          | 1,242                   | 1,457          |
++-----------------------------------------------+-------------------------+----------------+
+| wire length (um)                              | 5,298                   | 6,187          |
++-----------------------------------------------+-------------------------+----------------+
+| Metal2 wire (um)                              | 1,077                   | 3,370          |
++-----------------------------------------------+-------------------------+----------------+
+| Metal3 wire (um)                              | 2,519                   | 2,768          |
++-----------------------------------------------+-------------------------+----------------+
+| Metal4 wire (um)                              | 1,686                   | 48             |
++-----------------------------------------------+-------------------------+----------------+
+| Metal5 wire (um)                              | 15                      | 0              |
++-----------------------------------------------+-------------------------+----------------+
+| Metal2 capacity in global routing             | 3,503                   | 5,169          |
++-----------------------------------------------+-------------------------+----------------+
+| pin access in global routing, elapsed (s)     | 67                      | 23             |
++-----------------------------------------------+-------------------------+----------------+
+| global route step, elapsed (s)                | 68.2                    | 24.5           |
++-----------------------------------------------+-------------------------+----------------+
+| detailed route step, elapsed (s)              | 77.3                    | 36.5           |
++-----------------------------------------------+-------------------------+----------------+
+| every flow step, elapsed (s)                  | 155.9                   | 70.9           |
++-----------------------------------------------+-------------------------+----------------+
+| ``make`` wall time (s)                        | 185                     | 99             |
++-----------------------------------------------+-------------------------+----------------+
 
-Neither block uses Metal1 or Metal5 for signal wires. Our cell leaves the block 14 % less Metal2 capacity, the router moves wire up to Metal4, and the block needs 23 % more vias and 6 % more wire. Pin access takes three times as long, and the detailed router runs pin access again, so the detailed route step is almost four times as long. The flow still ends in 188 s on 2 cores, within the 5 minutes that the plan gives the block.
+Neither block uses Metal1 for signal wires. Our block is 2 % smaller in cell area and needs 15 % fewer vias and 14 % less wire, since the kit variant has gates (mostly sg13g2_a21oi_1 and sg13g2_nor2_1) in front of each flop that stands in for apt_edfrbp_1. It leaves the global router 32 % less Metal2 capacity, though, and the router moves wire up to Metal4. Pin access takes three times as long, and the detailed router runs pin access again, so the flow takes 2.2 times as long. Design review row 30 holds this against the 1.1 times that the plan allows, and it stays open in signoff/pending until the Metal2 inside our cells is confined. The flow still ends in 185 s on 2 cores, within the 5 minutes that the plan gives the block.
 
-Both blocks meet the 2.0 ns clock at the end of the flow, with a worst setup slack of 1.15 ns for ours and 1.11 ns for the kit flops (6_finish.rpt). The two are timed with different Liberty, ours from our characteriser and the kit's own, which is slower than the kit's extracted cell, so the slacks are not a comparison of the cells.
+Both blocks meet the 2.0 ns clock at the end of the flow, with a worst setup slack of 1.03 ns for ours and 0.95 ns for the kit variant (6_finish.rpt). The two are timed with different Liberty, ours from our characteriser and the kit's own, which is slower than the kit's extracted cell, so the slacks are not a comparison of the cells.
 
-With apt_dfsbp_1 alone the utilisation was low, since the core cannot shrink below the 100 um that the power ring needs. The placer still packs the cells to its target density of 0.65 in part of the core. By the area goals of apt_edfrbp_1 (70.8 um2) and apt_srdfrtp_1 (84 um2), banks of 32 of all three cells with this much kit logic each would fill about 89 % of the core, so the bank size or the core will have to change when they join.
+An earlier block of 32 apt_dfsbp_1 alone (clean clone of 32965b3, 2 cores) filled 24 % of the core and took 188 s against 85 s for the same block with sg13g2_dfrbp_1, with 601 vias against 487 and a Metal2 capacity of 4,460 against 5,169. The core cannot shrink below the 100 um that the power ring needs. By the area goal of apt_srdfrtp_1 (84 um2), a third bank of 32 with this much kit logic would bring the core to about 89 %, so the bank size or the core will have to change when it joins.
 
-With apt_edfrbp_1 listed beside apt_dfsbp_1, ``make block`` on 8 cores of this machine (an AMD EPYC host), in the commit that skewed apt_edfrbp_1's clock buffers, placed 168 cells in 5,334 um2 (55 % utilisation): the two banks of 32 flops, 62 sg13g2_xor2_1, 4 sg13g2_xnor2_1, 4 sg13g2_nand2_1, and 17 sg13g2_buf_1, one sg13g2_buf_4 and 16 sg13g2_buf_8 from buffering and the clock tree. The detailed router reached zero faults in its fifth iteration, with 1,223 vias, 5,393 um of wire (1,712 um on Metal2, 2,346 on Metal3 and 1,335 on Metal4) and a Metal2 capacity of 3,535 in global routing; the flow's steps took 86 s and ``make block`` 119 s of wall time. ``make block-kit`` at b46dcbe, on 3 cores (``taskset``), built the kit variant with 239 cells in 5,452 um2 (56 %): 64 sg13g2_dfrbp_1, 31 sg13g2_a21oi_1, 31 sg13g2_nor2_1, one sg13g2_mux2_1, 35 sg13g2_xnor2_1, 31 sg13g2_xor2_1, 4 sg13g2_nand2_1 and 42 buffers. It needed 1,457 vias and 6,187 um of wire (3,370 um on Metal2), with a Metal2 capacity of 5,169, four detailed iterations and 60 s of flow steps. Our block is 2 % smaller in cell area and uses 16 % fewer vias and 13 % less wire, and the kit variant routes in less time and leaves Metal4 almost empty. The first layout of apt_edfrbp_1 (route_seed 5, with the narrow mux) did not route there: the detailed router stayed at 23 to 29 Metal2 spacing faults beside its DE pin through nine iterations and was stopped in the tenth (README section Cells).
-
-The conflict-table router draws both cells anew (README section Router). With its layouts (apt_dfsbp_1 route_seed 1, apt_edfrbp_1 route_seed 5), ``make block`` on 8 cores of this machine at afbf508 placed the same 168 cells in 5,334 um2 (55 %). The detailed router reached zero faults in its fourth iteration, with 1,242 vias, 5,298 um of wire (1,077 um on Metal2, 2,519 on Metal3 and 1,686 on Metal4) and a Metal2 capacity of 3,503 in global routing, and the flow's steps took 87 s. Its layout of apt_dfsbp_1 with route_seed 0 did not route there. SET_B's pin access lay over CLK's and D's, and the detailed router stayed at 35 Metal2 spacing faults and shorts beside the cell's CLK from its fifth iteration until the run was stopped after six minutes.
+Two layouts of our cells did not route in this block. The first layout of apt_edfrbp_1 (route_seed 5 under the first router, with the narrow mux) left the detailed router at 23 to 29 Metal2 spacing faults beside its DE pin through nine iterations, and it was stopped in the tenth (README section Cells). The conflict-table router's layout of apt_dfsbp_1 with route_seed 0 put SET_B's pin access over CLK's and D's, and the detailed router stayed at 35 Metal2 spacing faults and shorts beside the cell's CLK from its fifth iteration until the run was stopped after six minutes.
 
 The via count that the log gives is the count in the routed database: tests/test_block.py counts the vias of every signal wire in build/block/6_final.odb with ``openroad -python`` and compares the two.
 
 Sign-off
 --------
 
-In ``.ci/run`` on a clean clone of c8a8b91 on 2 cores, ``make block`` took 172 s and the routed check of ``signoff run signoff/central.toml`` passed its 3 items in 44 s, and the whole run ended SIGNOFF PASS. A run of ``signoff run signoff/central.toml --only routed -v`` on the tree committed as 32965b3 printed the items: apt_dfsbp_1 is in the block as now drawn, the kit's KLayout DRC found no violation, and LVS matched 2,744 devices over 720 instances, fillers included. signoff does not judge the block's timing, antennas or density there.
+In ``.ci/run`` on a clean clone of 8c8559a on 2 cores, ``make block`` took 198 s and the routed check of ``signoff run signoff/central.toml`` passed its 4 items within the 67 s of the whole sign-off, which ended SIGNOFF PASS. A run of ``signoff run signoff/central.toml --only routed -v`` on the tree committed as 32965b3, with apt_dfsbp_1 alone, printed the items: the cell is in the block as drawn then, the kit's KLayout DRC found no violation, and LVS matched 2,744 devices over 720 instances, fillers included. signoff does not judge the block's timing, antennas or density there.

@@ -160,3 +160,13 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - medium
      - The patch names a route seed for which the faulted description closes, a test builds the faulted copy, and the robustness count is reported for it too.
      - Open: ``release:balloon_restore_fault`` waits for apt_srdfrtp_1. The router now closes 5 of 8 route seeds for apt_dfsbp_1 and 8 of 8 for apt_edfrbp_1 (README section Router), so a seed for the faulted description is likely to be found.
+   * - 30
+     - 64 apt_edfrbp_1 in a 100 um block route clean, but the flow takes 2.0 times as long as with sg13g2_mux2_1 and sg13g2_dfrbp_1, nearly all in pin access, and the global router's Metal2 capacity falls from 5,169 to 2,971, because the cell's LEF holds 88 Metal2 blockage rectangles where the kit pair has none.
+     - medium
+     - Metal2 confined inside the cells, with the block of our cells held to at most 1.1 times the kit cells' flow time and 0.9 times their Metal2 capacity use.
+     - Open: the Metal2 work comes after the balloon flop (``release:metal2_confined``). The central block (Central block, section Figures) at 8c8559a, on 2 cores: its flow steps took 155.9 s against 70.9 s for the kit variant (2.2 times) and left a Metal2 capacity of 3,503 against 5,169.
+   * - 31
+     - ``make block`` with FLOW_HOME unset, or pointing where no flow is, first removes build/block and then fails inside make, so the last routed block, which signoff's routed check and the tests read, is lost to a typo.
+     - medium
+     - ``make block`` and ``make block-kit`` check FLOW_HOME, the listed cells' descriptions and pin roles, their LEF and GDS and lib/aptflop_tt.lib while make expands the recipe, before anything is removed, and stop with one line.
+     - tests/test_cli.py runs ``make block`` and ``make block-kit`` in a copy of the project with FLOW_HOME unset, empty and pointing at a folder with no flow, with an undescribed cell listed, and with a cell's GDS missing, and checks the one line, the exit status and that the earlier block is still there.

@@ -17,7 +17,29 @@ BUILT = ROOT / "build" / "block"
 # the cell list
 
 def test_listed_cells_come_from_the_configuration():
-    assert block.listed_cells(ROOT / "signoff/central.toml") == ["apt_dfsbp_1", "apt_edfrbp_1"]
+    assert block.listed_cells(ROOT / "signoff/central.toml", ROOT) == ["apt_dfsbp_1", "apt_edfrbp_1"]
+
+
+def listing(tmp_path, cells):
+    config = tmp_path / "central.toml"
+    config.write_text("[library]\ncells = [" + ", ".join(f'"{cell}"' for cell in cells) + "]\n")
+    (tmp_path / "cells").mkdir()
+    return config
+
+
+@pytest.mark.parametrize("order", [["apt_dfsbp_1", "nocell"], ["nocell", "apt_dfsbp_1"]])
+def test_a_listed_cell_without_description_fails(tmp_path, order):
+    config = listing(tmp_path, order)
+    shutil.copy(ROOT / "cells/apt_dfsbp_1.py", tmp_path / "cells")
+    with pytest.raises(BlockError, match=r"lists nocell, and there is no description cells/nocell\.py$"):
+        block.listed_cells(config, tmp_path)
+
+
+def test_a_listed_cell_without_pin_roles_fails(tmp_path):
+    config = listing(tmp_path, ["latch_master"])
+    shutil.copy(CASES / "latch_master.py", tmp_path / "cells")
+    with pytest.raises(BlockError, match="latch_master has no pin roles in characterize.FLOPS"):
+        block.listed_cells(config, tmp_path)
 
 
 @pytest.mark.parametrize("name", ["block_garbled.toml", "block_no_cells.toml", "block_missing.toml"])
@@ -29,7 +51,7 @@ def test_a_bad_configuration_fails(name):
 # the Verilog top
 
 def test_committed_top_is_the_generator_output():
-    cells = block.listed_cells(ROOT / "signoff/central.toml")
+    cells = block.listed_cells(ROOT / "signoff/central.toml", ROOT)
     written = block.top_text(cells, "python -m aptflopgen block verilog signoff/central.toml")
     assert (ROOT / "block/central/central.v").read_text() == written
 

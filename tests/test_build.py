@@ -57,12 +57,19 @@ def test_failed_build_leaves_no_built_copies(tmp_path, kit_rules):
 
 
 @pytest.mark.parametrize("name, message", [
-    ("garbled_cell", r"cells/garbled_cell\.py is not valid Python: line 5: "),
-    ("unknown_name", r"cells/unknown_name\.py fails to run: NameError: name 'pmos' is not defined"),
+    ("garbled_cell", r"^aptflopgen: cells/garbled_cell\.py is not valid Python: line 5: "),
+    ("unknown_name", r"^aptflopgen: cells/unknown_name\.py fails to run: NameError: name 'pmos' is not defined"),
+    ("negative_width", r"^aptflopgen: cells/negative_width\.py: N0 has a width of -420 nm, "
+                       r"and a width must be positive$"),
+    ("narrow_device", r"^aptflopgen: cells/narrow_device\.py: N0 is 149 nm wide, under Act\.a \(150 nm\)$"),
 ])
 def test_broken_description_fails_in_one_line(tmp_path, name, message):
     (tmp_path / "cells").mkdir()
     shutil.copy(ROOT / "tests/cases/descriptions" / f"{name}.py", tmp_path / "cells")
+    views = [tmp_path / "build" / folder / f"{name}.{folder}" for folder in ("gds", "cdl", "lef")]
+    for path in views:
+        path.parent.mkdir(parents=True)
+        path.write_text("built before")
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     run = subprocess.run([sys.executable, "-m", "aptflopgen", "build", name], cwd=tmp_path, env=environment,
                          capture_output=True, text=True, timeout=120)
@@ -70,7 +77,7 @@ def test_broken_description_fails_in_one_line(tmp_path, name, message):
     lines = run.stderr.splitlines()
     assert len(lines) == 1, run.stderr
     assert re.search(message, lines[0])
-    assert not (tmp_path / "build/gds" / f"{name}.gds").exists()
+    assert [path.read_text() for path in views] == ["built before"] * 3
 
 
 def run_command(folder, *arguments):
@@ -117,6 +124,11 @@ def test_seed_table_counts_closed_and_failed_seeds(tmp_path):
     assert "split_no_pair: 0 of 2 seeds closed" in run.stdout
     assert "has no legal pad pair" in run.stdout
     assert "closed for fewer than 4 seeds: split_no_pair" in run.stdout
+    lines = run.stderr.splitlines()
+    assert len(lines) == 4
+    assert [line.split(", ")[-1] for line in lines] == [f"{done} of 4 builds done" for done in range(1, 5)]
+    assert sorted(line.split(":")[0] for line in lines) == ["latch_master seed 0", "latch_master seed 1",
+                                                            "split_no_pair seed 0", "split_no_pair seed 1"]
 
 
 def test_seed_table_fails_on_a_missing_description(tmp_path):

@@ -918,3 +918,21 @@ def test_data_and_enable_wait_longer_than_a_clock_move(corner):
     assert settled > characterize.GAP
     assert waits["D"] == pytest.approx(settled)
     assert waits["DE"] == pytest.approx(waits["D"])
+
+
+@pytest.mark.parametrize("order", [("apt_dfsbp_1", "sg13g2_dfrbp_1"), ("sg13g2_dfrbp_1", "apt_dfsbp_1")])
+def test_missing_netlist_stops_before_any_run(tmp_path, capsys, order):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    (extracted / "apt_dfsbp_1.spice").write_text(extracted_netlist("apt_dfsbp_1").read_text())
+    library = tmp_path / "aptflop_tt.lib"
+    library.write_text("written before")
+    code = characterize.main([*order, "--corner", "tt", "--extracted", str(extracted), "--out", str(tmp_path / "out"),
+                              "--lib", str(library)])
+    assert code == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err == (f"aptflopgen: sg13g2_dfrbp_1 at tt: netlist {extracted / 'sg13g2_dfrbp_1.spice'} is missing; "
+                            "signoff extract writes it (make extracted for our cells, make kit-extracted for the kit's)\n")
+    assert library.read_text() == "written before"
+    assert not (tmp_path / "out").exists()

@@ -249,7 +249,13 @@ def test_missing_kit_liberty(inputs, capsys):
 def test_garbled_liberty(inputs, capsys):
     inputs["tt"] = CASES / "datasheet_garbled.lib"
     message = failure(inputs, capsys)
-    assert str(inputs["tt"]) in message and "not readable as Liberty" in message
+    assert message == f"aptflopgen: {inputs['tt']}: not readable as Liberty at line 17: the file ends inside a group\n"
+
+
+@pytest.mark.parametrize("name", ["tt", "kit_ss"])
+def test_empty_liberty(inputs, capsys, name):
+    inputs[name].write_text("")
+    assert failure_of(arguments(inputs), inputs, capsys) == f"aptflopgen: {inputs[name]} is empty\n"
 
 
 def test_garbled_number(inputs, capsys):
@@ -309,9 +315,47 @@ def test_report_of_another_size(inputs, capsys):
 def test_corners_must_match(inputs, capsys):
     given = arguments(inputs)
     at = given.index(f"ss={inputs['kit_ss']}")
-    given[at] = f"ff={inputs['kit_ss']}"
+    del given[at - 1:at + 1]
     assert datasheet.main(given) == 1
-    assert "--kit-lib gives corners tt, ff" in capsys.readouterr().err
+    assert "--kit-lib gives corners tt, and --lib gives tt, ss" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("option", ["tt", "kit_tt"])
+def test_unknown_corner_names_the_known_ones(inputs, capsys, option):
+    given = arguments(inputs)
+    at = given.index(f"tt={inputs[option]}")
+    given[at] = f"nokit={inputs[option]}"
+    message = failure_of(given, inputs, capsys)
+    assert f"nokit={inputs[option]}: no corner nokit; the corners are ss, tt" in message
+
+
+def test_library_of_another_corner(inputs, capsys):
+    given = arguments(inputs)
+    given[given.index(f"tt={inputs['tt']}")] = f"tt={inputs['ss']}"
+    given[given.index(f"ss={inputs['ss']}")] = f"ss={inputs['tt']}"
+    message = failure_of(given, inputs, capsys)
+    assert f"{inputs['ss']}: default_operating_conditions is ss, and the file is given as corner tt" in message
+
+
+def test_pair_of_a_corner_without_library(inputs, capsys):
+    given = arguments(inputs)
+    for name in ("ss", "kit_ss"):
+        at = given.index(f"ss={inputs[name]}")
+        del given[at - 1:at + 1]
+    given += ["--kit-pair", f"ss={ROOT / 'lib/kitpair_ss.json'}"]
+    assert "--kit-pair gives corner ss, which --lib does not" in failure_of(given, inputs, capsys)
+
+
+def failure_of(given, paths, capsys):
+    """The one line of a failed run, which leaves the page of an earlier run as it was."""
+    page = paths["out"] / f"{CELL}.rst"
+    page.parent.mkdir(parents=True, exist_ok=True)
+    page.write_text("written before")
+    assert datasheet.main(given) == 1
+    message = capsys.readouterr().err
+    assert len(message.splitlines()) == 1, message
+    assert page.read_text() == "written before"
+    return message
 
 
 def test_corner_form(inputs, capsys):

@@ -24,11 +24,13 @@ python3 -m venv .venv
 
 Every Python package that the project uses (gdstk, numpy, liberty-parser and pytest) is served by the package index.
 
+The command lines in this file are written as `python -m aptflopgen ...`, and the python meant is the one in .venv, so they are run from the repository's root either as `.venv/bin/python -m aptflopgen ...` or after `. .venv/bin/activate`. The machine's own python3 has none of the packages and stops with `ModuleNotFoundError`. `python -m aptflopgen help` lists every command with its options, and `python -m aptflopgen COMMAND --help` says what each option takes. A build prints a progress line on stderr every ten routing rounds, with the nets still in conflict.
+
 Liberty files are built and read with liberty-parser (import name `liberty`, GPL-3.0-or-later, with lark and sympy). It was chosen because it both writes Liberty groups and parses them in plain Python, so one package writes our libraries and reads tables from the kit's own Liberty, and it parses the kit's 1.7 MB typical library in about a second. It writes no comments and formats arrays to six decimal places, so aptflopgen puts the opening comment in front of its text and formats the numbers itself.
 
 ## Building and sign-off
 
-`make` builds every cell, extracts and characterises it, routes the central block, and then runs `signoff run signoff/central.toml`, which takes a few minutes. `make test` runs the unit tests, some of which read what `make cells`, `make libs` and `make block` have built, so they run after those, as in CI. No test builds, extracts or characterises again a cell that those targets made: the determinism test builds apt_dfsbp_1 once more and compares it with build/gds/apt_dfsbp_1.gds, and the test that routes apt_dfsbp_1 with route seed 4 (section Router) is the one other build. The other targets are these:
+`make` builds every cell, extracts and characterises it, routes the central block, and then runs `signoff run signoff/central.toml`. In `.ci/run` on a clean clone of 8c8559a, on 2 cores of this AMD EPYC host, those stages took 813 s (13.6 min): cells 30 s, characterisation 518 s, block 198 s and sign-off 67 s. `make test` runs the unit tests, some of which read what `make cells`, `make libs` and `make block` have built, so they run after those, as in CI. No test builds, extracts or characterises again a cell that those targets made: the determinism test builds apt_dfsbp_1 once more and compares it with build/gds/apt_dfsbp_1.gds, and the test that routes apt_dfsbp_1 with route seed 4 (section Router) is the one other build. The other targets are these:
 
 | Target | Does |
 |---|---|
@@ -63,17 +65,19 @@ signoff's abutment check lays each cell beside the kit cells that `library.abuts
 
 CI runs `.ci/run`. It installs the package, builds the cells, extracts and characterises them at both corners (`make libs`, which prints the CPU seconds of each cell and corner), places and routes the central block (`make block`, which prints the block's figures), runs signoff on signoff/central.toml and fails on SIGNOFF FAIL or SIGNOFF ERROR, prints signoff/pending, runs signoff on signoff/kitref.toml with the same verdict rule on the committed kit libraries, and runs the unit tests. It prints the wall time of each of these stages, and the total, on lines that start with `ci:`.
 
-A clean clone of a21f31e took 1,282 s (21 min 22 s) in `.ci/run` with an empty HOME on 2 cores (`taskset -c 0,1`) of this AMD EPYC host, with two cells in the library and the conflict-table router. The column beside it is a clean clone of 7a8a82f, with the first router, on the same cores of the same host in an earlier run:
+A clean clone of 8c8559a took 973 s (16 min 13 s) in `.ci/run` with an empty HOME on 2 cores (`taskset -c 0,1`) of this AMD EPYC host, with two cells in the library and the conflict-table router. The columns beside it are clean clones of a21f31e, the first commit with that router, and of 7a8a82f, with the first router, on the same cores of the same host in earlier runs:
 
-| Stage | a21f31e | 7a8a82f |
-|---|---|---|
-| install | 23 s | 17 s |
-| `make cells` | 30 s | 303 s |
-| `make libs` | 724 s (CPU s at tt and ss: apt_dfsbp_1 194.8 and 215.5, apt_edfrbp_1 441.3 and 402.1) | 650 s (apt_dfsbp_1 199.2 and 164.6, apt_edfrbp_1 398.5 and 362.7) |
-| `make block` | 252 s | 269 s |
-| signoff central | 76 s | 80 s |
-| signoff kitref | 37 s | 37 s |
-| `make test` | 140 s, of which the test of route seed 4 took 36 s and the determinism test 14 s | 344 s, of which the listed miss of route seed 4 took 153 s and the determinism test 102 s |
+| Stage | 8c8559a | a21f31e | 7a8a82f |
+|---|---|---|---|
+| install | 18 s | 23 s | 17 s |
+| `make cells` | 30 s | 30 s | 303 s |
+| `make libs` | 518 s (CPU s at tt and ss: apt_dfsbp_1 138.3 and 149.5, apt_edfrbp_1 311.5 and 296.9) | 724 s (apt_dfsbp_1 194.8 and 215.5, apt_edfrbp_1 441.3 and 402.1) | 650 s (apt_dfsbp_1 199.2 and 164.6, apt_edfrbp_1 398.5 and 362.7) |
+| `make block` | 198 s | 252 s | 269 s |
+| signoff central | 67 s | 76 s | 80 s |
+| signoff kitref | 28 s | 37 s | 37 s |
+| `make test` | 114 s, of which the test of route seed 4 took 32 s and the determinism test 13 s | 140 s, of which the test of route seed 4 took 36 s and the determinism test 14 s | 344 s, of which the listed miss of route seed 4 took 153 s and the determinism test 102 s |
+
+The characteriser's code did not change between a21f31e and 8c8559a, so the CPU seconds of `make libs` differ by what else the host ran at the time.
 
 ## Characterisation
 
@@ -159,7 +163,7 @@ The walk of input edges that books the energies by state is one transient a cell
 
 ## Central block
 
-`make block` places and routes 32 of each cell listed in signoff/central.toml, with kit logic around them, through OpenROAD-flow-scripts on ihp-sg13g2, and signoff's routed check judges its final GDS in DRC and LVS. The document Central block describes the design and compares it with the same block built with sg13g2_dfrbp_1 (`make block-kit`). On 2 cores at 32965b3 the flow took 188 s against 85 s, with 601 vias against 487 and a Metal2 capacity of 4,460 against 5,169 in global routing. `python -m aptflopgen block figures RUN ...` prints these figures from the logs of flow runs.
+`make block` places and routes 32 of each cell listed in signoff/central.toml, with kit logic around them, through OpenROAD-flow-scripts on ihp-sg13g2, and signoff's routed check judges its final GDS in DRC and LVS. The document Central block describes the design and compares it with the same block built with sg13g2_dfrbp_1 (`make block-kit`). Run at once on a clean clone of 8c8559a, each on 2 cores, `make block` took 185 s against 99 s for `make block-kit`, with 1,242 vias against 1,457 and a Metal2 capacity of 3,503 against 5,169 in global routing. Both targets check FLOW_HOME, the listed cells' descriptions, LEF and GDS, and lib/aptflop_tt.lib before they remove the last block, and stop with one line when one is missing. `python -m aptflopgen block figures RUN ...` prints these figures from the logs of flow runs.
 
 ## Router
 
