@@ -1,6 +1,12 @@
 import sys
 
-from . import benchmark, block, build, characterize, cycles, datasheet, pair, seeds, verilog
+# The machine's own python has none of the packages; say which python to use in place of a traceback.
+try:
+    from . import benchmark, block, build, characterize, cycles, datasheet, pair, seeds, verilog
+except ModuleNotFoundError as error:
+    print(f"aptflopgen: {sys.executable} has no module {error.name}; run .venv/bin/python -m aptflopgen, "
+          f"or activate .venv first (README, section Set-up)", file=sys.stderr)
+    sys.exit(1)
 
 USAGE = """usage: python -m aptflopgen COMMAND ...   (from the project's root, with .venv/bin/python)
 

@@ -40,6 +40,18 @@ def parsers():
     return found
 
 
+def test_python_without_the_packages_says_which_to_use():
+    # -S leaves out site-packages, as the machine's own python3 has none of ours
+    run = subprocess.run([sys.executable, "-S", "-m", "aptflopgen", "build", "apt_dfsbp_1"], cwd=ROOT,
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 1
+    lines = run.stderr.splitlines()
+    assert len(lines) == 1, run.stderr
+    assert re.fullmatch(rf"aptflopgen: {re.escape(sys.executable)} has no module (gdstk|numpy|liberty); "
+                        r"run \.venv/bin/python -m aptflopgen, or activate \.venv first \(README, section Set-up\)",
+                        lines[0])
+
+
 @pytest.mark.parametrize("word", ["help", "--help", "-h"])
 def test_help_goes_to_stdout(tmp_path, word):
     run = run_command(tmp_path, word)
