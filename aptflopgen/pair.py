@@ -138,7 +138,7 @@ def main(arguments):
     corner = CORNERS[options.corner]
     try:
         if not options.netlist.is_file():
-            raise PairError(f"{options.netlist}: no such file; signoff extract writes it")
+            raise PairError(f"{options.netlist}: no such file; signoff extract writes it (make kit-extracted)")
         load = flop_load(options.flop_lib)
         delays = measure(options.netlist, corner, load, Path("build/pair") / corner.name)
         report = {"generated_by": f"{COMMAND} --corner {corner.name} --flop-lib {options.flop_lib} --out {options.out}",

@@ -61,7 +61,7 @@ def test_command_fails_in_one_line_without_the_netlist(tmp_path, capsys):
     assert pair.main(["--corner", "tt", "--flop-lib", str(tmp_path / "none.lib"),
                       "--netlist", str(tmp_path / "none.spice"), "--out", str(tmp_path / "out.json")]) == 1
     message = capsys.readouterr().err
-    assert message.startswith("aptflopgen: ") and "none.spice" in message and message.count("\n") == 1
+    assert message == f"aptflopgen: {tmp_path / 'none.spice'}: no such file; signoff extract writes it (make kit-extracted)\n"
     assert not (tmp_path / "out.json").exists()
 
 
