@@ -77,7 +77,7 @@ A clean clone of 8c8559a took 973 s (16 min 13 s) in `.ci/run` with an empty HOM
 | signoff kitref | 28 s | 37 s | 37 s |
 | `make test` | 114 s, of which the test of route seed 4 took 32 s and the determinism test 13 s | 140 s, of which the test of route seed 4 took 36 s and the determinism test 14 s | 344 s, of which the listed miss of route seed 4 took 153 s and the determinism test 102 s |
 
-The characteriser's code did not change between a21f31e and 8c8559a, so the CPU seconds of `make libs` differ by what else the host ran at the time.
+Between a21f31e and 8c8559a neither the characteriser (aptflopgen/characterize.py, ngspice.py, waves.py and liberty.py) nor the committed CDL, LEF and Liberty changed, so the CPU seconds of `make libs` differ with the load on the host.
 
 ## Characterisation
 
