@@ -721,6 +721,8 @@ class Inputs:
 
 
 def read_report(path):
+    if not Path(path).is_file():
+        raise DatasheetError(f"{path}: no such file; make cells writes the build report")
     try:
         report = json.loads(Path(path).read_text())
     except OSError as error:
@@ -1003,7 +1005,7 @@ def drawing(path, cell):
     """SVG text of the cell's drawing layers and pin text."""
     path = Path(path)
     if not path.is_file():
-        raise DatasheetError(f"{path}: no such file")
+        raise DatasheetError(f"{path}: no such file; make cells writes the layout")
     try:
         gds = gdstk.read_gds(str(path))
     except (OSError, RuntimeError) as error:

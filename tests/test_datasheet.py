@@ -282,7 +282,7 @@ def test_missing_table(inputs, capsys):
 
 def test_missing_gds(inputs, capsys):
     inputs["gds"].unlink()
-    assert str(inputs["gds"]) in failure(inputs, capsys)
+    assert failure(inputs, capsys) == f"aptflopgen: {inputs['gds']}: no such file; make cells writes the layout\n"
 
 
 def test_garbled_gds(inputs, capsys):
@@ -297,7 +297,8 @@ def test_gds_of_another_cell(inputs, capsys):
 
 def test_missing_report(inputs, capsys):
     inputs["report"].unlink()
-    assert str(inputs["report"]) in failure(inputs, capsys)
+    assert failure(inputs, capsys) == (f"aptflopgen: {inputs['report']}: no such file; "
+                                       "make cells writes the build report\n")
 
 
 @pytest.mark.parametrize("text", ["{\"width_sites\": 28,", json.dumps(REPORT | {"area_um2": "large"}), "[]"])
