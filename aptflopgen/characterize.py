@@ -37,6 +37,7 @@ RELATIVE = 0.1
 EDGE_SHARE = 0.01
 # a constraint near zero is resolved against half its CLK to Q delay
 DELAY_SHARE = 0.5
+PROGRESS_RUNS = 10
 
 
 class CharacterisationError(Exception):
@@ -260,6 +261,7 @@ class Job:
     counts: dict = field(default_factory=dict)
     seconds: dict = field(default_factory=dict)
     sessions: dict = field(default_factory=dict)
+    progress: object = None     # called as progress(ngspice runs, transients) every PROGRESS_RUNS runs
 
     def transients(self, kind, name, runs, extra=0.5, coarse=False, inner=(), accuracy=None):
         """Waves of each (timeline, loads) in one ngspice session."""
@@ -275,6 +277,9 @@ class Job:
             self.counts[kind] = self.counts.get(kind, 0) + len(runs)
             self.seconds[kind] = self.seconds.get(kind, 0.0) + seconds
             self.sessions[kind] = self.sessions.get(kind, 0) + 1
+            runs_done = sum(self.sessions.values())
+            if self.progress and runs_done % PROGRESS_RUNS == 0:
+                self.progress(runs_done, sum(self.counts.values()))
         for waves_of_run, length in zip(found, lengths):
             if waves_of_run.time[-1] < length * 0.999:
                 raise SimulationError(f"{kind} {name} stopped at {waves_of_run.time[-1]:.3f} ns of {length:.3f} ns")
@@ -1261,11 +1266,11 @@ def workers():
     return len(os.sched_getaffinity(0))
 
 
-def run_cell(cell, corner, netlist, folder, width, program="ngspice"):
+def run_cell(cell, corner, netlist, folder, width, program="ngspice", progress=None):
     if cell not in FLOPS:
         raise CharacterisationError(f"no description of {cell} for the characteriser")
     ports, _ = ngspice.subcircuit(netlist, cell)
-    job = Job(cell, Path(netlist), ports, CORNERS[corner], Path(folder), FLOPS[cell], program)
+    job = Job(cell, Path(netlist), ports, CORNERS[corner], Path(folder), FLOPS[cell], program, progress=progress)
     if Path(folder).is_dir():
         shutil.rmtree(folder)
     found = characterise(job, width)
@@ -1324,9 +1329,13 @@ def main(arguments):
     results = []
     for cell in options.cells:
         started = time.monotonic()
+        def show(runs, transients, cell=cell):
+            print(f"{cell} at {options.corner}: {runs} ngspice runs, {transients} transients",
+                  file=sys.stderr, flush=True)
+
         try:
             job, found = run_cell(cell, options.corner, options.extracted / f"{cell}.spice",
-                                  options.out / options.corner / cell, options.jobs)
+                                  options.out / options.corner / cell, options.jobs, progress=show)
         except (CharacterisationError, SimulationError, WaveError, OSError) as error:
             print(f"aptflopgen: {cell} at {options.corner}: {error}", file=sys.stderr)
             return 1

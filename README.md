@@ -24,7 +24,7 @@ python3 -m venv .venv
 
 Every Python package that the project uses (gdstk, numpy, liberty-parser and pytest) is served by the package index.
 
-The command lines in this file are written as `python -m aptflopgen ...`, and the python meant is the one in .venv, so they are run from the repository's root either as `.venv/bin/python -m aptflopgen ...` or after `. .venv/bin/activate`. The machine's own python3 has none of the packages, so it stops with one line that names the missing module and this way of running. `python -m aptflopgen help` lists every command with its options, and `python -m aptflopgen COMMAND --help` says what each option takes. A build prints a progress line on stderr every ten routing rounds, with the nets still in conflict.
+The command lines in this file are written as `python -m aptflopgen ...`, and the python meant is the one in .venv, so they are run from the repository's root either as `.venv/bin/python -m aptflopgen ...` or after `. .venv/bin/activate`. The machine's own python3 has none of the packages, so it stops with one line that names the missing module and this way of running. `python -m aptflopgen help` lists every command with its options, and `python -m aptflopgen COMMAND --help` says what each option takes. A build prints a progress line on stderr every ten routing rounds, with the nets still in conflict, and characterisation one every ten ngspice runs, with the transients run so far.
 
 Liberty files are built and read with liberty-parser (import name `liberty`, GPL-3.0-or-later, with lark and sympy). It was chosen because it both writes Liberty groups and parses them in plain Python, so one package writes our libraries and reads tables from the kit's own Liberty, and it parses the kit's 1.7 MB typical library in about a second. It writes no comments and formats arrays to six decimal places, so aptflopgen puts the opening comment in front of its text and formats the numbers itself.
 
