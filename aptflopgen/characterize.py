@@ -1329,6 +1329,7 @@ def main(arguments):
     results = []
     for cell in options.cells:
         started = time.monotonic()
+
         def show(runs, transients, cell=cell):
             print(f"{cell} at {options.corner}: {runs} ngspice runs, {transients} transients",
                   file=sys.stderr, flush=True)
