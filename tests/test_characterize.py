@@ -939,12 +939,14 @@ def test_missing_netlist_stops_before_any_run(tmp_path, capsys, order):
 
 
 def test_progress_every_ten_ngspice_runs(tmp_path):
-    job = job_of(STUCK, "char_stuck", tmp_path, str(CASES / "char_flat.sh"))
+    # the stand-in stops at 1 ns, so each transient fails after its run is counted
+    job = job_of(STUCK, "char_stuck", tmp_path, str(CASES / "char_short.sh"))
     shown = []
     job.progress = lambda runs, transients: shown.append((runs, transients))
     line = characterize.delay_timeline(RESET_FLOP, job.corner, SLEWS[0], LOADS[0])
     loads = characterize.loads_of(RESET_FLOP, LOADS[0])
     for run in range(25):
-        job.transient("delay", f"run{run}", line, loads)
+        with pytest.raises(SimulationError, match="stopped at 1.000 ns"):
+            job.transient("delay", f"run{run}", line, loads)
     assert shown == [(10, 10), (20, 20)]
     assert sum(job.sessions.values()) == 25
