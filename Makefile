@@ -3,7 +3,7 @@ PYTHON := $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.py))))
 CORNERS := tt ss
 
-.PHONY: all cells extracted libs verilog datasheets views kitref kit-extracted benchmark seeds block block-kit test clean
+.PHONY: all cells extracted libs verilog datasheets views kitref kit-extracted benchmark seeds island-trial block block-kit test clean
 
 all: cells libs block
 	signoff run signoff/central.toml
@@ -67,6 +67,12 @@ benchmark: build/extracted/$(KITFLOP).spice
 # how many route seeds close each cell, not part of the tests
 seeds:
 	$(PYTHON) -m aptflopgen seeds $(CELLS)
+
+# The island abutment trial (design review rows 4, 15, 18 and 26): a cell with only the rails, the taps, a
+# VDDR island and its strip, beside the central cells as make cells built them and the kit's neighbours.
+island-trial:
+	$(PYTHON) -m aptflopgen trial tests/cases/island_trial.py --out build/trial
+	signoff run signoff/island_trial.toml --only drc,abutment,lef
 
 # the central block, and the same block with kit flops in place of ours
 CENTRAL = $(shell $(PYTHON) -m aptflopgen block list signoff/central.toml)

@@ -2,7 +2,7 @@ import sys
 
 # The machine's own python has none of the packages; say which python to use in place of a traceback.
 try:
-    from . import benchmark, block, build, characterize, cycles, datasheet, pair, seeds, verilog
+    from . import benchmark, block, build, characterize, cycles, datasheet, pair, seeds, trial, verilog
 except ModuleNotFoundError as error:
     print(f"aptflopgen: {sys.executable} has no module {error.name}; run .venv/bin/python -m aptflopgen, "
           f"or activate .venv first (README, section Set-up)", file=sys.stderr)
@@ -24,11 +24,13 @@ USAGE = """usage: python -m aptflopgen COMMAND ...   (from the project's root, w
        python -m aptflopgen block figures RUN ...
        python -m aptflopgen cycles CELL --slew NS [--netlist FILE]
        python -m aptflopgen benchmark [CELL] [--extracted DIR] [--out DIR]
+       python -m aptflopgen trial FILE [--out DIR]
 
 Each command prints its own options with --help."""
 
 commands = {"build": build, "seeds": seeds, "characterize": characterize, "verilog": verilog,
-            "datasheet": datasheet, "pair": pair, "block": block, "cycles": cycles, "benchmark": benchmark}
+            "datasheet": datasheet, "pair": pair, "block": block, "cycles": cycles, "benchmark": benchmark,
+            "trial": trial}
 
 if sys.argv[1:2] in (["help"], ["--help"], ["-h"]):
     print(USAGE)

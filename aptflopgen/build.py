@@ -66,6 +66,12 @@ def build_cell(root, cell, rules, seed=None, out=None, progress=None):
 
     # the abstract comes from the GDS as written, never from the router
     drawn = lef.read_cell(gds_path, cell, rules)
+    intrusions = lef.band_intrusions(drawn, rules)
+    if intrusions:
+        net, box = intrusions[0]
+        raise LefError(f"Metal2 of {net} at {tuple(value / 1000 for value in box)} um lies within "
+                       f"{rules.metal2_band / 1000:g} um of the VSS edge, the band kept for a VDDR strip "
+                       f"({len(intrusions)} rectangles)")
     lef_path.write_text(lef.lef_text(drawn, cell, rules))
 
     horizontal, vertical = lef.metal2_split(drawn)

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import gdstk
 
-from . import devices as primitives
+from . import devices as primitives, island
 from .devices import ACTIV_OWNER, Feature, contact_features, metal_checks, poly_contact_features, wire_feature
 from .geometry import close_gaps, merge_boxes, polygons_to_boxes, rect, to_polygon
 from .netlist import SUPPLIES, DescriptionError
@@ -15,6 +15,7 @@ from .place import PlaceError, place
 from .route import Candidate, Grid, RouteError, Router, SELF, Terminal, can_stand_together
 
 POLY_GROUP = 10_000
+STRIP_GROUP = -7
 FIXED_TIME = datetime.datetime(2000, 1, 1)
 OFFSET_PAD_COST = 300
 PAD_ROUNDS = 1
@@ -181,6 +182,9 @@ def build(cell, rules, pad_rounds=PAD_ROUNDS, rounds=ROUTING_ROUNDS, seed=None, 
         router.add_fixed("poly", line_box(gate, frame), gate.group)
     for net, box in rails.items():
         router.add_rail(net, box)
+    # Every cell keeps its other Metal2 Mn.b from the VDDR strip that a retention cell stacked
+    # across the VSS rail lays on this edge (design review row 26)
+    router.add_fixed("m2", island.strip(rules, width), STRIP_GROUP)
 
     terminals = make_terminals(cell, rules, frame, placement, activ, gates, router)
     check_split_gates(terminals)

@@ -6,6 +6,7 @@ from pathlib import Path
 import gdstk
 
 from .geometry import area, polygons_to_boxes
+from .island import BACKUP
 from .netlist import SUPPLIES
 
 # Vertical Metal2 tracks of the platform (make_tracks.tcl, Metal2 x pitch and offset)
@@ -128,17 +129,19 @@ def read_boundary(top, rules, path):
 
 
 def read_labels(top, rules, cell, path):
-    layer, texttype = rules.layers["metal1_text"]
+    """{port: [(metal, x, y)]} from the labels on Metal1.text and Metal2.text."""
     labels = {}
-    for label in top.get_labels(layer=layer, texttype=texttype):
-        x, y = (int(round(value * 1000)) for value in label.origin)
-        labels.setdefault(label.text, []).append((x, y))
+    for metal in ("metal1", "metal2"):
+        layer, texttype = rules.layers[f"{metal}_text"]
+        for label in top.get_labels(layer=layer, texttype=texttype):
+            x, y = (int(round(value * 1000)) for value in label.origin)
+            labels.setdefault(label.text, []).append((metal, x, y))
     for name in sorted(labels):
         if name not in cell.ports:
             raise LefError(f"{path}: label {name} names no port of {cell.name}")
     for port in cell.ports:
         if port not in labels:
-            raise LefError(f"{path}: port {port} of {cell.name} has no label on Metal1.text")
+            raise LefError(f"{path}: port {port} of {cell.name} has no label on Metal1.text or Metal2.text")
     return labels
 
 
@@ -164,10 +167,11 @@ def read_cell(gds_path, cell, rules):
     # nets from the labels
     owner = {}
     for name in sorted(labels):
-        for x, y in labels[name]:
-            hits = [piece for piece, boxes in enumerate(metal1) if any(holds(box, x, y) for box in boxes)]
+        for metal, x, y in labels[name]:
+            layer, offset, shown = (metal1, 0, "Metal1") if metal == "metal1" else (metal2, first_metal2, "Metal2")
+            hits = [offset + piece for piece, boxes in enumerate(layer) if any(holds(box, x, y) for box in boxes)]
             if not hits:
-                raise LefError(f"{gds_path}: label {name} at ({x / 1000:g}, {y / 1000:g}) is on no Metal1")
+                raise LefError(f"{gds_path}: label {name} at ({x / 1000:g}, {y / 1000:g}) is on no {shown}")
             for piece in hits:
                 root = joins.find(piece)
                 other = owner.setdefault(root, name)
@@ -500,6 +504,17 @@ def clear_tracks(drawn, rules):
     tracks = range(TRACK_OFFSET, drawn.width, TRACK_PITCH)
     clear = sum(1 for x in tracks if all(max(box[0] - x, x - box[2]) >= reach for box in boxes))
     return clear, len(tracks)
+
+
+def band_intrusions(drawn, rules):
+    """(net, box) of each Metal2 rectangle other than the VDDR strip's net that reaches into the band
+    along the VSS edge, where a retention cell stacked across the rail lays its strip."""
+    found = []
+    for name, shapes in sorted(drawn.nets.items()) + [("internal", drawn.internal)]:
+        if name == BACKUP:
+            continue
+        found += [(name, box) for box in shapes.metal2 if box[1] < rules.metal2_band]
+    return found
 
 
 def metal2_split(drawn):

@@ -34,10 +34,12 @@ class Entry:
 # Our name, the key in the kit's DRC table, and whether it is an area.
 DRC_ENTRIES = {
     "grid": ("grid", False),
+    "nwell_width": ("NW_a", False),
     "nwell_space_other_net": ("NW_b1", False),
     "nwell_enclose_pactiv": ("NW_c", False),
     "nwell_space_nactiv": ("NW_d", False),
     "nwell_space_ptap": ("NW_f", False),
+    "nwell_enclose_ntap": ("NW_e", False),
     "activ_width": ("Act_a", False),
     "activ_space": ("Act_b", False),
     "activ_area": ("Act_d", True),
@@ -75,6 +77,7 @@ DRC_ENTRIES = {
     "m2_space": ("Mn_b", False),
     "m2_enclose_via1": ("Mn_c", False),
     "m2_area": ("Mn_d", True),
+    "m2_wide_width": ("Mn_e_w", False),
 }
 
 # Rules that the DRC table lacks, read from the messages of the kit's full deck.
@@ -223,6 +226,7 @@ def measure_template(gds_path, layers, site_height):
     lowest_nwell = None
     side_overhangs = []
     margins = {}
+    metal2_above_vss = None
     for cell in library.cells:
         by_layer = collections.defaultdict(list)
         for polygon in cell.polygons:
@@ -265,6 +269,10 @@ def measure_template(gds_path, layers, site_height):
         # side margins of everything but the rails and tap strips
         bands = [gdstk.rectangle((left / 1000 - 1, -0.5), (right / 1000 + 1, 0.3)),
                  gdstk.rectangle((left / 1000 - 1, (site_height - 300) / 1000), (right / 1000 + 1, (site_height + 500) / 1000))]
+        for polygon in by_layer.get(layers["metal2"], []):
+            _, y0, _, _ = nm_box(polygon)
+            if metal2_above_vss is None or y0 - bottom < metal2_above_vss[0]:
+                metal2_above_vss = (y0 - bottom, cell.name)
         for layer in ("activ", "gatpoly", "cont", "metal1", "metal2"):
             shapes = by_layer.get(layers[layer], [])
             inner = gdstk.boolean(shapes, bands, "not") if shapes else []
@@ -316,6 +324,9 @@ def measure_template(gds_path, layers, site_height):
             margin, f"{Path(gds_path).name}: least distance of {layer} from a side edge, away from rails and taps ({name})")
     margin, name = margins.get("metal2", (site_height, "no kit cell draws Metal2"))
     template["kit_margin_metal2"] = Entry(margin, f"{Path(gds_path).name}: least distance of metal2 from a side edge ({name})")
+    found, name = metal2_above_vss or (site_height, "no kit cell draws Metal2")
+    template["kit_metal2_above_vss"] = Entry(
+        found, f"{Path(gds_path).name}: least height of Metal2 over the VSS edge in any kit cell ({name})")
     template["nwell_lowest"] = Entry(
         lowest_nwell[0], f"{Path(gds_path).name}: lowest NWell edge of any kit cell ({lowest_nwell[1]})")
     return template, widest
@@ -398,9 +409,37 @@ class Rules:
             half = self.snap_up((space + 1) // 2)
             self.put(f"margin_{layer}", max(space - kit, half), f"max(space - kit margin, space/2) for {layer}")
 
-        # Retention islands keep NW.b1 from a neighbour's well, whose overhang reaches past the edge
+        self.derive_island()
+
+    def derive_island(self):
+        """Limits of a retention cell's VDDR island and of the VDDR strip on its VSS edge."""
+        # A retention island keeps NW.b1 from a neighbour's well, whose overhang reaches past the edge
         self.put("island_side_clearance", self.nwell_space_other_net + self.nwell_overhang_side_worst,
                  "NW.b1 + largest NWell side overhang of the kit cells")
+        # Below: the flipped row under the VSS rail brings its lowest NWell as far under the edge as
+        # it lies over its own, and the P+ tap strip under the rail runs on under the island.
+        self.put("island_bottom_limit", max(self.nwell_space_other_net - self.nwell_lowest,
+                                            self.ptap_top + self.nwell_space_ptap),
+                 "max(NW.b1 - lowest kit NWell edge, P+ tap strip upper edge + NW.f)")
+        # Above: over the island the VDD well keeps only a strip along the top edge, which holds the
+        # N+ tap strip; the flipped row above brings its well down by the top overhang.
+        self.put("vdd_strip_bottom", self.ntap_bottom - self.nwell_enclose_ntap,
+                 "N+ tap strip lower edge - NW.e")
+        self.put("island_top_limit", min(self.row_height - self.nwell_overhang_top, self.vdd_strip_bottom)
+                 - self.nwell_space_other_net,
+                 "min(row height - NWell top overhang, VDD well strip lower edge) - NW.b1")
+        self.put("vdd_well_clearance", self.nwell_space_other_net,
+                 "NW.b1: the VDD well below its top strip stays this far from the island on each side")
+        # The strip is centred on the VSS edge. Mn.e holds for lines wider than Mn_e_w, and a kit cell
+        # across the rail keeps Mn.b from it.
+        half = min(self.m2_wide_width // 2, self.kit_metal2_above_vss - self.m2_space) // self.grid * self.grid
+        self.put("vddr_strip_width", 2 * half,
+                 "min(Mn.e's width Mn_e_w, 2 (least kit Metal2 over the VSS edge - Mn.b)), on the grid")
+        self.put("metal2_band", half + self.m2_space,
+                 "half the VDDR strip + Mn.b: every cell's other Metal2 stays this far over its VSS edge")
+        # The strip lies on the VSS rail's Metal1, so its Via1 lands over the rail, clear of it
+        self.put("vddr_landing_y", self.rail_top + self.m1_space_wide + self.via1_m1_short // 2,
+                 "rail upper edge + M1.e + the short side of Via1's Metal1 pad / 2")
 
     def table(self):
         return {name: (entry.value, entry.source) for name, entry in sorted(self.entries.items())}

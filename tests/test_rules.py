@@ -115,8 +115,9 @@ def test_widest_well_needs_a_well():
         rules.widest_wells([])
 
 
-def test_abuts_list_holds_widest_wells_and_late_fillers(kit_rules):
-    configuration = tomllib.loads((ROOT / "signoff/central.toml").read_text())
+@pytest.mark.parametrize("configuration_file", ["signoff/central.toml", "signoff/island_trial.toml"])
+def test_abuts_list_holds_widest_wells_and_late_fillers(kit_rules, configuration_file):
+    configuration = tomllib.loads((ROOT / configuration_file).read_text())
     abuts = configuration["library"]["abuts"]
     for side, (_, names) in kit_rules.widest_wells.items():
         assert set(names) <= set(abuts), side

@@ -31,8 +31,8 @@ module apt_dfsbp_1 (Q, Q_N, CLK, D, SET_B);
   specify
     (posedge CLK => (Q +: D)) = (0.235, 0.226);
     (negedge SET_B => (Q : 1'b1)) = 0.301;
-    (posedge CLK => (Q_N -: D)) = (0.261, 0.278);
-    (negedge SET_B => (Q_N : 1'b0)) = 0.343;
+    (posedge CLK => (Q_N -: D)) = (0.260, 0.276);
+    (negedge SET_B => (Q_N : 1'b0)) = 0.342;
     // Where Liberty has rise and fall constraints, the check takes the greater for either edge of data.
     $setuphold(posedge CLK, D, 0.215, -0.042, notifier);
     $recrem(posedge SET_B, posedge CLK, 0.179, -0.125, notifier);

@@ -29,17 +29,17 @@ module apt_edfrbp_1 (Q, Q_N, CLK, D, DE, RESET_B);
 
   // timing at input slews of 0.0966 ns and loads of 0.0234 pF
   specify
-    (posedge CLK => (Q +: D)) = (0.261, 0.244);
-    (negedge RESET_B => (Q : 1'b0)) = 0.276;
-    (posedge CLK => (Q_N -: D)) = (0.300, 0.336);
-    (negedge RESET_B => (Q_N : 1'b1)) = 0.330;
+    (posedge CLK => (Q +: D)) = (0.259, 0.253);
+    (negedge RESET_B => (Q : 1'b0)) = 0.275;
+    (posedge CLK => (Q_N -: D)) = (0.305, 0.331);
+    (negedge RESET_B => (Q_N : 1'b1)) = 0.325;
     // Where Liberty has rise and fall constraints, the check takes the greater for either edge of data.
-    $setuphold(posedge CLK, D, 0.232, -0.101, notifier);
-    $setuphold(posedge CLK, DE, 0.235, -0.114, notifier);
-    $recrem(posedge RESET_B, posedge CLK, 0.022, 0.042, notifier);
+    $setuphold(posedge CLK, D, 0.212, -0.077, notifier);
+    $setuphold(posedge CLK, DE, 0.214, -0.079, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.016, 0.053, notifier);
     $width(posedge CLK, 0.227, 0, notifier);
     $width(negedge CLK, 0.348, 0, notifier);
-    $width(negedge RESET_B, 0.272, 0, notifier);
+    $width(negedge RESET_B, 0.277, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
