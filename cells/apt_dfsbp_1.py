@@ -43,8 +43,9 @@ devices = [
 
 # The two gates that pass the master's state (P5 over N5, P7 over N6) are split
 # columns, so d_in, master and master_fp share diffusion in both rows and the
-# cell needs three breaks. The router closes this order for most seeds (README
-# section Routing seeds). route_seed 0 closed in fewer rounds than 1, but it
+# cell needs three breaks. The router closed this order for 5 of 8 seeds before
+# the Metal2 band along the VSS edge and closes it for 2 of 8 with the band
+# (README section Routing seeds). route_seed 0 closed in fewer rounds than 1, but it
 # put SET_B's pin access over CLK's and D's, and the central block's detailed
 # router stalled on Metal2 spacing beside CLK.
 spare = (None, None)

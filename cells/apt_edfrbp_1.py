@@ -63,7 +63,9 @@ devices = [
 # left a Metal2 notch under M2.b. With the skewed clock buffers, the wider
 # N13 and the narrower P16 the first router closed it for seed 1 alone of 0 to
 # 5; the conflict-table router closes it for most seeds (README section
-# Routing seeds), and route_seed 5 lands DE 1.02 um from CLK.
+# Routing seeds). route_seed 5 landed DE 1.02 um from CLK before the Metal2
+# band along the VSS edge and lands it 0.51 um away with it, and the central
+# block routes with both.
 spare = (None, None)
 columns = [
     spare, ("P3", "N3"), spare, ("P5", "N5"), ("P4", "N4"), ("P6", "N6"), ("P7", "N7"), spare, ("P2", "N2"), spare,

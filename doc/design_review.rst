@@ -34,7 +34,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - Two retention cells across a shared VSS rail put islands of different nets 0.78 um apart.
      - high
      - The VDDR pin is a full-width Metal2 strip on the VSS edge, so abutted islands join by drawing.
-     - Open: signoff abutment on the retention cells (``release:apt_srdfrtp_1``).
+     - The island trial (README section Retention island): ``make island-trial`` at d68f6e8 stacks the trial cell of ``tests/cases/island_trial.py`` on itself across the shared VSS rail in signoff's abutment check, which passed; a probe with the trial's Via1 left out gave 2 NW.b1 markers between the two islands, so the kit's DRC joins islands through their strips. Open for apt_srdfrtp_1 itself (``release:apt_srdfrtp_1``, ``release:island_abutment_trial``).
    * - 5
      - A master-side flop with its internal clock forced high in sleep passes the held node onto slave drains in the unpowered well.
      - high
@@ -64,7 +64,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - apt_srdfrtp_1 cannot be drawn in 74.8 um2 with an island and two NW.b1 clearances.
      - medium
      - Area goal derived from the rule table, 84 um2 today.
-     - Open: signoff lvs area figure of apt_srdfrtp_1.
+     - Open: signoff lvs area figure of apt_srdfrtp_1, which is not drawn yet. The island's limits that the goal rests on are in the rule table since d68f6e8 (``island_side_clearance`` 2.1 um, ``vdd_well_clearance`` 1.8 um, ``tests/test_island.py``).
    * - 11
      - One Metal1 channel between the diffusions cannot carry the master-to-slave crossing.
      - medium
@@ -89,7 +89,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - An island 0.9 um from a side edge is 0.9 um from a kit neighbour's VDD well, against 1.8 um of NW.b1.
      - high
      - Each island keeps NW.b1 plus the largest kit side overhang (2.1 um today, ``island_side_clearance`` in the rule table) from both edges.
-     - ``tests/test_rules.py`` (the clearance is NW.b1 plus 0.30 um); open for the trial beside kit cells (``release:island_abutment_trial``).
+     - ``tests/test_rules.py`` (the clearance is NW.b1 plus 0.30 um) and ``tests/test_island.py`` (an island one grid step past the clearance fails); ``make island-trial`` at d68f6e8, whose island stands at the left limit exactly, passed signoff abutment beside sg13g2_dlhq_1 and sg13g2_slgcp_1 in every flip, and a probe one grid step past the bottom, top and left limits gave NW.f and NW.b1 markers. Open for apt_srdfrtp_1's own island (``release:island_abutment_trial``).
    * - 16
      - 150 transients a cell and corner is short, and slow-slew transients cost about four times the fast ones.
      - high
@@ -104,7 +104,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - signoff's default neighbours overhang by 0.24 um, so an island placed for them fails beside sg13g2_o21ai_1 only in a block.
      - medium
      - The ``abuts`` list names the kit cells with the largest side overhang; a rule-table test that it is 0.30 um.
-     - ``library.abuts`` in ``signoff/central.toml`` (sg13g2_slgcp_1 on the left, sg13g2_dlhq_1 and sg13g2_slgcp_1 on the right, as the rule table measures them) and signoff abutment on apt_dfsbp_1; ``tests/test_rules.py`` checks the 0.30 um and that the list holds those cells.
+     - ``library.abuts`` in ``signoff/central.toml`` (sg13g2_slgcp_1 on the left, sg13g2_dlhq_1 and sg13g2_slgcp_1 on the right, as the rule table measures them) and signoff abutment on apt_dfsbp_1; the same list in ``signoff/island_trial.toml``, with which ``make island-trial`` passed at d68f6e8; ``tests/test_rules.py`` checks the 0.30 um and that both lists hold those cells.
    * - 19
      - A two-row trial block cannot hold the platform's straps and proves another grid than the full block uses.
      - medium
@@ -144,7 +144,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - apt_dfsbp_1 draws Metal2 0.43 um from its VSS edge, so a VDDR strip wide enough for a Via1 clear of the VSS rail shorts VDDR to Q when a retention cell is stacked across the rail from it; kit cells alone would pass the trial.
      - high
      - A strip at most 0.39 um wide with Metal2 tabs up to Via1 landings clear of the rail, and a band along the VSS edge, held in the rule table, that every cell keeps its other Metal2 out of; the island trial stacks the cell against apt_dfsbp_1 and apt_edfrbp_1 too.
-     - Open: the strip, the band and the trial wait for apt_srdfrtp_1 (``release:apt_srdfrtp_1``, ``release:island_abutment_trial``).
+     - ``vddr_strip_width`` (0.39 um) and ``metal2_band`` (0.405 um) in the rule table with their sources and tests one grid step past each (``tests/test_island.py``); the router keeps every cell's other Metal2 Mn.b from the strip and the build fails a layout with Metal2 in the band. ``make island-trial`` before the band failed M2.b against apt_dfsbp_1, whose VSS Metal2 came to 0.385 um over its VSS edge, and passed at d68f6e8 with both cells rebuilt. Open for apt_srdfrtp_1's own strip in central (``release:apt_srdfrtp_1``).
    * - 27
      - The budget omitted the kit reference cells, scaled signoff, layouts and tests too low, and was not measured on a slow host: a clean clone with one cell took 41.5 min on 2 cores of a 2.0 GHz host, and each further cell adds about 9 min there.
      - high
@@ -159,7 +159,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - signoff extracts only a layout that matches its schematic, so the restore-cut fault changes the cell's description and the faulted copy is routed again; with a router that closes one seed of eight, its build most likely crashes, which signoff counts as no catch.
      - medium
      - The patch names a route seed for which the faulted description closes, a test builds the faulted copy, and the robustness count is reported for it too.
-     - Open: ``release:balloon_restore_fault`` waits for apt_srdfrtp_1. The router now closes 5 of 8 route seeds for apt_dfsbp_1 and 8 of 8 for apt_edfrbp_1 (README section Router), so a seed for the faulted description is likely to be found.
+     - Open: ``release:balloon_restore_fault`` waits for apt_srdfrtp_1. The router closed 5 of 8 route seeds for apt_dfsbp_1 and 8 of 8 for apt_edfrbp_1 at 04a71e1, and 2 of 8 and 5 of 8 with the Metal2 band at d68f6e8 (README section Routing seeds), so a seed for the faulted description must be searched for.
    * - 30
      - 64 apt_edfrbp_1 in a 100 um block route clean, but the flow takes 2.0 times as long as with sg13g2_mux2_1 and sg13g2_dfrbp_1, nearly all in pin access, and the global router's Metal2 capacity falls from 5,169 to 2,971, because the cell's LEF holds 88 Metal2 blockage rectangles where the kit pair has none.
      - medium

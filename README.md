@@ -42,6 +42,7 @@ Liberty files are built and read with liberty-parser (import name `liberty`, GPL
 | `make kitref` | characterises the kit's sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 at both corners into the committed lib/kitref_tt.lib and lib/kitref_ss.lib, and measures the delays of the kit's sg13g2_mux2_1 with sg13g2_dfrbp_1's D pin as its load (`python -m aptflopgen pair`) into the committed lib/kitpair_tt.json and lib/kitpair_ss.json; CI does not run it |
 | `make benchmark` | measures what characterisation costs on two cores |
 | `make seeds` | routes every cell with route seeds 0 to 7, one process a build, and prints which closed with their rounds and CPU seconds (`python -m aptflopgen seeds`); CI does not run it |
+| `make island-trial` | draws the island abutment trial cell of tests/cases/island_trial.py into build/trial (`python -m aptflopgen trial`) and runs signoff's drc, abutment and lef checks on it beside the central cells that `make cells` built (signoff/island_trial.toml, section Retention island); CI does not run it |
 | `make block` | places and routes the central block (described in the document Central block) into build/block and leaves 6_final.odb and 6_final.gds there |
 | `make block-kit` | the same block with sg13g2_dfrbp_1 in place of each of our cells (with a mux from its own Q in front of D in place of apt_edfrbp_1), into build/block-kit; CI does not run it |
 | `make clean` | removes build/ |
@@ -198,21 +199,21 @@ Routing again only the clashing nets took between half and two thirds of the CPU
 
 ### Routing seeds
 
-`python -m aptflopgen seeds --jobs 2` (`make seeds` uses every core) routed each cell with route seeds 0 to 7 at 04a71e1, two builds at once on 2 cores of this AMD EPYC host with other work on the other cores. The plan asks for at least four of eight; both cells meet it.
+`python -m aptflopgen seeds apt_dfsbp_1 apt_edfrbp_1 --jobs 8` routed each cell with route seeds 0 to 7 at d68f6e8, which added the Metal2 band along the VSS edge (section Retention island), eight builds at once on 8 cores of this AMD EPYC host while `make block` ran beside them. The plan asks for at least four of eight. apt_edfrbp_1 meets it; apt_dfsbp_1 does not, and its shortfall stands in signoff/pending. The columns "before" are the same command at 04a71e1, before the band, two builds at once on 2 cores.
 
-| Seed | apt_dfsbp_1 | CPU s | apt_edfrbp_1 | CPU s |
-|---|---|---|---|---|
-| 0 | closed in 129 rounds | 10.5 | closed in 328 rounds | 35.1 |
-| 1 (apt_dfsbp_1's route_seed) | closed in 155 rounds | 14.9 | closed in 160 rounds | 19.9 |
-| 2 | not closed after 480 rounds; master still clashing | 33.6 | closed in 176 rounds | 22.4 |
-| 3 | not closed; SET_B | 37.1 | closed in 230 rounds | 31.0 |
-| 4 | closed in 446 rounds | 34.1 | closed in 209 rounds | 34.0 |
-| 5 (apt_edfrbp_1's route_seed) | closed in 152 rounds | 12.7 | closed in 134 rounds | 19.0 |
-| 6 | not closed; clk_p | 31.3 | closed in 342 rounds | 41.4 |
-| 7 | closed in 213 rounds | 15.5 | closed in 264 rounds | 37.1 |
-| Closed | 5 of 8 | | 8 of 8 | |
+| Seed | apt_dfsbp_1 | CPU s | before | apt_edfrbp_1 | CPU s | before |
+|---|---|---|---|---|---|---|
+| 0 | not closed after 480 rounds; d_n still clashing | 35.7 | closed in 129 rounds | closed in 182 rounds | 24.2 | closed in 328 rounds |
+| 1 (apt_dfsbp_1's route_seed) | closed in 155 rounds | 13.2 | closed in 155 rounds | closed in 95 rounds | 15.1 | closed in 160 rounds |
+| 2 | not closed; clk_n | 40.2 | not closed; master | not closed; master | 66.3 | closed in 176 rounds |
+| 3 | closed in 293 rounds | 24.3 | not closed; SET_B | closed in 202 rounds | 28.6 | closed in 230 rounds |
+| 4 | not closed; clk_n | 37.5 | closed in 446 rounds | closed in 158 rounds | 24.2 | closed in 209 rounds |
+| 5 (apt_edfrbp_1's route_seed) | not closed; master | 37.7 | closed in 152 rounds | closed in 196 rounds | 26.8 | closed in 134 rounds |
+| 6 | not closed; clk_n | 36.1 | not closed; clk_p | not closed; slave | 66.3 | closed in 342 rounds |
+| 7 | not closed; d_in | 35.7 | closed in 213 rounds | not closed; master_n | 64.3 | closed in 264 rounds |
+| Closed | 2 of 8 | | 5 of 8 | 5 of 8 | | 8 of 8 |
 
-The seeds that do not close end with one or two pairs of nets still clashing in Metal1 or Metal2, and the pairs change from round to round, so they fail by running out of rounds rather than on one spot that cannot be routed. Which seed a cell is built with is chosen by its layout, not only by its rounds: route seed 0 of apt_dfsbp_1 closes in fewer rounds than seed 1 but shuts CLK in the central block (section Cells).
+The seeds that do not close end with one or two pairs of nets still clashing in Metal1 or Metal2, and the pairs change from round to round, so they fail by running out of rounds rather than on one spot that cannot be routed. What the band took is the lowest track row for Via1: the router lays every Via1's Metal2 pad upright (0.29 um tall), so a Via1 on the lowest row (0.53 um) would bring its pad to 0.385 um over the VSS edge, inside the band of 0.405 um, while a Metal2 wire on that row (0.43 um) still fits. Every Via1 on that row is shut for every net. Of the layouts built before the band, only apt_dfsbp_1's (seed 1) had a Via1 there, on VSS, so the loss shows in the negotiation of the seeds that now fail rather than in one net's finished wiring; which of their clashes the shut row causes is not traced further. A pad laid flat there (0.2 um tall) would keep the band; the router does not choose a pad's direction yet. Which seed a cell is built with is chosen by its layout, not only by its rounds: route seed 0 of apt_dfsbp_1 closed in fewer rounds than seed 1 before the band but shut CLK in the central block (section Cells).
 
 ### Cost of a build
 
@@ -226,6 +227,36 @@ One build of each cell, the first router's and the conflict-table router's, ran 
 | apt_edfrbp_1 at 04a71e1 (route_seed 5) | 134 | 18.1 | 0.096 |
 
 A round costs about a seventh of what it did (0.079 against 0.62 s for apt_dfsbp_1), and the rest of the gain is the rounds. Under cProfile, on apt_dfsbp_1 at 04a71e1, the search takes 58 % of the routing (46 % in its own loop, the rest in the heap and the contact prices), drawing and clearing the table's counts 16 %, the first listing of each drawn shape's neighbours 7 %, the end-of-round check on the planes 7 %, and the distance estimates under 1 %, since a net looks for the same targets every round and they are kept.
+
+## Retention island
+
+A retention cell holds its always-on PMOS in an NWell island of its own on VDDR, in the lower half of the cell, and takes VDDR on a Metal2 strip centred on its VSS edge (the plan, sections Retention cells and the always-on supply and Balloon flop). The rule table (aptflopgen/rules.py, `Rules.derive_island`) computes the island's limits from the kit's rules and its worst cell, each with its source:
+
+| Entry | Today | From |
+|---|---|---|
+| island_bottom_limit | 0.39 um | max(NW.b1 - the lowest kit NWell edge (sg13g2_dlhq_1, 1.595 um), the P+ tap strip's upper edge + NW.f) |
+| island_top_limit | 1.59 um | min(row height - the NWell top overhang, the VDD well strip's lower edge) - NW.b1 |
+| island_side_clearance | 2.1 um | NW.b1 + the largest kit NWell side overhang (sg13g2_dlhq_1, sg13g2_slgcp_1) |
+| vdd_well_clearance | 1.8 um | NW.b1: below its strip along the top edge, the VDD well keeps this far from the island |
+| vdd_strip_bottom | 3.39 um | the N+ tap strip's lower edge - NW.e |
+| vddr_strip_width | 0.39 um | min(Mn_e_w, 2 (the lowest kit Metal2 over the VSS edge (sg13g2_sdfbbp_1, 1.455 um) - Mn.b)) |
+| metal2_band | 0.405 um | half the strip + Mn.b |
+| vddr_landing_y | 0.545 um | the rail's upper edge + M1.e + half the Via1 Metal1 pad's short side |
+
+aptflopgen/island.py draws the island's wells (the VDD well keeps a strip along the top edge over the N+ tap strip, and below it a piece beside the island only where it is at least NW.a wide), the island's N+ tap with its Metal1 down to a Via1 landing clear of the VSS rail, the Metal2 tab from the landing into the strip, and the strip. `island.check` fails an island past any limit; tests/test_island.py holds each limit at its value and one grid step past it, and the terms of each max and min in both orders.
+
+Every cell keeps its Metal2, other than a VDDR strip, out of the band: the router holds the strip as a fixed Metal2 shape, so every other net keeps Mn.b from it, and the build fails a layout whose Metal2 reaches into the band (`lef.band_intrusions`). apt_dfsbp_1 and apt_edfrbp_1 were rebuilt with it at d68f6e8; the band cost both cells route seeds (section Routing seeds).
+
+The island trial cell, tests/cases/island_trial.py, is 14 sites wide with no devices: the rails, the taps, an island from (2.1, 0.39) to (3.34, 1.59) um, at its bottom, top and left limits exactly and 1.28 um inside its right one, its N+ tap, tab and landing, and the VDD well cleared around it (too narrow to draw on the left, 1.38 um wide on the right). `make island-trial` draws it and runs signoff's drc, abutment and lef checks on it (signoff/island_trial.toml) beside apt_dfsbp_1 and apt_edfrbp_1 and the kit cells of central.toml's `abuts` list; signoff's abutment array meets each cell with itself across both rails and in every flip. These runs were made here:
+
+| Run | Layouts | Result |
+|---|---|---|
+| `make island-trial` before the band | the trial, with apt_dfsbp_1 and apt_edfrbp_1 as 8e1eaa7 built them | drc and lef PASS; abutment FAIL on M2.b, 2 markers at apt_dfsbp_1 (12.5, 0.29), where its VSS Metal2 came to 0.385 um over the VSS edge and the trial's strip reaches 0.195 um |
+| the same, with the trial's Via1 left out (a probe script, not committed) | as above | abutment FAIL on NW.b1 between the islands of two trial cells stacked across the VSS rail (2 markers), besides the M2.b above |
+| the same, with the island one grid step past its bottom, top and left limits (a probe script, not committed) | as above | abutment FAIL on NW.f and NW.b1 (31 markers each) |
+| `make island-trial` at d68f6e8 | the trial, with both cells rebuilt with the band | drc, abutment and lef PASS (SIGNOFF PARTIAL, since the trial runs those checks alone) |
+
+So the kit's DRC treats two islands joined through their strips as one net, and the limits bind where the rule table puts them. The trial is not part of CI, which builds no trial cell; the island of apt_srdfrtp_1 itself is judged by central's abutment check once the cell is drawn, which is not done yet (signoff/pending).
 
 ## Cells
 
@@ -245,11 +276,11 @@ apt_dfsbp_1 stores the complement of Q on its slave node, so Q is one inverter a
 
 tests/test_datasheet.py compares the page's CLK to Q of both cells with a plain ngspice transient (100 ps clock ramp, 20 fF on each output, 1 ps step) and fails past 1 %. Run at 0e5d981, the transient gave 227.31 and 221.39 ps for apt_dfsbp_1 against the page's 227.05 and 220.59 ps (-0.11 % and -0.36 %), and 244.33 and 237.49 ps for sg13g2_dfrbp_1 against 244.24 and 237.41 ps (-0.04 %). It also fails when a committed page or picture differs from what the writer makes of the committed Liberty, the committed kit library and the current build.
 
-The cell is built with route_seed 1, which closes in 155 routing rounds (section Router) and leaves none of the 32 vertical Metal2 tracks over the cell clear (11.57 um2 of Metal2, 8.30 um2 horizontal and 3.27 um2 vertical). The first router closed it with route_seed 6 alone of seeds 0 to 7, in 173 routing rounds, and left 2 of the 32 tracks clear (10.62 um2 of Metal2). Route seed 0 closes in fewer rounds than seed 1 and passed drc, lvs, abutment, lef and original in a trial configuration, but its SET_B pin access (0.67 to 2.91 um) lay over those of CLK (0.67 to 1.89 um) and D (0.67 to 1.38 um). In the central block the detailed router then stayed at 35 Metal2 faults from its fifth iteration on, all of them Metal2 spacing and shorts between the clock nets, the D nets and the cell's own Metal2 beside apt_dfsbp_1's CLK, and the run was stopped after six minutes. With route_seed 1 SET_B's access lies from 4.495 to 9.795 um, CLK's and D's from 0.67 to 2.145 um, as the first router's layout had them, and the block routes. A check of pins that compete for the same tracks stands in signoff/pending. `signoff run signoff/central.toml` ended SIGNOFF PASS on these views: drc, lvs, abutment, lef, original, pex, rebuilt, routed, logic, liberty (30 items) and arcs (143 items).
+The cell is built with route_seed 1, which closes in 155 routing rounds (section Router) and leaves none of the 32 vertical Metal2 tracks over the cell clear (11.41 um2 of Metal2, 8.30 um2 horizontal and 3.11 um2 vertical, at d68f6e8 with the Metal2 band; 11.57 um2 before it, where a piece of VSS Metal2 came to 0.385 um over the VSS edge). The first router closed it with route_seed 6 alone of seeds 0 to 7, in 173 routing rounds, and left 2 of the 32 tracks clear (10.62 um2 of Metal2). Route seed 0 closes in fewer rounds than seed 1 and passed drc, lvs, abutment, lef and original in a trial configuration, but its SET_B pin access (0.67 to 2.91 um) lay over those of CLK (0.67 to 1.89 um) and D (0.67 to 1.38 um). In the central block the detailed router then stayed at 35 Metal2 faults from its fifth iteration on, all of them Metal2 spacing and shorts between the clock nets, the D nets and the cell's own Metal2 beside apt_dfsbp_1's CLK, and the run was stopped after six minutes. With route_seed 1 SET_B's access lies from 4.495 to 9.795 um, CLK's and D's from 0.67 to 2.145 um, as the first router's layout had them, and the block routes. A check of pins that compete for the same tracks stands in signoff/pending. `signoff run signoff/central.toml` ended SIGNOFF PASS on these views: drc, lvs, abutment, lef, original, pex, rebuilt, routed, logic, liberty (30 items) and arcs (143 items).
 
 apt_edfrbp_1 takes D while DE is high and keeps its state while DE is low, through an AOI mux in front of the master whose second input is the slave node, so the clock is never gated. The slave node holds !Q as in apt_dfsbp_1. Reset acts through a NAND of the master and RESET_B that drives the slave gate, so master_n is high whatever the master holds, and through a 0.64 um PMOS that pulls the slave high while an NMOS in the slave keeper cuts it. The NAND's NMOS are 0.89 um, the widest the row allows, because they pull the slave low on the way from CLK to a rising Q. The cell has 40 transistors. On the schematic netlist (no parasitics) a plain ngspice transient run here, whose deck is not committed (125 ps clock ramp, 20 fF on each output, tt, 5 ps largest step), gave CLK to Q of 219.5 ps rising and 211.5 ps falling, against 252.6 and 227.3 ps for the kit's sg13g2_dfrbp_1 schematic in the same deck, and RESET_B to Q of about 110 ps with CLK high and 120 ps with CLK low. These are pre-layout figures and stand in for nothing that signoff judges.
 
-Its description is cells/apt_edfrbp_1.py. It is 38 sites wide (18.24 um, 68.95 um2, against 70.76 um2 for sg13g2_dfrbp_1 with sg13g2_mux2_1), over the 34 sites aimed for. Its datasheet, doc/datasheets/apt_edfrbp_1.rst, compares it with that pair: the kit flop as characterised here, with the mux's delays from `python -m aptflopgen pair` on the extracted mux added in front of D and DE. After extraction the cell meets its setup goal and misses its CLK to Q goal, which stands in signoff/pending. At 20 fF and a 100 ps clock slew its CLK to Q is 251.1 ps rising and 234.9 ps falling at tt against 244.2 and 237.4 ps for sg13g2_dfrbp_1, and 383.4 and 355.5 ps at ss against 368.0 and 364.0 ps, so the fall meets the goal at both corners and the rise at neither. The schematic bench above (with a 125 ps ramp) gave 219.5 and 211.5 ps, so most of the gap is the wiring of the 38-site layout. The setup of D is 230.7 ps at tt against 268.7 ps for the pair (the kit flop's setup plus the mux's delay from A1), and that of DE 231.3 ps against 302.2 ps; at ss they are 378.8 and 373.9 ps against 432.1 and 489.9 ps. The hold of D is -98.0 ps at tt against the pair's -90.8 ps. RESET_B to Q is 276.3 ps at 0.0966 ns and 0.0234 pF, tt, against 325.0 ps for sg13g2_dfrbp_1. Its leakage is 12 % above the kit flop's alone (566.6 against 507.8 pW, mean of the states, tt), and the energy of a clock cycle 23 to 27 % above it at tt; the pair's figures leave the mux's own energy and leakage out. These figures are those of the committed lib/aptflop_tt.lib and lib/aptflop_ss.lib, which `make views` wrote with this description and the conflict-table router's layout (route_seed 5), and of the kit libraries that 91f3fc1 committed. The first router's layout (route_seed 1) gave 253.4 and 238.3 ps at tt and 386.9 and 361.1 ps at ss.
+Its description is cells/apt_edfrbp_1.py. It is 38 sites wide (18.24 um, 68.95 um2, against 70.76 um2 for sg13g2_dfrbp_1 with sg13g2_mux2_1), over the 34 sites aimed for. Its datasheet, doc/datasheets/apt_edfrbp_1.rst, compares it with that pair: the kit flop as characterised here, with the mux's delays from `python -m aptflopgen pair` on the extracted mux added in front of D and DE. After extraction the cell meets its setup goal and misses its CLK to Q goal, which stands in signoff/pending. At 20 fF and a 100 ps clock slew its CLK to Q is 249.5 ps rising and 244.4 ps falling at tt against 244.2 and 237.4 ps for sg13g2_dfrbp_1, and 380.7 and 371.7 ps at ss against 368.0 and 364.0 ps, so it misses the goal on both edges at both corners. Before the Metal2 band along the VSS edge (section Retention island) the layout of the same seed gave 251.1 and 234.9 ps at tt and 383.4 and 355.5 ps at ss, so the fall met the goal then; the band moved its routing. The schematic bench above (with a 125 ps ramp) gave 219.5 and 211.5 ps, so most of the gap is the wiring of the 38-site layout. The setup of D is 210.0 ps at tt against 268.7 ps for the pair (the kit flop's setup plus the mux's delay from A1), and that of DE 210.0 ps against 302.2 ps; at ss they are 336.0 and 343.2 ps against 432.1 and 489.9 ps. The hold of D is -75.1 ps at tt against the pair's -90.8 ps. RESET_B to Q is 275.0 ps at 0.0966 ns and 0.0234 pF, tt, against 325.0 ps for sg13g2_dfrbp_1. Its leakage is 12 % above the kit flop's alone (566.6 against 507.8 pW, mean of the states, tt), and the energy of a clock cycle 19 to 26 % above it at tt; the pair's figures leave the mux's own energy and leakage out. These figures are those of the committed lib/aptflop_tt.lib and lib/aptflop_ss.lib, which `make views` wrote at d68f6e8 with this description and the conflict-table router's layout with the band (route_seed 5), and of the kit libraries that 91f3fc1 committed. The first router's layout (route_seed 1) gave 253.4 and 238.3 ps at tt and 386.9 and 361.1 ps at ss.
 
 The mux's D and DE branches are wide (P4 1.12 um, N4 0.89 um, P5 and P7 0.84 um, N5 and N7 0.64 um), and P6 and N6, whose gates are on the slave, are 0.42 um. With all eight at 0.42 um the cell (then built with route_seed 4) had a setup of D of 324.3 ps and of DE 328.0 ps at tt, over the pair's, and CLK to Q of 256.5 and 239.6 ps; before that, with route_seed 5, 370.0 ps and 272.3 and 253.6 ps. A width study on the netlists, whose script and decks are not committed and whose figures stand in for nothing that signoff judges, found the slow setup in the mux: the two-high stack of 0.42 um PMOS P4 and P5 pulls d_in up, and d_in carries 3.2 fF of wiring in the layout. It searched the setup as the characteriser defines it (Q pushed out by at most 10 %) at tt with 18.6 ps slews. Its best case, with P4, P5 and P7 at 1.12 um and N4, N5 and N7 at 0.89 um, cannot be drawn: the split columns that P5 and N5, and P7 and N7, share leave room for their gate pads with 0.84 um over 0.64 um, 1.12 over 0.42 or 0.64 over 0.89, and not with 1.12 over 0.64 or 0.84 over 0.89 (tried by placing each pair of widths). The widths drawn gave 192.5 and 170.0 ps for D in the study's schematic bench and 197.5 and 177.5 ps on the extracted netlist of the narrow layout with the widths put in and its wiring kept, with CLK to Q within 1 ps of before in both. Widening the master gate P8 and N8 or narrowing the NAND made the setup or CLK to Q worse there. The wider layout (route_seed 4) routed its wires otherwise, and its CLK to Q came out at 264.0 and 247.1 ps at tt, 7.5 ps slower than the narrow layout's, with a setup of D of 210.0 ps.
 
@@ -273,8 +304,12 @@ Each failing build ran all 8 pad rounds of 30 routing rounds in 215 to 317 s of 
 
 With the wide mux the router closed seeds 2 and 4 of 0 to 5, in 134 and 85 routing rounds (126 and 93 s of one core); seeds 0, 1, 3 and 5 ran all 8 pad rounds in 243 to 289 s and still clashed on master_n, clk_p, d_in and slave_n. The layout of seed 2 (as described at b46dcbe) failed signoff's drc and abutment checks on one Metal2 notch under M2.b (0.21 um) at (16.197, 2.082), where the corners of two nets' Metal2 jogs came within 0.11 um diagonally; its cause in the router is not found yet and stands in signoff/pending. The layout of seed 4 passed drc, lvs, abutment, lef, original and pex, landed DE 1.03 um from CLK, and routed in the central block.
 
-With the skewed clock buffers the first router closed seed 1 alone of 0 to 5; seeds 0 and 2 to 5 ran all 8 pad rounds and still clashed on clk_n, master, d_in and clk_p. Its layout of seed 1 closed in 205 routing rounds and about 180 s of one core and left 2 of the 44 vertical Metal2 tracks over the cell clear (14.32 um2 of Metal2). The conflict-table router closes this description for every seed of 0 to 7 (section Router), and the cell is built with route_seed 5, which closes in 134 routing rounds, with no diffusion break, and leaves none of the 44 tracks clear (15.76 um2 of Metal2, 12.43 um2 horizontal and 3.32 um2 vertical). Its layouts of seeds 1, 2 and 5 passed drc, lvs, abutment, lef and original in a trial configuration (`signoff run` on a configuration under build/ that is not committed). A script that is not committed extracted each with `signoff extract` and ran the plain transient of tests/test_datasheet.py on it, which gave CLK to Q of 258.6 and 240.1 ps, 257.7 and 236.0 ps, and 251.6 and 235.7 ps, against 253.9 and 239.2 ps for the first router's layout. The access spans of seed 5 are 1.73 um for DE (3.985 to 5.715 um) and 0.965 um for CLK (4.75 to 5.715 um), with their Via1 landings 1.02 um apart, 1.38 um for D, 0.965 um for RESET_B, 1.505 um for Q and 1.73 um for Q_N.
+With the skewed clock buffers the first router closed seed 1 alone of 0 to 5; seeds 0 and 2 to 5 ran all 8 pad rounds and still clashed on clk_n, master, d_in and clk_p. Its layout of seed 1 closed in 205 routing rounds and about 180 s of one core and left 2 of the 44 vertical Metal2 tracks over the cell clear (14.32 um2 of Metal2). The conflict-table router closed this description for every seed of 0 to 7 before the Metal2 band, and for 5 of 8 with it (section Routing seeds). The cell is built with route_seed 5, which closed in 134 routing rounds before the band and leaving none of the 44 tracks clear (15.76 um2 of Metal2), and with the band at d68f6e8 closes in 196 rounds, with no diffusion break, and leaves 7 of the 44 tracks clear (13.44 um2 of Metal2, 10.18 um2 horizontal and 3.26 um2 vertical). Its layouts of seeds 1, 2 and 5 passed drc, lvs, abutment, lef and original in a trial configuration (`signoff run` on a configuration under build/ that is not committed). A script that is not committed extracted each with `signoff extract` and ran the plain transient of tests/test_datasheet.py on it, which gave CLK to Q of 258.6 and 240.1 ps, 257.7 and 236.0 ps, and 251.6 and 235.7 ps, against 253.9 and 239.2 ps for the first router's layout. The access spans of seed 5 were 1.73 um for DE (3.985 to 5.715 um) and 0.965 um for CLK (4.75 to 5.715 um), with their Via1 landings 1.02 um apart, 1.38 um for D, 0.965 um for RESET_B, 1.505 um for Q and 1.73 um for Q_N. With the band they are 1.89 um for DE (0 to 1.89 um) and 1.475 um for CLK (4.495 to 5.97 um), with their Via1 landings 0.51 um apart, 1.125 um for D, 0.965 um for RESET_B, 1.505 um for Q and 0.965 um for Q_N; the central block routed with them to zero violations in 5 detailed-route iterations (`make block` at d68f6e8, 1,228 vias and a Metal2 capacity of 3,489 against 1,242 and 3,503 at 8c8559a).
 
 ## Listed misses
 
-A test of ours that fails stays in, marked as an expected failure, so that CI shows it without failing. None is listed at present. tests/test_route.py::test_flop_closes_with_another_series_of_turns, which routes apt_dfsbp_1 with route seed 4, was one until the conflict-table router closed that seed, and it is now an ordinary test.
+A test of ours that fails stays in, marked as an expected failure, so that CI shows it without failing.
+
+| Test | Fails since | Why |
+|---|---|---|
+| tests/test_route.py::test_flop_closes_with_another_series_of_turns | the Metal2 band along the VSS edge (section Retention island) | it routes apt_dfsbp_1 with route seed 4, which does not close with the band; the cell closes for seeds 1 and 3 of 0 to 7 (section Routing seeds). It was listed once before, until the conflict-table router closed that seed. |
