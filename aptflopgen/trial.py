@@ -4,14 +4,14 @@ and no devices, written as GDS, CDL and LEF for signoff's abutment check."""
 import argparse
 import importlib.util
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
 
 from . import island, lef, rules as rule_table
 from .devices import rail_boxes, tap_shapes
-from .geometry import merge_boxes, rect, to_polygon
+from .geometry import merge_boxes, rect
 from .island import BACKUP, IslandError
 from .layout import FIXED_TIME
 from .lef import LefError
@@ -23,10 +23,7 @@ class TrialCell:
     """What the LEF writer reads of a cell: its name, ports and their directions."""
     name: str
     ports: tuple = ("VDD", BACKUP, "VSS")
-    directions: dict = None
-
-    def __post_init__(self):
-        self.directions = {"VDD": "power", BACKUP: "power", "VSS": "ground"}
+    directions: dict = field(default_factory=lambda: {"VDD": "power", BACKUP: "power", "VSS": "ground"})
 
 
 def load(path):
@@ -46,12 +43,12 @@ def load(path):
 
 
 def shapes(rules, width, box, tab_x):
-    """{layer: boxes} of the trial cell."""
-    island.check(rules, box, width)
+    """{layer: boxes} of the trial cell, whose island write() has checked."""
     taps = tap_shapes(rules, width)
     wells = island.wells(rules, width, box)
     wire = island.tap(rules, box, tab_x)
     rails = rail_boxes(rules, width)
+    strip = island.strip(rules, width)
     return {
         "activ": taps["activ"] + wire["activ"],
         "cont": taps["cont"] + wire["cont"],
@@ -60,8 +57,8 @@ def shapes(rules, width, box, tab_x):
         "metal1": [rails["VSS"], rails["VDD"]] + wire["metal1"],
         "metal1_pin": [rails["VSS"], rails["VDD"]],
         "via1": wire["via1"],
-        "metal2": [island.strip(rules, width)] + wire["metal2"],
-        "metal2_pin": [island.strip(rules, width)],
+        "metal2": [strip] + wire["metal2"],
+        "metal2_pin": [strip],
         "boundary": [rect(0, 0, width, rules.row_height)],
     }
 
