@@ -43,10 +43,14 @@ def contact_in_diffusion(rules, x, y, diffusion):
     return covered(rect(x - reach, y - reach, x + reach, y + reach), diffusion)
 
 
-def via1_features(rules, x, y, net, cut_owner):
+def via1_features(rules, x, y, net, cut_owner, flat=False):
+    """A Via1 with its Metal1 pad upright and its Metal2 pad upright, or flat where flat is true."""
     cut = centred(x, y, rules.via1_size, rules.via1_size)
     lower = centred(x, y, rules.via1_m1_short, rules.via1_m1_long)
-    upper = centred(x, y, rules.via1_m2_short, rules.via1_m2_long)
+    if flat:
+        upper = centred(x, y, rules.via1_m2_long, rules.via1_m2_short)
+    else:
+        upper = centred(x, y, rules.via1_m2_short, rules.via1_m2_long)
     return [
         Feature("via1", cut, cut_owner, (("via1", rules.via1_space),)),
         Feature("m1", lower, net, metal_checks(rules, "m1")),

@@ -28,6 +28,9 @@ PASS_HISTORY = 2
 SELF = -2
 NEUTRAL = -3               # owner of the shapes a table entry stands for
 LAYERS = ("m1", "m2")
+# Each Via1 place is two edges, one a direction of the Metal2 pad, so the search and the conflict
+# table weigh a flat pad wherever the upright one comes too near (the band along the VSS edge).
+PAD_DIRECTIONS = ("upright", "flat")
 VIA_LOOKBACK = 4
 ACCESS_SWEEP = 210          # half a Metal2 track pitch of the platform (0.42 um)
 PROGRESS_ROUNDS = 10
@@ -178,7 +181,9 @@ class Router:
             if row not in rails:
                 other = "m2" if layer == "m1" else "m1"
                 ends = (self.node_of(("m1", column, row)), self.node_of(("m2", column, row)))
-                found.append((self.node_of((other, column, row)), edge_of(("via", column, row), ends), COST_VIA, None))
+                for direction in PAD_DIRECTIONS:
+                    found.append((self.node_of((other, column, row)), edge_of(("via", column, row, direction), ends),
+                                  COST_VIA, None))
             self.steps.append(found)
 
     def node_of(self, node):
@@ -390,8 +395,8 @@ class Router:
             if layer == "m2":
                 feature = Feature("m2", feature.box, net_id, feature.checks + (("keep", self.rules.m2_space),))
             return [feature]
-        _, column, row = key
-        features = via1_features(self.rules, self.grid.xs[column], self.grid.ys[row], net_id, 0)
+        _, column, row, direction = key
+        features = via1_features(self.rules, self.grid.xs[column], self.grid.ys[row], net_id, 0, direction == "flat")
         return [Feature(f.plane, f.box, f.owner, f.checks + (("keep", self.rules.m2_space),))
                 if f.plane == "m2" else f for f in features]
 

@@ -91,12 +91,14 @@ def test_router_table_equals_the_planes_after_some_rounds(kit_rules, monkeypatch
     router = seen[0]
     table = router.table
     compared = 0
+    flat = 0
     for net in router.net_names:
         net_id = router.net_id[net]
         for edge, key in enumerate(router.edge_keys):
             found = router.blocked_wires(router.edge_features(key, net_id), net_id)
             assert table.blockers(edge, net_id) == (len(found - {SELF, STATIC}), SELF in found), (net, key)
             compared += bool(found)
+            flat += bool(found) and key[-1] == "flat"
         for (owner, index), choices in router.choices.items():
             if owner != net:
                 continue
@@ -106,3 +108,4 @@ def test_router_table_equals_the_planes_after_some_rounds(kit_rules, monkeypatch
                 shut = SELF in found or router.cut_or_poly_clash(features, net_id)
                 assert table.blockers(choice.target, net_id) == (len(found - {SELF, STATIC}), shut)
     assert compared > 100
+    assert flat > 10
