@@ -11,7 +11,7 @@ except ModuleNotFoundError as error:
 USAGE = """usage: python -m aptflopgen COMMAND ...   (from the project's root, with .venv/bin/python)
 
        python -m aptflopgen build [CELL ...] [--seed N --out DIR]
-       python -m aptflopgen seeds [CELL ...] [--seeds N ...] [--jobs N]
+       python -m aptflopgen seeds [CELL ...] [--seeds N ...] [--jobs N] [--measure]
        python -m aptflopgen characterize CELL ... --corner tt|ss [--lib FILE] [--library NAME]
                                          [--written-by COMMAND] [--extracted DIR] [--out DIR] [--jobs N]
        python -m aptflopgen verilog CELL ... --lib FILE [--out DIR]

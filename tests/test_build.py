@@ -136,3 +136,12 @@ def test_seed_table_fails_on_a_missing_description(tmp_path):
     run = run_command(tmp_path, "seeds", "nocell")
     assert run.returncode == 1
     assert "no description cells/nocell.py" in run.stderr
+
+
+def test_seed_measure_needs_the_cells_pin_roles(tmp_path):
+    (tmp_path / "cells").mkdir()
+    shutil.copy(ROOT / "tests/cases/latch_master.py", tmp_path / "cells")
+    run = run_command(tmp_path, "seeds", "latch_master", "--seeds", "0", "--measure")
+    assert run.returncode == 1
+    assert run.stderr.strip() == "aptflopgen: latch_master has no pin roles in characterize.FLOPS, which --measure reads"
+    assert not (tmp_path / "build").exists()

@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from aptflopgen import datasheet, liberty, ngspice, rules
+from aptflopgen import clock_to_q, datasheet, liberty, rules
 from aptflopgen.datasheet import DatasheetError, Library
 from cases import datasheet_flops
 from cases.datasheet_flops import CORNERS
@@ -19,13 +19,9 @@ KIT = "apt_test_dfrbp_1"
 KIT_FLOP = "sg13g2_dfrbp_1"
 REPORT = {"width_sites": 28, "width_um": 13.44, "area_um2": 50.8032}
 
-# The transient below and the Liberty tables agreed within 0.04 % on both edges of sg13g2_dfrbp_1 and within
+# The transient of clock_to_q and the Liberty tables agreed within 0.04 % on both edges of sg13g2_dfrbp_1 and within
 # 0.36 % on those of apt_dfsbp_1, so 1 % leaves room for the characteriser's step and still catches a swap.
 AGREEMENT = 0.01
-VDD = 1.2
-SLEW = 0.1
-LOAD_FF = 20
-RISES = (2.0, 6.0, 10.0)
 
 
 # Fixtures
@@ -470,31 +466,6 @@ def characterised_cells():
     return cells
 
 
-def pwl(points):
-    return " ".join(f"{time:.6g}n {level * VDD:g}" for time, level in points)
-
-
-def transient(cell, netlist, holds):
-    """Clock edges at 2, 6 and 10 ns, with D low, high and low before them, so Q rises at 6 ns and falls at 10 ns."""
-    ports, _ = ngspice.subcircuit(netlist, cell)
-    ramp = SLEW / 0.6
-    clock = [(0, 0)]
-    for rise in RISES:
-        clock += [(rise - ramp / 2, 0), (rise + ramp / 2, 1), (rise + 2 - ramp / 2, 1), (rise + 2 + ramp / 2, 0)]
-    data = [(0, 0), (4.0, 0), (4.05, 1), (8.0, 1), (8.05, 0)]
-    middle = VDD / 2
-    lines = [f"* {cell} CLK to Q at tt, {SLEW * 1e3:g} ps clock slew, {LOAD_FF} fF on Q and Q_N",
-             ".lib cornerMOSlv.lib mos_tt", f".include {Path(netlist).resolve()}", ".temp 25", "",
-             f"Vvdd vdd 0 {VDD}", "Vvss vss 0 0", f"Vclk clk 0 PWL({pwl(clock)})", f"Vd d 0 PWL({pwl(data)})"]
-    lines += [f"V{pin.lower()} {pin.lower()} 0 {level * VDD:g}" for pin, level in holds.items()]
-    lines += [f"X1 {' '.join(pin.lower() for pin in ports)} {cell}", f"Cq q 0 {LOAD_FF}f", f"Cq_n q_n 0 {LOAD_FF}f", "",
-              ".tran 1p 12n 0 1p",
-              f".meas tran clock_rise TRIG v(clk) VAL={middle} TD=5n RISE=1 TARG v(q) VAL={middle} TD=5n RISE=1",
-              f".meas tran clock_fall TRIG v(clk) VAL={middle} TD=9n RISE=1 TARG v(q) VAL={middle} TD=9n FALL=1",
-              ".end", ""]
-    return "\n".join(lines)
-
-
 @pytest.mark.parametrize("cell, path", characterised_cells(), ids=lambda value: getattr(value, "name", value))
 def test_clock_to_q_against_transient(cell, path):
     if not path.is_file():
@@ -514,11 +485,7 @@ def test_clock_to_q_against_transient(cell, path):
             pytest.fail(f"{cell}: the bench has no level for {pin}")
 
     folder = ROOT / "build" / "datasheet_check" / cell
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "clock_to_q.spice"
-    deck.write_text(transient(cell, netlist, holds))
-    measured = ngspice.run(deck).measures
-    simulated = {edge: measured[f"clock_{edge}"] * 1e9 for edge in ("rise", "fall")}
+    simulated = {edge: value / 1e3 for edge, value in clock_to_q.measure(cell, netlist, folder, holds).items()}
 
     figures = datasheet.compared(library, role)
     sheet = {edge: figures[f"clock_{edge}"] for edge in ("rise", "fall")}
