@@ -44,10 +44,13 @@ devices = [
 # The two gates that pass the master's state (P5 over N5, P7 over N6) are split
 # columns, so d_in, master and master_fp share diffusion in both rows and the
 # cell needs three breaks. The router closed this order for 5 of 8 seeds before
-# the Metal2 band along the VSS edge and closes it for 2 of 8 with the band
-# (README section Routing seeds). route_seed 0 closed in fewer rounds than 1, but it
-# put SET_B's pin access over CLK's and D's, and the central block's detailed
-# router stalled on Metal2 spacing beside CLK.
+# the Metal2 band along the VSS edge, for 2 of 8 with the band while every Via1
+# pad stood upright, and again for 5 of 8 since a pad may lie flat beside the
+# band (README section Routing seeds). route_seed 7 and route_seed 0 gave a
+# worse edge of CLK to Q 0.3 and 0.2 ps under route_seed 1's, but the central
+# block's detailed router did not clear Metal2 spacing beside their D or CLK
+# pins, whose access spans share tracks with other pins'; route_seed 1's CLK
+# and D share four tracks and the block routes.
 spare = (None, None)
 columns = [
     spare, ("P2", "N2"), ("P0", "N0"), ("P4", "N4"), ("P3", "N3"), ("P5", "N5"), ("P7", "N6"), ("P6", "N7"),

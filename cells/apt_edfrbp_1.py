@@ -64,8 +64,12 @@ devices = [
 # N13 and the narrower P16 the first router closed it for seed 1 alone of 0 to
 # 5; the conflict-table router closes it for most seeds (README section
 # Routing seeds). route_seed 5 landed DE 1.02 um from CLK before the Metal2
-# band along the VSS edge and lands it 0.51 um away with it, and the central
-# block routes with both.
+# band along the VSS edge and 0.51 um away with it, and the central block
+# routed with both. With the Via1 pads that may lie flat the router closes it
+# for every seed of 0 to 7, and route_seed 3 is the closing seed with the
+# least worse edge of CLK to Q at tt; its CLK and DE access spans share six
+# Metal2 tracks, as every closing seed's DE shares tracks with another pin,
+# and the central block routes with it.
 spare = (None, None)
 columns = [
     spare, ("P3", "N3"), spare, ("P5", "N5"), ("P4", "N4"), ("P6", "N6"), ("P7", "N7"), spare, ("P2", "N2"), spare,
@@ -85,5 +89,5 @@ cell = Cell(
     function="Q <= D on the rising edge of CLK while DE = 1, Q kept while DE = 0; Q = 0 while RESET_B = 0; "
              "Q_N = !Q",
     notes={"nearest_kit_cell": "sg13g2_dfrbp_1 with sg13g2_mux2_1"},
-    route_seed=5,
+    route_seed=3,
 )

@@ -31,14 +31,14 @@ module apt_dfsbp_1 (Q, Q_N, CLK, D, SET_B);
   specify
     (posedge CLK => (Q +: D)) = (0.235, 0.226);
     (negedge SET_B => (Q : 1'b1)) = 0.301;
-    (posedge CLK => (Q_N -: D)) = (0.260, 0.276);
-    (negedge SET_B => (Q_N : 1'b0)) = 0.342;
+    (posedge CLK => (Q_N -: D)) = (0.261, 0.278);
+    (negedge SET_B => (Q_N : 1'b0)) = 0.343;
     // Where Liberty has rise and fall constraints, the check takes the greater for either edge of data.
     $setuphold(posedge CLK, D, 0.215, -0.042, notifier);
     $recrem(posedge SET_B, posedge CLK, 0.179, -0.125, notifier);
     $width(posedge CLK, 0.216, 0, notifier);
     $width(negedge CLK, 0.299, 0, notifier);
-    $width(negedge SET_B, 0.247, 0, notifier);
+    $width(negedge SET_B, 0.248, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

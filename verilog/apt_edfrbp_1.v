@@ -29,16 +29,16 @@ module apt_edfrbp_1 (Q, Q_N, CLK, D, DE, RESET_B);
 
   // timing at input slews of 0.0966 ns and loads of 0.0234 pF
   specify
-    (posedge CLK => (Q +: D)) = (0.259, 0.253);
-    (negedge RESET_B => (Q : 1'b0)) = 0.275;
-    (posedge CLK => (Q_N -: D)) = (0.305, 0.331);
-    (negedge RESET_B => (Q_N : 1'b1)) = 0.325;
+    (posedge CLK => (Q +: D)) = (0.261, 0.241);
+    (negedge RESET_B => (Q : 1'b0)) = 0.274;
+    (posedge CLK => (Q_N -: D)) = (0.298, 0.338);
+    (negedge RESET_B => (Q_N : 1'b1)) = 0.329;
     // Where Liberty has rise and fall constraints, the check takes the greater for either edge of data.
-    $setuphold(posedge CLK, D, 0.212, -0.077, notifier);
-    $setuphold(posedge CLK, DE, 0.214, -0.079, notifier);
-    $recrem(posedge RESET_B, posedge CLK, 0.016, 0.053, notifier);
-    $width(posedge CLK, 0.227, 0, notifier);
-    $width(negedge CLK, 0.348, 0, notifier);
+    $setuphold(posedge CLK, D, 0.251, -0.095, notifier);
+    $setuphold(posedge CLK, DE, 0.248, -0.105, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.039, 0.028, notifier);
+    $width(posedge CLK, 0.222, 0, notifier);
+    $width(negedge CLK, 0.366, 0, notifier);
     $width(negedge RESET_B, 0.277, 0, notifier);
   endspecify
 endmodule
