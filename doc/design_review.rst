@@ -119,7 +119,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - A flop clean in DRC and LVS is shut in a block: other Metal2 over CLK, a pin's own Metal2 written as OBS, and a Via1 pad near the edge against a decap.
      - high
      - A reserved Via1 landing on each signal pin with other Metal2 kept off its slide of half a track each way, pin Metal2 in the PIN, pin Metal1 0.18 um from the edges.
-     - The build's access report (``aptflopgen.lef.access``) and its tests; signoff abutment beside sg13g2_fill_1, sg13g2_fill_2, sg13g2_decap_4 and sg13g2_decap_8 (``library.abuts``); the routed block stays open (``central:routed``). A second way a pin is shut: with route_seed 5 under the first router, apt_edfrbp_1's DE and CLK had Via1 landings 0.54 um apart over the same Metal2 tracks, and the central block's detailed router stalled at 23 to 29 faults beside DE; the cell was then built with a seed whose landings were 1.14 um apart, and the conflict-table router's route_seed 5, with which it is built now, lands them 1.02 um apart, and a check of pins that compete for tracks is open (``release:shared_pin_tracks``). A third: the conflict-table router's layout of apt_dfsbp_1 with route_seed 0 put SET_B's access span over those of CLK and D, and the central block's detailed router stayed at 35 Metal2 faults beside CLK; the cell is built with route_seed 1, whose SET_B access lies from 4.495 to 9.795 um.
+     - The build's access report (``aptflopgen.lef.access``) and its tests; signoff abutment beside sg13g2_fill_1, sg13g2_fill_2, sg13g2_decap_4 and sg13g2_decap_8 (``library.abuts``); the routed block stays open (``central:routed``). A second way a pin is shut: with route_seed 5 under the first router, apt_edfrbp_1's DE and CLK had Via1 landings 0.54 um apart over the same Metal2 tracks, and the central block's detailed router stalled at 23 to 29 faults beside DE; the cell was then built with a seed whose landings were 1.14 um apart, and the conflict-table router's route_seed 5, with which it is built now, lands them 1.02 um apart, and a check of pins that compete for tracks is open (``release:shared_pin_tracks``). A third: the conflict-table router's layout of apt_dfsbp_1 with route_seed 0 put SET_B's access span over those of CLK and D, and the central block's detailed router stayed at 35 Metal2 faults beside CLK; the cell is built with route_seed 1, whose SET_B access lies from 4.495 to 9.795 um. ``python -m aptflopgen seeds --measure`` lists the platform Metal2 tracks that two pins' access spans share for every closing seed, and every closing seed of both cells has such a pair. In trial blocks at 7fabfa5 apt_dfsbp_1's route seeds 7 and 0 left faults beside D that the detailed router did not clear, while route_seed 1 (CLK and D on four shared tracks) and apt_edfrbp_1's route_seed 3 (CLK and DE on six) routed (README section Routing seeds), so the count alone does not tell which layout stalls.
    * - 22
      - The internal net q_n and the port Q_N are one net in CDL, so LVS fails on device counts.
      - medium
@@ -148,7 +148,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
    * - 27
      - The budget omitted the kit reference cells, scaled signoff, layouts and tests too low, and was not measured on a slow host: a clean clone with one cell took 41.5 min on 2 cores of a 2.0 GHz host, and each further cell adds about 9 min there.
      - high
-     - The kit reference libraries lib/kitref_tt.lib and lib/kitref_ss.lib (sg13g2_dfrbp_1 and sg13g2_dfrbpq_1) and the mux delays lib/kitpair_tt.json and lib/kitpair_ss.json are committed, written by ``make kitref``, and CI judges them with ``signoff run signoff/kitref.toml`` on every run without characterising them. The determinism test builds apt_dfsbp_1 once more and compares it with the GDS that ``make cells`` wrote. ``.ci/run`` prints the wall time of every stage on lines that start with ``ci:``. The router and the characteriser have targets of their own. The router's is met: the conflict-table router builds apt_dfsbp_1 in 0.115 of the CPU time of 7003a56's router and apt_edfrbp_1 in 0.096 of 8a5b455's, and closes 5 and 8 of route seeds 0 to 7 (README section Router). The characteriser's is not met yet.
+     - The kit reference libraries lib/kitref_tt.lib and lib/kitref_ss.lib (sg13g2_dfrbp_1 and sg13g2_dfrbpq_1) and the mux delays lib/kitpair_tt.json and lib/kitpair_ss.json are committed, written by ``make kitref``, and CI judges them with ``signoff run signoff/kitref.toml`` on every run without characterising them. The determinism test builds apt_dfsbp_1 once more and compares it with the GDS that ``make cells`` wrote. ``.ci/run`` prints the wall time of every stage on lines that start with ``ci:``. The router and the characteriser have targets of their own. The router's is met: the conflict-table router built apt_dfsbp_1 in 0.115 of the CPU time of 7003a56's router and apt_edfrbp_1 in 0.096 of 8a5b455's, and with flat Via1 pads at 366988b in 0.139 and 0.188 (apt_edfrbp_1 on route seed 3), and closes 5 and 8 of route seeds 0 to 7, with the Metal2 band since 366988b lets a Via1's Metal2 pad lie flat (README section Router). The characteriser's is not met yet.
      - ``.ci/run`` stage lines. A clean clone of 7a8a82f took 1,700 s on 2 cores (README section Building and sign-off): install 17 s, cells 303 s, characterisation 650 s, block 269 s, signoff central 80 s, signoff kitref 37 s, tests 344 s. A clean clone of a21f31e, with the conflict-table router, took 1,282 s on the same cores: cells 30 s, characterisation 724 s, block 252 s, signoff central 76 s, signoff kitref 37 s, tests 140 s, of which the test of route seed 4, now an ordinary test, took 36 s. Open: ``release:characterisation_budget``.
    * - 28
      - A balloon added to the kit's dfrbpq_1 at ss saved a stored 1 in 106 ps but needed a 112 ps SAVE pulse, and a stored 0 in 118 ps with an 83 ps pulse, so a pulse found on one value alone loses the other.
@@ -159,7 +159,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - signoff extracts only a layout that matches its schematic, so the restore-cut fault changes the cell's description and the faulted copy is routed again; with a router that closes one seed of eight, its build most likely crashes, which signoff counts as no catch.
      - medium
      - The patch names a route seed for which the faulted description closes, a test builds the faulted copy, and the robustness count is reported for it too.
-     - Open: ``release:balloon_restore_fault`` waits for apt_srdfrtp_1. The router closed 5 of 8 route seeds for apt_dfsbp_1 and 8 of 8 for apt_edfrbp_1 at 04a71e1, and 2 of 8 and 5 of 8 with the Metal2 band at d68f6e8 (README section Routing seeds), so a seed for the faulted description must be searched for.
+     - Open: ``release:balloon_restore_fault`` waits for apt_srdfrtp_1. The router closed 5 of 8 route seeds for apt_dfsbp_1 and 8 of 8 for apt_edfrbp_1 at 04a71e1, 2 of 8 and 5 of 8 with the Metal2 band and every Via1 pad upright at d68f6e8, and 5 of 8 and 8 of 8 again at 7fabfa5, where a pad may lie flat (README section Routing seeds). A seed for the faulted description must still be searched for.
    * - 30
      - 64 apt_edfrbp_1 in a 100 um block route clean, but the flow takes 2.0 times as long as with sg13g2_mux2_1 and sg13g2_dfrbp_1, nearly all in pin access, and the global router's Metal2 capacity falls from 5,169 to 2,971, because the cell's LEF holds 88 Metal2 blockage rectangles where the kit pair has none.
      - medium

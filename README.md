@@ -41,7 +41,7 @@ Liberty files are built and read with liberty-parser (import name `liberty`, GPL
 | `make views` | builds and characterises the cells, copies their CDL, LEF and Liberty over the committed ones in cdl/, lef/ and lib/, and then writes the Verilog, the datasheets and the central block's Verilog top from them |
 | `make kitref` | characterises the kit's sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 at both corners into the committed lib/kitref_tt.lib and lib/kitref_ss.lib, and measures the delays of the kit's sg13g2_mux2_1 with sg13g2_dfrbp_1's D pin as its load (`python -m aptflopgen pair`) into the committed lib/kitpair_tt.json and lib/kitpair_ss.json; CI does not run it |
 | `make benchmark` | measures what characterisation costs on two cores |
-| `make seeds` | routes every cell with route seeds 0 to 7, one process a build, and prints which closed with their rounds and CPU seconds (`python -m aptflopgen seeds`); CI does not run it |
+| `make seeds` | routes every cell with route seeds 0 to 7, one process a build, and prints which closed with their rounds and CPU seconds (`python -m aptflopgen seeds`); with `--measure` the command also extracts every closing layout and prints its CLK to Q at tt, its pins' access spans and the Metal2 tracks that two pins share (section Routing seeds); CI does not run it |
 | `make island-trial` | draws the island abutment trial cell of tests/cases/island_trial.py into build/trial (`python -m aptflopgen trial`) and runs signoff's drc, abutment and lef checks on it beside the central cells that `make cells` built (signoff/island_trial.toml, section Retention island); CI does not run it |
 | `make block` | places and routes the central block (described in the document Central block) into build/block and leaves 6_final.odb and 6_final.gds there |
 | `make block-kit` | the same block with sg13g2_dfrbp_1 in place of each of our cells (with a mux from its own Q in front of D in place of apt_edfrbp_1), into build/block-kit; CI does not run it |
@@ -199,21 +199,52 @@ Routing again only the clashing nets took between half and two thirds of the CPU
 
 ### Routing seeds
 
-`python -m aptflopgen seeds apt_dfsbp_1 apt_edfrbp_1 --jobs 8` routed each cell with route seeds 0 to 7 at d68f6e8, which added the Metal2 band along the VSS edge (section Retention island), eight builds at once on 8 cores of this AMD EPYC host while `make block` ran beside them. The plan asks for at least four of eight. apt_edfrbp_1 meets it; apt_dfsbp_1 does not, and its shortfall stands in signoff/pending. The columns "before" are the same command at 04a71e1, before the band, two builds at once on 2 cores.
+The router chooses the direction of each Via1's Metal2 pad as it chooses a contact. Every Via1 place is two edges of the routing graph, one with the pad upright (0.2 by 0.29 um) and one with it flat (0.29 by 0.2 um), each with its own shapes in the conflict table, so a direction whose pad would come within Mn.b of the VDDR strip, and so into the Metal2 band along the VSS edge (section Retention island), is shut for every net while the other may stay open. On the lowest track row (0.53 um) only the flat pad fits: its lower edge lies 0.43 um over the VSS edge, clear of the band of 0.405 um, where the upright pad's came to 0.385 um. tests/test_route.py cages a net onto that row and onto one where only the upright pad fits, and tests/test_conflicts.py compares the table with the planes for flat pads as for the rest.
 
-| Seed | apt_dfsbp_1 | CPU s | before | apt_edfrbp_1 | CPU s | before |
-|---|---|---|---|---|---|---|
-| 0 | not closed after 480 rounds; d_n still clashing | 35.7 | closed in 129 rounds | closed in 182 rounds | 24.2 | closed in 328 rounds |
-| 1 (apt_dfsbp_1's route_seed) | closed in 155 rounds | 13.2 | closed in 155 rounds | closed in 95 rounds | 15.1 | closed in 160 rounds |
-| 2 | not closed; clk_n | 40.2 | not closed; master | not closed; master | 66.3 | closed in 176 rounds |
-| 3 | closed in 293 rounds | 24.3 | not closed; SET_B | closed in 202 rounds | 28.6 | closed in 230 rounds |
-| 4 | not closed; clk_n | 37.5 | closed in 446 rounds | closed in 158 rounds | 24.2 | closed in 209 rounds |
-| 5 (apt_edfrbp_1's route_seed) | not closed; master | 37.7 | closed in 152 rounds | closed in 196 rounds | 26.8 | closed in 134 rounds |
-| 6 | not closed; clk_n | 36.1 | not closed; clk_p | not closed; slave | 66.3 | closed in 342 rounds |
-| 7 | not closed; d_in | 35.7 | closed in 213 rounds | not closed; master_n | 64.3 | closed in 264 rounds |
-| Closed | 2 of 8 | | 5 of 8 | 5 of 8 | | 8 of 8 |
+`python -m aptflopgen seeds apt_dfsbp_1 apt_edfrbp_1 --jobs 2` routed each cell with route seeds 0 to 7 at 7fabfa5, two builds at once on 2 cores of this AMD EPYC host (`taskset -c 0,1`). The plan asks for at least four of eight, and both cells meet it. Every seed closed or failed in the same number of rounds as at 04a71e1, before the band, so the band's whole cost to the router was the lowest row for Via1. The columns "upright" are the same command at d68f6e8, with the band and every pad upright (eight builds at once on 8 cores), and "before" at 04a71e1 (two at once on 2 cores).
 
-The seeds that do not close end with one or two pairs of nets still clashing in Metal1 or Metal2, and the pairs change from round to round, so they fail by running out of rounds rather than on one spot that cannot be routed. What the band took is the lowest track row for Via1: the router lays every Via1's Metal2 pad upright (0.29 um tall), so a Via1 on the lowest row (0.53 um) would bring its pad to 0.385 um over the VSS edge, inside the band of 0.405 um, while a Metal2 wire on that row (0.43 um) still fits. Every Via1 on that row is shut for every net. Of the layouts built before the band, only apt_dfsbp_1's (seed 1) had a Via1 there, on VSS, so the loss shows in the negotiation of the seeds that now fail rather than in one net's finished wiring; which of their clashes the shut row causes is not traced further. A pad laid flat there (0.2 um tall) would keep the band; the router does not choose a pad's direction yet. Which seed a cell is built with is chosen by its layout, not only by its rounds: route seed 0 of apt_dfsbp_1 closed in fewer rounds than seed 1 before the band but shut CLK in the central block (section Cells).
+| Seed | apt_dfsbp_1 | CPU s | upright | before | apt_edfrbp_1 | CPU s | upright | before |
+|---|---|---|---|---|---|---|---|---|
+| 0 | closed in 129 rounds | 14.4 | not closed; d_n | closed in 129 rounds | closed in 328 rounds | 46.3 | closed in 182 rounds | closed in 328 rounds |
+| 1 (apt_dfsbp_1's route_seed) | closed in 155 rounds | 16.7 | closed in 155 rounds | closed in 155 rounds | closed in 160 rounds | 26.9 | closed in 95 rounds | closed in 160 rounds |
+| 2 | not closed after 480 rounds; master | 46.5 | not closed; clk_n | not closed; master | closed in 176 rounds | 27.1 | not closed; master | closed in 176 rounds |
+| 3 (apt_edfrbp_1's route_seed) | not closed; SET_B | 44.5 | closed in 293 rounds | not closed; SET_B | closed in 230 rounds | 34.0 | closed in 202 rounds | closed in 230 rounds |
+| 4 | closed in 446 rounds | 46.1 | not closed; clk_n | closed in 446 rounds | closed in 209 rounds | 29.6 | closed in 158 rounds | closed in 209 rounds |
+| 5 | closed in 152 rounds | 17.3 | not closed; master | closed in 152 rounds | closed in 134 rounds | 20.7 | closed in 196 rounds | closed in 134 rounds |
+| 6 | not closed; clk_p | 41.2 | not closed; clk_n | not closed; clk_p | closed in 342 rounds | 50.1 | not closed; slave | closed in 342 rounds |
+| 7 | closed in 213 rounds | 24.0 | not closed; d_in | closed in 213 rounds | closed in 264 rounds | 41.7 | not closed; master_n | closed in 264 rounds |
+| Closed | 5 of 8 | | 2 of 8 | 5 of 8 | 8 of 8 | | 5 of 8 | 8 of 8 |
+
+The seeds that do not close end with one or two pairs of nets still clashing in Metal1 or Metal2, and the pairs change from round to round, so they fail by running out of rounds rather than on one spot that cannot be routed.
+
+A cell is built with the closing seed whose worse edge of CLK to Q is the least, provided its layout routes in the central block. `python -m aptflopgen seeds CELL ... --measure` writes every closing layout with its views under build/seeds/CELL/SEED, extracts it with `signoff extract` (signoff/central.toml with `-D views=build/seeds/CELL/SEED`), and runs on the netlist the plain CLK to Q transient of aptflopgen/clock_to_q.py, the one that tests/test_datasheet.py compares the Liberty with (100 ps clock slew, 20 fF on Q and Q_N, tt). It prints each pin's access span and, for each pair of pins, the platform's vertical Metal2 tracks (0.42 um pitch) that both spans reach. `python -m aptflopgen seeds apt_dfsbp_1 apt_edfrbp_1 --jobs 2 --measure` gave these figures at 7fabfa5 on the same 2 cores, in 295 s of wall time for the builds, extractions and transients together:
+
+| Cell | Seed | CLK to Q rise (ps) | CLK to Q fall (ps) | Pins sharing tracks |
+|---|---|---|---|---|
+| apt_dfsbp_1 | 0 | 225.7 | 220.0 | CLK and SET_B 3, CLK and D 2, D and SET_B 2 |
+| apt_dfsbp_1 | 1 | 225.9 | 218.8 | CLK and D 4 |
+| apt_dfsbp_1 | 4 | 227.4 | 221.0 | Q and Q_N 2 |
+| apt_dfsbp_1 | 5 | 230.8 | 223.7 | CLK and D 2 |
+| apt_dfsbp_1 | 7 | 225.6 | 218.4 | CLK and D 4, Q and Q_N 4 |
+| apt_edfrbp_1 | 0 | 254.7 | 239.9 | D and DE 3 |
+| apt_edfrbp_1 | 1 | 258.6 | 240.1 | CLK and DE 3, D and DE 2 |
+| apt_edfrbp_1 | 2 | 257.7 | 236.0 | CLK and DE 1 |
+| apt_edfrbp_1 | 3 | 251.1 | 233.2 | CLK and DE 6 |
+| apt_edfrbp_1 | 4 | 252.0 | 237.1 | CLK and DE 4, Q_N and RESET_B 3 |
+| apt_edfrbp_1 | 5 | 251.6 | 235.7 | CLK and DE 2, Q_N and RESET_B 3 |
+| apt_edfrbp_1 | 6 | 255.4 | 238.8 | CLK and DE 4, D and DE 3 |
+| apt_edfrbp_1 | 7 | 254.5 | 237.5 | CLK and DE 3 |
+
+Every closing seed of both cells has two pins that share tracks, so sharing alone could not pick a seed, and the central block decided between the fastest. Each trial ran `make block` in a copy of the tree whose lef/ and build/gds held the two seeds' views, on 2 cores of its own:
+
+| apt_dfsbp_1 seed | apt_edfrbp_1 seed | Detailed routing |
+|---|---|---|
+| 7 | 3 | 3 to 11 faults from the 12th iteration to the 54th |
+| 7 | 5 | 1 to 13 faults from the 7th iteration to the 50th |
+| 1 | 3 | zero violations after the 16th iteration |
+| 0 | 3 | 18 to 43 faults from the 16th iteration to the 29th |
+
+In both trials with apt_dfsbp_1's route seed 7, and in the one with route seed 0, the faults were Metal2 spacing faults and shorts between the cell's own Metal2 and the nets on its D and CLK pins (and SET_B's with seed 0), and the detailed router had not cleared them when the runs were ended. apt_dfsbp_1 therefore stays on route_seed 1, 0.3 ps slower on its worse edge than seed 7, and apt_edfrbp_1 moves from route seed 5 to 3. Its rise of 251.1 ps is the least of its closing seeds and still misses sg13g2_dfrbp_1's 244.2 ps, so the goal stays open in signoff/pending. The block with route seed 3 needed 16 detailed-route iterations, where the layouts of d68f6e8 needed 5, because one fault between an apt_edfrbp_1's own Metal2 and the net on its D pin stayed from the fourth iteration to the fifteenth.
 
 ### Cost of a build
 
@@ -225,6 +256,18 @@ One build of each cell, the first router's and the conflict-table router's, ran 
 | apt_dfsbp_1 at 04a71e1 (route_seed 1) | 155 | 12.3 | 0.115 |
 | apt_edfrbp_1 at 8a5b455 (first router, route_seed 1) | 205 | 188.9 | |
 | apt_edfrbp_1 at 04a71e1 (route_seed 5) | 134 | 18.1 | 0.096 |
+
+The same comparison at 366988b, whose router lays Via1 pads flat, ran the first router's build on one core and builds of the same cell on another at once, while the trial blocks of section Routing seeds ran on the other six cores of this host:
+
+| Build | Routing rounds | CPU s | Ratio |
+|---|---|---|---|
+| apt_dfsbp_1 at 7003a56 (first router, route_seed 6) | 173 | 99.8 | |
+| apt_dfsbp_1 at 366988b (route_seed 1) | 155 | 13.9 | 0.139 |
+| apt_dfsbp_1 at 366988b (route seed 7) | 213 | 23.0 | 0.230 |
+| apt_edfrbp_1 at 8a5b455 (first router, route_seed 1) | 205 | 177.0 | |
+| apt_edfrbp_1 at 366988b (route seed 3, its route_seed since 7fabfa5) | 230 | 33.3 | 0.188 |
+
+The CPU seconds are the build report's route_cpu_s. Each cell stays under a quarter of the first router's time, apt_dfsbp_1 with either seed.
 
 A round costs about a seventh of what it did (0.079 against 0.62 s for apt_dfsbp_1), and the rest of the gain is the rounds. Under cProfile, on apt_dfsbp_1 at 04a71e1, the search takes 58 % of the routing (46 % in its own loop, the rest in the heap and the contact prices), drawing and clearing the table's counts 16 %, the first listing of each drawn shape's neighbours 7 %, the end-of-round check on the planes 7 %, and the distance estimates under 1 %, since a net looks for the same targets every round and they are kept.
 
@@ -245,7 +288,7 @@ A retention cell holds its always-on PMOS in an NWell island of its own on VDDR,
 
 aptflopgen/island.py draws the island's wells (the VDD well keeps a strip along the top edge over the N+ tap strip, and below it a piece beside the island only where it is at least NW.a wide), the island's N+ tap with its Metal1 down to a Via1 landing clear of the VSS rail, the Metal2 tab from the landing into the strip, and the strip. `island.check` fails an island past any limit; tests/test_island.py holds each limit at its value and one grid step past it, and the terms of each max and min in both orders.
 
-Every cell keeps its Metal2, other than a VDDR strip, out of the band: the router holds the strip as a fixed Metal2 shape, so every other net keeps Mn.b from it, and the build fails a layout whose Metal2 reaches into the band (`lef.band_intrusions`). apt_dfsbp_1 and apt_edfrbp_1 were rebuilt with it at d68f6e8; the band cost both cells route seeds (section Routing seeds).
+Every cell keeps its Metal2, other than a VDDR strip, out of the band: the router holds the strip as a fixed Metal2 shape, so every other net keeps Mn.b from it, and the build fails a layout whose Metal2 reaches into the band (`lef.band_intrusions`). apt_dfsbp_1 and apt_edfrbp_1 were rebuilt with it at d68f6e8. The band cost both cells route seeds until the router could lay a Via1's Metal2 pad flat beside it (section Routing seeds).
 
 The island trial cell, tests/cases/island_trial.py, is 14 sites wide with no devices: the rails, the taps, an island from (2.1, 0.39) to (3.34, 1.59) um, at its bottom, top and left limits exactly and 1.28 um inside its right one, its N+ tap, tab and landing, and the VDD well cleared around it (too narrow to draw on the left, 1.38 um wide on the right). `make island-trial` draws it and runs signoff's drc, abutment and lef checks on it (signoff/island_trial.toml) beside apt_dfsbp_1 and apt_edfrbp_1 and the kit cells of central.toml's `abuts` list; signoff's abutment array meets each cell with itself across both rails and in every flip. These runs were made here:
 
@@ -276,11 +319,11 @@ apt_dfsbp_1 stores the complement of Q on its slave node, so Q is one inverter a
 
 tests/test_datasheet.py compares the page's CLK to Q of both cells with a plain ngspice transient (100 ps clock ramp, 20 fF on each output, 1 ps step) and fails past 1 %. Run at 0e5d981, the transient gave 227.31 and 221.39 ps for apt_dfsbp_1 against the page's 227.05 and 220.59 ps (-0.11 % and -0.36 %), and 244.33 and 237.49 ps for sg13g2_dfrbp_1 against 244.24 and 237.41 ps (-0.04 %). It also fails when a committed page or picture differs from what the writer makes of the committed Liberty, the committed kit library and the current build.
 
-The cell is built with route_seed 1, which closes in 155 routing rounds (section Router) and leaves none of the 32 vertical Metal2 tracks over the cell clear (11.41 um2 of Metal2, 8.30 um2 horizontal and 3.11 um2 vertical, at d68f6e8 with the Metal2 band; 11.57 um2 before it, where a piece of VSS Metal2 came to 0.385 um over the VSS edge). The first router closed it with route_seed 6 alone of seeds 0 to 7, in 173 routing rounds, and left 2 of the 32 tracks clear (10.62 um2 of Metal2). Route seed 0 closes in fewer rounds than seed 1 and passed drc, lvs, abutment, lef and original in a trial configuration, but its SET_B pin access (0.67 to 2.91 um) lay over those of CLK (0.67 to 1.89 um) and D (0.67 to 1.38 um). In the central block the detailed router then stayed at 35 Metal2 faults from its fifth iteration on, all of them Metal2 spacing and shorts between the clock nets, the D nets and the cell's own Metal2 beside apt_dfsbp_1's CLK, and the run was stopped after six minutes. With route_seed 1 SET_B's access lies from 4.495 to 9.795 um, CLK's and D's from 0.67 to 2.145 um, as the first router's layout had them, and the block routes. A check of pins that compete for the same tracks stands in signoff/pending. `signoff run signoff/central.toml` ended SIGNOFF PASS on these views: drc, lvs, abutment, lef, original, pex, rebuilt, routed, logic, liberty (30 items) and arcs (143 items).
+The cell is built with route_seed 1, which closes in 155 routing rounds (section Router) and leaves none of the 32 vertical Metal2 tracks over the cell clear (11.58 um2 of Metal2, 8.36 um2 horizontal and 3.22 um2 vertical, at 7fabfa5, where the VSS Via1 on the lowest track row lays its Metal2 pad flat). With the band and every pad upright at d68f6e8 it drew 11.41 um2, and before the band 11.57 um2, where that pad came to 0.385 um over the VSS edge. The first router closed it with route_seed 6 alone of seeds 0 to 7, in 173 routing rounds, and left 2 of the 32 tracks clear (10.62 um2 of Metal2). Route seed 0 closes in fewer rounds than seed 1 and passed drc, lvs, abutment, lef and original in a trial configuration, but its SET_B pin access (0.67 to 2.91 um) lay over those of CLK (0.67 to 1.89 um) and D (0.67 to 1.38 um). In the central block the detailed router then stayed at 35 Metal2 faults from its fifth iteration on, all of them Metal2 spacing and shorts between the clock nets, the D nets and the cell's own Metal2 beside apt_dfsbp_1's CLK, and the run was stopped after six minutes. With route_seed 1 SET_B's access lies from 4.495 to 9.795 um, CLK's and D's from 0.67 to 2.145 um, as the first router's layout had them, and the block routes. Route seed 7 gives a worse edge of CLK to Q 0.3 ps under seed 1's, but its layout stalled the block too (section Routing seeds). A check of pins that compete for the same tracks stands in signoff/pending. `signoff run signoff/central.toml` ended SIGNOFF PASS on these views: drc, lvs, abutment, lef, original, pex, rebuilt, routed, logic, liberty (30 items) and arcs (143 items).
 
 apt_edfrbp_1 takes D while DE is high and keeps its state while DE is low, through an AOI mux in front of the master whose second input is the slave node, so the clock is never gated. The slave node holds !Q as in apt_dfsbp_1. Reset acts through a NAND of the master and RESET_B that drives the slave gate, so master_n is high whatever the master holds, and through a 0.64 um PMOS that pulls the slave high while an NMOS in the slave keeper cuts it. The NAND's NMOS are 0.89 um, the widest the row allows, because they pull the slave low on the way from CLK to a rising Q. The cell has 40 transistors. On the schematic netlist (no parasitics) a plain ngspice transient run here, whose deck is not committed (125 ps clock ramp, 20 fF on each output, tt, 5 ps largest step), gave CLK to Q of 219.5 ps rising and 211.5 ps falling, against 252.6 and 227.3 ps for the kit's sg13g2_dfrbp_1 schematic in the same deck, and RESET_B to Q of about 110 ps with CLK high and 120 ps with CLK low. These are pre-layout figures and stand in for nothing that signoff judges.
 
-Its description is cells/apt_edfrbp_1.py. It is 38 sites wide (18.24 um, 68.95 um2, against 70.76 um2 for sg13g2_dfrbp_1 with sg13g2_mux2_1), over the 34 sites aimed for. Its datasheet, doc/datasheets/apt_edfrbp_1.rst, compares it with that pair: the kit flop as characterised here, with the mux's delays from `python -m aptflopgen pair` on the extracted mux added in front of D and DE. After extraction the cell meets its setup goal and misses its CLK to Q goal, which stands in signoff/pending. At 20 fF and a 100 ps clock slew its CLK to Q is 249.5 ps rising and 244.4 ps falling at tt against 244.2 and 237.4 ps for sg13g2_dfrbp_1, and 380.7 and 371.7 ps at ss against 368.0 and 364.0 ps, so it misses the goal on both edges at both corners. Before the Metal2 band along the VSS edge (section Retention island) the layout of the same seed gave 251.1 and 234.9 ps at tt and 383.4 and 355.5 ps at ss, so the fall met the goal then; the band moved its routing. The schematic bench above (with a 125 ps ramp) gave 219.5 and 211.5 ps, so most of the gap is the wiring of the 38-site layout. The setup of D is 210.0 ps at tt against 268.7 ps for the pair (the kit flop's setup plus the mux's delay from A1), and that of DE 210.0 ps against 302.2 ps; at ss they are 336.0 and 343.2 ps against 432.1 and 489.9 ps. The hold of D is -75.1 ps at tt against the pair's -90.8 ps. RESET_B to Q is 275.0 ps at 0.0966 ns and 0.0234 pF, tt, against 325.0 ps for sg13g2_dfrbp_1. Its leakage is 12 % above the kit flop's alone (566.6 against 507.8 pW, mean of the states, tt), and the energy of a clock cycle 19 to 26 % above it at tt; the pair's figures leave the mux's own energy and leakage out. These figures are those of the committed lib/aptflop_tt.lib and lib/aptflop_ss.lib, which `make views` wrote at d68f6e8 with this description and the conflict-table router's layout with the band (route_seed 5), and of the kit libraries that 91f3fc1 committed. The first router's layout (route_seed 1) gave 253.4 and 238.3 ps at tt and 386.9 and 361.1 ps at ss.
+Its description is cells/apt_edfrbp_1.py. It is 38 sites wide (18.24 um, 68.95 um2, against 70.76 um2 for sg13g2_dfrbp_1 with sg13g2_mux2_1), over the 34 sites aimed for. Its datasheet, doc/datasheets/apt_edfrbp_1.rst, compares it with that pair: the kit flop as characterised here, with the mux's delays from `python -m aptflopgen pair` on the extracted mux added in front of D and DE. After extraction the cell meets its setup goal and misses its CLK to Q goal on the rising edge, which stands in signoff/pending. At 20 fF and a 100 ps clock slew its CLK to Q is 250.6 ps rising and 232.3 ps falling at tt against 244.2 and 237.4 ps for sg13g2_dfrbp_1, and 383.5 and 351.3 ps at ss against 368.0 and 364.0 ps. No closing route seed meets the rise (section Routing seeds). With route_seed 5 and every Via1 pad upright beside the Metal2 band (section Retention island) the layout gave 249.5 and 244.4 ps at tt and 380.7 and 371.7 ps at ss, and before the band 251.1 and 234.9 ps and 383.4 and 355.5 ps. The schematic bench above (with a 125 ps ramp) gave 219.5 and 211.5 ps, so most of the gap is the wiring of the 38-site layout. The setup of D is 250.0 ps at tt against 268.7 ps for the pair (the kit flop's setup plus the mux's delay from A1), and that of DE 245.2 ps against 302.2 ps; at ss they are 410.0 and 423.0 ps against 432.1 and 489.9 ps. With route_seed 5 and the band both were 210.0 ps at tt, so the wiring of seed 3 costs the setup 35 to 40 ps, still inside the goal. The hold of D is -92.4 ps at tt against the pair's -90.8 ps. RESET_B to Q is 274.0 ps at 0.0966 ns and 0.0234 pF, tt, against 325.0 ps for sg13g2_dfrbp_1. Its leakage is 12 % above the kit flop's alone (566.6 against 507.8 pW, mean of the states, tt), and the energy of a clock cycle 19 to 20 % above it at tt; the pair's figures leave the mux's own energy and leakage out. These figures are those of the committed lib/aptflop_tt.lib and lib/aptflop_ss.lib, which `make views` wrote at 7fabfa5 with this description and route_seed 3, and of the kit libraries that 91f3fc1 committed. The first router's layout (route_seed 1) gave 253.4 and 238.3 ps at tt and 386.9 and 361.1 ps at ss.
 
 The mux's D and DE branches are wide (P4 1.12 um, N4 0.89 um, P5 and P7 0.84 um, N5 and N7 0.64 um), and P6 and N6, whose gates are on the slave, are 0.42 um. With all eight at 0.42 um the cell (then built with route_seed 4) had a setup of D of 324.3 ps and of DE 328.0 ps at tt, over the pair's, and CLK to Q of 256.5 and 239.6 ps; before that, with route_seed 5, 370.0 ps and 272.3 and 253.6 ps. A width study on the netlists, whose script and decks are not committed and whose figures stand in for nothing that signoff judges, found the slow setup in the mux: the two-high stack of 0.42 um PMOS P4 and P5 pulls d_in up, and d_in carries 3.2 fF of wiring in the layout. It searched the setup as the characteriser defines it (Q pushed out by at most 10 %) at tt with 18.6 ps slews. Its best case, with P4, P5 and P7 at 1.12 um and N4, N5 and N7 at 0.89 um, cannot be drawn: the split columns that P5 and N5, and P7 and N7, share leave room for their gate pads with 0.84 um over 0.64 um, 1.12 over 0.42 or 0.64 over 0.89, and not with 1.12 over 0.64 or 0.84 over 0.89 (tried by placing each pair of widths). The widths drawn gave 192.5 and 170.0 ps for D in the study's schematic bench and 197.5 and 177.5 ps on the extracted netlist of the narrow layout with the widths put in and its wiring kept, with CLK to Q within 1 ps of before in both. Widening the master gate P8 and N8 or narrowing the NAND made the setup or CLK to Q worse there. The wider layout (route_seed 4) routed its wires otherwise, and its CLK to Q came out at 264.0 and 247.1 ps at tt, 7.5 ps slower than the narrow layout's, with a setup of D of 210.0 ps.
 
@@ -304,12 +347,8 @@ Each failing build ran all 8 pad rounds of 30 routing rounds in 215 to 317 s of 
 
 With the wide mux the router closed seeds 2 and 4 of 0 to 5, in 134 and 85 routing rounds (126 and 93 s of one core); seeds 0, 1, 3 and 5 ran all 8 pad rounds in 243 to 289 s and still clashed on master_n, clk_p, d_in and slave_n. The layout of seed 2 (as described at b46dcbe) failed signoff's drc and abutment checks on one Metal2 notch under M2.b (0.21 um) at (16.197, 2.082), where the corners of two nets' Metal2 jogs came within 0.11 um diagonally; its cause in the router is not found yet and stands in signoff/pending. The layout of seed 4 passed drc, lvs, abutment, lef, original and pex, landed DE 1.03 um from CLK, and routed in the central block.
 
-With the skewed clock buffers the first router closed seed 1 alone of 0 to 5; seeds 0 and 2 to 5 ran all 8 pad rounds and still clashed on clk_n, master, d_in and clk_p. Its layout of seed 1 closed in 205 routing rounds and about 180 s of one core and left 2 of the 44 vertical Metal2 tracks over the cell clear (14.32 um2 of Metal2). The conflict-table router closed this description for every seed of 0 to 7 before the Metal2 band, and for 5 of 8 with it (section Routing seeds). The cell is built with route_seed 5, which closed in 134 routing rounds before the band and leaving none of the 44 tracks clear (15.76 um2 of Metal2), and with the band at d68f6e8 closes in 196 rounds, with no diffusion break, and leaves 7 of the 44 tracks clear (13.44 um2 of Metal2, 10.18 um2 horizontal and 3.26 um2 vertical). Its layouts of seeds 1, 2 and 5 passed drc, lvs, abutment, lef and original in a trial configuration (`signoff run` on a configuration under build/ that is not committed). A script that is not committed extracted each with `signoff extract` and ran the plain transient of tests/test_datasheet.py on it, which gave CLK to Q of 258.6 and 240.1 ps, 257.7 and 236.0 ps, and 251.6 and 235.7 ps, against 253.9 and 239.2 ps for the first router's layout. The access spans of seed 5 were 1.73 um for DE (3.985 to 5.715 um) and 0.965 um for CLK (4.75 to 5.715 um), with their Via1 landings 1.02 um apart, 1.38 um for D, 0.965 um for RESET_B, 1.505 um for Q and 1.73 um for Q_N. With the band they are 1.89 um for DE (0 to 1.89 um) and 1.475 um for CLK (4.495 to 5.97 um), with their Via1 landings 0.51 um apart, 1.125 um for D, 0.965 um for RESET_B, 1.505 um for Q and 0.965 um for Q_N; the central block routed with them to zero violations in 5 detailed-route iterations (`make block` at d68f6e8, 1,228 vias and a Metal2 capacity of 3,489 against 1,242 and 3,503 at 8c8559a).
+With the skewed clock buffers the first router closed seed 1 alone of 0 to 5; seeds 0 and 2 to 5 ran all 8 pad rounds and still clashed on clk_n, master, d_in and clk_p. Its layout of seed 1 closed in 205 routing rounds and about 180 s of one core and left 2 of the 44 vertical Metal2 tracks over the cell clear (14.32 um2 of Metal2). The conflict-table router closed this description for every seed of 0 to 7 before the Metal2 band, for 5 of 8 with it while every Via1 pad stood upright, and for every seed again since a pad may lie flat (section Routing seeds). The cell was built with route_seed 5 until 7fabfa5, which closed in 134 routing rounds before the band and leaving none of the 44 tracks clear (15.76 um2 of Metal2), and with the band at d68f6e8 closes in 196 rounds, with no diffusion break, and leaves 7 of the 44 tracks clear (13.44 um2 of Metal2, 10.18 um2 horizontal and 3.26 um2 vertical). Its layouts of seeds 1, 2 and 5 passed drc, lvs, abutment, lef and original in a trial configuration (`signoff run` on a configuration under build/ that is not committed). A script that is not committed extracted each with `signoff extract` and ran the plain transient of tests/test_datasheet.py on it, which gave CLK to Q of 258.6 and 240.1 ps, 257.7 and 236.0 ps, and 251.6 and 235.7 ps, against 253.9 and 239.2 ps for the first router's layout. The access spans of seed 5 were 1.73 um for DE (3.985 to 5.715 um) and 0.965 um for CLK (4.75 to 5.715 um), with their Via1 landings 1.02 um apart, 1.38 um for D, 0.965 um for RESET_B, 1.505 um for Q and 1.73 um for Q_N. With the band they are 1.89 um for DE (0 to 1.89 um) and 1.475 um for CLK (4.495 to 5.97 um), with their Via1 landings 0.51 um apart, 1.125 um for D, 0.965 um for RESET_B, 1.505 um for Q and 0.965 um for Q_N; the central block routed with them to zero violations in 5 detailed-route iterations (`make block` at d68f6e8, 1,228 vias and a Metal2 capacity of 3,489 against 1,242 and 3,503 at 8c8559a). Since 7fabfa5 the cell is built with route_seed 3, which closes in 230 routing rounds with no diffusion break and leaves 2 of the 44 tracks clear (13.58 um2 of Metal2, 11.16 um2 horizontal and 2.43 um2 vertical). Its access spans are 2.75 um for DE (3.73 to 6.48 um) and 2.24 um for CLK (3.73 to 5.97 um), with their Via1 landings 1.02 um apart, 1.38 um for D, 3.005 um for RESET_B, 1.505 um for Q and 0.965 um for Q_N. The trial block with it routed to zero violations in 16 detailed-route iterations, with 1,320 vias and a Metal2 capacity of 3,472 (section Routing seeds).
 
 ## Listed misses
 
-A test of ours that fails stays in, marked as an expected failure, so that CI shows it without failing.
-
-| Test | Fails since | Why |
-|---|---|---|
-| tests/test_route.py::test_flop_closes_with_another_series_of_turns | the Metal2 band along the VSS edge (section Retention island) | it routes apt_dfsbp_1 with route seed 4, which does not close with the band; the cell closes for seeds 1 and 3 of 0 to 7 (section Routing seeds). It was listed once before, until the conflict-table router closed that seed. |
+A test of ours that fails stays in, marked as an expected failure, so that CI shows it without failing. None is listed now. tests/test_route.py::test_flop_closes_with_another_series_of_turns, which routes apt_dfsbp_1 with route seed 4, was listed twice: until the conflict-table router closed that seed, and again from the Metal2 band along the VSS edge until a Via1 pad could lie flat beside it (section Routing seeds).
