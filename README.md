@@ -30,7 +30,7 @@ Liberty files are built and read with liberty-parser (import name `liberty`, GPL
 
 ## Building and sign-off
 
-`make` builds every cell, extracts and characterises it, routes the central block, and then runs `signoff run signoff/central.toml`. In `.ci/run` on a clean clone of 8c8559a, on 2 cores of this AMD EPYC host, those stages took 813 s (13.6 min): cells 30 s, characterisation 518 s, block 198 s and sign-off 67 s. `make test` runs the unit tests, some of which read what `make cells`, `make libs` and `make block` have built, so they run after those, as in CI. No test builds, extracts or characterises again a cell that those targets made: the determinism test builds apt_dfsbp_1 once more and compares it with build/gds/apt_dfsbp_1.gds, and the test that routes apt_dfsbp_1 with route seed 4 (section Router) is the one other build. The other targets are these:
+`make` builds every cell, extracts and characterises it, routes the central block, and then runs `signoff run signoff/central.toml`. In `.ci/run` on a clean clone of 492d4d9, on 2 cores of this AMD EPYC host, those stages took 885 s (14.75 min): cells 46 s, characterisation 508 s, block 260 s and sign-off 71 s. `make test` runs the unit tests, some of which read what `make cells`, `make libs` and `make block` have built, so they run after those, as in CI. No test builds, extracts or characterises again a cell that those targets made: the determinism test builds apt_dfsbp_1 once more and compares it with build/gds/apt_dfsbp_1.gds, and the test that routes apt_dfsbp_1 with route seed 4 (section Router) is the one other build. The other targets are these:
 
 | Target | Does |
 |---|---|
@@ -66,17 +66,17 @@ signoff's abutment check lays each cell beside the kit cells that `library.abuts
 
 CI runs `.ci/run`. It installs the package, builds the cells, extracts and characterises them at both corners (`make libs`, which prints the CPU seconds of each cell and corner), places and routes the central block (`make block`, which prints the block's figures), runs signoff on signoff/central.toml and fails on SIGNOFF FAIL or SIGNOFF ERROR, prints signoff/pending, runs signoff on signoff/kitref.toml with the same verdict rule on the committed kit libraries, and runs the unit tests. It prints the wall time of each of these stages, and the total, on lines that start with `ci:`.
 
-A clean clone of 8c8559a took 973 s (16 min 13 s) in `.ci/run` with an empty HOME on 2 cores (`taskset -c 0,1`) of this AMD EPYC host, with two cells in the library and the conflict-table router. The columns beside it are clean clones of a21f31e, the first commit with that router, and of 7a8a82f, with the first router, on the same cores of the same host in earlier runs:
+A clean clone of 492d4d9 took 1,089 s (18 min 9 s) in `.ci/run` with an empty HOME on 2 cores (`taskset -c 0,1`) of this AMD EPYC host, with two cells in the library and the conflict-table router laying Via1 pads flat where it must, while trial blocks ran on other cores. The columns beside it are clean clones of 8c8559a, of a21f31e, the first commit with the conflict-table router, and of 7a8a82f, with the first router, on 2 cores of this kind of host in earlier runs:
 
-| Stage | 8c8559a | a21f31e | 7a8a82f |
-|---|---|---|---|
-| install | 18 s | 23 s | 17 s |
-| `make cells` | 30 s | 30 s | 303 s |
-| `make libs` | 518 s (CPU s at tt and ss: apt_dfsbp_1 138.3 and 149.5, apt_edfrbp_1 311.5 and 296.9) | 724 s (apt_dfsbp_1 194.8 and 215.5, apt_edfrbp_1 441.3 and 402.1) | 650 s (apt_dfsbp_1 199.2 and 164.6, apt_edfrbp_1 398.5 and 362.7) |
-| `make block` | 198 s | 252 s | 269 s |
-| signoff central | 67 s | 76 s | 80 s |
-| signoff kitref | 28 s | 37 s | 37 s |
-| `make test` | 114 s, of which the test of route seed 4 took 32 s and the determinism test 13 s | 140 s, of which the test of route seed 4 took 36 s and the determinism test 14 s | 344 s, of which the listed miss of route seed 4 took 153 s and the determinism test 102 s |
+| Stage | 492d4d9 | 8c8559a | a21f31e | 7a8a82f |
+|---|---|---|---|---|
+| install | 17 s | 18 s | 23 s | 17 s |
+| `make cells` | 46 s | 30 s | 30 s | 303 s |
+| `make libs` | 508 s (CPU s at tt and ss: apt_dfsbp_1 135.5 and 149.0, apt_edfrbp_1 296.4 and 288.1) | 518 s (CPU s at tt and ss: apt_dfsbp_1 138.3 and 149.5, apt_edfrbp_1 311.5 and 296.9) | 724 s (apt_dfsbp_1 194.8 and 215.5, apt_edfrbp_1 441.3 and 402.1) | 650 s (apt_dfsbp_1 199.2 and 164.6, apt_edfrbp_1 398.5 and 362.7) |
+| `make block` | 260 s | 198 s | 252 s | 269 s |
+| signoff central | 71 s | 67 s | 76 s | 80 s |
+| signoff kitref | 29 s | 28 s | 37 s | 37 s |
+| `make test` | 158 s, of which the test of route seed 4 took 41 s and the determinism test 12 s | 114 s, of which the test of route seed 4 took 32 s and the determinism test 13 s | 140 s, of which the test of route seed 4 took 36 s and the determinism test 14 s | 344 s, of which the listed miss of route seed 4 took 153 s and the determinism test 102 s |
 
 Between a21f31e and 8c8559a neither the characteriser (aptflopgen/characterize.py, ngspice.py, waves.py and liberty.py) nor the committed CDL, LEF and Liberty changed, so the CPU seconds of `make libs` differ with the load on the host.
 
@@ -201,7 +201,7 @@ Routing again only the clashing nets took between half and two thirds of the CPU
 
 The router chooses the direction of each Via1's Metal2 pad as it chooses a contact. Every Via1 place is two edges of the routing graph, one with the pad upright (0.2 by 0.29 um) and one with it flat (0.29 by 0.2 um), each with its own shapes in the conflict table, so a direction whose pad would come within Mn.b of the VDDR strip, and so into the Metal2 band along the VSS edge (section Retention island), is shut for every net while the other may stay open. On the lowest track row (0.53 um) only the flat pad fits: its lower edge lies 0.43 um over the VSS edge, clear of the band of 0.405 um, where the upright pad's came to 0.385 um. tests/test_route.py cages a net onto that row and onto one where only the upright pad fits, and tests/test_conflicts.py compares the table with the planes for flat pads as for the rest.
 
-`python -m aptflopgen seeds apt_dfsbp_1 apt_edfrbp_1 --jobs 2` routed each cell with route seeds 0 to 7 at 7fabfa5, two builds at once on 2 cores of this AMD EPYC host (`taskset -c 0,1`). The plan asks for at least four of eight, and both cells meet it. Every seed closed or failed in the same number of rounds as at 04a71e1, before the band, so the band's whole cost to the router was the lowest row for Via1. The columns "upright" are the same command at d68f6e8, with the band and every pad upright (eight builds at once on 8 cores), and "before" at 04a71e1 (two at once on 2 cores).
+`python -m aptflopgen seeds apt_dfsbp_1 apt_edfrbp_1 --jobs 2` routed each cell with route seeds 0 to 7 at 7fabfa5, two builds at once on 2 cores of this AMD EPYC host (`taskset -c 0,1`). The plan asks for at least four of eight, and both cells meet it. Every seed closed or failed in the same number of rounds as at 04a71e1, before the band, so with flat pads the band no longer changes the rounds of any seed. The columns "upright" are the same command at d68f6e8, with the band and every pad upright (eight builds at once on 8 cores), and "before" at 04a71e1 (two at once on 2 cores).
 
 | Seed | apt_dfsbp_1 | CPU s | upright | before | apt_edfrbp_1 | CPU s | upright | before |
 |---|---|---|---|---|---|---|---|---|
@@ -239,16 +239,16 @@ Every closing seed of both cells has two pins that share tracks, so sharing alon
 
 | apt_dfsbp_1 seed | apt_edfrbp_1 seed | Detailed routing |
 |---|---|---|
-| 7 | 3 | 3 to 11 faults from the 12th iteration to the 54th |
-| 7 | 5 | 1 to 13 faults from the 7th iteration to the 50th |
-| 1 | 3 | zero violations after the 16th iteration |
-| 0 | 3 | 18 to 43 faults from the 16th iteration to the 29th |
+| 7 | 3 | 1 to 11 faults from the 12th iteration on; the detailed router ended after its 58th (3,439 s) with one left |
+| 7 | 5 | 1 to 13 faults from the 7th iteration on; the detailed router ended after its 51st (3,032 s) with one left |
+| 1 | 3 | zero violations after the 16th iteration (181 s) |
+| 0 | 3 | 13 to 50 faults from the 8th iteration to the 45th; the run was ended during its 46th |
 
-In both trials with apt_dfsbp_1's route seed 7, and in the one with route seed 0, the faults were Metal2 spacing faults and shorts between the cell's own Metal2 and the nets on its D and CLK pins (and SET_B's with seed 0), and the detailed router had not cleared them when the runs were ended. apt_dfsbp_1 therefore stays on route_seed 1, 0.3 ps slower on its worse edge than seed 7, and apt_edfrbp_1 moves from route seed 5 to 3. Its rise of 251.1 ps is the least of its closing seeds and still misses sg13g2_dfrbp_1's 244.2 ps, so the goal stays open in signoff/pending. The block with route seed 3 needed 16 detailed-route iterations, where the layouts of d68f6e8 needed 5, because one fault between an apt_edfrbp_1's own Metal2 and the net on its D pin stayed from the fourth iteration to the fifteenth.
+In both trials with apt_dfsbp_1's route seed 7, and in the one with route seed 0, the faults were Metal2 spacing faults and shorts between the cell's own Metal2 and the nets on its D and CLK pins (and SET_B's with seed 0), and the detailed router did not clear them. apt_dfsbp_1 therefore stays on route_seed 1, 0.3 ps slower on its worse edge than seed 7, and apt_edfrbp_1 moves from route seed 5 to 3. Its rise of 251.1 ps is the least of its closing seeds and still misses sg13g2_dfrbp_1's 244.2 ps, so the goal stays open in signoff/pending. In the trial with route seed 3 one fault between an apt_edfrbp_1's own Metal2 and the net on its D pin stayed from the 4th iteration to the 15th. The trials read lib/aptflop_tt.lib as d68f6e8 committed it, so their placements differ from that of the block with the views of 7fabfa5, which in `.ci/run` at 492d4d9 routed to zero violations after 6 iterations (1,312 vias, a Metal2 capacity of 3,479 in global routing), where the layouts of d68f6e8 needed 5.
 
 ### Cost of a build
 
-One build of each cell, the first router's and the conflict-table router's, ran at once on four cores of this host, one core each (`taskset`), with the seeds run above on two more:
+One build of each cell, the first router's and the conflict-table router's, ran at once on four cores of this host, one core each (`taskset`), with the seeds run at 04a71e1 on two more:
 
 | Build | Routing rounds | CPU s | Ratio |
 |---|---|---|---|
@@ -256,6 +256,8 @@ One build of each cell, the first router's and the conflict-table router's, ran 
 | apt_dfsbp_1 at 04a71e1 (route_seed 1) | 155 | 12.3 | 0.115 |
 | apt_edfrbp_1 at 8a5b455 (first router, route_seed 1) | 205 | 188.9 | |
 | apt_edfrbp_1 at 04a71e1 (route_seed 5) | 134 | 18.1 | 0.096 |
+
+A round costs about a seventh of what it did (0.079 against 0.62 s for apt_dfsbp_1), and the rest of the gain is the rounds. Under cProfile, on apt_dfsbp_1 at 04a71e1, the search takes 58 % of the routing (46 % in its own loop, the rest in the heap and the contact prices), drawing and clearing the table's counts 16 %, the first listing of each drawn shape's neighbours 7 %, the end-of-round check on the planes 7 %, and the distance estimates under 1 %, since a net looks for the same targets every round and they are kept.
 
 The same comparison at 366988b, whose router lays Via1 pads flat, ran the first router's build on one core and builds of the same cell on another at once, while the trial blocks of section Routing seeds ran on the other six cores of this host:
 
@@ -268,8 +270,6 @@ The same comparison at 366988b, whose router lays Via1 pads flat, ran the first 
 | apt_edfrbp_1 at 366988b (route seed 3, its route_seed since 7fabfa5) | 230 | 33.3 | 0.188 |
 
 The CPU seconds are the build report's route_cpu_s. Each cell stays under a quarter of the first router's time, apt_dfsbp_1 with either seed.
-
-A round costs about a seventh of what it did (0.079 against 0.62 s for apt_dfsbp_1), and the rest of the gain is the rounds. Under cProfile, on apt_dfsbp_1 at 04a71e1, the search takes 58 % of the routing (46 % in its own loop, the rest in the heap and the contact prices), drawing and clearing the table's counts 16 %, the first listing of each drawn shape's neighbours 7 %, the end-of-round check on the planes 7 %, and the distance estimates under 1 %, since a net looks for the same targets every round and they are kept.
 
 ## Retention island
 
@@ -319,7 +319,7 @@ apt_dfsbp_1 stores the complement of Q on its slave node, so Q is one inverter a
 
 tests/test_datasheet.py compares the page's CLK to Q of both cells with a plain ngspice transient (100 ps clock ramp, 20 fF on each output, 1 ps step) and fails past 1 %. Run at 0e5d981, the transient gave 227.31 and 221.39 ps for apt_dfsbp_1 against the page's 227.05 and 220.59 ps (-0.11 % and -0.36 %), and 244.33 and 237.49 ps for sg13g2_dfrbp_1 against 244.24 and 237.41 ps (-0.04 %). It also fails when a committed page or picture differs from what the writer makes of the committed Liberty, the committed kit library and the current build.
 
-The cell is built with route_seed 1, which closes in 155 routing rounds (section Router) and leaves none of the 32 vertical Metal2 tracks over the cell clear (11.58 um2 of Metal2, 8.36 um2 horizontal and 3.22 um2 vertical, at 7fabfa5, where the VSS Via1 on the lowest track row lays its Metal2 pad flat). With the band and every pad upright at d68f6e8 it drew 11.41 um2, and before the band 11.57 um2, where that pad came to 0.385 um over the VSS edge. The first router closed it with route_seed 6 alone of seeds 0 to 7, in 173 routing rounds, and left 2 of the 32 tracks clear (10.62 um2 of Metal2). Route seed 0 closes in fewer rounds than seed 1 and passed drc, lvs, abutment, lef and original in a trial configuration, but its SET_B pin access (0.67 to 2.91 um) lay over those of CLK (0.67 to 1.89 um) and D (0.67 to 1.38 um). In the central block the detailed router then stayed at 35 Metal2 faults from its fifth iteration on, all of them Metal2 spacing and shorts between the clock nets, the D nets and the cell's own Metal2 beside apt_dfsbp_1's CLK, and the run was stopped after six minutes. With route_seed 1 SET_B's access lies from 4.495 to 9.795 um, CLK's and D's from 0.67 to 2.145 um, as the first router's layout had them, and the block routes. Route seed 7 gives a worse edge of CLK to Q 0.3 ps under seed 1's, but its layout stalled the block too (section Routing seeds). A check of pins that compete for the same tracks stands in signoff/pending. `signoff run signoff/central.toml` ended SIGNOFF PASS on these views: drc, lvs, abutment, lef, original, pex, rebuilt, routed, logic, liberty (30 items) and arcs (143 items).
+The cell is built with route_seed 1, which closes in 155 routing rounds (section Router) and leaves none of the 32 vertical Metal2 tracks over the cell clear (11.58 um2 of Metal2, 8.36 um2 horizontal and 3.22 um2 vertical, at 7fabfa5, where the VSS Via1 on the lowest track row lays its Metal2 pad flat). With the band and every pad upright at d68f6e8 it drew 11.41 um2, and before the band 11.57 um2, where that pad came to 0.385 um over the VSS edge. The first router closed it with route_seed 6 alone of seeds 0 to 7, in 173 routing rounds, and left 2 of the 32 tracks clear (10.62 um2 of Metal2). Route seed 0 closes in fewer rounds than seed 1 and passed drc, lvs, abutment, lef and original in a trial configuration, but its SET_B pin access (0.67 to 2.91 um) lay over those of CLK (0.67 to 1.89 um) and D (0.67 to 1.38 um). In the central block the detailed router then stayed at 35 Metal2 faults from its fifth iteration on, all of them Metal2 spacing and shorts between the clock nets, the D nets and the cell's own Metal2 beside apt_dfsbp_1's CLK, and the run was stopped after six minutes. With route_seed 1 SET_B's access lies from 4.495 to 9.795 um, CLK's and D's from 0.67 to 2.145 um, as the first router's layout had them, and the block routes. Route seed 7 gives a worse edge of CLK to Q 0.3 ps under seed 1's, but its layout stalled the block too (section Routing seeds). A check of pins that compete for the same tracks stands in signoff/pending. `signoff run signoff/central.toml` ended SIGNOFF PASS on these views in `.ci/run` at 492d4d9: drc, lvs, abutment, lef, original, pex, rebuilt, routed, logic, liberty (30 items) and arcs (143 items).
 
 apt_edfrbp_1 takes D while DE is high and keeps its state while DE is low, through an AOI mux in front of the master whose second input is the slave node, so the clock is never gated. The slave node holds !Q as in apt_dfsbp_1. Reset acts through a NAND of the master and RESET_B that drives the slave gate, so master_n is high whatever the master holds, and through a 0.64 um PMOS that pulls the slave high while an NMOS in the slave keeper cuts it. The NAND's NMOS are 0.89 um, the widest the row allows, because they pull the slave low on the way from CLK to a rising Q. The cell has 40 transistors. On the schematic netlist (no parasitics) a plain ngspice transient run here, whose deck is not committed (125 ps clock ramp, 20 fF on each output, tt, 5 ps largest step), gave CLK to Q of 219.5 ps rising and 211.5 ps falling, against 252.6 and 227.3 ps for the kit's sg13g2_dfrbp_1 schematic in the same deck, and RESET_B to Q of about 110 ps with CLK high and 120 ps with CLK low. These are pre-layout figures and stand in for nothing that signoff judges.
 
@@ -347,7 +347,7 @@ Each failing build ran all 8 pad rounds of 30 routing rounds in 215 to 317 s of 
 
 With the wide mux the router closed seeds 2 and 4 of 0 to 5, in 134 and 85 routing rounds (126 and 93 s of one core); seeds 0, 1, 3 and 5 ran all 8 pad rounds in 243 to 289 s and still clashed on master_n, clk_p, d_in and slave_n. The layout of seed 2 (as described at b46dcbe) failed signoff's drc and abutment checks on one Metal2 notch under M2.b (0.21 um) at (16.197, 2.082), where the corners of two nets' Metal2 jogs came within 0.11 um diagonally; its cause in the router is not found yet and stands in signoff/pending. The layout of seed 4 passed drc, lvs, abutment, lef, original and pex, landed DE 1.03 um from CLK, and routed in the central block.
 
-With the skewed clock buffers the first router closed seed 1 alone of 0 to 5; seeds 0 and 2 to 5 ran all 8 pad rounds and still clashed on clk_n, master, d_in and clk_p. Its layout of seed 1 closed in 205 routing rounds and about 180 s of one core and left 2 of the 44 vertical Metal2 tracks over the cell clear (14.32 um2 of Metal2). The conflict-table router closed this description for every seed of 0 to 7 before the Metal2 band, for 5 of 8 with it while every Via1 pad stood upright, and for every seed again since a pad may lie flat (section Routing seeds). The cell was built with route_seed 5 until 7fabfa5, which closed in 134 routing rounds before the band and leaving none of the 44 tracks clear (15.76 um2 of Metal2), and with the band at d68f6e8 closes in 196 rounds, with no diffusion break, and leaves 7 of the 44 tracks clear (13.44 um2 of Metal2, 10.18 um2 horizontal and 3.26 um2 vertical). Its layouts of seeds 1, 2 and 5 passed drc, lvs, abutment, lef and original in a trial configuration (`signoff run` on a configuration under build/ that is not committed). A script that is not committed extracted each with `signoff extract` and ran the plain transient of tests/test_datasheet.py on it, which gave CLK to Q of 258.6 and 240.1 ps, 257.7 and 236.0 ps, and 251.6 and 235.7 ps, against 253.9 and 239.2 ps for the first router's layout. The access spans of seed 5 were 1.73 um for DE (3.985 to 5.715 um) and 0.965 um for CLK (4.75 to 5.715 um), with their Via1 landings 1.02 um apart, 1.38 um for D, 0.965 um for RESET_B, 1.505 um for Q and 1.73 um for Q_N. With the band they are 1.89 um for DE (0 to 1.89 um) and 1.475 um for CLK (4.495 to 5.97 um), with their Via1 landings 0.51 um apart, 1.125 um for D, 0.965 um for RESET_B, 1.505 um for Q and 0.965 um for Q_N; the central block routed with them to zero violations in 5 detailed-route iterations (`make block` at d68f6e8, 1,228 vias and a Metal2 capacity of 3,489 against 1,242 and 3,503 at 8c8559a). Since 7fabfa5 the cell is built with route_seed 3, which closes in 230 routing rounds with no diffusion break and leaves 2 of the 44 tracks clear (13.58 um2 of Metal2, 11.16 um2 horizontal and 2.43 um2 vertical). Its access spans are 2.75 um for DE (3.73 to 6.48 um) and 2.24 um for CLK (3.73 to 5.97 um), with their Via1 landings 1.02 um apart, 1.38 um for D, 3.005 um for RESET_B, 1.505 um for Q and 0.965 um for Q_N. The trial block with it routed to zero violations in 16 detailed-route iterations, with 1,320 vias and a Metal2 capacity of 3,472 (section Routing seeds).
+With the skewed clock buffers the first router closed seed 1 alone of 0 to 5; seeds 0 and 2 to 5 ran all 8 pad rounds and still clashed on clk_n, master, d_in and clk_p. Its layout of seed 1 closed in 205 routing rounds and about 180 s of one core and left 2 of the 44 vertical Metal2 tracks over the cell clear (14.32 um2 of Metal2). The conflict-table router closed this description for every seed of 0 to 7 before the Metal2 band, for 5 of 8 with it while every Via1 pad stood upright, and for every seed again since a pad may lie flat (section Routing seeds). The cell was built with route_seed 5 until 7fabfa5, which closed in 134 routing rounds before the band and leaving none of the 44 tracks clear (15.76 um2 of Metal2), and with the band at d68f6e8 closes in 196 rounds, with no diffusion break, and leaves 7 of the 44 tracks clear (13.44 um2 of Metal2, 10.18 um2 horizontal and 3.26 um2 vertical). Its layouts of seeds 1, 2 and 5 passed drc, lvs, abutment, lef and original in a trial configuration (`signoff run` on a configuration under build/ that is not committed). A script that is not committed extracted each with `signoff extract` and ran the plain transient of tests/test_datasheet.py on it, which gave CLK to Q of 258.6 and 240.1 ps, 257.7 and 236.0 ps, and 251.6 and 235.7 ps, against 253.9 and 239.2 ps for the first router's layout. The access spans of seed 5 were 1.73 um for DE (3.985 to 5.715 um) and 0.965 um for CLK (4.75 to 5.715 um), with their Via1 landings 1.02 um apart, 1.38 um for D, 0.965 um for RESET_B, 1.505 um for Q and 1.73 um for Q_N. With the band they are 1.89 um for DE (0 to 1.89 um) and 1.475 um for CLK (4.495 to 5.97 um), with their Via1 landings 0.51 um apart, 1.125 um for D, 0.965 um for RESET_B, 1.505 um for Q and 0.965 um for Q_N; the central block routed with them to zero violations in 5 detailed-route iterations (`make block` at d68f6e8, 1,228 vias and a Metal2 capacity of 3,489 against 1,242 and 3,503 at 8c8559a). Since 7fabfa5 the cell is built with route_seed 3, which closes in 230 routing rounds with no diffusion break and leaves 2 of the 44 tracks clear (13.58 um2 of Metal2, 11.16 um2 horizontal and 2.43 um2 vertical). Its access spans are 2.75 um for DE (3.73 to 6.48 um) and 2.24 um for CLK (3.73 to 5.97 um), with their Via1 landings 1.02 um apart, 1.38 um for D, 3.005 um for RESET_B, 1.505 um for Q and 0.965 um for Q_N. The central block routed with it to zero violations after 6 detailed-route iterations in `.ci/run` at 492d4d9 (section Routing seeds).
 
 ## Listed misses
 
