@@ -64,6 +64,9 @@ def extract_command(name, seed):
 def measure_once(job):
     """signoff extract of one seed's layout, then the plain CLK to Q transient on its netlist."""
     root, name, seed = job
+    flop = characterize.FLOPS.get(name)
+    if flop is None:
+        raise MeasureError(f"{name} has no pin roles in characterize.FLOPS, which the transient reads")
     folder = Path(root) / seed_folder(name, seed)
     netlist = folder / "extracted" / f"{name}.spice"
     netlist.unlink(missing_ok=True)
@@ -71,9 +74,6 @@ def measure_once(job):
     if done.returncode != 0 or not netlist.is_file():
         last = (done.stdout + done.stderr).strip().splitlines()[-1:] or ["no output"]
         raise MeasureError(f"{name} seed {seed}: signoff extract failed with {done.returncode}: {last[0]}")
-    flop = characterize.FLOPS.get(name)
-    if flop is None:
-        raise MeasureError(f"{name} has no pin roles in characterize.FLOPS, which the transient reads")
     try:
         return clock_to_q.measure(name, netlist, folder / "clock_to_q", clock_to_q.holds(flop))
     except SimulationError as error:
@@ -113,7 +113,7 @@ def table(name, results):
 
 
 def measured_table(name, results):
-    """CLK to Q and pin access of every closed seed, the worse edge first among equals."""
+    """CLK to Q and pin access of every closed seed, in seed order, and the seed with the least worse edge."""
     closed = [result for result in results if result["closed"]]
     lines = [f"{name}: CLK to Q at tt, {clock_to_q.SLEW_NS * 1e3:g} ps clock slew, {clock_to_q.LOAD_FF} fF on "
              f"each output, on the netlist of signoff extract",

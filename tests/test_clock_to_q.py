@@ -68,3 +68,9 @@ def test_measure_stops_where_signoff_extract_fails(tmp_path):
     """A folder without signoff/central.toml and without the seed's layout gives signoff extract nothing."""
     with pytest.raises(seeds.MeasureError, match="apt_dfsbp_1 seed 3: signoff extract failed"):
         seeds.measure_once((str(tmp_path), "apt_dfsbp_1", 3))
+
+
+def test_measure_refuses_a_cell_without_pin_roles_before_extracting(tmp_path):
+    with pytest.raises(seeds.MeasureError, match="nokit_dff_1 has no pin roles"):
+        seeds.measure_once((str(tmp_path), "nokit_dff_1", 0))
+    assert not (tmp_path / "build").exists()
