@@ -1,29 +1,44 @@
-PYTHON := $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+# Every target that runs the package first makes .venv, again whenever pyproject.toml is newer than its stamp.
+SHELL := bash
+.SHELLFLAGS := -e -o pipefail -c
+HOST_PYTHON ?= python3
+PYTHON := .venv/bin/python
+VENV := .venv/installed
 
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.py))))
 CORNERS := tt ss
 
-.PHONY: all cells extracted libs verilog datasheets views kitref kit-extracted benchmark seeds island-trial block block-kit test clean
+.PHONY: all signoff cells extracted libs verilog datasheets views kitref kit-extracted benchmark seeds island-trial block block-kit test clean
 
-all: cells libs block
-	signoff run signoff/central.toml
+all: cells libs block signoff
 
-cells:
-	$(PYTHON) -m aptflopgen build
+$(VENV): pyproject.toml
+	$(HOST_PYTHON) -m venv .venv
+	$(PYTHON) -m pip install --no-cache-dir --quiet -e '.[test]'
+	touch $@
+
+# the committed kit libraries first, so that the last line is the verdict on our cells
+signoff:
+	mkdir -p build
+	signoff run signoff/kitref.toml | tee build/signoff-kitref.log
+	signoff run signoff/central.toml | tee build/signoff-central.log
+
+cells: $(VENV)
+	$(PYTHON) -m aptflopgen build $(CELLS)
 
 extracted:
 	signoff extract signoff/central.toml $(CELLS)
 
 # one library a corner, every cell in it
-libs: extracted
+libs: extracted $(VENV)
 	for corner in $(CORNERS); do \
 		$(PYTHON) -m aptflopgen characterize $(CELLS) --corner $$corner --lib build/lib/aptflop_$$corner.lib || exit 1; \
 	done
 
-verilog:
+verilog: $(VENV)
 	$(PYTHON) -m aptflopgen verilog $(CELLS) --lib lib/aptflop_tt.lib --out verilog
 
-datasheets:
+datasheets: $(VENV)
 	for cell in $(CELLS); do \
 		$(PYTHON) -m aptflopgen datasheet $$cell --lib tt=lib/aptflop_tt.lib --lib ss=lib/aptflop_ss.lib \
 			--kit $(KITFLOP) --kit-lib tt=lib/kitref_tt.lib --kit-lib ss=lib/kitref_ss.lib \
@@ -32,7 +47,7 @@ datasheets:
 	done
 
 # the committed CDL, LEF and Liberty, then the views made from them
-views: cells libs
+views: cells libs $(VENV)
 	cp build/cdl/*.cdl cdl/
 	cp build/lef/*.lef lef/
 	mkdir -p lib
@@ -47,7 +62,7 @@ KITREF := sg13g2_dfrbp_1 sg13g2_dfrbpq_1
 KITFLOP := sg13g2_dfrbp_1
 KITMUX := sg13g2_mux2_1
 
-kitref: kit-extracted
+kitref: kit-extracted $(VENV)
 	for corner in $(CORNERS); do \
 		$(PYTHON) -m aptflopgen characterize $(KITREF) --corner $$corner --lib lib/kitref_$$corner.lib \
 			--written-by "make kitref" || exit 1; \
@@ -61,16 +76,16 @@ build/extracted/%.spice:
 	signoff extract signoff/kitref.toml $*
 
 # characterisation cost on two cores, not part of the tests
-benchmark: build/extracted/$(KITFLOP).spice
+benchmark: build/extracted/$(KITFLOP).spice $(VENV)
 	taskset -c 0,1 $(PYTHON) -m aptflopgen benchmark $(KITFLOP)
 
 # how many route seeds close each cell, not part of the tests
-seeds:
+seeds: $(VENV)
 	$(PYTHON) -m aptflopgen seeds $(CELLS)
 
 # The island abutment trial (design review rows 4, 15, 18 and 26): a cell with only the rails, the taps, a
 # VDDR island and its strip, beside the central cells as make cells built them and the kit's neighbours.
-island-trial:
+island-trial: $(VENV)
 	$(PYTHON) -m aptflopgen trial tests/cases/island_trial.py --out build/trial
 	signoff run signoff/island_trial.toml --only drc,abutment,lef
 
@@ -80,10 +95,10 @@ FLOW = $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/central/co
 	APTFLOP_ROOT=$(CURDIR) BLOCK_CELLS="$(CENTRAL)"
 RESULTS = results/ihp-sg13g2/central/base
 
-block:
+block: $(VENV)
 	$(call route_block,build/block,)
 
-block-kit:
+block-kit: $(VENV)
 	$(call route_block,build/block-kit,--kit,VERILOG_DEFINES=-DKIT_FLOPS)
 
 # The flow and the listed cells are checked while make expands the recipe, before the last block is removed.
@@ -110,7 +125,7 @@ define route_block
 	$(PYTHON) -m aptflopgen block figures $(1)
 endef
 
-test:
+test: $(VENV)
 	$(PYTHON) -m pytest --durations=10
 
 clean:

@@ -4,8 +4,8 @@ import sys
 try:
     from . import benchmark, block, build, characterize, cycles, datasheet, pair, seeds, trial, verilog
 except ModuleNotFoundError as error:
-    print(f"aptflopgen: {sys.executable} has no module {error.name}; run .venv/bin/python -m aptflopgen, "
-          f"or activate .venv first (README, section Set-up)", file=sys.stderr)
+    print(f"aptflopgen: {sys.executable} has no module {error.name}; run make once to set up .venv, then "
+          f".venv/bin/python -m aptflopgen (README, section Set-up)", file=sys.stderr)
     sys.exit(1)
 
 USAGE = """usage: python -m aptflopgen COMMAND ...   (from the project's root, with .venv/bin/python)

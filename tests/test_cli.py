@@ -48,7 +48,7 @@ def test_python_without_the_packages_says_which_to_use():
     lines = run.stderr.splitlines()
     assert len(lines) == 1, run.stderr
     assert re.fullmatch(rf"aptflopgen: {re.escape(sys.executable)} has no module (gdstk|numpy|liberty); "
-                        r"run \.venv/bin/python -m aptflopgen, or activate \.venv first \(README, section Set-up\)",
+                        r"run make once to set up \.venv, then \.venv/bin/python -m aptflopgen \(README, section Set-up\)",
                         lines[0])
 
 
@@ -167,6 +167,9 @@ def test_build_prints_progress_on_stderr(tmp_path, kit_rules):
 @pytest.fixture
 def project(tmp_path):
     shutil.copy(ROOT / "Makefile", tmp_path)
+    shutil.copy(ROOT / "pyproject.toml", tmp_path)
+    (tmp_path / ".venv").mkdir()
+    (tmp_path / ".venv/installed").touch()
     (tmp_path / "signoff").mkdir()
     shutil.copy(ROOT / "signoff/central.toml", tmp_path / "signoff")
     for folder in ("cells", "lef", "lib", "block"):
