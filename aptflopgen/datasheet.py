@@ -783,7 +783,8 @@ def page(inputs):
     lines += heading(cell, "=")
     height = report["area_um2"] / report["width_um"]
     lines += [describe(cell, role) + f" The cell is {report['width_sites']} sites wide, {report['width_um']:.2f} um by "
-              f"{height:.2f} um ({report['area_um2']:.2f} um2).", ""]
+              f"{height:.2f} um ({report['area_um2']:.2f} um2). Its circuit, its layout and the studies behind them "
+              f"are described in `doc/cells/{cell}.rst <../cells/{cell}.rst>`_.", ""]
 
     # function
     lines += heading("Function", "-")

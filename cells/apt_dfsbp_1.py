@@ -43,14 +43,9 @@ devices = [
 
 # The two gates that pass the master's state (P5 over N5, P7 over N6) are split
 # columns, so d_in, master and master_fp share diffusion in both rows and the
-# cell needs three breaks. The router closed this order for 5 of 8 seeds before
-# the Metal2 band along the VSS edge, for 2 of 8 with the band while every Via1
-# pad stood upright, and again for 5 of 8 since a pad may lie flat beside the
-# band (README section Routing seeds). route_seed 7 and route_seed 0 gave a
-# worse edge of CLK to Q 0.3 and 0.2 ps under route_seed 1's, but the central
-# block's detailed router did not clear Metal2 spacing beside their D or CLK
-# pins, whose access spans share tracks with other pins'; route_seed 1's CLK
-# and D share four tracks and the block routes.
+# cell needs three breaks. route_seed 1 is the closing seed whose layout routes
+# in the central block; seeds 7 and 0 are as fast but stalled its detailed
+# router beside D and CLK (doc/cells/apt_dfsbp_1.rst).
 spare = (None, None)
 columns = [
     spare, ("P2", "N2"), ("P0", "N0"), ("P4", "N4"), ("P3", "N3"), ("P5", "N5"), ("P7", "N6"), ("P6", "N7"),

@@ -56,20 +56,9 @@ devices = [
 
 # The slave gate's halves are too wide to split one column, so P13 and N14
 # stand alone over continued diffusion. Of the orders tried, this one with
-# eleven spares (38 sites) is the first that closed. With the narrow mux it
-# closed for route_seeds 4 and 5 of 0 to 5, and seed 5 stalled the central
-# block's detailed router beside DE, whose Via1 landing sat 0.54 um from
-# CLK's. With the wide mux it closed for seeds 2 and 4 of 0 to 5, and seed 2
-# left a Metal2 notch under M2.b. With the skewed clock buffers, the wider
-# N13 and the narrower P16 the first router closed it for seed 1 alone of 0 to
-# 5; the conflict-table router closes it for most seeds (README section
-# Routing seeds). route_seed 5 landed DE 1.02 um from CLK before the Metal2
-# band along the VSS edge and 0.51 um away with it, and the central block
-# routed with both. With the Via1 pads that may lie flat the router closes it
-# for every seed of 0 to 7, and route_seed 3 is the closing seed with the
-# least worse edge of CLK to Q at tt; its CLK and DE access spans share six
-# Metal2 tracks, as every closing seed's DE shares tracks with another pin,
-# and the central block routes with it.
+# eleven spares (38 sites) is the first that closed. route_seed 3 is the
+# closing seed with the least worse edge of CLK to Q at tt, and the central
+# block routes with it (doc/cells/apt_edfrbp_1.rst).
 spare = (None, None)
 columns = [
     spare, ("P3", "N3"), spare, ("P5", "N5"), ("P4", "N4"), ("P6", "N6"), ("P7", "N7"), spare, ("P2", "N2"), spare,

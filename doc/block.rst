@@ -78,7 +78,7 @@ Both blocks meet the 2.0 ns clock at the end of the flow, with a worst setup sla
 
 An earlier block of 32 apt_dfsbp_1 alone (clean clone of 32965b3, 2 cores) filled 24 % of the core and took 188 s against 85 s for the same block with sg13g2_dfrbp_1, with 601 vias against 487 and a Metal2 capacity of 4,460 against 5,169. The core cannot shrink below the 100 um that the power ring needs. By the area goal of apt_srdfrtp_1 (84 um2), a third bank of 32 with this much kit logic would bring the core to about 89 %, so the bank size or the core will have to change when it joins.
 
-Two layouts of our cells did not route in this block. The first layout of apt_edfrbp_1 (route_seed 5 under the first router, with the narrow mux) left the detailed router at 23 to 29 Metal2 spacing faults beside its DE pin through nine iterations, and it was stopped in the tenth (README section Cells). The conflict-table router's layout of apt_dfsbp_1 with route_seed 0 put SET_B's pin access over CLK's and D's, and the detailed router stayed at 35 Metal2 spacing faults and shorts beside the cell's CLK from its fifth iteration until the run was stopped after six minutes.
+Two layouts of our cells did not route in this block. The first layout of apt_edfrbp_1 (route_seed 5 under the first router, with the narrow mux) left the detailed router at 23 to 29 Metal2 spacing faults beside its DE pin through nine iterations, and it was stopped in the tenth (doc/cells/apt_edfrbp_1.rst). The conflict-table router's layout of apt_dfsbp_1 with route_seed 0 put SET_B's pin access over CLK's and D's, and the detailed router stayed at 35 Metal2 spacing faults and shorts beside the cell's CLK from its fifth iteration until the run was stopped after six minutes. Trial blocks at 7fabfa5 with apt_dfsbp_1's route seeds 7 and 0 ended with Metal2 faults beside its D and CLK that the detailed router did not clear (doc/router.rst, section Routing seeds).
 
 The via count that the log gives is the count in the routed database: tests/test_block.py counts the vias of every signal wire in build/block/6_final.odb with ``openroad -python`` and compares the two.
 

@@ -19,7 +19,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - Characterisation at about 1,000 transients a cell and corner takes CI past 60 minutes on 2 cores.
      - high
      - Several trials in each transient, a budget per cell and corner, constraints resolved to 10 %.
-     - Open: ``release:characterisation_budget``. ``make benchmark`` at ec93932 characterised the extracted sg13g2_dfrbp_1 on 2 cores in 98 transients (56 delay, 40 constraint, 2 others) and 154.7 CPU s at tt, 148.6 CPU s at ss, against 150 (README section Characterisation). In ``.ci/run`` on 2 cores the redrawn apt_dfsbp_1 took 165.5 to 198.3 CPU s at tt and 152.1 to 204.6 CPU s at ss over three runs (2d74cd7, 0c1baa7, 0e5d981). Eight clock cycles of it take 0.95 to 1.48 CPU s at the fastest index slew and 4.22 to 5.23 s at the slowest (``python -m aptflopgen cycles``, one thread, four runs at once at 0e5d981). In ``.ci/run`` on 2 cores at 7a8a82f apt_dfsbp_1 took 199.2 and 164.6 CPU s (tt, ss) and apt_edfrbp_1 398.5 and 362.7, of which its constraint searches took 308.6 and 284.2.
+     - Open: ``release:characterisation_budget``. ``make benchmark`` at ec93932 characterised the extracted sg13g2_dfrbp_1 on 2 cores in 98 transients (56 delay, 40 constraint, 2 others) and 154.7 CPU s at tt, 148.6 CPU s at ss, against 150 (doc/characterisation.rst, section Cost). In ``.ci/run`` on 2 cores the redrawn apt_dfsbp_1 took 165.5 to 198.3 CPU s at tt and 152.1 to 204.6 CPU s at ss over three runs (2d74cd7, 0c1baa7, 0e5d981). Eight clock cycles of it take 0.95 to 1.48 CPU s at the fastest index slew and 4.22 to 5.23 s at the slowest (``python -m aptflopgen cycles``, one thread, four runs at once at 0e5d981). In ``.ci/run`` on 2 cores at 7a8a82f apt_dfsbp_1 took 199.2 and 164.6 CPU s (tt, ss) and apt_edfrbp_1 398.5 and 362.7, of which its constraint searches took 308.6 and 284.2.
    * - 2
      - An sg13_hv PMOS needs 0.62 um of NWell enclosure, so the hv balloon island does not fit the row.
      - high
@@ -34,7 +34,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - Two retention cells across a shared VSS rail put islands of different nets 0.78 um apart.
      - high
      - The VDDR pin is a full-width Metal2 strip on the VSS edge, so abutted islands join by drawing.
-     - The island trial (README section Retention island): ``make island-trial`` at d68f6e8 stacks the trial cell of ``tests/cases/island_trial.py`` on itself across the shared VSS rail in signoff's abutment check, which passed; a probe with the trial's Via1 left out gave 2 NW.b1 markers between the two islands, so the kit's DRC joins islands through their strips. Open for apt_srdfrtp_1 itself (``release:apt_srdfrtp_1``, ``release:island_abutment_trial``).
+     - The island trial (doc/retention.rst, section The island trial): ``make island-trial`` at d68f6e8 stacks the trial cell of ``tests/cases/island_trial.py`` on itself across the shared VSS rail in signoff's abutment check, which passed with the two islands 0.78 um apart, under NW.b1, so the kit's DRC joins islands through their strips. Open for apt_srdfrtp_1 itself (``release:apt_srdfrtp_1``, ``release:island_abutment_trial``).
    * - 5
      - A master-side flop with its internal clock forced high in sleep passes the held node onto slave drains in the unpowered well.
      - high
@@ -119,7 +119,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - A flop clean in DRC and LVS is shut in a block: other Metal2 over CLK, a pin's own Metal2 written as OBS, and a Via1 pad near the edge against a decap.
      - high
      - A reserved Via1 landing on each signal pin with other Metal2 kept off its slide of half a track each way, pin Metal2 in the PIN, pin Metal1 0.18 um from the edges.
-     - The build's access report (``aptflopgen.lef.access``) and its tests; signoff abutment beside sg13g2_fill_1, sg13g2_fill_2, sg13g2_decap_4 and sg13g2_decap_8 (``library.abuts``); the routed block stays open (``central:routed``). A second way a pin is shut: with route_seed 5 under the first router, apt_edfrbp_1's DE and CLK had Via1 landings 0.54 um apart over the same Metal2 tracks, and the central block's detailed router stalled at 23 to 29 faults beside DE; the cell was then built with a seed whose landings were 1.14 um apart, and the conflict-table router's route_seed 5, with which it is built now, lands them 1.02 um apart, and a check of pins that compete for tracks is open (``release:shared_pin_tracks``). A third: the conflict-table router's layout of apt_dfsbp_1 with route_seed 0 put SET_B's access span over those of CLK and D, and the central block's detailed router stayed at 35 Metal2 faults beside CLK; the cell is built with route_seed 1, whose SET_B access lies from 4.495 to 9.795 um. ``python -m aptflopgen seeds --measure`` lists the platform Metal2 tracks that two pins' access spans share for every closing seed, and every closing seed of both cells has such a pair. In trial blocks at 7fabfa5 apt_dfsbp_1's route seeds 7 and 0 left faults beside D that the detailed router did not clear, while route_seed 1 (CLK and D on four shared tracks) and apt_edfrbp_1's route_seed 3 (CLK and DE on six) routed (README section Routing seeds), so the count alone does not tell which layout stalls.
+     - The build's access report (``aptflopgen.lef.access``) and its tests; signoff abutment beside sg13g2_fill_1, sg13g2_fill_2, sg13g2_decap_4 and sg13g2_decap_8 (``library.abuts``); the routed block stays open (``central:routed``). A second way a pin is shut: with route_seed 5 under the first router, apt_edfrbp_1's DE and CLK had Via1 landings 0.54 um apart over the same Metal2 tracks, and the central block's detailed router stalled at 23 to 29 faults beside DE; the cell was then built with a seed whose landings were 1.14 um apart, and the conflict-table router's route_seed 5 landed them 1.02 um apart, as route_seed 3 does, with which it is built since 7fabfa5, and a check of pins that compete for tracks is open (``release:shared_pin_tracks``). A third: the conflict-table router's layout of apt_dfsbp_1 with route_seed 0 put SET_B's access span over those of CLK and D, and the central block's detailed router stayed at 35 Metal2 faults beside CLK; the cell is built with route_seed 1, whose SET_B access lies from 4.495 to 9.795 um. ``python -m aptflopgen seeds --measure`` lists the platform Metal2 tracks that two pins' access spans share for every closing seed, and every closing seed of both cells has such a pair. In trial blocks at 7fabfa5 apt_dfsbp_1's route seeds 7 and 0 left faults beside D that the detailed router did not clear, while route_seed 1 (CLK and D on four shared tracks) and apt_edfrbp_1's route_seed 3 (CLK and DE on six) routed (doc/router.rst, section Routing seeds), so the count alone does not tell which layout stalls.
    * - 22
      - The internal net q_n and the port Q_N are one net in CDL, so LVS fails on device counts.
      - medium
@@ -148,8 +148,8 @@ is not built yet stay open and have a row in ``signoff/pending``.
    * - 27
      - The budget omitted the kit reference cells, scaled signoff, layouts and tests too low, and was not measured on a slow host: a clean clone with one cell took 41.5 min on 2 cores of a 2.0 GHz host, and each further cell adds about 9 min there.
      - high
-     - The kit reference libraries lib/kitref_tt.lib and lib/kitref_ss.lib (sg13g2_dfrbp_1 and sg13g2_dfrbpq_1) and the mux delays lib/kitpair_tt.json and lib/kitpair_ss.json are committed, written by ``make kitref``, and CI judges them with ``signoff run signoff/kitref.toml`` on every run without characterising them. The determinism test builds apt_dfsbp_1 once more and compares it with the GDS that ``make cells`` wrote. ``.ci/run`` prints the wall time of every stage on lines that start with ``ci:``. The router and the characteriser have targets of their own. The router's is met: the conflict-table router built apt_dfsbp_1 in 0.115 of the CPU time of 7003a56's router and apt_edfrbp_1 in 0.096 of 8a5b455's, and with flat Via1 pads at 366988b in 0.139 and 0.188 (apt_edfrbp_1 on route seed 3), and closes 5 and 8 of route seeds 0 to 7, with the Metal2 band since 366988b lets a Via1's Metal2 pad lie flat (README section Router). The characteriser's is not met yet.
-     - ``.ci/run`` stage lines. A clean clone of 7a8a82f took 1,700 s on 2 cores (README section Building and sign-off): install 17 s, cells 303 s, characterisation 650 s, block 269 s, signoff central 80 s, signoff kitref 37 s, tests 344 s. A clean clone of a21f31e, with the conflict-table router, took 1,282 s on the same cores: cells 30 s, characterisation 724 s, block 252 s, signoff central 76 s, signoff kitref 37 s, tests 140 s, of which the test of route seed 4, now an ordinary test, took 36 s. Open: ``release:characterisation_budget``.
+     - The kit reference libraries lib/kitref_tt.lib and lib/kitref_ss.lib (sg13g2_dfrbp_1 and sg13g2_dfrbpq_1) and the mux delays lib/kitpair_tt.json and lib/kitpair_ss.json are committed, written by ``make kitref``, and CI judges them with ``signoff run signoff/kitref.toml`` on every run without characterising them. The determinism test builds apt_dfsbp_1 once more and compares it with the GDS that ``make cells`` wrote. ``.ci/run`` prints the wall time of every stage on lines that start with ``ci:``. The router and the characteriser have targets of their own. The router's is met: with flat Via1 pads at 366988b the conflict-table router built apt_dfsbp_1 in 0.139 of the CPU time of 7003a56's router and apt_edfrbp_1 (route seed 3) in 0.188 of 8a5b455's, and it closes 5 and 8 of route seeds 0 to 7 with the Metal2 band (doc/router.rst, sections Routing seeds and Cost of a build). The characteriser's is not met yet.
+     - ``.ci/run`` prints the wall time of ``make`` and ``make test``, and ``make libs`` the CPU seconds of each cell and corner, on lines that start with ``ci:`` and in the log. A clean clone of 7434f8e took 1,042 s on 2 cores with an empty HOME: ``make`` 859 s, from setting up .venv to the last sign-off, and ``make test`` 183 s. ``make libs`` took 133.2 and 146.3 CPU s for apt_dfsbp_1 at tt and ss and 295.1 and 275.6 for apt_edfrbp_1. Open: ``release:characterisation_budget``.
    * - 28
      - A balloon added to the kit's dfrbpq_1 at ss saved a stored 1 in 106 ps but needed a 112 ps SAVE pulse, and a stored 0 in 118 ps with an 83 ps pulse, so a pulse found on one value alone loses the other.
      - medium
@@ -159,7 +159,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - signoff extracts only a layout that matches its schematic, so the restore-cut fault changes the cell's description and the faulted copy is routed again; with a router that closes one seed of eight, its build most likely crashes, which signoff counts as no catch.
      - medium
      - The patch names a route seed for which the faulted description closes, a test builds the faulted copy, and the robustness count is reported for it too.
-     - Open: ``release:balloon_restore_fault`` waits for apt_srdfrtp_1. The router closed 5 of 8 route seeds for apt_dfsbp_1 and 8 of 8 for apt_edfrbp_1 at 04a71e1, 2 of 8 and 5 of 8 with the Metal2 band and every Via1 pad upright at d68f6e8, and 5 of 8 and 8 of 8 again at 7fabfa5, where a pad may lie flat (README section Routing seeds). A seed for the faulted description must still be searched for.
+     - Open: ``release:balloon_restore_fault`` waits for apt_srdfrtp_1. The router closed 5 of 8 route seeds for apt_dfsbp_1 and 8 of 8 for apt_edfrbp_1 at 04a71e1, 2 of 8 and 5 of 8 with the Metal2 band and every Via1 pad upright at d68f6e8, and 5 of 8 and 8 of 8 again at 7fabfa5, where a pad may lie flat (doc/router.rst, section Routing seeds). A seed for the faulted description must still be searched for.
    * - 30
      - 64 apt_edfrbp_1 in a 100 um block route clean, but the flow takes 2.0 times as long as with sg13g2_mux2_1 and sg13g2_dfrbp_1, nearly all in pin access, and the global router's Metal2 capacity falls from 5,169 to 2,971, because the cell's LEF holds 88 Metal2 blockage rectangles where the kit pair has none.
      - medium
