@@ -63,7 +63,7 @@ tests/test_energy.py checks the booking against a second simulation. It runs fou
 Searches and runs
 -----------------
 
-Each ngspice run has one thread and its own folder, and a pool runs as many runs at once as the process has cores. The eight loads of one slew share one ngspice session, and every constraint of one table point shares its transients. A constraint search starts with six trials across a wide range at the first table point and with three trials around a seed elsewhere, the seed extrapolated from the entries already found. After that each round is one transient with two trials for each search, aimed where the logarithm of the push-out, interpolated between the two sides of the bracket, reaches its limit. A search stops when the bracket is within the larger of 4 ps, 1 % of the slower edge, and 10 % of the value or of half the CLK to Q delay. It fails after eight rounds, or when the flop never stores. The table takes the passing side of the bracket.
+Each ngspice run has one thread and its own folder, and a pool runs as many runs at once as the process has cores. Characterisation prints a progress line on stderr every ten ngspice runs, with the transients run so far. The eight loads of one slew share one ngspice session, and every constraint of one table point shares its transients. A constraint search starts with six trials across a wide range at the first table point and with three trials around a seed elsewhere, the seed extrapolated from the entries already found. After that each round is one transient with two trials for each search, aimed where the logarithm of the push-out, interpolated between the two sides of the bracket, reaches its limit. A search stops when the bracket is within the larger of 4 ps, 1 % of the slower edge, and 10 % of the value or of half the CLK to Q delay. It fails after eight rounds, or when the flop never stores. The table takes the passing side of the bracket.
 
 Two transient settings are used, and ``make benchmark`` compares each with a 1 ps step (reltol 1e-4) at one point. At ec93932 it gave:
 

@@ -20,7 +20,7 @@ The build prints the cell's width in sites, its area, its Metal2 area (horizonta
 Routing
 -------
 
-The router works on a grid of contact columns and Metal1 tracks. Each net is routed by A* from its tree to the nearest pending terminal, and each terminal takes one of its legal contacts on the way. Nets negotiate for space as in PathFinder: every round rips up and routes each net again in an order that the route seed shuffles, sharing a place with another net costs more as the rounds go on, and a place that stayed congested keeps a history cost that every later round pays. Contact cuts and poly are never shared. A cell closes when a round ends with no clash, and fails after 480 rounds.
+The router works on a grid of contact columns and Metal1 tracks. Each net is routed by A* from its tree to the nearest pending terminal, and each terminal takes one of its legal contacts on the way. Nets negotiate for space as in PathFinder: every round rips up and routes each net again in an order that the route seed shuffles, sharing a place with another net costs more as the rounds go on, and a place that stayed congested keeps a history cost that every later round pays. Contact cuts and poly are never shared. A cell closes when a round ends with no clash, and fails after 480 rounds. The build prints a progress line on stderr every ten rounds with the count of nets still in conflict.
 
 Each Via1 place is two edges of the routing graph, one with the Metal2 pad upright (0.2 by 0.29 um) and one with it flat (0.29 by 0.2 um), so the router chooses the pad's direction as it chooses a contact. On the lowest track row (0.53 um) only the flat pad keeps out of the Metal2 band along the VSS edge (doc/retention.rst): its lower edge lies 0.43 um over the VSS edge, clear of the band's 0.405 um, where an upright pad would come to 0.385 um. tests/test_route.py cages a net onto that row and onto a row where only the upright pad fits (a flank gap of 210 nm, and 209 nm fails).
 
@@ -129,4 +129,4 @@ The first router had no conflict table and queried the planes in its search. One
 | apt_edfrbp_1 at 366988b, seed 3                 | 230            | 33.3  | 0.188 |
 +-------------------------------------------------+----------------+-------+-------+
 
-Each cell stays under a quarter of the first router's time. The first router closed each cell for a single seed of 0 to 7 and was left for that reason and for its cost. A profile of the router at 04a71e1 was read with a script that is not committed, so its shares are not given here.
+Each cell stays under a quarter of the first router's time. The first router closed each cell for a single seed of those tried (apt_dfsbp_1 seed 6 of 0 to 7, apt_edfrbp_1 seed 1 of 0 to 5) and was left for that reason and for its cost. A profile of the router at 04a71e1 was read with a script that is not committed, so its shares are not given here.
