@@ -13,6 +13,9 @@ SET_UP = ["python3 -m venv .venv", ".venv/bin/python -m pip install --no-cache-d
 
 
 def make(folder, *arguments, environment=None):
+    # the dry runs expect the default python3, whatever HOST_PYTHON the caller has set
+    if environment is None:
+        environment = {key: value for key, value in os.environ.items() if key != "HOST_PYTHON"}
     return subprocess.run(["make", "--no-print-directory", *arguments], cwd=folder, capture_output=True, text=True,
                           timeout=600, env=environment)
 
