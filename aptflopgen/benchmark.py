@@ -6,9 +6,10 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterize, waves
-from .characterize import CharacterisationError, Timeline, Trial, judge, loads_of, trial_episode
+from . import characterize, searches, timelines, waves
 from .ngspice import SimulationError
+from .searches import judge
+from .timelines import CharacterisationError, Timeline, Trial, loads_of, trial_episode
 from .waves import WaveError
 
 BUDGET = 150.0
@@ -63,9 +64,9 @@ def delay_step_check(job, point):
 def constraint_step_check(job, values):
     """The same constraint episodes at the coarse step and at 1 ps: delays and verdicts."""
     corner, flop = job.corner, job.flop
-    slews = (characterize.CONSTRAINT_SLEWS[0],) * 2
+    slews = (timelines.CONSTRAINT_SLEWS[0],) * 2
     episodes = []
-    line = Timeline(flop, corner, characterize.LOADS[0])
+    line = Timeline(flop, corner, timelines.LOADS[0])
     line.move(flop.data, 1 - flop.forced if flop.force else 1)
     if flop.force:
         line.move(flop.force, 1)
@@ -74,8 +75,8 @@ def constraint_step_check(job, values):
         episodes.append((kind, edge, far, trial_episode(line, Trial(kind, edge, far), slews)))
         for shift in (-0.02, 0.0, 0.02):
             episodes.append((kind, edge, value + shift, trial_episode(line, Trial(kind, edge, value + shift), slews)))
-    coarse = job.transient("step", "coarse", line, loads_of(flop, characterize.LOADS[0]), coarse=True)
-    fine = job.transient("step", "reference", line, loads_of(flop, characterize.LOADS[0]), accuracy=waves.REFERENCE)
+    coarse = job.transient("step", "coarse", line, loads_of(flop, timelines.LOADS[0]), coarse=True)
+    fine = job.transient("step", "reference", line, loads_of(flop, timelines.LOADS[0]), accuracy=waves.REFERENCE)
 
     worst, flips, references = (0.0, None), [], {}
     for kind, edge, offset, event in episodes:
@@ -85,8 +86,8 @@ def constraint_step_check(job, values):
             continue
         verdicts = []
         for outcome, reference in zip(outcomes, references[kind, edge]):
-            search = characterize.Search(kind, edge, kind == "removal", 0, 0, reference=reference)
-            verdicts.append(characterize.passes(search, outcome))
+            search = searches.Search(kind, edge, kind == "removal", 0, 0, reference=reference)
+            verdicts.append(searches.passes(search, outcome))
         if verdicts[0] != verdicts[1]:
             flips.append(f"{kind} edge {edge} at {offset * 1e3:.1f} ps")
         delays = [outcome[1] for outcome in outcomes]
@@ -148,7 +149,7 @@ def main(arguments):
     print(f"{options.cell} on {width} cores, budget {BUDGET:g} CPU s a cell and corner")
     totals, failed = {}, False
     try:
-        for corner in sorted(characterize.CORNERS, reverse=True):
+        for corner in sorted(timelines.CORNERS, reverse=True):
             started = time.monotonic()
             job, found = characterize.run_cell(options.cell, corner, netlist, options.out / corner / options.cell, width)
             print(characterize.summary(job, time.monotonic() - started))
@@ -161,10 +162,10 @@ def main(arguments):
             if corner == "tt":
                 check = characterize.Job(options.cell, netlist, job.ports, job.corner,
                                          options.out / "step" / options.cell, job.flop)
-                for point in ((0, 0), (len(characterize.SLEWS) - 1, len(characterize.LOADS) - 1)):
+                for point in ((0, 0), (len(timelines.SLEWS) - 1, len(timelines.LOADS) - 1)):
                     error, where = delay_step_check(check, point)
                     state = "under" if error < STEP_ERROR else "NOT under"
-                    print(f"  delay step at slew {characterize.SLEWS[point[0]]:g} ns, load {characterize.LOADS[point[1]]:g} pF: "
+                    print(f"  delay step at slew {timelines.SLEWS[point[0]]:g} ns, load {timelines.LOADS[point[1]]:g} pF: "
                           f"{100 * error:.2f} % from 1 ps at worst ({where}), {state} 1 %")
                     failed |= error >= STEP_ERROR
                 (error, where), flips = constraint_step_check(check, constraint_values(found))

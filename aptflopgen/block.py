@@ -8,7 +8,7 @@ import tomllib
 from collections import Counter
 from pathlib import Path
 
-from .characterize import FLOPS
+from .timelines import FLOPS
 
 # flops of each listed cell in the block
 BANK = 32
@@ -59,7 +59,7 @@ def listed_cells(config, root=Path(".")):
 
 def flop(cell):
     if cell not in FLOPS:
-        raise BlockError(f"{cell} has no pin roles in characterize.FLOPS, which the block generator reads")
+        raise BlockError(f"{cell} has no pin roles in timelines.FLOPS, which the block generator reads")
     if cell not in STAND_INS:
         raise BlockError(f"{cell} has no kit stand-in in block.STAND_INS for KIT_FLOPS")
     return FLOPS[cell]

@@ -38,7 +38,7 @@ def deck(cell, netlist, holds):
 
 
 def holds(flop):
-    """Levels of a characterize.Flop's other inputs: the forcing pin released and the enable taking D."""
+    """Levels of a timelines.Flop's other inputs: the forcing pin released and the enable taking D."""
     found = {}
     if flop.force:
         found[flop.force] = 1

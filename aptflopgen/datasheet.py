@@ -14,9 +14,9 @@ import gdstk
 from liberty.types import select_cell
 
 from . import liberty, rules
-from .characterize import CORNERS
 from .liberty import LibertyError
 from .rules import RuleError
+from .timelines import CORNERS
 
 # where the tables are read
 DELAY_SLEW = 0.0966

@@ -7,10 +7,11 @@ import sys
 from pathlib import Path
 
 from . import liberty, ngspice, rules
-from .characterize import CORNERS, KIT_LIBERTY, CharacterisationError
+from .characterize import KIT_LIBERTY
 from .liberty import LibertyError
 from .ngspice import SimulationError
 from .rules import RuleError
+from .timelines import CORNERS, CharacterisationError
 
 MUX = "sg13g2_mux2_1"
 FLOP = "sg13g2_dfrbp_1"

@@ -9,7 +9,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import build, characterize, cli, clock_to_q, layout, lef, rules as rule_table
+from . import build, characterize, cli, clock_to_q, layout, lef, rules as rule_table, timelines
 from .lef import LefError
 from .ngspice import SimulationError
 from .place import PlaceError
@@ -64,9 +64,9 @@ def extract_command(name, seed):
 def measure_once(job):
     """signoff extract of one seed's layout, then the plain CLK to Q transient on its netlist."""
     root, name, seed = job
-    flop = characterize.FLOPS.get(name)
+    flop = timelines.FLOPS.get(name)
     if flop is None:
-        raise MeasureError(f"{name} has no pin roles in characterize.FLOPS, which the transient reads")
+        raise MeasureError(f"{name} has no pin roles in timelines.FLOPS, which the transient reads")
     folder = Path(root) / seed_folder(name, seed)
     netlist = folder / "extracted" / f"{name}.spice"
     netlist.unlink(missing_ok=True)
@@ -173,8 +173,8 @@ def main(arguments):
         except build.DescriptionError as error:
             print(f"aptflopgen: {error}", file=sys.stderr)
             return 1
-        if options.measure and name not in characterize.FLOPS:
-            print(f"aptflopgen: {name} has no pin roles in characterize.FLOPS, which --measure reads", file=sys.stderr)
+        if options.measure and name not in timelines.FLOPS:
+            print(f"aptflopgen: {name} has no pin roles in timelines.FLOPS, which --measure reads", file=sys.stderr)
             return 1
     jobs = [(str(root), name, seed, options.measure) for name in names for seed in options.seeds]
     with ProcessPoolExecutor(options.jobs) as pool:

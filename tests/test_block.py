@@ -38,7 +38,7 @@ def test_a_listed_cell_without_description_fails(tmp_path, order):
 def test_a_listed_cell_without_pin_roles_fails(tmp_path):
     config = listing(tmp_path, ["latch_master"])
     shutil.copy(CASES / "latch_master.py", tmp_path / "cells")
-    with pytest.raises(BlockError, match="latch_master has no pin roles in characterize.FLOPS"):
+    with pytest.raises(BlockError, match="latch_master has no pin roles in timelines.FLOPS"):
         block.listed_cells(config, tmp_path)
 
 

@@ -143,5 +143,5 @@ def test_seed_measure_needs_the_cells_pin_roles(tmp_path):
     shutil.copy(ROOT / "tests/cases/latch_master.py", tmp_path / "cells")
     run = run_command(tmp_path, "seeds", "latch_master", "--seeds", "0", "--measure")
     assert run.returncode == 1
-    assert run.stderr.strip() == "aptflopgen: latch_master has no pin roles in characterize.FLOPS, which --measure reads"
+    assert run.stderr.strip() == "aptflopgen: latch_master has no pin roles in timelines.FLOPS, which --measure reads"
     assert not (tmp_path / "build").exists()

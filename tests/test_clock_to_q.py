@@ -1,8 +1,8 @@
 import pytest
 
 from aptflopgen import clock_to_q, seeds
-from aptflopgen.characterize import Flop
 from aptflopgen.ngspice import SimulationError
+from aptflopgen.timelines import Flop
 
 from conftest import ROOT
 

@@ -3,8 +3,9 @@ import json
 import pytest
 
 from aptflopgen import liberty, pair, rules
-from aptflopgen.characterize import CORNERS, KIT_LIBERTY
+from aptflopgen.characterize import KIT_LIBERTY
 from aptflopgen.pair import PairError
+from aptflopgen.timelines import CORNERS
 
 from conftest import ROOT
 

@@ -2,7 +2,7 @@
 
 import pytest
 
-from aptflopgen import characterize, liberty, ngspice
+from aptflopgen import liberty, ngspice, timelines
 from conftest import ROOT, extracted_netlist
 
 SLEW = 0.0186
@@ -56,7 +56,7 @@ def moves_of(flop, pulse, value, width):
 
 def deck(cell, netlist, corner, pulse, value, width, slew, loads):
     """One transient, a pair of cells for each load: one given the pulse of width, one a pulse of LONG ns."""
-    flop = characterize.FLOPS[cell]
+    flop = timelines.FLOPS[cell]
     ports, _ = ngspice.subcircuit(netlist, cell)
     vdd = corner.vdd
     lines = [f"* {cell} {pulse} pulse of {width * 1e3:.1f} ps at {corner.name}, {slew * 1e3:g} ps edges",
@@ -98,7 +98,7 @@ def measure(cell, corner, pulse, value, width, slew, loads, folder):
         measured = ngspice.run(path).measures
     except ngspice.SimulationError as error:
         pytest.fail(f"Q of {cell} never crosses half the swing after a {pulse} pulse: {error}")
-    stored = characterize.FLOPS[cell].forced if pulse == "force" else value
+    stored = timelines.FLOPS[cell].forced if pulse == "force" else value
     found = {}
     for at, load in enumerate(loads):
         pair = []
@@ -111,7 +111,7 @@ def measure(cell, corner, pulse, value, width, slew, loads, folder):
 
 def width_of(cell, corner, pulse):
     path = ROOT / "lib" / f"aptflop_{corner}.lib"
-    flop = characterize.FLOPS[cell]
+    flop = timelines.FLOPS[cell]
     pin = flop.force if pulse == "force" else flop.clock
     table = "fall_constraint" if pulse in ("clock_low", "force") else "rise_constraint"
     index, _, values = liberty.kit_table(path, cell, pin, pin, table, "min_pulse_width")
@@ -128,7 +128,7 @@ def width_of(cell, corner, pulse):
 def test_width_holds_at_a_load(cell, pulse, value, tmp_path):
     corner, load = "tt", 0.0234
     width = width_of(cell, corner, pulse)
-    short, long = measure(cell, characterize.CORNERS[corner], pulse, value, width, SLEW, [load], tmp_path)[load]
+    short, long = measure(cell, timelines.CORNERS[corner], pulse, value, width, SLEW, [load], tmp_path)[load]
     assert long is not None, f"a {LONG} ns pulse leaves Q away from the value"
     assert short is not None, f"a pulse of {width * 1e3:.1f} ps leaves Q away from the value"
     assert short <= (1 + PUSH_OUT) * long, \
