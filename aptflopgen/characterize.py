@@ -63,6 +63,8 @@ class Job:
     counts: dict = field(default_factory=dict)
     seconds: dict = field(default_factory=dict)
     sessions: dict = field(default_factory=dict)
+    # (kind, edge): {table point: loads its search judged}
+    judged: dict = field(default_factory=dict)
     progress: object = None     # called as progress(ngspice runs, transients) every PROGRESS_RUNS runs
 
     def transients(self, kind, name, runs, extra=0.5, coarse=False, inner=(), accuracy=None):
@@ -412,21 +414,32 @@ def assemble(job, pool):
     tables = {key: {} for key in kinds}
     pulses = pulse_groups(flop)
     widths = {key: {} for group in pulses.values() for key in group}
+    # the loads each search was judged at, which seed the next points' searches
+    judged = job.judged
+    judged.update({key: {} for key in [*tables, *widths]})
 
     def constraint_wave(diagonal):
         futures = {}
         for row in range(len(CONSTRAINT_SLEWS)):
             column = diagonal - row
             if 0 <= column < len(CONSTRAINT_SLEWS):
-                futures[row, column] = pool.submit(constraint_point, job, kinds, tables, row, column)
+                futures[row, column] = pool.submit(constraint_point, job, kinds, tables, judged, row, column)
         return futures
 
     def collect(futures):
         for (row, column), future in futures.items():
-            for key, value in future.result().items():
+            for key, (value, loads) in future.result().items():
                 tables[key][row, column] = value
+                judged[key][row, column] = loads
 
-    pulse_futures = {(group, 0): pool.submit(pulse_point, job, group_kinds, widths, 0) for group, group_kinds in pulses.items()}
+    def collect_pulses(futures):
+        for (group, at), future in futures.items():
+            for key, (value, loads) in future.result().items():
+                widths[key][at] = value
+                judged[key][at] = loads
+
+    pulse_futures = {(group, 0): pool.submit(pulse_point, job, group_kinds, widths, judged, 0)
+                     for group, group_kinds in pulses.items()}
     wave = constraint_wave(0)
     corner_figures = {(slew_at, load_at): figures for slew_at, future in first.items()
                       for load_at, figures in future.result().items()}
@@ -444,16 +457,12 @@ def assemble(job, pool):
 
     for diagonal in range(1, 2 * len(CONSTRAINT_SLEWS) - 1):
         collect(wave)
-        for (group, at), future in list(pulse_futures.items()):
-            for key, value in future.result().items():
-                widths[key][at] = value
-        pulse_futures = {(group, diagonal): pool.submit(pulse_point, job, group_kinds, widths, diagonal)
+        collect_pulses(pulse_futures)
+        pulse_futures = {(group, diagonal): pool.submit(pulse_point, job, group_kinds, widths, judged, diagonal)
                          for group, group_kinds in pulses.items() if diagonal < len(CONSTRAINT_SLEWS)}
         wave = constraint_wave(diagonal)
     collect(wave)
-    for (group, at), future in pulse_futures.items():
-        for key, value in future.result().items():
-            widths[key][at] = value
+    collect_pulses(pulse_futures)
 
     figures = dict(corner_figures)
     for slew_at, future in delays.items():
@@ -657,6 +666,11 @@ def summary(job, seconds):
     for kind in sorted(job.counts):
         lines.append(f"  {kind:<10} {job.counts[kind]:>4} transients {job.sessions[kind]:>4} runs "
                      f"{job.seconds[kind]:7.1f} CPU s")
+    for (kind, edge), points in sorted(job.judged.items()):
+        for point, loads in sorted(points.items(), key=lambda item: str(item[0])):
+            if len(loads) > 1:
+                slews = "/".join(f"{CONSTRAINT_SLEWS[at]:g}" for at in (point if isinstance(point, tuple) else (point,)))
+                lines.append(f"  {kind} edge {edge} at {slews} ns judged at {', '.join(f'{load * 1e3:g}' for load in loads)} fF")
     return "\n".join(lines)
 
 

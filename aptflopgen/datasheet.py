@@ -841,8 +841,8 @@ def page(inputs):
         lines += grid([title, "Edge"] + columns, rows) + [""]
 
     lines += [f"Checks are given with the same slew on both pins, at {slew_name(CHECK_SLEWS[0])} and "
-              f"{slew_name(CHECK_SLEWS[1])}. A pulse width is the least width that still stores the value, and it "
-              "is never shorter than the input's whole ramp.", ""]
+              f"{slew_name(CHECK_SLEWS[1])}, by the rules of doc/characterisation.rst, section Method, which every "
+              "check and pulse width meets at each load of the delay tables.", ""]
     rows = []
     for pin, related, timing_type, kind in sorted(first.checks(), key=check_order):
         edge = kind.split("_")[0]

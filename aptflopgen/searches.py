@@ -14,7 +14,9 @@ GLITCH = 0.10
 FIRST_TRIALS = 6
 SEEDED_TRIALS = 3
 TRIALS = 2
-ROUNDS = 8
+# trial rounds of one table point, and sessions that try its results at the loads not judged
+ROUNDS = 16
+CONFIRMS = 4
 RESOLUTION = 0.004
 RELATIVE = 0.1
 EDGE_SHARE = 0.01
@@ -54,6 +56,9 @@ class Search:
     result: float = None
     seeded: bool = True
     floor: float = RESOLUTION
+    # the loads its trials are judged at, the lightest first, and the CLK to Q at a long offset at each
+    loads: list = field(default_factory=lambda: [LOADS[0]])
+    references: dict = field(default_factory=dict)
     # offset: how far a trial missed (positive) or met (negative or zero) its limit, None where it lost the value
     slack: dict = field(default_factory=dict)
     widths: list = field(default_factory=list)
@@ -121,6 +126,17 @@ class Search:
         if self.resolved():
             self.result = self.passing
 
+    def reopen(self, load):
+        """The result failed at load, which is judged from now on, so the search goes on above the result."""
+        if self.result is None:
+            raise SearchError(f"{self.kind} of edge {self.edge} has no result to reopen")
+        span = 3 * self.target()
+        self.failing, self.passing, self.result = self.result, None, None
+        self.low, self.high = self.failing + span / 3, self.failing + span
+        self.slack.clear()
+        self.widths.clear()
+        self.loads = sorted(set(self.loads) | {load})
+
 
 def standing(kind, edge):
     """Whether a search judges Q holding its level rather than taking the new one in time."""
@@ -162,6 +178,25 @@ def passes(search, outcome):
     return delay is not None and delay <= (1 + PUSH_OUT) * search.reference
 
 
+def combined(search, outcomes):
+    """One outcome of a trial from its outcome at each load: the greatest excursion and, where every load stores
+    in time, the delay of the load furthest over its own CLK to Q, scaled to the lightest load's reference."""
+    if not outcomes:
+        raise SearchError(f"{search.kind} of edge {search.edge} has no outcome to judge")
+    ends_right = all(outcome[0] for outcome in outcomes.values())
+    excursion = max(outcome[2] for outcome in outcomes.values())
+    if search.standing:
+        return ends_right, None, excursion
+    scaled = []
+    for load, (_, delay, _) in outcomes.items():
+        if load not in search.references or not search.reference:
+            raise SearchError(f"{search.kind} of edge {search.edge} has no CLK to Q at {load * 1e3:g} fF")
+        if delay is None:
+            return ends_right, None, excursion
+        scaled.append(delay * search.reference / search.references[load])
+    return ends_right, max(scaled), excursion
+
+
 def least_passing(offsets, verdicts):
     """The least offset from which every greater one passes, and the greatest failing one below it."""
     if len(offsets) != len(verdicts) or not offsets:
@@ -198,52 +233,135 @@ def references(flop, searches):
     return shared
 
 
-def constraint_search(job, ranges, slews, name, least=None, seeded=True):
-    """The least passing offset of each (kind, edge), all trials of a round in one transient.
+def opening(flop, corner, load):
+    """A timeline with D at the level the forcing pin does not give, and the pin released."""
+    line = Timeline(flop, corner, load)
+    line.move(flop.data, 1 - flop.forced if flop.force else 1)
+    if flop.force:
+        line.move(flop.force, 1)
+    return line
 
-    ranges maps each (kind, edge) to the (centre, half width) of its first round.
+
+def learn(name, plan, found, vdd, known):
+    """CLK to Q of each long-offset episode of a run, by output edge and load."""
+    for owner, offset, event, load in plan:
+        if isinstance(owner, Search):
+            continue
+        key, first = owner
+        ends_right, delay, _ = judge(found, event, vdd)
+        if not ends_right or delay is None:
+            raise SearchError(f"{name}: {first.kind} of edge {first.edge} never stores, even {offset:.3f} ns away "
+                              f"with {load * 1e3:g} fF")
+        known[key, load] = delay
+
+
+def session(job, name, episodes, slews, known):
+    """One transient a load of the episodes [(search, offset, load)], each load's run led by a long-offset episode for
+    every output edge whose CLK to Q at that load is not known yet; returns {(search, offset): {load: outcome}}."""
+    flop, corner = job.flop, job.corner
+    shared = references(flop, list(dict.fromkeys(search for search, _, _ in episodes)))
+    edge_of = {search: key for key, sharing in shared.items() for search in sharing}
+    loads = sorted({load for _, _, load in episodes})
+    runs, plans = [], []
+    for load in loads:
+        line, plan = opening(flop, corner, load), []
+        here = [(search, offset) for search, offset, at in episodes if at == load]
+        for key, sharing in shared.items():
+            if (key, load) in known or not any(edge_of.get(search) == key for search, _ in here):
+                continue
+            far = max(offset for search, offset in here if edge_of.get(search) == key) + 2.0 + ramp(max(slews))
+            first = sharing[0]
+            plan.append(((key, first), far, trial_episode(line, Trial(first.kind, first.edge, far), slews), load))
+        for search, offset in here:
+            plan.append((search, offset, trial_episode(line, Trial(search.kind, search.edge, offset), slews), load))
+        runs.append((line, loads_of(flop, load)))
+        plans.append(plan)
+    found = job.transients("constraint", name, runs, coarse=True)
+
+    outcomes = {}
+    for plan, waves_of_load in zip(plans, found):
+        learn(name, plan, waves_of_load, corner.vdd, known)
+    for search, key in edge_of.items():
+        for load in loads:
+            if (key, load) in known:
+                search.references[load] = known[key, load]
+        if LOADS[0] in search.references:
+            search.reference = search.references[LOADS[0]]
+    for plan, waves_of_load in zip(plans, found):
+        for owner, offset, event, load in plan:
+            if isinstance(owner, Search):
+                outcomes.setdefault((owner, offset), {})[load] = judge(waves_of_load, event, corner.vdd)
+    return outcomes
+
+
+def trial_round(job, live, slews, name, known):
+    proposed = {search: search.offsets() for search in live}
+    episodes = [(search, offset, load) for search in live for offset in proposed[search] for load in search.loads]
+    outcomes = session(job, name, episodes, slews, known)
+    for search in live:
+        trials = [combined(search, outcomes[search, offset]) for offset in proposed[search]]
+        search.update(proposed[search], [passes(search, outcome) for outcome in trials],
+                      [slack(search, outcome) for outcome in trials])
+
+
+def worst_load(search, outcomes):
+    """The load of {load: outcome} that fails the search furthest past its limit, a lost value first; None if all pass."""
+    worst = None
+    for load, outcome in outcomes.items():
+        judged = combined(search, {load: outcome})
+        if passes(search, judged):
+            continue
+        over = slack(search, judged)
+        if worst is None or (worst[1] is not None and (over is None or over > worst[1])):
+            worst = (load, over)
+    return None if worst is None else worst[0]
+
+
+def confirm(job, searches, slews, name, known):
+    """Each result at every load of the delay tables that its search did not judge, as {search: worst load} for
+    the searches that fail at one."""
+    episodes = [(search, search.result, load) for search in searches for load in LOADS if load not in search.loads]
+    if not episodes:
+        return {}
+    outcomes = session(job, name, episodes, slews, known)
+    failed = {}
+    for search in searches:
+        load = worst_load(search, outcomes.get((search, search.result), {}))
+        if load is not None:
+            failed[search] = load
+    return failed
+
+
+def constraint_search(job, ranges, slews, name, least=None, seeded=True, loads=None):
+    """The least offset of each (kind, edge) that passes at every load of the delay tables, with the loads its
+    trials were judged at, as {(kind, edge): (offset, loads)}.
+
+    ranges maps each (kind, edge) to the (centre, half width) of its first round, and loads to the loads judged from
+    the start besides the lightest. Each round is one ngspice session with a transient for each load judged. Once
+    every search is resolved its result is tried at the other loads, and a search that fails there goes on with
+    the load that failed it worst judged too.
     """
-    corner, flop = job.corner, job.flop
-    light = LOADS[0]
-    # slow edges leave the boundary less sharp, so they are resolved more coarsely
     floor = max(RESOLUTION, EDGE_SHARE * ramp(max(slews)))
-    searches = [Search(kind, edge, standing(kind, edge), centre - span, centre + span, least, seeded=seeded, floor=floor)
+    loads = loads or {}
+    searches = [Search(kind, edge, standing(kind, edge), centre - span, centre + span, least, seeded=seeded, floor=floor,
+                       loads=sorted(set(loads.get((kind, edge), ())) | {LOADS[0]}))
                 for (kind, edge), (centre, span) in ranges.items()]
-
-    for round_number in range(1, ROUNDS + 1):
+    known, rounds, confirms = {}, 0, 0
+    unconfirmed = list(searches)
+    while unconfirmed:
         live = [search for search in searches if search.result is None]
-        if not live:
-            break
-        line = Timeline(flop, corner, light)
-        line.move(flop.data, 1 - flop.forced if flop.force else 1)
-        if flop.force:
-            line.move(flop.force, 1)
-        plan, proposed = [], {search: search.offsets() for search in live}
-        if round_number == 1:
-            # one long-offset episode for each output edge gives the CLK to Q that its searches push out
-            for key, sharing in references(flop, live).items():
-                far = max(max(proposed[search]) for search in sharing) + 2.0 + ramp(max(slews))
-                first = sharing[0]
-                plan.append((key, far, trial_episode(line, Trial(first.kind, first.edge, far), slews)))
-        for search in live:
-            for offset in proposed[search]:
-                plan.append((search, offset, trial_episode(line, Trial(search.kind, search.edge, offset), slews)))
-        found = job.transient("constraint", f"{name}-r{round_number}", line, loads_of(flop, light), coarse=True)
-
-        for key, sharing in (references(flop, live).items() if round_number == 1 else ()):
-            far, event = next((offset, event) for owner, offset, event in plan if owner == key)
-            ends_right, delay, _ = judge(found, event, corner.vdd)
-            if not ends_right or delay is None:
-                raise SearchError(f"{name}: {sharing[0].kind} of edge {sharing[0].edge} never stores, even {far:.3f} ns away")
-            for search in sharing:
-                search.reference = delay
-        for search in live:
-            trials = [(offset, judge(found, event, corner.vdd)) for owner, offset, event in plan if owner is search]
-            search.update([offset for offset, _ in trials], [passes(search, outcome) for _, outcome in trials],
-                          [slack(search, outcome) for _, outcome in trials])
-
-    unresolved = [f"{search.kind} edge {search.edge}" for search in searches if search.result is None]
-    if unresolved:
-        raise SearchError(f"{name}: no boundary within {ROUNDS} transients for {', '.join(unresolved)}")
-    return {(search.kind, search.edge): search.result for search in searches}
-
+        if live:
+            if rounds == ROUNDS:
+                unresolved = ", ".join(f"{search.kind} edge {search.edge}" for search in live)
+                raise SearchError(f"{name}: no boundary within {ROUNDS} transients for {unresolved}")
+            rounds += 1
+            trial_round(job, live, slews, f"{name}-r{rounds}", known)
+            continue
+        if confirms == CONFIRMS:
+            raise SearchError(f"{name}: results still fail at a load not judged after {CONFIRMS} checks")
+        confirms += 1
+        failed = confirm(job, unconfirmed, slews, f"{name}-c{confirms}", known)
+        for search, load in failed.items():
+            search.reopen(load)
+        unconfirmed = list(failed)
+    return {(search.kind, search.edge): (search.result, tuple(search.loads)) for search in searches}

@@ -53,8 +53,13 @@ def constraint_groups(flop):
     return groups
 
 
-def constraint_point(job, kinds, tables, row, column):
-    """Every constraint at one point of the table, all in the same transients."""
+def inherited(judged, key, points):
+    """The loads judged at any of the neighbouring points, which the search at the next point judges from the start."""
+    return tuple(sorted({load for point in points for load in judged[key].get(point, ())}))
+
+
+def constraint_point(job, kinds, tables, judged, row, column):
+    """Every constraint at one point of the table, all in the same transients, as {key: (value, loads judged)}."""
     slews = (CONSTRAINT_SLEWS[row], CONSTRAINT_SLEWS[column])
     name = f"d{row}c{column}"
     seeds = {key: predicted(tables[key], row, column, SLOPES[family(key[0])]) for key in kinds}
@@ -63,10 +68,12 @@ def constraint_point(job, kinds, tables, row, column):
                                  seeded=False)
     neighbour = (CONSTRAINT_SLEWS[max(row - 1, 0)], CONSTRAINT_SLEWS[max(column - 1, 0)])
     span = seed_span(slews, neighbour)
-    return constraint_search(job, {key: (seed, span) for key, seed in seeds.items()}, slews, name)
+    points = ((row - 1, column), (row, column - 1), (row - 1, column - 1))
+    loads = {key: inherited(judged, key, points) for key in kinds}
+    return constraint_search(job, {key: (seed, span) for key, seed in seeds.items()}, slews, name, loads=loads)
 
 
-def pulse_point(job, kinds, widths, at):
+def pulse_point(job, kinds, widths, judged, at):
     slew = CONSTRAINT_SLEWS[at]
     least = ramp(slew) + 0.005
     name = f"{kinds[0][0]}-s{at}"
@@ -74,7 +81,9 @@ def pulse_point(job, kinds, widths, at):
     if any(seed is None for seed in seeds.values()):
         return constraint_search(job, {key: (least + 0.4, 0.4) for key in kinds}, (slew, slew), name, least=least, seeded=False)
     span = seed_span((slew,), (CONSTRAINT_SLEWS[at - 1],))
-    return constraint_search(job, {key: (seed, span) for key, seed in seeds.items()}, (slew, slew), name, least=least)
+    loads = {key: inherited(judged, key, (at - 1,)) for key in kinds}
+    return constraint_search(job, {key: (seed, span) for key, seed in seeds.items()}, (slew, slew), name, least=least,
+                             loads=loads)
 
 
 def pulse_groups(flop):

@@ -26,10 +26,11 @@ Every input edge is a straight ramp. Delays are taken at 50 % and slews from 20 
 +-------------------------------+-----------------------------+------------------------------------------------------------+
 | Setup, hold, recovery,        | 3 by 3 over the pin's and   | least offset at which the flop stores the new value and    |
 | removal                       | the clock's slew (0.0186,   | CLK to Q grows by at most 10 % over its value at a long    |
-|                               | 1.263 and 2.5074 ns)        | offset; for removal, least offset at which Q moves by at   |
-|                               |                             | most 10 % of the swing                                     |
+|                               | 1.263 and 2.5074 ns)        | offset, with the same load on Q and Q_N, at each of the    |
+|                               |                             | eight loads of the delay tables; for removal, least offset |
+|                               |                             | at which Q moves by at most 10 % of the swing at each load |
 +-------------------------------+-----------------------------+------------------------------------------------------------+
-| Minimum pulse width           | CLK high, CLK low,          | least width by the same 10 % rule, never narrower than the |
+| Minimum pulse width           | CLK high, CLK low,          | least width by the same rules, never narrower than the     |
 |                               | asynchronous pin low, over  | edge itself; for CLK the wider of the two stored levels,   |
 |                               | the same 3 slews            | for the asynchronous pin the wider of CLK low and CLK high |
 +-------------------------------+-----------------------------+------------------------------------------------------------+
@@ -63,7 +64,11 @@ tests/test_energy.py checks the booking against a second simulation. It runs fou
 Searches and runs
 -----------------
 
-Each ngspice run has one thread and its own folder, and a pool runs as many runs at once as the process has cores. Characterisation prints a progress line on stderr every ten ngspice runs, with the transients run so far. The eight loads of one slew share one ngspice session, and every constraint of one table point shares its transients. A constraint search starts with six trials across a wide range at the first table point and with three trials around a seed elsewhere, the seed extrapolated from the entries already found. After that each round is one transient with two trials for each search, aimed where the logarithm of the push-out, interpolated between the two sides of the bracket, reaches its limit. A search stops when the bracket is within the larger of 4 ps, 1 % of the slower edge, and 10 % of the value or of half the CLK to Q delay. It fails after eight rounds, or when the flop never stores. The table takes the passing side of the bracket.
+Each ngspice run has one thread and its own folder, and a pool runs as many runs at once as the process has cores. Characterisation prints a progress line on stderr every ten ngspice runs, with the transients run so far. The eight loads of one slew share one ngspice session, and every constraint of one table point shares its transients. A constraint search starts with six trials across a wide range at the first table point and with three trials around a seed elsewhere, the seed extrapolated from the entries already found. After that each round has two trials for each search, aimed where the logarithm of the push-out, interpolated between the two sides of the bracket, reaches its limit. A search stops when the bracket is within the larger of 4 ps, 1 % of the slower edge, and 10 % of the value or of half the CLK to Q delay. The table takes the passing side of the bracket.
+
+A search judges its trials at 1 fF and at every load that the search of the same check needed at a neighbouring table point. A round is one ngspice session with a transient for each of these loads, and each transient also holds one episode at a long offset for every output edge, which gives CLK to Q at that load. A trial passes only where it passes at every load, each load against its own CLK to Q. Once every search of a point has stopped, one more session tries each result at the loads that its search did not judge. A search whose result fails there goes on from that result, with the load that failed worst judged as well, and its new result is tried again. A point fails after sixteen rounds or four such sessions, or when the flop never stores.
+
+No single load serves every check. With 1 fF the output inverter drags Q across half the swing from a slave node that is only partly written, so a short CLK pulse shows no push-out until the value is lost. With more load, Q waits for the slave's keeper to resolve. At tt, a CLK high pulse of 89.3 ps (the width that the searches at 1 fF alone gave) leaves apt_dfsbp_1's Q falling 324.3 ps after CLK against 192.4 ps for a 3 ns pulse at 23.4 fF (tests/test_pulse_width.py on the libraries of a3fc4b2). A slow clock, on the other hand, makes setup and recovery longest at 1 fF.
 
 Two transient settings are used, and ``make benchmark`` compares each with a 1 ps step (reltol 1e-4) at one point. At ec93932 it gave:
 

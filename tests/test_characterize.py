@@ -78,6 +78,29 @@ def test_predicted_first_step_by_slope(table, point, axes, expected):
     assert tables.predicted(table, *point, (0.15, -0.06), axes) == pytest.approx(expected, abs=1e-12)
 
 
+# loads judged from the start
+
+def test_point_judges_the_loads_of_its_neighbours(monkeypatch):
+    asked = {}
+
+    def search(job, ranges, slews, name, least=None, seeded=True, loads=None):
+        asked[name] = loads
+        return {key: (0.1, (LOADS[0],)) for key in ranges}
+
+    monkeypatch.setattr(tables, "constraint_search", search)
+    setup = ("setup", 1)
+    known = {setup: {(0, 0): 0.1, (0, 1): 0.2, (1, 0): 0.3}}
+    judged = {setup: {(0, 0): (LOADS[0], LOADS[3]), (0, 1): (LOADS[0], LOADS[2]), (1, 0): (LOADS[0],),
+                      (2, 2): (LOADS[7],)}}
+    tables.constraint_point(None, [setup], known, judged, 1, 1)
+    assert asked["d1c1"] == {setup: (LOADS[0], LOADS[2], LOADS[3])}
+
+    widths = {("pulse_clock_1", 1): {0: 0.1}}
+    judged = {("pulse_clock_1", 1): {0: (LOADS[0], LOADS[2])}}
+    tables.pulse_point(None, [("pulse_clock_1", 1)], widths, judged, 1)
+    assert asked["pulse_clock_1-s1"] == {("pulse_clock_1", 1): (LOADS[0], LOADS[2])}
+
+
 def made_energies(flop):
     """0.002 pJ for every edge of the walk that leaves Q, and no figure for one that moves it."""
     energies = {}
@@ -632,3 +655,12 @@ def test_progress_every_ten_ngspice_runs(tmp_path):
             job.transient("delay", f"run{run}", line, loads)
     assert shown == [(10, 10), (20, 20)]
     assert sum(job.sessions.values()) == 25
+
+
+def test_summary_names_the_searches_judged_at_more_loads(tmp_path):
+    job = job_of(STUCK, "char_stuck", tmp_path)
+    job.judged = {("pulse_clock_0", 1): {0: (0.001, 0.0234), 1: (0.001,)},
+                  ("hold", 0): {(0, 2): (0.001, 0.0122), (1, 1): (0.001,)}}
+    lines = characterize.summary(job, 1.0).splitlines()[1:]
+    assert lines == ["  hold edge 0 at 0.0186/2.5074 ns judged at 1, 12.2 fF",
+                     "  pulse_clock_0 edge 1 at 0.0186 ns judged at 1, 23.4 fF"]

@@ -289,6 +289,136 @@ def test_reference_of_unknown_kind_fails():
     with pytest.raises(SearchError, match="no reference edge for skew"):
         searches.references(RESET_FLOP, [Search("setup", 1, False, 0.0, 0.6), Search("skew", 1, False, 0.0, 0.6)])
 
+# trials judged at several loads
+
+LIGHT, MIDDLE, HEAVY = LOADS[0], LOADS[2], LOADS[5]
+
+
+def loaded(standing=False):
+    """A setup search whose CLK to Q is 0.2 ns at 1 fF, 0.3 ns at 23.4 fF and 0.5 ns at 108 fF."""
+    found = search(standing=standing, reference=None if standing else 0.2)
+    if not standing:
+        found.references = {LIGHT: 0.2, MIDDLE: 0.3, HEAVY: 0.5}
+    return found
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_combined_takes_the_load_furthest_over_its_own_delay(order):
+    # 10 % over at 23.4 fF scales to 0.22 ns, 4 % over at 1 fF stays 0.208 ns
+    outcomes = dict(list({LIGHT: (True, 0.208, 0.0), MIDDLE: (True, 0.33, 0.0)}.items())[::order])
+    assert searches.combined(loaded(), outcomes) == (True, pytest.approx(0.22), 0.0)
+    outcomes = dict(list({LIGHT: (True, 0.23, 0.0), HEAVY: (True, 0.5, 0.0)}.items())[::order])
+    assert searches.combined(loaded(), outcomes) == (True, pytest.approx(0.23), 0.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_combined_fails_when_one_load_loses_the_value(order):
+    lost = dict(list({LIGHT: (True, 0.2, 0.0), MIDDLE: (True, None, 0.3)}.items())[::order])
+    assert searches.combined(loaded(), lost) == (True, None, 0.3)
+    wrong = dict(list({LIGHT: (True, 0.2, 0.0), MIDDLE: (False, 0.3, 0.0)}.items())[::order])
+    assert searches.combined(loaded(), wrong)[0] is False
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_combined_standing_takes_the_greatest_excursion(order):
+    outcomes = dict(list({LIGHT: (True, None, 0.02), HEAVY: (True, None, 0.09)}.items())[::order])
+    assert searches.combined(loaded(standing=True), outcomes) == (True, None, 0.09)
+
+
+def test_combined_needs_the_delay_of_each_load():
+    with pytest.raises(SearchError, match="no CLK to Q at 39 fF"):
+        searches.combined(loaded(), {LIGHT: (True, 0.2, 0.0), 0.039: (True, 0.3, 0.0)})
+    with pytest.raises(SearchError, match="no outcome"):
+        searches.combined(loaded(), {})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_load(order):
+    found = loaded()
+    # 12 % over at 23.4 fF against 11 % at 108 fF, and both orders of the two
+    outcomes = dict(list({MIDDLE: (True, 0.336, 0.0), HEAVY: (True, 0.555, 0.0), LIGHT: (True, 0.2, 0.0)}.items())[::order])
+    assert searches.worst_load(found, outcomes) == MIDDLE
+    outcomes[HEAVY] = (True, None, 0.5)
+    assert searches.worst_load(found, outcomes) == HEAVY
+    assert searches.worst_load(found, {LIGHT: (True, 0.22, 0.0), HEAVY: (True, 0.55, 0.0)}) is None
+
+
+def test_reopen_goes_on_above_the_result():
+    found = loaded()
+    found.update([0.1, 0.2, 0.3], [False, True, True], [0.05, -0.01, -0.02])
+    found.update([0.18, 0.19], [False, True], [0.01, -0.001])
+    assert found.result == 0.19
+    target = found.target()
+    found.reopen(MIDDLE)
+    assert (found.failing, found.passing, found.result) == (0.19, None, None)
+    assert found.loads == [LIGHT, MIDDLE] and not found.slack and not found.widths
+    assert found.offsets() == pytest.approx([0.19 + target, 0.19 + 2 * target, 0.19 + 3 * target])
+
+
+def test_reopen_without_a_result_fails():
+    with pytest.raises(SearchError, match="no result"):
+        loaded().reopen(MIDDLE)
+
+
+def model_session(push_out, calls):
+    """A stand-in for searches.session: CLK to Q of 0.2 ns plus 1 ns a pF, pushed out by push_out(offset, load, search)
+    as a share of it, the value lost below 50 ps."""
+    def session(job, name, episodes, slews, known):
+        calls.append((name, sorted({load for _, _, load in episodes})))
+        outcomes = {}
+        for search, offset, load in episodes:
+            reference = 0.2 + load
+            search.references[load] = reference
+            search.reference = 0.2 + LIGHT
+            delay = None if offset < 0.05 else reference * (1 + push_out(offset, load, search))
+            outcomes.setdefault((search, offset), {})[load] = (delay is not None, delay, 0.0)
+        return outcomes
+    return session
+
+
+def cliff(offset, load, _):
+    # at 1 fF the push-out stays under 1 %; from 12.2 fF it is largest at 23.4 fF
+    scale = 0.01 if load == LIGHT else 2.0 * np.exp(-abs(load - MIDDLE) / 0.05)
+    return scale * np.exp(-(offset - 0.05) / 0.02)
+
+
+def test_search_goes_on_with_the_load_that_fails(monkeypatch):
+    calls = []
+    monkeypatch.setattr(searches, "session", model_session(cliff, calls))
+    found = searches.constraint_search(None, {("setup", 1): (0.1, 0.1)}, (0.0186, 0.0186), "model", seeded=False)
+    result, loads = found["setup", 1]
+    assert loads == (LIGHT, MIDDLE)
+    assert all(cliff(result, load, None) <= 0.1 for load in LOADS)
+    assert cliff(result - 0.01, MIDDLE, None) > 0.1
+    confirms = [loads for name, loads in calls if "-c" in name]
+    assert confirms[0] == sorted(set(LOADS) - {LIGHT}) and len(confirms) == 2
+
+
+def test_search_passing_at_every_load_is_confirmed_once(monkeypatch):
+    calls = []
+    monkeypatch.setattr(searches, "session", model_session(lambda offset, load, _: 0.0, calls))
+    found = searches.constraint_search(None, {("setup", 1): (0.1, 0.1)}, (0.0186, 0.0186), "model", seeded=False)
+    result, loads = found["setup", 1]
+    assert loads == (LIGHT,) and 0.05 <= result <= 0.05 + 0.0186 / 0.6
+    assert [name for name, _ in calls if "-c" in name] == ["model-c1"]
+
+
+def test_search_failing_at_a_new_load_each_check_ends(monkeypatch):
+    monkeypatch.setattr(searches, "session", model_session(
+        lambda offset, load, search: 0.0 if load in search.loads else 0.5, []))
+    with pytest.raises(SearchError, match=f"still fail at a load not judged after {searches.CONFIRMS} checks"):
+        searches.constraint_search(None, {("setup", 1): (0.1, 0.1)}, (0.0186, 0.0186), "model", seeded=False)
+
+
+def test_search_judges_the_loads_it_is_given(monkeypatch):
+    calls = []
+    monkeypatch.setattr(searches, "session", model_session(lambda offset, load, _: 0.0, calls))
+    found = searches.constraint_search(None, {("setup", 1): (0.1, 0.1)}, (0.0186, 0.0186), "model", seeded=False,
+                                       loads={("setup", 1): (HEAVY,)})
+    assert found["setup", 1][1] == (LIGHT, HEAVY)
+    assert calls[0] == ("model-r1", [LIGHT, HEAVY])
+
+
 # runs on ngspice
 
 
@@ -307,7 +437,7 @@ def test_setup_search_matches_sweep(extracted, tmp_path):
     slew = 0.0186
     job = job_of(extracted, "sg13g2_dfrbp_1", tmp_path / "search")
     found = searches.constraint_search(job, {("setup", 1): (0.1, 0.5)}, (slew, slew), "setup", seeded=False)
-    result = found["setup", 1]
+    result, _ = found["setup", 1]
 
     # D rises offset ahead of CLK in every episode, on the default fine step
     offsets = [round(0.08 + 0.01 * step, 3) for step in range(23)] + [2.0]
