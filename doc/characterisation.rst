@@ -68,7 +68,7 @@ Each ngspice run has one thread and its own folder, and a pool runs as many runs
 
 A search judges its trials at 1 fF and at every load that the search of the same check needed at a neighbouring table point. A round is one ngspice session with a transient for each of these loads, and each transient also holds one episode at a long offset for every output edge, which gives CLK to Q at that load. A trial passes only where it passes at every load, each load against its own CLK to Q. Once every search of a point has stopped, one more session tries each result at the loads that its search did not judge. A search whose result fails there goes on from that result, with the load that failed worst judged as well, and its new result is tried again. A point fails after sixteen rounds or four such sessions, or when the flop never stores.
 
-No single load serves every check. With 1 fF the output inverter drags Q across half the swing from a slave node that is only partly written, so a short CLK pulse shows no push-out until the value is lost. With more load, Q waits for the slave's keeper to resolve. At tt, a CLK high pulse of 89.3 ps (the width that the searches at 1 fF alone gave) leaves apt_dfsbp_1's Q falling 324.3 ps after CLK against 192.4 ps for a 3 ns pulse at 23.4 fF (tests/test_pulse_width.py on the libraries of a3fc4b2). A slow clock, on the other hand, makes setup and recovery longest at 1 fF.
+No single load serves every check. With 1 fF the output inverter drags Q across half the swing from a slave node that is only partly written, so a short CLK pulse shows no push-out until the value is lost. With more load, Q waits for the slave's keeper to resolve. At tt, a CLK high pulse of 89.3 ps, the width that the searches at 1 fF alone gave, leaves apt_dfsbp_1's Q falling 324.3 ps after CLK against 192.4 ps for a 3 ns pulse at 23.4 fF (tests/test_pulse_width.py on the libraries of a3fc4b2). ``make libs`` prints each search that judged more than 1 fF. In its run at a43f87c these were every CLK high pulse, the asynchronous pins' pulses except apt_dfsbp_1's at tt, the recovery of apt_edfrbp_1 with the two slower RESET_B ramps, and holds of a falling D or DE with the slower clock ramps. Every setup and removal was decided at 1 fF, and so was every check of the kit flops except sg13g2_dfrbpq_1's CLK high pulse at ss (``make kitref`` at a43f87c).
 
 Two transient settings are used, and ``make benchmark`` compares each with a 1 ps step (reltol 1e-4) at one point. At ec93932 it gave:
 
@@ -92,7 +92,7 @@ The kit's flops as a reference
 
 The kit's Liberty is slower than the kit's own extracted netlist, so our cells are compared with the kit's flops characterised here, not with the kit's Liberty. ``make kitref`` extracts sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 (the nearest kit cell of apt_srdfrtp_1) with capacitance and no resistance (``parasitics = "c"`` in signoff/kitref.toml), characterises them at both corners into lib/kitref_tt.lib and lib/kitref_ss.lib, and measures the delays of sg13g2_mux2_1 with sg13g2_dfrbp_1's D pin as its load (``python -m aptflopgen pair``) into lib/kitpair_tt.json and lib/kitpair_ss.json, which an enable flop's datasheet adds to the flop. These files are committed, and the datasheets and tests read them. Run ``make kitref`` again after any change to the characteriser or its index grid, and commit what it writes.
 
-CI does not characterise the kit cells. Every run of ``make`` runs ``signoff run signoff/kitref.toml`` on the committed files, and signoff simulates their arcs again on the kit's extracted cells, so a committed kit library that no longer agrees with them fails there. A change of the characteriser alone is not seen by that check until ``make kitref`` runs again. On the libraries that ``make kitref`` wrote and 91f3fc1 committed, it ended SIGNOFF PASS with liberty, logic, arcs (152 of 152 items) and reference: the median error of our delays and slews against the kit's tables is 1.26 % at tt and 0.93 % at ss, within 10 %. signoff notes that the constraints lie 21 % (tt) and 26 % (ss) from the kit's at the median, which it does not judge, since definitions vary. CLK to Q at 0.0966 ns and 0.0234 pF, as that ``make kitref`` printed it:
+CI does not characterise the kit cells. Every run of ``make`` runs ``signoff run signoff/kitref.toml`` on the committed files, and signoff simulates their arcs again on the kit's extracted cells, so a committed kit library that no longer agrees with them fails there. A change of the characteriser alone is not seen by that check until ``make kitref`` runs again. On the libraries that ``make kitref`` wrote at a43f87c, it ended SIGNOFF PASS with liberty, logic, arcs (152 of 152 items) and reference: the median error of our delays and slews against the kit's tables is 1.26 % at tt and 0.93 % at ss, within 10 %. signoff notes that the constraints lie 21 % (tt) and 26 % (ss) from the kit's at the median, which it does not judge, since definitions vary. CLK to Q at 0.0966 ns and 0.0234 pF, as that ``make kitref`` printed it:
 
 +-----------------+--------+------+----------+---------------+------------+
 | Cell            | Corner | Edge | Ours     | Kit's Liberty | Difference |

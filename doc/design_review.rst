@@ -170,3 +170,8 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - medium
      - ``make block`` and ``make block-kit`` check FLOW_HOME, the listed cells' descriptions and pin roles, their LEF and GDS and lib/aptflop_tt.lib while make expands the recipe, before anything is removed, and stop with one line.
      - tests/test_cli.py runs ``make block`` and ``make block-kit`` in a copy of the project with FLOW_HOME unset, empty and pointing at a folder with no flow, with an undescribed cell listed, and with a cell's GDS missing, and checks the one line, the exit status and that the earlier block is still there.
+   * - 32
+     - Searched at 1 fF alone, a CLK high pulse of apt_dfsbp_1's 89.3 ps width left Q 69 % late at 23.4 fF, tt.
+     - high
+     - Every search result tried at all eight loads.
+     - tests/test_pulse_width.py, tests/test_searches.py

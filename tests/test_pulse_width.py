@@ -118,15 +118,17 @@ def width_of(cell, corner, pulse):
     return values[index.index(SLEW)]
 
 
-# apt_dfsbp_1's CLK high pulse with both values stored, and apt_edfrbp_1's RESET_B low pulse with CLK low, at tt
-# with 23.4 fF on each output
-@pytest.mark.parametrize("cell, pulse, value", [
-    ("apt_dfsbp_1", "clock_high", 0),
-    ("apt_dfsbp_1", "clock_high", 1),
-    ("apt_edfrbp_1", "force", 0),
+# At tt: apt_dfsbp_1's CLK high pulse with both values stored and apt_edfrbp_1's RESET_B low pulse with CLK low at
+# 23.4 fF, where the searches at 1 fF alone gave widths that failed, and apt_edfrbp_1's CLK high pulse storing 0 at
+# 108 fF
+@pytest.mark.parametrize("cell, pulse, value, load", [
+    ("apt_dfsbp_1", "clock_high", 0, 0.0234),
+    ("apt_dfsbp_1", "clock_high", 1, 0.0234),
+    ("apt_edfrbp_1", "force", 0, 0.0234),
+    ("apt_edfrbp_1", "clock_high", 0, 0.108),
 ])
-def test_width_holds_at_a_load(cell, pulse, value, tmp_path):
-    corner, load = "tt", 0.0234
+def test_width_holds_at_a_load(cell, pulse, value, load, tmp_path):
+    corner = "tt"
     width = width_of(cell, corner, pulse)
     short, long = measure(cell, timelines.CORNERS[corner], pulse, value, width, SLEW, [load], tmp_path)[load]
     assert long is not None, f"a {LONG} ns pulse leaves Q away from the value"

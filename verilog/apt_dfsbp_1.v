@@ -36,7 +36,7 @@ module apt_dfsbp_1 (Q, Q_N, CLK, D, SET_B);
     // Where Liberty has rise and fall constraints, the check takes the greater for either edge of data.
     $setuphold(posedge CLK, D, 0.215, -0.042, notifier);
     $recrem(posedge SET_B, posedge CLK, 0.179, -0.125, notifier);
-    $width(posedge CLK, 0.216, 0, notifier);
+    $width(posedge CLK, 0.257, 0, notifier);
     $width(negedge CLK, 0.299, 0, notifier);
     $width(negedge SET_B, 0.248, 0, notifier);
   endspecify

@@ -37,9 +37,9 @@ module apt_edfrbp_1 (Q, Q_N, CLK, D, DE, RESET_B);
     $setuphold(posedge CLK, D, 0.251, -0.095, notifier);
     $setuphold(posedge CLK, DE, 0.248, -0.105, notifier);
     $recrem(posedge RESET_B, posedge CLK, 0.039, 0.028, notifier);
-    $width(posedge CLK, 0.222, 0, notifier);
+    $width(posedge CLK, 0.271, 0, notifier);
     $width(negedge CLK, 0.366, 0, notifier);
-    $width(negedge RESET_B, 0.277, 0, notifier);
+    $width(negedge RESET_B, 0.333, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
