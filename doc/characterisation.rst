@@ -127,7 +127,7 @@ The budget is 150 CPU s a cell and corner. ``make benchmark`` characterises sg13
 | ss     | 56 (52.4 s)      | 40 (93.2 s)           | 2 (3.0 s)                | 52            | 148.6 | 85.4   |
 +--------+------------------+-----------------------+--------------------------+---------------+-------+--------+
 
-Its projection for the nine cells at both corners was 3,043 CPU s, 25.4 minutes on two cores, against 2,700 CPU s. It counted ten searches for the enable flops, which now have fourteen, and has not been run again since, so the budget stays open in signoff/pending (``characterisation_budget``). The same characterisation varies by up to a fifth in CPU seconds from run to run on a loaded host. ``make libs`` prints the CPU seconds of each cell and corner; in ``.ci/run`` on a clean clone of 7434f8e on 2 cores they were 133.2 and 146.3 for apt_dfsbp_1 at tt and ss, and 295.1 and 275.6 for apt_edfrbp_1.
+Its projection for the nine cells at both corners was 3,043 CPU s, 25.4 minutes on two cores, against 2,700 CPU s. It counted ten searches for the enable flops, which now have fourteen, and has not been run again since, so the budget stays open in signoff/pending (``characterisation_budget``). The same characterisation varies by up to a fifth in CPU seconds from run to run on a loaded host. ``make libs`` prints the CPU seconds of each cell and corner. In ``.ci/run`` on a clean clone of a9185fa on 2 cores they were 349.2 and 419.6 for apt_dfsbp_1 at tt and ss, and 857.7 and 787.5 for apt_edfrbp_1. At 7434f8e, whose searches judged 1 fF alone, they were 133.2, 146.3, 295.1 and 275.6. The rise comes from the sessions that try each result at the other seven loads, with one transient a load for every table point, and from rounds that judge more than one load.
 
 ``python -m aptflopgen cycles CELL --slew NS`` simulates eight clock cycles of a cell's extracted netlist at tt with a 10 ps step and prints the CPU seconds, the measure behind the plan's own cost figures. For apt_dfsbp_1 at 0e5d981, four runs at once, each on its own core (``taskset -c N``, cores 2 to 5):
 

@@ -94,7 +94,7 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - 150 transients a cell and corner is short, and slow-slew transients cost about four times the fast ones.
      - high
      - Budget in CPU seconds, transients fitted to their slews, searches seeded from neighbours, both data edges in one transient.
-     - ``aptflopgen.characterize``: a delay transient holds two clock edges and the forcing edge in the slowest state, each followed by the output's settling time for its load; the eight loads of a slew share one ngspice session; searches are seeded from their neighbours and aim their trials by the push-out; both data edges and every constraint of a table point share each transient; step settings checked against 1 ps by ``make benchmark``. Open: ``release:characterisation_budget``, 154.7 CPU s at tt (row 1).
+     - ``aptflopgen.characterize`` and ``aptflopgen.searches``: a delay transient holds two clock edges and the forcing edge in the slowest state, each followed by the output's settling time for its load; the eight loads of a slew share one ngspice session; searches are seeded from their neighbours and aim their trials by the push-out; both data edges and every constraint of a table point share each transient of a load; step settings checked against 1 ps by ``make benchmark``. Open: ``release:characterisation_budget``, 154.7 CPU s at tt (row 1).
    * - 17
      - Antenna repair hangs a diode to the switched VDD on RETAIN, which clamps it in sleep.
      - medium

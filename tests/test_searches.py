@@ -426,14 +426,18 @@ def test_search_judges_the_loads_it_is_given(monkeypatch):
     ((("setup", 1), ("setup", 0)), "never stores"),
     ((("removal", 1),), "no boundary"),
 ])
-def test_stuck_cell_has_no_constraint(tmp_path, kinds, message):
+def test_stuck_cell_has_no_constraint(tmp_path, kinds, message, monkeypatch):
+    # four rounds show the limit as well as sixteen
+    monkeypatch.setattr(searches, "ROUNDS", 4)
     job = job_of(STUCK, "char_stuck", tmp_path)
     with pytest.raises(SearchError, match=message):
         searches.constraint_search(job, {key: (0.1, 0.5) for key in kinds}, (0.0186, 0.0186), "stuck",
                                        seeded=False)
 
 
-def test_setup_search_matches_sweep(extracted, tmp_path):
+def test_setup_search_matches_sweep(extracted, tmp_path, monkeypatch):
+    # the sweep is at 1 fF, so the search leaves out the session that tries its result at the other loads
+    monkeypatch.setattr(searches, "LOADS", LOADS[:1])
     slew = 0.0186
     job = job_of(extracted, "sg13g2_dfrbp_1", tmp_path / "search")
     found = searches.constraint_search(job, {("setup", 1): (0.1, 0.5)}, (slew, slew), "setup", seeded=False)
