@@ -353,7 +353,7 @@ def constraint_search(job, ranges, slews, name, least=None, seeded=True, loads=N
         if live:
             if rounds == ROUNDS:
                 unresolved = ", ".join(f"{search.kind} edge {search.edge}" for search in live)
-                raise SearchError(f"{name}: no boundary within {ROUNDS} transients for {unresolved}")
+                raise SearchError(f"{name}: no boundary within {ROUNDS} rounds for {unresolved}")
             rounds += 1
             trial_round(job, live, slews, f"{name}-r{rounds}", known)
             continue
