@@ -66,7 +66,7 @@ Searches and runs
 
 Each ngspice run has one thread and its own folder, and a pool runs as many runs at once as the process has cores. Characterisation prints a progress line on stderr every ten ngspice runs, with the transients run so far. The eight loads of one slew share one ngspice session, and every constraint of one table point shares its transients. A constraint search starts with six trials across a wide range at the first table point and with three trials around a seed elsewhere, the seed extrapolated from the entries already found. After that each round has two trials for each search, aimed where the logarithm of the push-out, interpolated between the two sides of the bracket, reaches its limit. A search stops when the bracket is within the larger of 4 ps, 1 % of the slower edge, and 10 % of the value or of half the CLK to Q delay. The table takes the passing side of the bracket.
 
-A search judges its trials at 1 fF and at every load that the search of the same check needed at a neighbouring table point. A round is one ngspice session with a transient for each of these loads, and each transient also holds one episode at a long offset for every output edge, which gives CLK to Q at that load. A trial passes only where it passes at every load, each load against its own CLK to Q. Once every search of a point has stopped, one more session tries each result at the loads that its search did not judge. A search whose result fails there goes on from that result, with the load that failed worst judged as well, and its new result is tried again. A point fails after sixteen rounds or four such sessions, or when the flop never stores.
+A search judges its trials at 1 fF and at every load that the search of the same check needed at a neighbouring table point. A round is one ngspice session with a transient for each of these loads, and each transient also holds one episode at a long offset for every output edge, which gives the undisturbed delay to Q at that load. A trial passes only where it passes at every load, each load against its own undisturbed delay. Once every search of a point has stopped, one more session tries each result at the loads that its search did not judge. A search whose result fails there goes on from that result, with the load that failed worst judged as well, and its new result is tried again. A point fails after sixteen rounds or four such sessions, or when the flop never stores.
 
 No single load serves every check. With 1 fF the output inverter drags Q across half the swing from a slave node that is only partly written, so a short CLK pulse shows no push-out until the value is lost. With more load, Q waits for the slave's keeper to resolve. At tt, a CLK high pulse of 89.3 ps, the width that the searches at 1 fF alone gave, leaves apt_dfsbp_1's Q falling 324.3 ps after CLK against 192.4 ps for a 3 ns pulse at 23.4 fF (tests/test_pulse_width.py on the libraries of a3fc4b2). ``make libs`` prints each search that judged more than 1 fF. In its run at a43f87c these were every CLK high pulse, the asynchronous pins' pulses except apt_dfsbp_1's at tt, the recovery of apt_edfrbp_1 with the two slower RESET_B ramps, and holds of a falling D or DE with the slower clock ramps. Every setup and removal was decided at 1 fF, and so was every check of the kit flops except sg13g2_dfrbpq_1's CLK high pulse at ss (``make kitref`` at a43f87c).
 
