@@ -21,8 +21,11 @@ Every input edge is a straight ramp. Delays are taken at 50 % and slews from 20 
 +===============================+=============================+============================================================+
 | Delay and slew of Q and Q_N   | 7 slews by 8 loads          | input slew 0.0186 to 2.5074 ns and load 0.001 to 0.3 pF,   |
 | from CLK and from the         |                             | the kit's index values with 12.2 fF added; from the        |
-| asynchronous pin              |                             | asynchronous pin, the slowest of the four states of CLK    |
-|                               |                             | and D                                                      |
+| asynchronous pin              |                             | asynchronous pin, for each output the delay and slew of    |
+|                               |                             | the state of CLK and D whose delay is the slowest, among   |
+|                               |                             | all four states at the grid's four corners and elsewhere   |
+|                               |                             | among those that were the slowest for Q or Q_N at one of   |
+|                               |                             | them; another state can have a slower slew                 |
 +-------------------------------+-----------------------------+------------------------------------------------------------+
 | Setup, hold, recovery,        | 3 by 3 over the pin's and   | least offset at which the flop stores the new value and    |
 | removal                       | the clock's slew (0.0186,   | CLK to Q grows by at most 10 % over its value at a long    |

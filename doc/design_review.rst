@@ -175,3 +175,8 @@ is not built yet stay open and have a row in ``signoff/pending``.
      - high
      - Every search result tried at all eight loads.
      - tests/test_pulse_width.py, tests/test_searches.py
+   * - 33
+     - The Method table said asynchronous arcs take the slowest of four CLK and D states; the slew comes from the state whose delay is slowest, and another state's can be slower.
+     - medium
+     - The definition says so.
+     - doc/characterisation.rst, section Method
