@@ -118,9 +118,9 @@ def width_of(cell, corner, pulse):
     return values[index.index(SLEW)]
 
 
-# At tt: apt_dfsbp_1's CLK high pulse with both values stored and apt_edfrbp_1's RESET_B low pulse with CLK low at
-# 23.4 fF, where the searches at 1 fF alone gave widths that failed, and apt_edfrbp_1's CLK high pulse storing 0 at
-# 108 fF
+# At tt. The widths that the searches at 1 fF alone gave failed for apt_dfsbp_1's CLK high pulse storing 0 and
+# apt_edfrbp_1's RESET_B low pulse with CLK low, both at 23.4 fF, and for apt_edfrbp_1's CLK high pulse storing 0 at
+# 108 fF. apt_dfsbp_1's CLK high pulse storing 1 passed with that width and is here for the other stored level.
 @pytest.mark.parametrize("cell, pulse, value, load", [
     ("apt_dfsbp_1", "clock_high", 0, 0.0234),
     ("apt_dfsbp_1", "clock_high", 1, 0.0234),
